@@ -1,0 +1,36 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+B 4 -80 -10 80 170 {}
+T {@symname} -60 175 0 0 0.25 0.25 {}
+T {@name} -60 -30 0 0 0.2 0.2 {}
+B 5 -102.5 8.5 -97.5 12.5 {name=vdd dir=inout}
+L 4 -100 10 -80 10 {}
+T {vdd} -75 4 0 0 0.15 0.15 {}
+B 5 -102.5 28.5 -97.5 32.5 {name=vss dir=inout}
+L 4 -100 30 -80 30 {}
+T {vss} -75 24 0 0 0.15 0.15 {}
+B 5 -102.5 48.5 -97.5 52.5 {name=ip dir=in}
+L 4 -100 50 -80 50 {}
+T {ip} -75 44 0 0 0.15 0.15 {}
+B 5 -102.5 68.5 -97.5 72.5 {name=in dir=in}
+L 4 -100 70 -80 70 {}
+T {in} -75 64 0 0 0.15 0.15 {}
+B 5 -102.5 88.5 -97.5 92.5 {name=op dir=out}
+L 4 -100 90 -80 90 {}
+T {op} -75 84 0 0 0.15 0.15 {}
+B 5 -102.5 108.5 -97.5 112.5 {name=on dir=out}
+L 4 -100 110 -80 110 {}
+T {on} -75 104 0 0 0.15 0.15 {}
+B 5 -102.5 128.5 -97.5 132.5 {name=ibp dir=inout}
+L 4 -100 130 -80 130 {}
+T {ibp} -75 124 0 0 0.15 0.15 {}
+B 5 -102.5 148.5 -97.5 152.5 {name=ibn dir=inout}
+L 4 -100 150 -80 150 {}
+T {ibn} -75 144 0 0 0.15 0.15 {}
