@@ -250,12 +250,12 @@ C {lab_pin.sym} 640 790 0 0 {name=l146 sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 600 760 0 0 {name=l147 sig_type=std_logic lab=cp}
 C {lab_pin.sym} 640 760 0 0 {name=l148 sig_type=std_logic lab=vdd}
 T {VCM REPLICA CURRENT: cascode, 0.8 unit} 560 810 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 760 0 0 {name=MPL l=0.5u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 760 0 0 {name=MPL l=0.5u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1060 730 0 0 {name=l149 sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 1060 790 0 0 {name=l150 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1020 760 0 0 {name=l151 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1060 760 0 0 {name=l152 sig_type=std_logic lab=vcm}
-T {VCM REPLICA LOAD: a stage's PMOS diode load, own n-well on vcm} 980 810 0 0 0.15 0.15 {}
+T {VCM REPLICA LOAD: a copy of a stage's PMOS diode load (8u/0.5u, 4 fingers) at its 2.0 uA, own n-well on vcm} 980 810 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1460 760 0 0 {name=MNPD1 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1480 730 0 0 {name=l153 sig_type=std_logic lab=iref}
 C {lab_pin.sym} 1480 790 0 0 {name=l154 sig_type=std_logic lab=vss}

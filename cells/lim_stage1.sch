@@ -13,13 +13,13 @@ C {opin.sym} -400 200 0 0 {name=p_on lab=on}
 C {iopin.sym} -400 240 0 0 {name=p_ibp lab=ibp}
 C {iopin.sym} -400 280 0 0 {name=p_ibn lab=ibn}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -150 0 0 {name=MR w=2u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 -120 0 1 {name=l_MRd sig_type=std_logic lab=nbp}
-C {lab_pin.sym} -20 -150 0 0 {name=l_MRg sig_type=std_logic lab=nbp}
+C {lab_pin.sym} 20 -120 0 1 {name=l_MRd sig_type=std_logic lab=ibp}
+C {lab_pin.sym} -20 -150 0 0 {name=l_MRg sig_type=std_logic lab=ibp}
 C {lab_pin.sym} 20 -180 0 1 {name=l_MRs sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 -150 0 1 {name=l_MRb sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 250 -150 0 0 {name=MT w=16u l=1u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 270 -120 0 1 {name=l_MTd sig_type=std_logic lab=cs}
-C {lab_pin.sym} 230 -150 0 0 {name=l_MTg sig_type=std_logic lab=nbp}
+C {lab_pin.sym} 230 -150 0 0 {name=l_MTg sig_type=std_logic lab=ibp}
 C {lab_pin.sym} 270 -180 0 1 {name=l_MTs sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 270 -150 0 1 {name=l_MTb sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 500 0 0 0 {name=M1 w=24u l=0.3u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -43,18 +43,18 @@ C {lab_pin.sym} 730 250 0 0 {name=l_ML2g sig_type=std_logic lab=vss}
 C {lab_pin.sym} 770 220 0 1 {name=l_ML2s sig_type=std_logic lab=op}
 C {lab_pin.sym} 770 250 0 1 {name=l_ML2b sig_type=std_logic lab=op}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 250 0 0 {name=MNR w=2u l=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 220 0 1 {name=l_MNRd sig_type=std_logic lab=nbn}
-C {lab_pin.sym} -20 250 0 0 {name=l_MNRg sig_type=std_logic lab=nbn}
+C {lab_pin.sym} 20 220 0 1 {name=l_MNRd sig_type=std_logic lab=ibn}
+C {lab_pin.sym} -20 250 0 0 {name=l_MNRg sig_type=std_logic lab=ibn}
 C {lab_pin.sym} 20 280 0 1 {name=l_MNRs sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 250 0 1 {name=l_MNRb sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 250 0 0 {name=MB1 w=3.8u l=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 220 0 1 {name=l_MB1d sig_type=std_logic lab=on}
-C {lab_pin.sym} 980 250 0 0 {name=l_MB1g sig_type=std_logic lab=nbn}
+C {lab_pin.sym} 980 250 0 0 {name=l_MB1g sig_type=std_logic lab=ibn}
 C {lab_pin.sym} 1020 280 0 1 {name=l_MB1s sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1020 250 0 1 {name=l_MB1b sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1250 250 0 0 {name=MB2 w=3.8u l=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1270 220 0 1 {name=l_MB2d sig_type=std_logic lab=op}
-C {lab_pin.sym} 1230 250 0 0 {name=l_MB2g sig_type=std_logic lab=nbn}
+C {lab_pin.sym} 1230 250 0 0 {name=l_MB2g sig_type=std_logic lab=ibn}
 C {lab_pin.sym} 1270 280 0 1 {name=l_MB2s sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1270 250 0 1 {name=l_MB2b sig_type=std_logic lab=vss}
 T {lim_stage1: first limiter stage, twice the current of a later stage and the trim DAC on its outputs. PMOS pair (n-well on its common source), PMOS diode loads (each on its own n-well at its source, so no body effect lifts the output common mode), NMOS bleed that takes 4.75 uA of the 10 uA per side (the trim DAC takes its 1.25 uA mean per side out of the bleed) from the load.} -400 -300 0 0 0.25 0.25 {}

@@ -1,6 +1,7 @@
 * slicer bench: duty error at 2 MHz for a limiting-like input (+-0.2 V differential trapezoid,
-* 10 ns edges, exactly 50 % duty) at input common mode 0.3, 0.4 and 0.5 V through 10 kohm and
-* 10 fF per side (the sixth stage's output); supply current; dout with pd = 1.
+* 10 ns edges, exactly 50 % duty) at input common mode 0.28, 0.4 and 0.5 V through 10 kohm and
+* 10 fF per side (the sixth stage's output); supply current; dout with pd = 1; input capacitance
+* of ip (small-signal, 10 MHz) on a second copy with ip - in = +0.2, -0.2 and 0 V.
 * ib: 2.5 uA current source with 10 Mohm beside it; pd through a kit sg13g2_buf_1 on vdd;
 * dout loaded by a kit sg13g2_inv_1 and 10 fF.
 * models begin
@@ -36,9 +37,19 @@ x1 vdd 0 ip in ib pd dout slicer
 xld y dout vddc 0 sg13g2_inv_1
 cld dout 0 10f
 
+* second copy for the input capacitance: ip2 = cm + vdif2/2 with a 1 V ac, in2 = cm - vdif2/2
+vp2 ip2 0 dc 0.5 ac 1
+vn2 in2 0 dc 0.3
+iib2 ib2 0 2.5u
+* on its own supply so that i(vdd) is the first copy's alone
+vdd2 vdd2 0 {vdd}
+x2 vdd2 0 ip2 in2 ib2 0 dout2 slicer
+xld2 y2 dout2 vddc 0 sg13g2_inv_1
+cld2 dout2 0 10f
+
 .control
 set noaskquit
-foreach cmv 0.3 0.4 0.5
+foreach cmv 0.28 0.4 0.5
   alter vcm dc = $cmv
   save v(dout) v(d) v(vdd) i(vdd) v(ib)
   tran 1n 5.6u
@@ -69,6 +80,18 @@ foreach cmv 0.3 0.4 0.5
   let dpm = doutpd * 1e3
   echo "cm = $cmv V: duty_error_pp = $&derr (duty $&duty %); delay rise $&drn ns fall $&dfn ns; supply_current_uA = $&iua; v(ib) = $&vib V; pd=1: dout_max_mV = $&dpm, supply_uA = $&ipdu"
   destroy all
+  * input capacitance of ip: Im(I(vp2)) / (2 pi f) at 10 MHz, three differential inputs
+  foreach dv 0.2 -0.2 0
+    let vpv = $cmv + $dv / 2
+    let vnv = $cmv - $dv / 2
+    alter vp2 dc = $&vpv
+    alter vn2 dc = $&vnv
+    save i(vp2)
+    ac lin 1 10meg 10meg
+    let cinf = -imag(i(vp2)) / (2 * pi * 10e6) * 1e15
+    echo "cm = $cmv V: input_cap_ip_fF (ip - in = $dv V) = $&cinf"
+    destroy all
+  end
 end
 .endc
 .end
