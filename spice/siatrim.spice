@@ -1,20 +1,28 @@
-* Siatrim: the top cell. Ports as in the architecture's top cell; code, cmp, op/on, op1/on1 and
-* vcm are observation ports. code_in[6:0] and code[6:0] are written MSB first as code_in6..0.
-* Needs from the including deck: .param vdd, the kit's MOS models and standard cells, the leaf
-* cells (xschem netlists) and $ROOT replaced by the project root (sar_io's d_cosim).
+* ==============================================================================================
+* siatrim.spice  top cell of the self-calibrating limiting amplifier
+* ==============================================================================================
+* The including deck supplies .param vdd, the kit's device models and standard cells, and the
+* leaf netlists. code_in[6:0] and code[6:0] are written code_in6 .. code_in0, MSB first.
 .include lim_chain.spice
 .include sar_io.spice
+
 .subckt siatrim vdd vss inp inn iref en rst_n clk load code_in6 code_in5 code_in4 code_in3
 + code_in2 code_in1 code_in0 dout done code6 code5 code4 code3 code2 code1 code0 cmp op on op1 on1 vcm
-* bias: every current from iref (10 uA); pd cuts them all
-xbias vdd vss iref pd ibp1 ibp2 ibp3 ibp4 ibp5 ibp6 ibn1 ibn2 ibn3 ibn4 ibn5 ibn6 ibdac ibsl vcm lim_bias
-* input switches: source to the chain when cal = 0, chain inputs tied to vcm when cal = 1
+
+* ---- bias --------------------------------------------------------------------------------
+xbias vdd vss iref pd ibp1 ibp2 ibp3 ibp4 ibp5 ibp6 ibn1 ibn2 ibn3 ibn4 ibn5 ibn6 ibdac ibsl vcm
++ lim_bias
+
+* ---- input switches and the six stages ---------------------------------------------------
 xsw vdd vss inp inn vcm cal calb ip in in_sw
-* the six stages
-xchain vdd vss ip in op1 on1 op on ibp1 ibp2 ibp3 ibp4 ibp5 ibp6 ibn1 ibn2 ibn3 ibn4 ibn5 ibn6 lim_chain
-* trim DAC on stage 1's outputs; complements of the code from kit inverters beside it
+xchain vdd vss ip in op1 on1 op on ibp1 ibp2 ibp3 ibp4 ibp5 ibp6 ibn1 ibn2 ibn3 ibn4 ibn5 ibn6
++ lim_chain
+
+* ---- trim DAC on stage 1's outputs -------------------------------------------------------
 xdac vdd vss op1 on1 code6 code5 code4 code3 code2 code1 code0 codeb6 codeb5 codeb4 codeb3
 + codeb2 codeb1 codeb0 cal calb ibdac trim_dac
+
+* code complements
 xib6 codeb6 code6 vdd vss sg13g2_inv_1
 xib5 codeb5 code5 vdd vss sg13g2_inv_1
 xib4 codeb4 code4 vdd vss sg13g2_inv_1
@@ -22,10 +30,12 @@ xib3 codeb3 code3 vdd vss sg13g2_inv_1
 xib2 codeb2 code2 vdd vss sg13g2_inv_1
 xib1 codeb1 code1 vdd vss sg13g2_inv_1
 xib0 codeb0 code0 vdd vss sg13g2_inv_1
-* comparator for the search and slicer for the demodulator, both on stage 6's outputs
+
+* ---- comparator and slicer on stage 6's outputs ------------------------------------------
 xcmp vdd vss op on cmp_clk cmp cmp_sa
-xsl vdd vss op on ibsl pd dout slicer
-* the search logic, co-simulated, with its kit output cells
+xsl  vdd vss op on ibsl pd dout slicer
+
+* ---- search logic ------------------------------------------------------------------------
 xsar vdd vss clk rst_n en load code_in6 code_in5 code_in4 code_in3 code_in2 code_in1 code_in0
 + cmp code6 code5 code4 code3 code2 code1 code0 cal calb cmp_clk done pd sar_io
 .ends siatrim

@@ -1,0 +1,50 @@
+* Siatrim whole-circuit case: restore a stored code
+* ==============================================================================================
+* whole_restore.sp  load high at enable takes code_in without a search
+* ==============================================================================================
+.include ../../spice/siatrim.spice
+.include ../fixture_whole.inc
+
+* ---- timeline (s) -------------------------------------------------------------------------
+* The clock runs to the end, so the code is shown held under a running clock.
+.param ten   = 0.225u
+.param tstop = 10u
+.param tend  = 3.6u
+.param atone = 5m
+.param ftone = 2e6
+.csparam tend = {tend}
+.csparam vh   = {vdd / 2}
+
+* ---- source: the tone alone ----------------------------------------------------------------
+btone vid 0 v = {atone} * sin(2 * pi * {ftone} * (time - 0.215u))
+
+* ---- control inputs: load high, code_in = 83 (1010011) -------------------------------------
+.csparam code_in = 83
+ven  enin 0 pwl(0 0 {ten} 0 {ten + 2n} {vdd})
+xen  en   enin vddb 0 sg13g2_buf_1
+xld  load     vddb 0 sg13g2_tiehi
+xci6 code_in6 vddb 0 sg13g2_tiehi
+xci5 code_in5 vddb 0 sg13g2_tielo
+xci4 code_in4 vddb 0 sg13g2_tiehi
+xci3 code_in3 vddb 0 sg13g2_tielo
+xci2 code_in2 vddb 0 sg13g2_tielo
+xci1 code_in1 vddb 0 sg13g2_tiehi
+xci0 code_in0 vddb 0 sg13g2_tiehi
+
+.control
+set noaskquit
+save en done code6 code5 code4 code3 code2 code1 code0
+tran 2n $&tend 0 10n
+
+meas tran tdone trig v(en) val=$&vh rise=1 targ v(done) val=$&vh rise=1
+let t_done_us = tdone * 1e6
+
+* held code at the end
+let last = length(time) - 1
+let code = 64 * (code6[last] gt vh) + 32 * (code5[last] gt vh) + 16 * (code4[last] gt vh)
+let code = code + 8 * (code3[last] gt vh) + 4 * (code2[last] gt vh) + 2 * (code1[last] gt vh)
+let code = code + (code0[last] gt vh)
+let code_err = abs(code - code_in)
+print t_done_us code code_err
+.endc
+.end
