@@ -1,14 +1,27 @@
-# Siatrim: builds every view from source into build/ (never committed).
-#   make            netlists of the xschem leaves and the search logic for co-simulation
-#   make run        the main job at typical: calibrate, limit a 5 mV tone, print the figures, plot
-#   make test       build, unit tests, then signoff run on each configuration in signoff/
+# ==============================================================================================
+# Makefile  build, main job and tests of Siatrim
+# ==============================================================================================
 SHELL := /bin/bash
-XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
-LEAVES := $(basename $(notdir $(wildcard cells/*.sch)))
-NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
-.PHONY: all netlists rtl
+XSCHEMRC     := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+LEAVES       := $(basename $(notdir $(wildcard cells/*.sch)))
+NETLISTS     := $(LEAVES:%=build/xschem/%.spice)
+CONFIGS      := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CELL_BENCHES := $(basename $(notdir $(wildcard benches/cells/*_tb.sp)))
+
+# Extra arguments for signoff run, e.g. SIGNOFF_ARGS="--only lock" while working.
+SIGNOFF_ARGS ?=
+
+ifneq ($(MAKECMDGOALS),clean)
+ifeq ($(wildcard $(PDK_ROOT)/ihp-sg13g2/libs.tech),)
+$(error PDK_ROOT must name the install of the kit, with ihp-sg13g2 in it (PDK_ROOT='$(PDK_ROOT)'))
+endif
+endif
+
+.PHONY: all netlists rtl run test cells clean
 all: netlists rtl
+
+# ---- build -----------------------------------------------------------------------------------
 
 netlists: $(NETLISTS)
 
@@ -26,3 +39,51 @@ build/xschem/%.spice: cells/%.sch $(wildcard cells/*.sym)
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o build/xschem/tmp.$* $<
 	sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' build/xschem/tmp.$*/$*.spice > $@
 	rm -rf build/xschem/tmp.$*
+
+# ---- main job --------------------------------------------------------------------------------
+
+run: all
+	bash benches/main.sh
+
+# ---- tests -----------------------------------------------------------------------------------
+
+# A unit-test run in which no test ran fails, as does a configuration whose last line is not a
+# verdict (a crash).
+test: all
+	@mkdir -p build/test
+	set -o pipefail; python3 -m unittest discover -s tests -v 2>&1 | tee build/test/unittest.log
+	@grep -Eq '^Ran [1-9][0-9]* tests? in ' build/test/unittest.log || \
+	  { echo "make test: no unit test ran" >&2; exit 1; }
+	@test -n "$(CONFIGS)" || { echo "make test: no configuration in signoff/" >&2; exit 1; }
+	@status=0; \
+	for config in $(CONFIGS); do \
+	  log=build/test/$$(basename $$config .toml).log; \
+	  echo "signoff run $$config $(SIGNOFF_ARGS)"; \
+	  signoff run $$config $(SIGNOFF_ARGS) 2>&1 | tee $$log; \
+	  [ $${PIPESTATUS[0]} -eq 0 ] || status=1; \
+	  case "$$(tail -n 1 $$log)" in \
+	    "SIGNOFF PASS"*|"SIGNOFF OPEN"*|"SIGNOFF PARTIAL"*) ;; \
+	    *) echo "make test: $$config ended without a passing verdict" >&2; status=1 ;; \
+	  esac; \
+	done; \
+	echo; echo "---- signoff/pending"; cat signoff/pending || status=1; \
+	exit $$status
+
+# ---- cell benches (outside CI) ---------------------------------------------------------------
+
+# Plain ngspice runs from benches/cells, whose .spiceinit loads the kit's device models.
+cells: $(CELL_BENCHES:%=build/cells/%.log)
+
+build/cells/%.log: benches/cells/%.sp benches/cells/.spiceinit $(NETLISTS)
+	@mkdir -p build/cells
+	@echo "ngspice -b benches/cells/$*.sp > $@"
+	@cd benches/cells && ngspice -b $*.sp > ../../$@.tmp 2>&1; rc=$$?; \
+	if [ $$rc -ne 0 ] || grep -Eq '^Error|Error:|Simulation interrupted|aborted' ../../$@.tmp; then \
+	  tail -n 20 ../../$@.tmp; echo "make cells: $* failed, log in $@.tmp" >&2; exit 1; \
+	fi
+	@mv $@.tmp $@
+
+# ---- clean -----------------------------------------------------------------------------------
+
+clean:
+	rm -rf build

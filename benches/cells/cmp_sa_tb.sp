@@ -1,16 +1,20 @@
-* cmp_sa bench: decision delay for +-1 mV at input common mode 0.3, 0.4 and 0.5 V, a DC offset
+* cmp_sa cell bench
+* ==============================================================================================
+* cmp_sa_tb.sp  decision delay, offset and idle current of cmp_sa
+* ==============================================================================================
+* Decision delay for +-1 mV at input common mode 0.3, 0.4 and 0.5 V, a DC offset
 * search by a staircase of the input (0.25 mV steps, one decision a step), the input capacitance
 * with clk idle low and high, and the supply current with clk idle.
 * Inputs: the sixth limiter stage stands as 10 kohm and 10 fF per side; clk 2 MHz, 2 ns edges,
 * through a kit sg13g2_inv_1; q loaded by 5 fF (the adc_bridge loads nothing).
 * models begin
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
 .temp 27
 .param vdd=1.2
 * models end
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include ../../build/xschem/cmp_sa.spice
 .options method=gear reltol=1e-4
 

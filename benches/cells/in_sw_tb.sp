@@ -1,13 +1,17 @@
-* in_sw bench: on-resistance of each transmission gate at 0.3/0.4/0.5 V, then the settling of
+* in_sw cell bench
+* ==============================================================================================
+* in_sw_tb.sp  on-resistance and settling of in_sw
+* ==============================================================================================
+* On-resistance of each transmission gate at 0.3/0.4/0.5 V, then the settling of
 * ip-in when cal toggles, with 1 kohm source resistors and the first stage's PMOS pair as load.
 * Corner set by the model lines below.
 * models begin
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
 .temp 27
 .param vdd=1.2
 * models end
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include ../../build/xschem/in_sw.spice
 .param vin=0.4 calv=0 tr=0
 Vdd vdd 0 {vdd}

@@ -1,12 +1,16 @@
-* lim_bias bench: each output into a real diode load, currents at vdd 1.08 and 1.32 V, spread,
+* lim_bias cell bench
+* ==============================================================================================
+* lim_bias_tb.sp  output currents, spread and power-down of lim_bias
+* ==============================================================================================
+* Each output into a real diode load, currents at vdd 1.08 and 1.32 V, spread,
 * supply current, and every current with pd = 1. Corner set by the model lines below.
 * models begin
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
 .temp 27
 .param vdd=1.2
 * models end
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include ../../build/xschem/lim_bias.spice
 .param pdv=0
 Vdd vdd 0 {vdd}

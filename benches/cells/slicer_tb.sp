@@ -1,17 +1,21 @@
-* slicer bench: duty error at 2 MHz for a limiting-like input (+-0.2 V differential trapezoid,
+* slicer cell bench
+* ==============================================================================================
+* slicer_tb.sp  duty error, current and input load of slicer
+* ==============================================================================================
+* Duty error at 2 MHz for a limiting-like input (+-0.2 V differential trapezoid,
 * 10 ns edges, exactly 50 % duty) at input common mode 0.28, 0.4 and 0.5 V through 10 kohm and
 * 10 fF per side (the sixth stage's output); supply current; dout with pd = 1; input capacitance
 * of ip (small-signal, 10 MHz) on a second copy with ip - in = +0.2, -0.2 and 0 V.
 * ib: 2.5 uA current source with 10 Mohm beside it; pd through a kit sg13g2_buf_1 on vdd;
 * dout loaded by a kit sg13g2_inv_1 and 10 fF.
 * models begin
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
 .temp 27
 .param vdd=1.2
 * models end
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include ../../build/xschem/slicer.spice
 .options method=gear reltol=1e-4
 
