@@ -5,6 +5,7 @@
 set -uo pipefail
 
 hot_temp=85
+repeat_max_uv=5
 root=$PWD
 deck=benches/drift.sp
 
@@ -120,11 +121,17 @@ offset_cal=$(figure offset_mv "$folder/cal/post.log") || exit 1
 offset_hot=$(figure offset_mv "$folder/hot/post.log") || exit 1
 offset_again=$(figure offset_mv "$folder/again/post.log") || exit 1
 
+# The restore at the corner's temperature must give the calibration run's offset again; else
+# the runs did not share one mismatch draw, and the hot figure belongs to no sample.
+repeat=$(awk -v a="$offset_again" -v c="$offset_cal" 'BEGIN { printf "%.4g", 1e3 * (a - c) }')
+awk -v r="$repeat" -v m="$repeat_max_uv" 'BEGIN { exit !(r <= m && r >= -m) }' \
+    || fail "the restore at $cal_temp C gave ${offset_again} mV, the calibration ${offset_cal} mV"
+
 # ---- figures -----------------------------------------------------------------------------------
 
 echo "code = $code"
 echo "offset_cal_mv = $offset_cal"
 echo "offset_again_mv = $offset_again"
-awk -v a="$offset_again" -v c="$offset_cal" 'BEGIN { printf "repeat_uv = %.4g\n", 1e3 * (a - c) }'
+echo "repeat_uv = $repeat"
 awk -v h="$offset_hot" -v c="$offset_cal" 'BEGIN { printf "drift_mv = %.6g\n", h - c }'
 echo "offset_mv = $offset_hot"
