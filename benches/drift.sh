@@ -94,14 +94,7 @@ run() {
         || { cat "$dir/post.log" >&2; fail "whole_post.py failed on run $name"; }
 }
 
-# figure NAME FILE: the number printed as "NAME = number" in FILE
-figure() {
-    local value
-    value=$(sed -n -E "s/^[[:space:]]*$1[[:space:]]*=[[:space:]]*([-+0-9.eE]+)[[:space:]]*$/\1/p" \
-        "$2" 2> /dev/null | tail -n 1)
-    [ -n "$value" ] || fail "no figure $1 in $2"
-    echo "$value"
-}
+source benches/figure.sh
 
 # ---- calibrate cold, restore hot, restore cold -------------------------------------------------
 

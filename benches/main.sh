@@ -34,14 +34,7 @@ status=$?
 
 # ---- figures -----------------------------------------------------------------------------------
 
-# figure NAME FILE: the number printed as "NAME = number" in FILE, or a failure
-figure() {
-    local value
-    value=$(sed -n -E "s/^[[:space:]]*$1[[:space:]]*=[[:space:]]*([-+0-9.eE]+)[[:space:]]*$/\1/p" \
-        "$2" 2> /dev/null | tail -n 1)
-    [ -n "$value" ] || fail "no figure $1 in $2"
-    echo "$value"
-}
+source benches/figure.sh
 
 code=$(figure code "$run_dir/run.log") || exit 1
 offset=$(figure offset_mv "$run_dir/post.log") || exit 1

@@ -17,8 +17,9 @@ with the test or run in this project that shows it, and its status on the curren
 Status words have fixed meanings. *Covered* means that the named test or run exists and passes in
 CI. *Measured* means that the run exists and is in CI, but its row is still missed at some corner
 and stands on signoff/pending with its best figure. *Later* means that the part which carries the
-fix is not built yet; its row or part stands on signoff/pending. Every figure quoted comes from the
-schematic (no block is drawn yet).
+fix is not built yet; its row or part stands on signoff/pending. Every figure quoted comes from
+the CI run of this landing (`signoff run signoff/siatrim.toml`, recorded in the README) on the
+schematic, since no block is drawn yet.
 
 2 First review of the plan
 ==========================
@@ -69,7 +70,7 @@ findings and their coverage are these.
      - Drift needs a second temperature
      - restore mode (load, code_in) in sar_cal
      - whole_restore case (done within 2 us, code held); drift bench
-     - STATUS_R6
+     - Covered for restore; drift stretch row missed (-1.37 mV, sample 4)
    * - R7
      - model_duty compares two dies
      - per-sample comparison from the transistor transient

@@ -1,23 +1,6 @@
-// sar_cal: power-up offset search of the Siatrim limiting amplifier.
-//
-// Off (en = 0 or rst_n = 0): every flop is cleared at once, without a clock:
-//   code = 0, done = 0, cal = 0, calb = 1, cmp_clk = 0, pd = 1.
-// en rises: a two-flop synchroniser; on the rising clk edge at which it reports en
-// high (edge E2), pd falls and load is sampled.
-//   Restore (load = 1): code = code_in at E2, cal stays 0, done at E3. No comparator clock.
-//   Calibrate (load = 0): cal = 1 from E2; E3 and E4 let bias and chain settle; the trial
-//   code 1000000 is set at E4. Each decision cycle: the code is set on a rising edge,
-//   cmp_clk rises at the following falling edge and falls at the next rising edge, where
-//   cmp (held by the comparator's latch) is read. cmp = 1: op above on, the trial bit is
-//   too large and is cleared; cmp = 0: it is kept. Bits 6..0 are read at E5..E11; the
-//   trial code of bit 0 is compared four more times (E12..E15) and bit 0 is decided by
-//   the majority of those five comparisons at E15, where done rises, cal falls and the
-//   comparator clock stops. From en rising to done: 15 clk cycles at most (7.5 us).
-// If clk stops, everything holds. A new rising en after off starts over.
-//
-// cmp_clk = p ^ n with p on rising and n on falling edges: only one of them changes at
-// any clock edge, so the XOR cannot glitch, and it is high only in the low (second) half
-// of a decision cycle.
+// =============================================================================================
+// sar_cal.sv  power-up offset search of the limiting amplifier
+// =============================================================================================
 
 `timescale 1ns/1ps
 
@@ -36,7 +19,7 @@ module sar_cal (
     output logic       pd
 );
 
-  // Off condition, used as the asynchronous clear of every flop.
+  // en = 0 or rst_n = 0 clears every flop at once, without a clock, and raises pd.
   logic on_n;
   assign on_n = en & rst_n;
 
@@ -52,12 +35,14 @@ module sar_cal (
     end
   end
 
-  logic start;                 // true before the edge at which en_s2 rises (E2)
+  logic start;                 // true before the edge E2 at which en_s2 rises
   assign start = en_s1 & ~en_s2;
 
-  // Search state.
-  //   step 0: E3 edge next (settle 1; restore: done)
-  //   step 1: E4 edge next (settle 2, set trial 1000000)
+  // Search state. The MSB's trial code is set two edges after the synchronised enable, so that
+  // bias, chain and the DAC settle; bits 6..0 follow, a code set on a rising edge and compared
+  // on the next falling edge. The bit-0 trial is compared five times and decided by majority.
+  //   step 0: edge E2 + 1 next (settle 1; restore: done)
+  //   step 1: edge E2 + 2 next (settle 2, set trial 1000000)
   //   step 2..8: read bit 8-step
   //   step 9..11: repeats of bit 0
   //   step 12: last repeat, majority, done
@@ -92,7 +77,7 @@ module sar_cal (
             run  <= 1'b1;
           end
           4'd2, 4'd3, 4'd4, 4'd5, 4'd6, 4'd7: begin // bits 6..1
-            // bit under test is 8 - step; next trial bit is 7 - step
+            // cmp = 1 reads op above on: the trial bit is too large and is cleared.
             code[3'd6 - 3'(step - 4'd2)] <= ~cmp;
             code[3'd5 - 3'(step - 4'd2)] <= 1'b1;
           end
@@ -111,6 +96,7 @@ module sar_cal (
   end
 
   // Comparator clock: high from the falling edge after a code is set to the next rising edge.
+  // p changes only on rising and n only on falling edges, so their XOR cannot glitch.
   always_ff @(posedge clk or negedge on_n) begin
     if (!on_n) p <= 1'b0;
     else       p <= n;

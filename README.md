@@ -58,49 +58,61 @@ The supply range is 1.08 to 1.32 V and the temperature range 0 to 85 C.
 
 ## 2. Results
 
-The following table gives every row of the specification with its limit and the figure of the
-latest CI run. Every transistor figure comes from the schematic with estimated wire loads, since no
-layout has been drawn yet. A row that lists several corners gives its worst figure, and a row with samples
-is run on that many fixed mismatch seeds at each corner.
+Every figure below comes from one run of `make test` (the CI job: `signoff run
+signoff/siatrim.toml`) on a clean clone of this landing, on the schematic with estimated wire
+loads, since no layout has been drawn yet. A row over several corners gives its worst figure with
+the corner (and the mismatch sample) where it occurs, and the margin to the limit. A row with
+samples is run on that many fixed mismatch seeds (1 to N) at each of its corners.
 
-| row | limit | figure | corners | run | source |
+| row | limit | worst figure | where | margin | status |
 |---|---|---|---|---|---|
-| gain | at least 40 dB | | all five | | schematic |
-| bandwidth | at least 25 MHz | | all five | | schematic |
-| headroom | at least 0 mV | | all five | | schematic |
-| trim_span | at least 10 mV | | all five | | schematic |
-| trim_step | at most 0.25 mV | | all five | | schematic |
-| residual_offset | -0.4 to 0.4 mV | | all five, 6 samples | | schematic |
-| cal_time | at most 10 us | | all five, 6 samples | | schematic |
-| duty | 46 to 54 % | | all five, 6 samples | | schematic |
-| function_tt | 100 % | | tt_27C_1v20, 6 samples | | schematic |
-| function_all | 100 % | | all five, 6 samples | | schematic |
-| power | at most 260 uW | | tt_27C_1v20 | | schematic |
-| model_duty | at most 1.5 pp | | all five, 2 samples | | model against schematic |
-| logic_bench | 0 failures | | none (logic alone) | | RTL and model |
-| logic_reset | 0 unknown bits | | none (logic alone) | | RTL |
-| flow_setup | at least 0 ns | | slow and fast of the flow | | routed logic |
-| flow_hold | at least 0 ns | | slow and fast of the flow | | routed logic |
-| flow_routing | 0 violations | | none (routed logic) | | routed logic |
-| noise (stretch) | at most 30 nV/rtHz | | tt_27C_1v20 | | schematic |
-| drift_85C (stretch) | -0.8 to 0.8 mV | | tt_27C_1v20, 4 samples | | schematic |
+| gain | at least 40 dB | 42.36 dB | ff_85C_1v32 | 2.36 dB | met |
+| bandwidth | at least 25 MHz | 28.40 MHz | ss_85C_1v08 | 3.40 MHz | met |
+| headroom | at least 0 mV | 17.8 mV | ss_0C_1v08, stage-1 tail | 17.8 mV | met |
+| trim_span | at least 10 mV | 13.35 mV | ff_0C_1v32 | 3.35 mV | met |
+| trim_step | at most 0.25 mV | 0.341 mV | ff_85C_1v32 (0.278 mV at ss_85C_1v08) | -0.091 mV | missed, pending |
+| residual_offset | -0.4 to 0.4 mV | 0.227 mV | ff_85C_1v32, sample 2 | 0.173 mV | met |
+| cal_time | at most 10 us | 7.38 us | every corner and sample | 2.62 us | met |
+| duty | 46 to 54 % | 48.61 % | ff_85C_1v32, sample 2 | 2.61 pp | met |
+| function_tt | 100 % | 100 % | tt_27C_1v20, 6 samples | | met |
+| function_all | 100 % | 100 % | all five corners, 6 samples | | met |
+| power | at most 260 uW | 156.1 uW | tt_27C_1v20 | 103.9 uW | met |
+| model_duty | at most 1.5 pp | | | | not built, pending |
+| logic_bench | 0 failures | | | | not built, pending |
+| logic_reset | 0 unknown bits | | | | not built, pending |
+| flow_setup | at least 0 ns | | | | not built, pending |
+| flow_hold | at least 0 ns | | | | not built, pending |
+| flow_routing | 0 violations | | | | not built, pending |
+| noise (stretch) | at most 30 nV/rtHz | 24.2 nV/rtHz | tt_27C_1v20 | 5.8 nV/rtHz | met |
+| drift_85C (stretch) | -0.8 to 0.8 mV | -1.37 mV | tt_27C_1v20, sample 4 (code 90) | -0.57 mV | missed, listed |
 
 The five corners are tt_27C_1v20, ss_0C_1v08, ss_85C_1v08, ff_0C_1v32 and ff_85C_1v32. The
-stretch rows are printed and gate nothing.
+stretch rows are printed and gate nothing. At the other corners than the worst, the trim step is
+0.234 mV (tt), 0.220 mV (ss_0C_1v08) and 0.213 mV (ff_0C_1v32). The first-cut DAC's unit current
+is 1.23 to 1.59 times ib/128, since it follows the units' drain voltage, and the step grows with
+it; the segmented DAC with long units replaces it. The drift row shows that a large trim code does
+not follow temperature (doc/notes/drift-trim-does-not-track-temperature.md).
 
 The project adds rows of its own for the modes that the specification's rows leave out. Their
-bounds are the project's, and they hold at typical for now.
+bounds are the project's, and they are held at typical.
 
-| row | limit | figure | corners | run | source |
-|---|---|---|---|---|---|
-| pulse_offset | -0.4 to 0.4 mV | | tt_27C_1v20 | | schematic |
-| pulse_cal_time | at most 10 us | | tt_27C_1v20 | | schematic |
-| off_dout | at most 120 mV | | tt_27C_1v20 | | schematic |
-| off_current | at most 1000 nA | | tt_27C_1v20 | | schematic |
-| restore_time | at most 2 us | | tt_27C_1v20 | | schematic |
-| restore_code | 0 codes | | tt_27C_1v20 | | schematic |
+| row | limit | figure | where | status |
+|---|---|---|---|---|
+| pulse_offset | -0.4 to 0.4 mV | 0.040 mV | tt_27C_1v20 | met |
+| pulse_cal_time | at most 10 us | 7.33 us from the rising en after the pulse | tt_27C_1v20 | met |
+| off_dout | at most 120 mV | 0.0001 mV | tt_27C_1v20 | met |
+| off_current | at most 1000 nA | 52.6 nA | tt_27C_1v20 | met |
+| restore_time | at most 2 us | 1.38 us | tt_27C_1v20 | met |
+| restore_code | 0 codes | 0 (code 83 restored and held) | tt_27C_1v20 | met |
 
-Rows not yet met and parts not yet built are listed in signoff/pending.
+The planted chain fault (tests/faults/lim_stage-bleed-width.patch, the bleed devices of stages 2
+to 6 drawn at the reference's width) is caught by the gain row. Rows not yet met and parts not
+yet built are listed in signoff/pending, which CI prints.
+
+Run times on this machine (8 cores) are the following. One whole-circuit transient of 18.2 us
+(calibration, four tone periods, the offset ramp up and down) takes 42 to 48 s on one thread at
+any corner. The drift bench takes about 2 min 20 s a sample (three such transients). The CI job
+took 448 s from a clean clone with an empty HOME, of which `signoff run` took about 441 s.
 
 ## 3. Use
 
