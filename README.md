@@ -112,7 +112,8 @@ yet built are listed in signoff/pending, which CI prints.
 Run times on this machine (8 cores) are the following. One whole-circuit transient of 18.2 us
 (calibration, four tone periods, the offset ramp up and down) takes 42 to 48 s on one thread at
 any corner. The drift bench takes about 2 min 20 s a sample (three such transients). The CI job
-took 448 s from a clean clone with an empty HOME, of which `signoff run` took about 441 s.
+took 448 s and 478 s in two runs from a clean clone with an empty HOME, of which `signoff run`
+took 441 s and 471 s; both gave the same figures.
 
 ## 3. Use
 
