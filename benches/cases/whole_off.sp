@@ -39,7 +39,7 @@ set noaskquit
 save done dout i(vdd)
 tran 2n $&tw2 0 10n
 
-* a calibration must have ended before en fell
+* a calibration must have ended before en fell: dout_mv uses tdone, so a run without done fails
 meas tran tdone when v(done)=$&vh rise=1
 
 * off window: the IP's own supply pin; the reference current, sunk to vss while off, is the
@@ -48,7 +48,7 @@ meas tran tdone when v(done)=$&vh rise=1
 let dabs = abs(v(dout))
 meas tran dmax max dabs from=$&tw1 to=$&tw2
 meas tran ioff avg i(vdd) from=$&tw1 to=$&tw2
-let dout_mv = dmax * 1e3
+let dout_mv = dmax * 1e3 + 0 * tdone
 let i_off_na = -ioff * 1e9
 print dout_mv i_off_na
 .endc
