@@ -12,12 +12,12 @@ C {opin.sym} -400 160 0 0 {name=p_op lab=op}
 C {opin.sym} -400 200 0 0 {name=p_on lab=on}
 C {iopin.sym} -400 240 0 0 {name=p_ibp lab=ibp}
 C {iopin.sym} -400 280 0 0 {name=p_ibn lab=ibn}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -150 0 0 {name=MR w=2u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -150 0 0 {name=MR w=4u l=1u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -120 0 1 {name=l_MRd sig_type=std_logic lab=ibp}
 C {lab_pin.sym} -20 -150 0 0 {name=l_MRg sig_type=std_logic lab=ibp}
 C {lab_pin.sym} 20 -180 0 1 {name=l_MRs sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 -150 0 1 {name=l_MRb sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 250 -150 0 0 {name=MT w=8u l=1u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 250 -150 0 0 {name=MT w=20u l=1u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 270 -120 0 1 {name=l_MTd sig_type=std_logic lab=cs}
 C {lab_pin.sym} 230 -150 0 0 {name=l_MTg sig_type=std_logic lab=ibp}
 C {lab_pin.sym} 270 -180 0 1 {name=l_MTs sig_type=std_logic lab=vdd}
@@ -47,24 +47,24 @@ C {lab_pin.sym} 20 220 0 1 {name=l_MNRd sig_type=std_logic lab=ibn}
 C {lab_pin.sym} -20 250 0 0 {name=l_MNRg sig_type=std_logic lab=ibn}
 C {lab_pin.sym} 20 280 0 1 {name=l_MNRs sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 250 0 1 {name=l_MNRb sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 250 0 0 {name=MB1 w=2.4u l=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 250 0 0 {name=MB1 w=3u l=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 220 0 1 {name=l_MB1d sig_type=std_logic lab=on}
 C {lab_pin.sym} 980 250 0 0 {name=l_MB1g sig_type=std_logic lab=ibn}
 C {lab_pin.sym} 1020 280 0 1 {name=l_MB1s sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1020 250 0 1 {name=l_MB1b sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1250 250 0 0 {name=MB2 w=2.4u l=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1250 250 0 0 {name=MB2 w=3u l=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1270 220 0 1 {name=l_MB2d sig_type=std_logic lab=op}
 C {lab_pin.sym} 1230 250 0 0 {name=l_MB2g sig_type=std_logic lab=ibn}
 C {lab_pin.sym} 1270 280 0 1 {name=l_MB2s sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1270 250 0 1 {name=l_MB2b sig_type=std_logic lab=vss}
-T {lim_stage: limiter stage 2 to 6. PMOS pair (n-well on its common source), PMOS diode loads (each on its own n-well at its source, so no body effect lifts the output common mode), NMOS bleed that takes 3.0 uA of the 5 uA per side from the load.} -400 -300 0 0 0.25 0.25 {}
-T {Gain = gm(pair)/gm(load), a ratio of same-type devices in weak inversion: 7.4 dB at 2.0 uA per load. 10 uA from vdd plus the two 2.5 uA references.} -400 -270 0 0 0.25 0.25 {}
-T {tail reference: one 2u/1u finger of the tail at ibp = 2.5 uA} -60 -100 0 0 0.16 0.16 {}
-T {tail: four fingers of the reference, 10 uA; L = 1u for output resistance, Vsd,sat near 0.1 V} 190 -100 0 0 0.16 0.16 {}
-T {pair: 5 uA, gm near 100 uS in weak inversion keeps Vsg and so the tail's headroom at 1.08 V} 440 50 0 0 0.16 0.16 {}
+T {lim_stage: limiter stage 2 to 6. PMOS pair (n-well on its common source), PMOS diode loads (each on its own n-well at its source, so no body effect lifts the output common mode), NMOS bleed that takes 3.75 uA of the 6.25 uA per side from the load.} -400 -300 0 0 0.25 0.25 {}
+T {Gain = gm(pair)/gm(load), a ratio of same-type devices in weak inversion: near 7.4 dB at 2.5 uA per load. 12.5 uA from vdd plus the two 2.5 uA references.} -400 -270 0 0 0.25 0.25 {}
+T {tail reference: two 2u/1u fingers of the tail at ibp = 2.5 uA} -60 -100 0 0 0.16 0.16 {}
+T {tail: 5 x the reference, 12.5 uA for 30 MHz at ss_85C_1v08; wide for headroom at ss_0C_1v08; L = 1u for output resistance} 190 -100 0 0 0.16 0.16 {}
+T {pair: 6.25 uA, gm near 120 uS in weak inversion keeps Vsg and so the tail's headroom at 1.08 V} 440 50 0 0 0.16 0.16 {}
 T {pair: matched to M1} 690 50 0 0 0.16 0.16 {}
-T {load: 2.0 uA, gm = gm(pair)/2.37; wide for a low Vsg (output common mode near 0.38 V at tt)} 440 300 0 0 0.16 0.16 {}
+T {load: 2.5 uA, gm = gm(pair)/2.4; wide for a low Vsg (output common mode near 0.38 V at tt)} 440 300 0 0 0.16 0.16 {}
 T {load: matched to ML1} 690 300 0 0 0.16 0.16 {}
 T {bleed reference at ibn = 2.5 uA; long for matching and output resistance} -60 300 0 0 0.16 0.16 {}
-T {bleed: 3.0 uA (1.2 x the reference) out of the 5 uA, sets the gain} 940 300 0 0 0.16 0.16 {}
+T {bleed: 3.75 uA (1.5 x the reference) out of the 6.25 uA, sets the gain} 940 300 0 0 0.16 0.16 {}
 T {bleed: matched to MB1} 1190 300 0 0 0.16 0.16 {}

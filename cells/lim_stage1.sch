@@ -12,12 +12,12 @@ C {opin.sym} -400 160 0 0 {name=p_op lab=op}
 C {opin.sym} -400 200 0 0 {name=p_on lab=on}
 C {iopin.sym} -400 240 0 0 {name=p_ibp lab=ibp}
 C {iopin.sym} -400 280 0 0 {name=p_ibn lab=ibn}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -150 0 0 {name=MR w=2u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -150 0 0 {name=MR w=4u l=1u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -120 0 1 {name=l_MRd sig_type=std_logic lab=ibp}
 C {lab_pin.sym} -20 -150 0 0 {name=l_MRg sig_type=std_logic lab=ibp}
 C {lab_pin.sym} 20 -180 0 1 {name=l_MRs sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 -150 0 1 {name=l_MRb sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 250 -150 0 0 {name=MT w=16u l=1u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 250 -150 0 0 {name=MT w=32u l=1u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 270 -120 0 1 {name=l_MTd sig_type=std_logic lab=cs}
 C {lab_pin.sym} 230 -150 0 0 {name=l_MTg sig_type=std_logic lab=ibp}
 C {lab_pin.sym} 270 -180 0 1 {name=l_MTs sig_type=std_logic lab=vdd}
@@ -59,8 +59,8 @@ C {lab_pin.sym} 1270 280 0 1 {name=l_MB2s sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1270 250 0 1 {name=l_MB2b sig_type=std_logic lab=vss}
 T {lim_stage1: first limiter stage, twice the current of a later stage and the trim DAC on its outputs. PMOS pair (n-well on its common source), PMOS diode loads (each on its own n-well at its source, so no body effect lifts the output common mode), NMOS bleed that takes 4.75 uA of the 10 uA per side (the trim DAC takes its 1.25 uA mean per side out of the bleed) from the load.} -400 -300 0 0 0.25 0.25 {}
 T {Gain = gm(pair)/gm(load), a ratio of same-type devices in weak inversion: 7.4 dB at 4.0 uA per load. 20 uA from vdd plus the two 2.5 uA references.} -400 -270 0 0 0.25 0.25 {}
-T {tail reference: one 2u/1u finger of the tail at ibp = 2.5 uA} -60 -100 0 0 0.16 0.16 {}
-T {tail: eight fingers of the reference, 20 uA; L = 1u for output resistance, Vsd,sat near 0.1 V} 190 -100 0 0 0.16 0.16 {}
+T {tail reference: two 2u/1u fingers of the tail at ibp = 2.5 uA} -60 -100 0 0 0.16 0.16 {}
+T {tail: 8 x the reference, 20 uA; wide so its Vsd,sat leaves headroom at ss_0C_1v08 with the input common mode at vcm; L = 1u for output resistance} 190 -100 0 0 0.16 0.16 {}
 T {pair: 10 uA, gm1 near 200 uS (it sets the trim step 2 Iu/gm1) in weak inversion keeps Vsg and so the tail's headroom at 1.08 V} 440 50 0 0 0.16 0.16 {}
 T {pair: matched to M1} 690 50 0 0 0.16 0.16 {}
 T {load: 4.0 uA, gm = gm(pair)/2.37; wide for a low Vsg (output common mode near 0.38 V at tt)} 440 300 0 0 0.16 0.16 {}
