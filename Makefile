@@ -18,7 +18,7 @@ $(error PDK_ROOT must name the install of the kit, with ihp-sg13g2 in it (PDK_RO
 endif
 endif
 
-.PHONY: all netlists rtl run test cells clean
+.PHONY: all netlists rtl run test cells crossings clean
 all: netlists rtl
 
 # ---- build -----------------------------------------------------------------------------------
@@ -82,6 +82,12 @@ build/cells/%.log: benches/cells/%.sp benches/cells/.spiceinit $(NETLISTS)
 	  tail -n 20 ../../$@.tmp; echo "make cells: $* failed, log in $@.tmp" >&2; exit 1; \
 	fi
 	@mv $@.tmp $@
+
+# ---- crossing corners (outside CI) ------------------------------------------------------------
+
+# Each block's shortest bench at the crossing corners; writes doc/crossings.md.
+crossings: all
+	python3 benches/crossings/run.py -j 2
 
 # ---- clean -----------------------------------------------------------------------------------
 

@@ -12,12 +12,12 @@
 * As in the whole bench: a restore is done within 2 us, so the restore runs keep the same
 * timeline and hold the code under the running clock until tstop.
 .param ten   = 0.225u
-.param tdc   = 7.8u
-.param tstop = 7.9u
-.param t1    = 8.215u
-.param t2    = 10.215u
-.param t3    = 14.225u
-.param t4    = 18.225u
+.param tdc   = 8.3u
+.param tstop = 8.4u
+.param t1    = 8.715u
+.param t2    = 10.715u
+.param t3    = 14.725u
+.param t4    = 18.725u
 .param atone = 5m
 .param ftone = 2e6
 .param vdc   = 2m

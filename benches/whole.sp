@@ -10,16 +10,16 @@
 * the input 10 ns before each of them, the chain's delay. A 2 mV level rides on the tone through
 * calibration, so that a leak through in_sw would show as residual offset.
 .param ten   = 0.225u
-.param tdc   = 7.8u
-.param tstop = 7.9u
-.param t1    = 8.215u
-.param t2    = 10.215u
-.param t3    = 14.225u
-.param t4    = 18.225u
+.param tdc   = 8.3u
+.param tstop = 8.4u
+.param t1    = 8.715u
+.param t2    = 10.715u
+.param t3    = 12.725u
+.param t4    = 14.725u
 .param atone = 5m
 .param ftone = 2e6
 .param vdc   = 2m
-.param vramp = 2m
+.param vramp = 1m
 .csparam t1 = {t1}
 .csparam t2 = {t2}
 .csparam t3 = {t3}

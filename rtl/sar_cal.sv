@@ -12,9 +12,11 @@ module sar_cal (
     input  logic       load,
     input  logic [6:0] code_in,
     output logic [6:0] code,
+    output logic [6:0] therm,
     output logic       cal,
     output logic       calb,
     output logic       cmp_clk,
+    output logic       kick,
     output logic       done,
     output logic       pd
 );
@@ -23,7 +25,7 @@ module sar_cal (
   logic on_n;
   assign on_n = en & rst_n;
 
-  // en synchroniser.
+  // ---- enable synchroniser ------------------------------------------------------------------
   logic en_s1, en_s2;
   always_ff @(posedge clk or negedge on_n) begin
     if (!on_n) begin
@@ -35,27 +37,22 @@ module sar_cal (
     end
   end
 
-  logic start;                 // true before the edge E2 at which en_s2 rises
+  logic start;                 // true before the edge at which en_s2 rises and pd falls
   assign start = en_s1 & ~en_s2;
 
-  // Search state. The MSB's trial code is set two edges after the synchronised enable, so that
-  // bias, chain and the DAC settle; bits 6..0 follow, a code set on a rising edge and compared
-  // on the next falling edge. The bit-0 trial is compared five times and decided by majority.
-  //   step 0: edge E2 + 1 next (settle 1; restore: done)
-  //   step 1: edge E2 + 2 next (settle 2, set trial 1000000)
-  //   step 2..8: read bit 8-step
-  //   step 9..11: repeats of bit 0
-  //   step 12: last repeat, majority, done
+  // ---- search ---------------------------------------------------------------------------
+  // A code is set on a rising edge and compared on the next falling edge.
   logic [3:0] step;
-  logic [2:0] ones;            // comparisons of bit 0 that said cmp = 1
-  logic       restore;         // load sampled at E2
-  logic       run;             // comparator clock enabled (posedge flop)
+  logic [2:0] ones;            // bit-0 comparisons that said cmp = 1
+  logic       restore;
+  logic       run;             // comparator clock enabled
   logic       p, n;            // the two halves of cmp_clk
 
   always_ff @(posedge clk or negedge on_n) begin
     if (!on_n) begin
       code    <= 7'd0;
       cal     <= 1'b0;
+      kick    <= 1'b0;
       done    <= 1'b0;
       step    <= 4'd0;
       ones    <= 3'd0;
@@ -64,26 +61,36 @@ module sar_cal (
     end else if (start) begin
       restore <= load;
       cal     <= ~load;
+      kick    <= 1'b1;         // the DAC's gate node charges fast for one cycle as pd falls
       if (load) code <= code_in;
     end else if (en_s2 && !done) begin
+      kick <= 1'b0;
       if (restore) begin
         done <= 1'b1;
       end else begin
         step <= step + 4'd1;
         case (step)
-          4'd0: ;                                   // settle
-          4'd1: begin                               // settle, first trial
+          // settle
+          4'd0: ;
+
+          // MSB's trial code; its first decision is a comparator cycle that is not read,
+          // so the first decision that counts follows a full reset of the latch
+          4'd1: begin
             code <= 7'b1000000;
             run  <= 1'b1;
           end
-          4'd2, 4'd3, 4'd4, 4'd5, 4'd6, 4'd7: begin // bits 6..1
-            // cmp = 1 reads op above on: the trial bit is too large and is cleared.
-            code[3'd6 - 3'(step - 4'd2)] <= ~cmp;
-            code[3'd5 - 3'(step - 4'd2)] <= 1'b1;
+          4'd2: ;
+
+          // bits 6..1: cmp = 1 reads op above on, so the trial bit is too large and is cleared
+          4'd3, 4'd4, 4'd5, 4'd6, 4'd7, 4'd8: begin
+            code[3'd6 - 3'(step - 4'd3)] <= ~cmp;
+            code[3'd5 - 3'(step - 4'd3)] <= 1'b1;
           end
-          4'd8: ones <= {2'b00, cmp};               // bit 0, first of five
-          4'd9, 4'd10, 4'd11: ones <= ones + {2'b00, cmp};
-          4'd12: begin                              // bit 0, fifth: majority
+
+          // bit 0 compared five times, kept by majority
+          4'd9: ones <= {2'b00, cmp};
+          4'd10, 4'd11, 4'd12: ones <= ones + {2'b00, cmp};
+          4'd13: begin
             code[0] <= ((ones + {2'b00, cmp}) < 3'd3);
             done    <= 1'b1;
             cal     <= 1'b0;
@@ -95,8 +102,9 @@ module sar_cal (
     end
   end
 
-  // Comparator clock: high from the falling edge after a code is set to the next rising edge.
-  // p changes only on rising and n only on falling edges, so their XOR cannot glitch.
+  // ---- comparator clock -----------------------------------------------------------------
+  // High from the falling edge after a code is set to the next rising edge. p changes only on
+  // rising and n only on falling edges, so their XOR cannot glitch.
   always_ff @(posedge clk or negedge on_n) begin
     if (!on_n) p <= 1'b0;
     else       p <= n;
@@ -110,5 +118,12 @@ module sar_cal (
   assign cmp_clk = p ^ n;
   assign calb    = ~cal;
   assign pd      = ~en_s2;
+
+  // ---- trim DAC lines -------------------------------------------------------------------
+  // code[6:4] steers seven equal elements: therm[k] is set when code[6:4] exceeds k.
+  logic [2:0] top;
+  assign top   = code[6:4];
+  assign therm = {top > 3'd6, top > 3'd5, top > 3'd4, top > 3'd3, top > 3'd2, top > 3'd1,
+                  top > 3'd0};
 
 endmodule

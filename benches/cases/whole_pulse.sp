@@ -11,16 +11,16 @@
 .param ten   = 0.225u
 .param toff  = 3.675u
 .param ton   = 3.775u
-.param tdc   = 11.3u
-.param tstop = 11.4u
-.param t1    = 11.715u
-.param t2    = 13.715u
-.param t3    = 17.725u
-.param t4    = 21.725u
+.param tdc   = 11.8u
+.param tstop = 11.9u
+.param t1    = 12.215u
+.param t2    = 14.215u
+.param t3    = 16.225u
+.param t4    = 18.225u
 .param atone = 5m
 .param ftone = 2e6
 .param vdc   = 2m
-.param vramp = 2m
+.param vramp = 1m
 .csparam t1 = {t1}
 .csparam t2 = {t2}
 .csparam t3 = {t3}
