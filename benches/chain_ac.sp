@@ -1,4 +1,7 @@
-* chain_ac: small-signal gain and -3 dB bandwidth of the six stages
+* Siatrim chain small-signal bench
+* ==============================================================================================
+* chain_ac.sp  gain and bandwidth of the six stages
+* ==============================================================================================
 * lim_chain with the trim DAC at mid code (64) on op1/on1, in_sw before it (cal = 0, source
 * connected), slicer and cmp_sa on stage 6 as in the top cell, bias from lim_bias (iref 10 uA from a
 * current source with 10 Mohm beside it). Source: 1 kohm a side, common mode from vcm through a

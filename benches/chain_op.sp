@@ -1,4 +1,7 @@
-* chain_op: operating point of the six stages at zero input (trim DAC at mid code)
+* Siatrim chain operating-point bench
+* ==============================================================================================
+* chain_op.sp  headroom and stage-1 pair operating point
+* ==============================================================================================
 * Prints sat_margin_mv, the least Vds - Vdsat (PSP's own saturation voltage) over every input-pair
 * and tail device of the six stages, the device that sets it, and gm and gm/ID of the stage-1 pair,
 * from which the trim figures follow (step = 2 Iu / gm1).

@@ -1,4 +1,6 @@
-* Siatrim: lim_chain, the six DC-coupled limiter stages and their estimated wire loads.
+* ==============================================================================================
+* lim_chain.spice  six limiter stages with their estimated wire loads
+* ==============================================================================================
 * op1/on1 (stage 1 outputs) are ports for the trim DAC. Each stage is loaded by the next one; stage 6
 * by the slicer and cmp_sa at the level above. Bias: ibpK is sunk from stage K's tail reference,
 * ibnK sourced into its bleed reference (lim_bias).

@@ -1,4 +1,6 @@
-* Siatrim: estimated wire loads of the six-stage chain, included inside lim_chain.
+* ==============================================================================================
+* wireload.spice  estimated wire loads of the undrawn chain
+* ==============================================================================================
 * Each node between stages carries about 25 um of Metal2 to the next stage's pair, taken as 3 fF;
 * op1/on1 also run to the trim DAC's 16 switch drains, about 50 um more: 6 fF. A drawn chain drops
 * this file (its extraction holds its own wires).
