@@ -18,8 +18,8 @@ $(error PDK_ROOT must name the install of the kit, with ihp-sg13g2 in it (PDK_RO
 endif
 endif
 
-.PHONY: all netlists rtl run test cells crossings clean
-all: netlists rtl
+.PHONY: all netlists rtl run test cells crossings layout clean
+all: netlists rtl layout
 
 # ---- build -----------------------------------------------------------------------------------
 
@@ -88,6 +88,46 @@ build/cells/%.log: benches/cells/%.sp benches/cells/.spiceinit $(NETLISTS)
 # Each block's shortest bench at the crossing corners; writes doc/crossings.md.
 crossings: all
 	python3 benches/crossings/run.py -j 2
+
+# ---- layout ----------------------------------------------------------------------------------
+
+# The drawn chain in batch Magic, and the chain's schematic for LVS: the stage netlists under
+# lim_chain without its estimated wire loads, which the extraction replaces.
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: build/mag/lim_chain.mag build/lvs/lim_chain.spice
+
+build/mag/lim_chain.mag: layout/lim_chain.tcl
+	rm -rf build/mag
+	@mkdir -p build
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/lim_chain.tcl > build/lim_chain_magic.log 2>&1 || \
+	  { tail -n 20 build/lim_chain_magic.log; exit 1; }
+	@test -s $@ || { echo "layout: magic wrote no $@" >&2; exit 1; }
+
+build/lvs/lim_chain.spice: spice/lim_chain.spice build/xschem/lim_stage1.spice build/xschem/lim_stage.spice
+	@mkdir -p build/lvs
+	sed '/^\.include wireload\.spice/d' spice/lim_chain.spice > $@.tmp
+	@! grep -q wireload $@.tmp || { echo "layout: wire loads left in $@" >&2; exit 1; }
+	cat build/xschem/lim_stage1.spice build/xschem/lim_stage.spice >> $@.tmp
+	mv $@.tmp $@
+
+# A picture of the drawn chain for the datasheet (KLayout, from the GDS that Magic writes).
+doc/lim_chain_layout.png: build/mag/lim_chain.mag layout/lim_chain_png.py
+	@mkdir -p build/png
+	cd build/mag && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/lim_chain_gds.tcl > ../png/gds.log 2>&1
+	$(PYTHON_EXE) layout/lim_chain_png.py build/png/lim_chain.gds $@
+
+# ---- decision noise (outside CI) -------------------------------------------------------------
+
+# Each decision's input-referred noise at every corner, an estimate from .noise, into a
+# generated table under doc/.
+NOISE_CORNERS := tt_27C_1v20,ss_0C_1v08,ss_85C_1v08,ff_0C_1v32,ff_85C_1v32
+
+decision-noise: netlists
+	signoff sim signoff/siatrim.toml decision_noise --corner $(NOISE_CORNERS) \
+	  --out build/decision_noise -j 2
+	python3 benches/decision_noise_table.py build/decision_noise/spec/decision_noise \
+	  doc/decision_noise.md
 
 # ---- clean -----------------------------------------------------------------------------------
 

@@ -1,0 +1,392 @@
+# ==============================================================================================
+# lim_chain.tcl  six limiter stages drawn in batch Magic
+# ==============================================================================================
+# Run from the project root; writes build/mag/lim_chain.mag and its device cells beside it.
+#
+# Each stage is a column of tiers (bleeds, loads, pair, mirror) right of its own channel of
+# Metal4 tracks, one a net. In a row, Metal3 straps join the source and drain strips of the
+# device cells and run left to the tracks; Metal2 buses above the row carry the gates. Metal5
+# holds the supply rails and the links from one stage's outputs to the next one's inputs.
+
+# ---- grid and helpers ------------------------------------------------------------------------
+
+set track_nets  {vss ip vdd in ibp on cs op ibn}
+set track_pitch 0.8
+set unit_gap    0.5
+set ring_margin 0.6
+set ring_width  0.3
+set block_gap   1.5
+set tier_gap    1.5
+
+set shapes   [dict create]
+set devices  {}
+set track_span [dict create]
+
+proc snap {value} { return [format %.3f [expr {round($value * 200.0) / 200.0}]] }
+
+proc rect {layer x1 y1 x2 y2} {
+    global shapes
+    dict lappend shapes $layer [list [snap $x1] [snap $y1] [snap $x2] [snap $y2]]
+}
+
+proc square {layer x y half} { rect $layer [expr {$x - $half}] [expr {$y - $half}] \
+                                           [expr {$x + $half}] [expr {$y + $half}] }
+
+# A track runs only between its lowest and highest connection: long parallel Metal4 adds
+# more coupling between the outputs than the devices load them with.
+proc track_use {stage net y} {
+    global track_span
+    dict lappend track_span $stage,$net $y
+}
+
+proc track_x {stage_x net} {
+    global track_nets track_pitch
+    return [expr {$stage_x + 0.3 + [lsearch -exact $track_nets $net] * $track_pitch}]
+}
+
+# A device cell: strips k = 0..nf alternate between nets even and odd.
+proc unit {name type w l nf gate even odd} {
+    set nets {}
+    for {set k 0} {$k <= $nf} {incr k} { lappend nets [expr {$k % 2 ? $odd : $even}] }
+    return [dict create name $name type $type w $w l $l nf $nf gate $gate nets $nets]
+}
+
+proc half_width {u} {
+    return [expr {[dict get $u nf] * ([dict get $u l] + 0.38) / 2.0 + 0.15}]
+}
+
+# ---- tap ring --------------------------------------------------------------------------------
+
+# Diffusion 0.3 um wide with contacts 0.07 um inside it; the contacts stop short of the corners.
+proc ring {kind x1 y1 x2 y2} {
+    global ring_width
+    set diff [expr {$kind eq "n" ? "psd" : "nsd"}]
+    set cont [expr {$kind eq "n" ? "psc" : "nsc"}]
+    set r $ring_width
+    foreach layer [list metal1 $diff] {
+        rect $layer $x1 $y1 $x2 [expr {$y1 + $r}]
+        rect $layer $x1 [expr {$y2 - $r}] $x2 $y2
+        rect $layer $x1 $y1 [expr {$x1 + $r}] $y2
+        rect $layer [expr {$x2 - $r}] $y1 $x2 $y2
+    }
+    rect $cont [expr {$x1 + $r + 0.3}] [expr {$y1 + 0.07}] [expr {$x2 - $r - 0.3}] [expr {$y1 + $r - 0.07}]
+    rect $cont [expr {$x1 + $r + 0.3}] [expr {$y2 - $r + 0.07}] [expr {$x2 - $r - 0.3}] [expr {$y2 - 0.07}]
+    rect $cont [expr {$x1 + 0.07}] [expr {$y1 + $r + 0.3}] [expr {$x1 + $r - 0.07}] [expr {$y2 - $r - 0.3}]
+    rect $cont [expr {$x2 - $r + 0.07}] [expr {$y1 + $r + 0.3}] [expr {$x2 - 0.07}] [expr {$y2 - $r - 0.3}]
+    if {$kind eq "p"} { rect nwell [expr {$x1 - 0.4}] [expr {$y1 - 0.4}] [expr {$x2 + 0.4}] [expr {$y2 + 0.4}] }
+}
+
+# ---- tier ------------------------------------------------------------------------------------
+
+# rows: {w straps buses} each; blocks: {kind body units-of-row-0 units-of-row-1 ...} each.
+# Returns the tier's top edge.
+proc tier {stage stage_x x0 y0 rows blocks} {
+    global unit_gap ring_margin ring_width block_gap devices
+
+    # rows: diffusion bottom, strap and bus heights
+    set y [expr {$y0 + $ring_width + $ring_margin}]
+    set row_geometry {}
+    foreach row $rows {
+        lassign $row w strap_nets bus_nets
+        set strap_y [dict create]
+        set count [llength $strap_nets]
+        set i 0
+        foreach net $strap_nets {
+            dict set strap_y $net [expr {$y + $w * ($i + 0.5) / $count}]
+            incr i
+        }
+        set bus_y [dict create]
+        set i 0
+        foreach net $bus_nets {
+            dict set bus_y $net [expr {$y + $w + 0.55 + $i * 0.45}]
+            incr i
+        }
+        set top [expr {$y + $w + 0.55 + ([llength $bus_nets] - 1) * 0.45 + 0.1}]
+        lappend row_geometry [list $y $w $strap_y $bus_y]
+        set y [expr {$top + $ring_margin}]
+    }
+    set ring_top [expr {$y + $ring_width}]
+
+    # blocks left to right
+    set reach [dict create]
+    set x $x0
+    foreach block $blocks {
+        set kind [lindex $block 0]
+        set body [lindex $block 1]
+        set width 0
+        foreach units [lrange $block 2 end] {
+            set row_width [expr {-$unit_gap}]
+            foreach u $units { set row_width [expr {$row_width + 2 * [half_width $u] + $unit_gap}] }
+            if {$row_width > $width} { set width $row_width }
+        }
+        set x_units [expr {$x + $ring_width + $ring_margin}]
+        set x_right [expr {$x_units + $width + $ring_margin + $ring_width}]
+
+        set r 0
+        foreach units [lrange $block 2 end] {
+            lassign [lindex $row_geometry $r] y_diff w strap_y bus_y
+            set xc $x_units
+            foreach u $units {
+                set hw [half_width $u]
+                set cx [expr {$xc + $hw}]
+                set nf [dict get $u nf]
+                set l  [dict get $u l]
+                set p  [expr {$l + 0.38}]
+                set cy [expr {$y_diff + $w / 2.0 + 0.095}]
+                lappend devices [list [dict get $u name] [dict get $u type] $w $l $nf [snap $cx] [snap $cy]]
+
+                # source and drain strips onto their straps
+                set k 0
+                foreach net [dict get $u nets] {
+                    set xs [expr {$cx + ($k - $nf / 2.0) * $p}]
+                    square via2 $xs [dict get $strap_y $net] 0.1
+                    dict set reach $stage $r strap $net $xs
+                    incr k
+                }
+
+                # gate bar, riser and via to the bus
+                set top [expr {$y_diff + $w}]
+                set gx1 [expr {$cx - $nf * $p / 2.0 + 0.19 + 0.02}]
+                set gx2 [expr {$cx + $nf * $p / 2.0 - 0.19 - 0.02}]
+                rect metal1 $gx1 [expr {$top + 0.14}] $gx2 [expr {$top + 0.30}]
+                set by [dict get $bus_y [dict get $u gate]]
+                rect metal1 [expr {$cx - 0.15}] [expr {$top + 0.14}] [expr {$cx + 0.15}] [expr {$by + 0.15}]
+                square via1 $cx $by 0.1
+                dict set reach $stage $r bus [dict get $u gate] $cx
+
+                set xc [expr {$cx + $hw + $unit_gap}]
+            }
+            incr r
+        }
+
+        # tap ring, tied to the body's strap on its left side
+        ring $kind $x $y0 $x_right $ring_top
+        set r 0
+        foreach units [lrange $block 2 end] {
+            set strap_y [lindex $row_geometry $r 2]
+            if {[dict exists $strap_y $body]} {
+                set xv [expr {$x + $ring_width / 2.0}]
+                set yv [dict get $strap_y $body]
+                rect metal2 [expr {$xv - 0.4}] [expr {$yv - 0.1}] [expr {$xv + 0.4}] [expr {$yv + 0.1}]
+                square via1 $xv $yv 0.1
+                square via2 $xv $yv 0.1
+                dict set reach $stage $r strap $body [expr {max($xv, [dict get $reach $stage $r strap $body])}]
+                break
+            }
+            incr r
+        }
+        set x [expr {$x_right + $block_gap}]
+    }
+
+    # straps and buses run left to the stage's tracks
+    set r 0
+    foreach geometry $row_geometry {
+        lassign $geometry y_diff w strap_y bus_y
+        dict for {net y_strap} $strap_y {
+            set xt [track_x $stage_x $net]
+            set xe [dict get $reach $stage $r strap $net]
+            rect metal3 [expr {$xt - 0.15}] [expr {$y_strap - 0.1}] [expr {$xe + 0.15}] [expr {$y_strap + 0.1}]
+            square via3 $xt $y_strap 0.1
+            track_use $stage $net $y_strap
+        }
+        dict for {net y_bus} $bus_y {
+            set xt [track_x $stage_x $net]
+            set xe [dict get $reach $stage $r bus $net]
+            rect metal2 [expr {$xt - 0.15}] [expr {$y_bus - 0.1}] [expr {$xe + 0.15}] [expr {$y_bus + 0.1}]
+            rect metal3 [expr {$xt - 0.4}] [expr {$y_bus - 0.1}] [expr {$xt + 0.4}] [expr {$y_bus + 0.1}]
+            square via2 $xt $y_bus 0.1
+            square via3 $xt $y_bus 0.1
+            track_use $stage $net $y_bus
+        }
+        incr r
+    }
+    return [list $x $ring_top]
+}
+
+# ---- stage -----------------------------------------------------------------------------------
+
+# Stage 1: pair 24u/0.3u ng8 a side as a quad of 3u fingers, ABBA over BAAB, dummies at the
+# row ends. Stages 2-6: 12u/0.3u ng4 a side, ABBA in one row.
+proc stage {s stage_x} {
+    global track_nets track_pitch tier_gap pair_span
+    set first [expr {$s == 1}]
+    set x0 [expr {$stage_x + 0.3 + [llength $track_nets] * $track_pitch + 0.6}]
+    set n "s$s"
+
+    # bleeds and bleed reference: MB1/MB2 interdigitated, MNR beside them
+    set wb [expr {$first ? 1.9 : 1.5}]
+    set bleeds [list [unit ${n}_MB1a sg13_lv_nmos $wb 2 1 ibn on vss] \
+                     [unit ${n}_MB2a sg13_lv_nmos $wb 2 1 ibn vss op] \
+                     [unit ${n}_MB2b sg13_lv_nmos $wb 2 1 ibn op vss] \
+                     [unit ${n}_MB1b sg13_lv_nmos $wb 2 1 ibn vss on]]
+    set reference [list [unit ${n}_MNR sg13_lv_nmos 1 2 2 ibn ibn vss]]
+    lassign [tier $s $stage_x $x0 0 \
+        [list [list $wb {on vss op} {ibn}] [list 1 {vss ibn} {ibn}]] \
+        [list [list n vss $bleeds $reference]]] x_end y
+
+    # diode loads: each in its own well at its source, ABBA across three wells
+    set nfl [expr {$first ? 4 : 2}]
+    lassign [tier $s $stage_x $x0 [expr {$y + $tier_gap}] \
+        [list [list 2 {on vss op} {vss}]] \
+        [list [list p on  [list [unit ${n}_ML1a sg13_lv_pmos 2 0.5 $nfl vss vss on]]] \
+              [list p op  [list [unit ${n}_ML2a sg13_lv_pmos 2 0.5 $nfl vss vss op] \
+                                [unit ${n}_ML2b sg13_lv_pmos 2 0.5 $nfl vss vss op]]] \
+              [list p on  [list [unit ${n}_ML1b sg13_lv_pmos 2 0.5 $nfl vss vss on]]]]] x_end y
+
+    # input pair in the common-source well
+    set dummy_left  [unit ${n}_MDa sg13_lv_pmos 3 0.3 2 cs cs cs]
+    set dummy_right [unit ${n}_MDb sg13_lv_pmos 3 0.3 2 cs cs cs]
+    set a1 [unit ${n}_M1a sg13_lv_pmos 3 0.3 2 ip on cs]
+    set b1 [unit ${n}_M2a sg13_lv_pmos 3 0.3 2 in op cs]
+    set b2 [unit ${n}_M2b sg13_lv_pmos 3 0.3 2 in op cs]
+    set a2 [unit ${n}_M1b sg13_lv_pmos 3 0.3 2 ip on cs]
+    set pair_row {3 {on cs op} {ip cs in}}
+    if {$first} {
+        set dummy_left2  [unit ${n}_MDc sg13_lv_pmos 3 0.3 2 cs cs cs]
+        set dummy_right2 [unit ${n}_MDd sg13_lv_pmos 3 0.3 2 cs cs cs]
+        set b3 [unit ${n}_M2c sg13_lv_pmos 3 0.3 2 in op cs]
+        set a3 [unit ${n}_M1c sg13_lv_pmos 3 0.3 2 ip on cs]
+        set a4 [unit ${n}_M1d sg13_lv_pmos 3 0.3 2 ip on cs]
+        set b4 [unit ${n}_M2d sg13_lv_pmos 3 0.3 2 in op cs]
+        set rows   [list $pair_row $pair_row]
+        set blocks [list [list p cs [list $dummy_left $a1 $b1 $b2 $a2 $dummy_right] \
+                                    [list $dummy_left2 $b3 $a3 $a4 $b4 $dummy_right2]]]
+    } else {
+        set rows   [list $pair_row]
+        set blocks [list [list p cs [list $dummy_left $a1 $b1 $b2 $a2 $dummy_right]]]
+    }
+    set y_pair [expr {$y + $tier_gap}]
+    lassign [tier $s $stage_x $x0 $y_pair $rows $blocks] x_pair y
+    if {$x_pair > $x_end} { set x_end $x_pair }
+    set pair_span($s) [list $y_pair $y]
+
+    # tail and its reference: MR between the halves of MT
+    set nft [expr {$first ? 8 : 5}]
+    lassign [tier $s $stage_x $x0 [expr {$y + $tier_gap}] \
+        [list [list 2 {vdd ibp cs} {ibp}]] \
+        [list [list p vdd [list [unit ${n}_MTa sg13_lv_pmos 2 1 $nft ibp cs vdd] \
+                                [unit ${n}_MR  sg13_lv_pmos 2 1 2    ibp ibp vdd] \
+                                [unit ${n}_MTb sg13_lv_pmos 2 1 $nft ibp vdd cs]]]]] x_mirror y
+    if {$x_mirror > $x_end} { set x_end $x_mirror }
+    return [list $x_end $y]
+}
+
+# ---- chain -----------------------------------------------------------------------------------
+
+set stage_x {}
+set x 0
+set y_top 0
+for {set s 1} {$s <= 6} {incr s} {
+    lappend stage_x $x
+    lassign [stage $s $x] x_end y_end
+    if {$y_end > $y_top} { set y_top $y_end }
+    set x $x_end
+}
+set x_right $x
+
+# rails, links and tracks
+# Links run below and above the receiving stage's pair tier, apart, to keep op-on coupling low.
+set y_vss [expr {-2.0}]
+set y_vdd [expr {$y_top + 2.0}]
+rect metal5 0 [expr {$y_vss - 0.5}] $x_right [expr {$y_vss + 0.5}]
+rect metal5 0 [expr {$y_vdd - 0.5}] $x_right [expr {$y_vdd + 0.5}]
+for {set s 1} {$s <= 6} {incr s} {
+    set sx [lindex $stage_x [expr {$s - 1}]]
+    track_use $s vss [expr {$y_vss - 0.5}]
+    track_use $s vss [expr {$y_vdd + 0.5}]
+    track_use $s vdd [expr {$y_vss - 0.5}]
+    track_use $s vdd [expr {$y_vdd + 0.5}]
+    square via4 [track_x $sx vss] $y_vss 0.1
+    square via4 [track_x $sx vdd] $y_vdd 0.1
+    if {$s < 6} {
+        set nx [lindex $stage_x $s]
+        lassign $pair_span([expr {$s + 1}]) y_low y_high
+        foreach {from to y_link} [list op ip [expr {$y_high + 0.6}] on in [expr {$y_low - 0.75}]] {
+            set x1 [track_x $sx $from]
+            set x2 [track_x $nx $to]
+            rect metal5 [expr {$x1 - 0.15}] [expr {$y_link - 0.15}] [expr {$x2 + 0.15}] [expr {$y_link + 0.15}]
+            square via4 $x1 $y_link 0.1
+            square via4 $x2 $y_link 0.1
+            track_use $s $from $y_link
+            track_use [expr {$s + 1}] $to $y_link
+        }
+    }
+}
+for {set s 1} {$s <= 6} {incr s} {
+    set sx [lindex $stage_x [expr {$s - 1}]]
+    foreach net $track_nets {
+        set ys [lsort -real [dict get $track_span $s,$net]]
+        set xt [track_x $sx $net]
+        set track_bottom($s,$net) [expr {[lindex $ys 0] - 0.15}]
+        rect metal4 [expr {$xt - 0.1}] $track_bottom($s,$net) [expr {$xt + 0.1}] [expr {[lindex $ys end] + 0.15}]
+    }
+}
+
+# ---- cells -----------------------------------------------------------------------------------
+
+set made [dict create]
+foreach device $devices {
+    lassign $device name type w l nf
+    set key "$type $w $l $nf"
+    if {![dict exists $made $key]} {
+        dict set made $key [magic::gencell_makecell sg13g2::$type w $w l $l nf $nf \
+                                guard 0 botc 0 viagate 0]
+    }
+}
+
+cellname create lim_chain
+load lim_chain
+foreach device $devices {
+    lassign $device name type w l nf cx cy
+    box values ${cx}um ${cy}um ${cx}um ${cy}um
+    select cell [getcell [dict get $made "$type $w $l $nf"] child 0 0]
+    identify $name
+}
+select clear
+
+# Metals before diffusions and contacts, so that each contact keeps its own layers.
+foreach layer {nwell metal1 metal2 metal3 metal4 metal5 psd nsd psc nsc via1 via2 via3 via4} {
+    if {![dict exists $shapes $layer]} { continue }
+    foreach box [dict get $shapes $layer] {
+        lassign $box x1 y1 x2 y2
+        box values ${x1}um ${y1}um ${x2}um ${y2}um
+        paint $layer
+    }
+}
+
+# ---- ports, in the order of the lim_chain subcircuit -----------------------------------------
+
+proc port_label {name index layer x1 y1 x2 y2} {
+    box values [snap $x1]um [snap $y1]um [snap $x2]um [snap $y2]um
+    label $name c $layer
+    select area label
+    port make $index
+    select clear
+}
+
+proc track_pin {name index stage net} {
+    global track_bottom stage_x
+    set xt [track_x [lindex $stage_x [expr {$stage - 1}]] $net]
+    set y $track_bottom($stage,$net)
+    port_label $name $index metal4 [expr {$xt - 0.1}] $y [expr {$xt + 0.1}] [expr {$y + 0.2}]
+}
+port_label vdd 1 metal5 0 [expr {$y_vdd - 0.5}] 1 [expr {$y_vdd + 0.5}]
+port_label vss 2 metal5 0 [expr {$y_vss - 0.5}] 1 [expr {$y_vss + 0.5}]
+track_pin ip  3 1 ip
+track_pin in  4 1 in
+track_pin op1 5 1 op
+track_pin on1 6 1 on
+track_pin op  7 6 op
+track_pin on  8 6 on
+for {set s 1} {$s <= 6} {incr s} {
+    track_pin ibp$s [expr {8 + $s}]  $s ibp
+    track_pin ibn$s [expr {14 + $s}] $s ibn
+}
+
+# ---- write -----------------------------------------------------------------------------------
+
+file mkdir build/mag
+cd build/mag
+writeall force
+puts [format "lim_chain: %.2f um x %.2f um" $x_right [expr {$y_vdd - $y_vss + 1.0}]]
+quit -noprompt
