@@ -120,14 +120,16 @@ doc/lim_chain_layout.png: build/mag/lim_chain.mag layout/lim_chain_png.py
 # ---- decision noise (outside CI) -------------------------------------------------------------
 
 # Each decision's input-referred noise at every corner, an estimate from .noise, into a
-# generated table under doc/.
+# generated table under doc/. The table is written when the row is missed too; the target then
+# fails with signoff's status.
 NOISE_CORNERS := tt_27C_1v20,ss_0C_1v08,ss_85C_1v08,ff_0C_1v32,ff_85C_1v32
 
 decision-noise: netlists
 	signoff sim signoff/siatrim.toml decision_noise --corner $(NOISE_CORNERS) \
-	  --out build/decision_noise -j 2
+	  --out build/decision_noise -j 2; status=$$?; \
 	python3 benches/decision_noise_table.py build/decision_noise/spec/decision_noise \
-	  doc/decision_noise.md
+	  doc/decision_noise.md || exit 1; \
+	exit $$status
 
 # ---- clean -----------------------------------------------------------------------------------
 

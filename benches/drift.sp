@@ -14,10 +14,10 @@
 .param ten   = 0.225u
 .param tdc   = 8.3u
 .param tstop = 8.4u
-.param t1    = 8.715u
-.param t2    = 10.715u
-.param t3    = 14.725u
-.param t4    = 18.725u
+.param t1    = 8.62u
+.param t2    = 10.62u
+.param t3    = 14.63u
+.param t4    = 18.63u
 .param atone = 5m
 .param ftone = 2e6
 .param vdc   = 2m

@@ -13,8 +13,8 @@ rsp sp inp 1k
 rsn sn inn 1k
 xsw vdd vss inp inn vcm cal calb ip in in_sw
 xchain vdd vss ip in op1 on1 op on ibp1 ibp2 ibp3 ibp4 ibp5 ibp6 ibn1 ibn2 ibn3 ibn4 ibn5 ibn6 lim_chain
-xdac vdd vss op1 on1 b6 b5 b4 b3 b2 b1 b0 bb6 bb5 bb4 bb3 bb2 bb1 bb0 cal calb ibdac trim_dac
-xcmp vdd vss op on cmp_clk cmp cmp_sa
+xdac vdd vss op1 on1 t6 t5 t4 t3 t2 t1 t0 b3 b2 b1 b0 cal kick ibdac trim_dac
+xcmp vdd vss op on cmp_clk cmpcal cmp cmp_sa
 xsl vdd vss op on ibsl pd dout slicer
 xdl dinv dout vdd vss sg13g2_inv_1
 cdl dinv 0 10f
@@ -23,26 +23,35 @@ xtl1 pd vdd vss sg13g2_tielo
 xtl2 cal vdd vss sg13g2_tielo
 xth1 calb vdd vss sg13g2_tiehi
 xtl3 cmp_clk vdd vss sg13g2_tielo
-* trim code from bench sources through kit inverters, as the logic's cells would drive it
-.param vin=0 c6=1 c5=0 c4=0 c3=0 c2=0 c1=0 c0=0
-vc6 n6 0 {vdd*(1-c6)}
-vc5 n5 0 {vdd*(1-c5)}
-vc4 n4 0 {vdd*(1-c4)}
-vc3 n3 0 {vdd*(1-c3)}
-vc2 n2 0 {vdd*(1-c2)}
-vc1 n1 0 {vdd*(1-c1)}
-vc0 n0 0 {vdd*(1-c0)}
-xi6 b6 n6 vdd vss sg13g2_inv_1
-xi5 b5 n5 vdd vss sg13g2_inv_1
-xi4 b4 n4 vdd vss sg13g2_inv_1
-xi3 b3 n3 vdd vss sg13g2_inv_1
-xi2 b2 n2 vdd vss sg13g2_inv_1
-xi1 b1 n1 vdd vss sg13g2_inv_1
-xi0 b0 n0 vdd vss sg13g2_inv_1
-xj6 bb6 b6 vdd vss sg13g2_inv_1
-xj5 bb5 b5 vdd vss sg13g2_inv_1
-xj4 bb4 b4 vdd vss sg13g2_inv_1
-xj3 bb3 b3 vdd vss sg13g2_inv_1
-xj2 bb2 b2 vdd vss sg13g2_inv_1
-xj1 bb1 b1 vdd vss sg13g2_inv_1
-xj0 bb0 b0 vdd vss sg13g2_inv_1
+* cmp_sa's filter switched by its own cal, apart from in_sw's, so that the source stays on the
+* chain: filt = 1 puts the filter on op/on (the noise estimate), 0 leaves the limiting-mode load
+.param filt=0
+vfl nfl 0 {vdd*(1-filt)}
+xifl cmpcal nfl vdd vss sg13g2_inv_1
+* trim code from bench sources through kit inverters, as the logic's cells would drive it:
+* t0..t6 the thermometer of code[6:4] (tk = 1 when code[6:4] > k), b3..b0 = code[3:0]
+.param vin=0 code=64
+vt6 nt6 0 {floor(code/16) > 6 ? 0 : vdd}
+vt5 nt5 0 {floor(code/16) > 5 ? 0 : vdd}
+vt4 nt4 0 {floor(code/16) > 4 ? 0 : vdd}
+vt3 nt3 0 {floor(code/16) > 3 ? 0 : vdd}
+vt2 nt2 0 {floor(code/16) > 2 ? 0 : vdd}
+vt1 nt1 0 {floor(code/16) > 1 ? 0 : vdd}
+vt0 nt0 0 {floor(code/16) > 0 ? 0 : vdd}
+vb3 nb3 0 {vdd*(1 - floor(code/8) + 2*floor(code/16))}
+vb2 nb2 0 {vdd*(1 - floor(code/4) + 2*floor(code/8))}
+vb1 nb1 0 {vdd*(1 - floor(code/2) + 2*floor(code/4))}
+vb0 nb0 0 {vdd*(1 - code + 2*floor(code/2))}
+xit6 t6 nt6 vdd vss sg13g2_inv_1
+xit5 t5 nt5 vdd vss sg13g2_inv_1
+xit4 t4 nt4 vdd vss sg13g2_inv_1
+xit3 t3 nt3 vdd vss sg13g2_inv_1
+xit2 t2 nt2 vdd vss sg13g2_inv_1
+xit1 t1 nt1 vdd vss sg13g2_inv_1
+xit0 t0 nt0 vdd vss sg13g2_inv_1
+xib3 b3 nb3 vdd vss sg13g2_inv_1
+xib2 b2 nb2 vdd vss sg13g2_inv_1
+xib1 b1 nb1 vdd vss sg13g2_inv_1
+xib0 b0 nb0 vdd vss sg13g2_inv_1
+* start-up kick held low: the bias has settled long before any analysis here
+xtlk kick vdd vss sg13g2_tielo

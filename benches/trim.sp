@@ -13,9 +13,10 @@ shell rm -f trim.txt
 op
 
 * ---- DAC mirror at mid code ------------------------------------------------------------------
-let iu_na       = 1e9 * @n.xdac.xmu0.nsg13_lv_nmos[ids]
+* Iu from one unary element of 16 units over ib / 122, the reference's own ratio
+let iu_na       = 1e9 * @n.xdac.xmu0.nsg13_lv_nmos[ids] / 16
 let ib_ua       = 1e6 * @n.xdac.xmref.nsg13_lv_nmos[ids]
-let mirror_gain = iu_na / (1000 * ib_ua / 128)
+let mirror_gain = iu_na / (1000 * ib_ua / 122)
 print iu_na ib_ua mirror_gain
 let vsup = v(vdd)
 set vsup = "$&vsup"
@@ -26,9 +27,13 @@ save sp sn op on
 * fine windows and are not written.
 foreach c 0 127
   foreach k 6 5 4 3 2 1 0
+    let level = $vsup * (1 - (floor($c / 16) gt $k))
+    alter vt{$k} dc = level
+  end
+  foreach k 3 2 1 0
     let bit = floor($c / 2^$k) - 2 * floor($c / 2^($k + 1))
     let level = $vsup * (1 - bit)
-    alter vc{$k} dc = level
+    alter vb{$k} dc = level
   end
   alter vdn dc = 0
   dc vdp -60m 60m 0.3m
@@ -43,9 +48,13 @@ end
 set c = 0
 while $c < 128
   foreach k 6 5 4 3 2 1 0
+    let level = $vsup * (1 - (floor($c / 16) gt $k))
+    alter vt{$k} dc = level
+  end
+  foreach k 3 2 1 0
     let bit = floor($c / 2^$k) - 2 * floor($c / 2^($k + 1))
     let level = $vsup * (1 - bit)
-    alter vc{$k} dc = level
+    alter vb{$k} dc = level
   end
   let centre = $coarse0 + ($coarse127 - $coarse0) * $c / 127
   let vn     = -centre / 2

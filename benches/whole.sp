@@ -6,20 +6,23 @@
 .include fixture_whole.inc
 
 * ---- timeline (s) -------------------------------------------------------------------------
-* The comparator decides on the clock's falling edges (0.35 us + k 0.5 us); the tone peaks at
-* the input 10 ns before each of them, the chain's delay. A 2 mV level rides on the tone through
+* The comparator decides on the clock's falling edges (0.35 us + k 0.5 us) on the output of its
+* filter, released 250 ns before; the tone peaks at the input 105 ns before each decision, where
+* the filter's window and the chain's delay weigh it most. A 2 mV level rides on the tone through
 * calibration, so that a leak through in_sw would show as residual offset.
 .param ten   = 0.225u
 .param tdc   = 8.3u
 .param tstop = 8.4u
-.param t1    = 8.715u
-.param t2    = 10.715u
-.param t3    = 12.725u
-.param t4    = 14.725u
+.param t1    = 8.62u
+.param t2    = 10.62u
+.param t3    = 12.63u
+.param t4    = 14.63u
 .param atone = 5m
 .param ftone = 2e6
 .param vdc   = 2m
 .param vramp = 1m
+.param tdec0 = 2.35u
+.csparam tdec0 = {tdec0}
 .csparam t1 = {t1}
 .csparam t2 = {t2}
 .csparam t3 = {t3}
@@ -46,6 +49,7 @@ xci0 code_in0 vddb 0 sg13g2_tielo
 .control
 set noaskquit
 save en done dout op on vid code6 code5 code4 code3 code2 code1 code0
+save @n.xtop.xdac.xmu0.nsg13_lv_nmos[ids]
 tran 2n $&t4 0 10n
 
 * data file for the post
@@ -53,6 +57,29 @@ let phase = (time ge t1) + (time ge t2) + (time ge t3) + (time gt t4)
 set wr_singlescale
 set wr_vecnames
 wrdata whole.txt en done dout op on vid phase
+
+* ---- DAC full scale at each decision ---------------------------------------------------------
+* Element 0 (16 units) always flows, so its current tracks the full scale. The error is counted
+* in units of the final full scale (127 units): a quarter is the budget at the MSB's decision.
+* Decision 0 is the comparator cycle that is not read, 1 is the MSB's.
+let ielem = @n.xtop.xdac.xmu0.nsg13_lv_nmos[ids]
+meas tran ifinal find ielem at=$&t2
+let fs_worst = 0
+let k = 0
+while k < 12
+  let td = tdec0 + k * 0.5e-6
+  meas tran ik find ielem at=$&td
+  let err = 127 * (ik - ifinal) / ifinal
+  echo "decision $&k at $&td s: full scale $&err units from its final value"
+  if k ge 1
+    if abs(err) gt fs_worst
+      let fs_worst = abs(err)
+    end
+  end
+  let k = k + 1
+end
+let dac_fs_err_lsb = fs_worst
+echo "dac_fs_err_lsb = $&dac_fs_err_lsb"
 
 * held code
 let last = length(time) - 1

@@ -5,8 +5,10 @@ V {}
 S {}
 E {}
 T {cmp_sa} 0 -200 0 0 0.4 0.4 {}
-T {StrongARM comparator, PMOS inputs (inputs 0.28-0.5 V), inverters then a NAND set-reset latch.} 0 -160 0 0 0.2 0.2 {}
-T {clk low: tail off, x1 x2 o1 o2 reset to 0, latch holds q. clk rising: evaluates; q = 1 when ip > in.} 0 -140 0 0 0.2 0.2 {}
+T {StrongARM comparator, PMOS inputs (inputs 0.28-0.5 V), inverters then a NAND set-reset latch, read through a calibration-only RC low-pass.} 0 -160 0 0 0.2 0.2 {}
+T {clk low: tail off, x1 x2 o1 o2 reset to 0, latch holds q. clk rising: evaluates; q = 1 when ip > in (fp > fn).} 0 -140 0 0 0.2 0.2 {}
+T {cal high: ip/in reach fp/fn through 200 kohm each, fp-fn held by 0.5 pF (tau 200 ns differential). The filter is equalised once the latch has decided and released when clk falls.} 0 -60 0 0 0.2 0.2 {}
+T {cal low: the switches isolate ip/in (only their junctions load the chain) and fp, fn are held at vss.} 0 -40 0 0 0.2 0.2 {}
 T {No static current with clk idle at either level (decided latch draws none).} 0 -120 0 0 0.2 0.2 {}
 T {Offset: input pair sigma about 2.2 mV; input capacitance lowest with clk idle low.} 0 -100 0 0 0.2 0.2 {}
 C {iopin.sym} -300 100 0 0 {name=p1 lab=vdd}
@@ -14,6 +16,7 @@ C {iopin.sym} -300 140 0 0 {name=p2 lab=vss}
 C {ipin.sym} -300 180 0 0 {name=p3 lab=ip}
 C {ipin.sym} -300 220 0 0 {name=p4 lab=in}
 C {ipin.sym} -300 260 0 0 {name=p5 lab=clk}
+C {ipin.sym} -300 280 0 0 {name=p7 lab=cal}
 C {opin.sym} -300 300 0 0 {name=p6 lab=q}
 C {sg13g2_pr/sg13_lv_pmos.sym} 260 120 0 0 {name=MCP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 280 150 0 0 {name=l1 sig_type=std_logic lab=clkb}
@@ -35,13 +38,13 @@ C {lab_pin.sym} 1200 120 0 0 {name=l12 sig_type=std_logic lab=vdd}
 T {tail switch: narrow, so the pair integrates slowly at low overdrive (gain before the latch)} 1240 80 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1640 120 0 0 {name=M1 l=0.5u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1660 150 0 0 {name=l13 sig_type=std_logic lab=x1}
-C {lab_pin.sym} 1620 120 0 1 {name=l14 sig_type=std_logic lab=ip}
+C {lab_pin.sym} 1620 120 0 1 {name=l14 sig_type=std_logic lab=fp}
 C {lab_pin.sym} 1660 90 0 0 {name=l15 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 1660 120 0 0 {name=l16 sig_type=std_logic lab=vdd}
 T {input: WL 2 um2, sigma(Vth) 1.6 mV each; W/L 8 for gm/ID near weak inversion} 1700 80 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 260 320 0 0 {name=M2 l=0.5u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 280 350 0 0 {name=l17 sig_type=std_logic lab=x2}
-C {lab_pin.sym} 240 320 0 1 {name=l18 sig_type=std_logic lab=in}
+C {lab_pin.sym} 240 320 0 1 {name=l18 sig_type=std_logic lab=fn}
 C {lab_pin.sym} 280 290 0 0 {name=l19 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 280 320 0 0 {name=l20 sig_type=std_logic lab=vdd}
 T {input: same as M1} 320 280 0 0 0.2 0.2 {}
@@ -165,3 +168,110 @@ C {lab_pin.sym} 240 1320 0 1 {name=l98 sig_type=std_logic lab=q}
 C {lab_pin.sym} 280 1350 0 0 {name=l99 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 280 1320 0 0 {name=l100 sig_type=std_logic lab=vss}
 T {NAND qb series n} 320 1280 0 0 0.2 0.2 {}
+T {calibration-only low-pass and its equaliser} 0 1480 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 260 1600 0 0 {name=MCIP l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 280 1630 0 0 {name=l101 sig_type=std_logic lab=calb}
+C {lab_pin.sym} 240 1600 0 1 {name=l102 sig_type=std_logic lab=cal}
+C {lab_pin.sym} 280 1570 0 0 {name=l103 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 280 1600 0 0 {name=l104 sig_type=std_logic lab=vdd}
+T {cal inverter: calb for the switches} 320 1560 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 1600 0 0 {name=MCIN l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 740 1570 0 0 {name=l105 sig_type=std_logic lab=calb}
+C {lab_pin.sym} 700 1600 0 1 {name=l106 sig_type=std_logic lab=cal}
+C {lab_pin.sym} 740 1630 0 0 {name=l107 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 740 1600 0 0 {name=l108 sig_type=std_logic lab=vss}
+T {cal inverter} 780 1560 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1180 1600 0 0 {name=MSPN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1200 1570 0 0 {name=l109 sig_type=std_logic lab=ip}
+C {lab_pin.sym} 1160 1600 0 1 {name=l110 sig_type=std_logic lab=cal}
+C {lab_pin.sym} 1200 1630 0 0 {name=l111 sig_type=std_logic lab=sp}
+C {lab_pin.sym} 1200 1600 0 0 {name=l112 sig_type=std_logic lab=vss}
+T {series switch on the chain side: off, only its junction loads op} 1240 1560 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1640 1600 0 0 {name=MSPP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1660 1630 0 0 {name=l113 sig_type=std_logic lab=ip}
+C {lab_pin.sym} 1620 1600 0 1 {name=l114 sig_type=std_logic lab=calb}
+C {lab_pin.sym} 1660 1570 0 0 {name=l115 sig_type=std_logic lab=sp}
+C {lab_pin.sym} 1660 1600 0 0 {name=l116 sig_type=std_logic lab=vdd}
+T {series switch, p half: low on-resistance over the 0.3-0.5 V inputs} 1700 1560 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 1800 0 0 {name=MSNN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 280 1770 0 0 {name=l117 sig_type=std_logic lab=in}
+C {lab_pin.sym} 240 1800 0 1 {name=l118 sig_type=std_logic lab=cal}
+C {lab_pin.sym} 280 1830 0 0 {name=l119 sig_type=std_logic lab=sn}
+C {lab_pin.sym} 280 1800 0 0 {name=l120 sig_type=std_logic lab=vss}
+T {series switch: same as MSPN} 320 1760 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 720 1800 0 0 {name=MSNP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 740 1830 0 0 {name=l121 sig_type=std_logic lab=in}
+C {lab_pin.sym} 700 1800 0 1 {name=l122 sig_type=std_logic lab=calb}
+C {lab_pin.sym} 740 1770 0 0 {name=l123 sig_type=std_logic lab=sn}
+C {lab_pin.sym} 740 1800 0 0 {name=l124 sig_type=std_logic lab=vdd}
+T {series switch: same as MSPP} 780 1760 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1180 1800 0 0 {name=RFP w=0.5e-6 l=38.3e-6 model=rppd body=vss spiceprefix=X b=9 m=1}
+C {lab_pin.sym} 1180 1770 0 0 {name=l125 sig_type=std_logic lab=sp}
+C {lab_pin.sym} 1180 1830 0 0 {name=l126 sig_type=std_logic lab=fp}
+T {200 kohm: tau with the 0.5 pF; rppd for its 10 % spread, rhigh spreads 25 %} 1240 1760 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1640 1800 0 0 {name=RFN w=0.5e-6 l=38.3e-6 model=rppd body=vss spiceprefix=X b=9 m=1}
+C {lab_pin.sym} 1640 1770 0 0 {name=l127 sig_type=std_logic lab=sn}
+C {lab_pin.sym} 1640 1830 0 0 {name=l128 sig_type=std_logic lab=fn}
+T {200 kohm: same as RFP} 1700 1760 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 260 2000 0 0 {name=CF1 model=cap_cmim w=12.9e-6 l=12.9e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 260 1970 0 0 {name=l129 sig_type=std_logic lab=fp}
+C {lab_pin.sym} 260 2030 0 0 {name=l130 sig_type=std_logic lab=fn}
+T {0.25 pF, top plate on fp} 320 1960 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 720 2000 0 0 {name=CF2 model=cap_cmim w=12.9e-6 l=12.9e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 720 1970 0 0 {name=l131 sig_type=std_logic lab=fn}
+C {lab_pin.sym} 720 2030 0 0 {name=l132 sig_type=std_logic lab=fp}
+T {0.25 pF, top plate on fn: the halves anti-parallel so both nodes see one bottom plate} 780 1960 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1180 2000 0 0 {name=MEQ l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1200 1970 0 0 {name=l133 sig_type=std_logic lab=fp}
+C {lab_pin.sym} 1160 2000 0 1 {name=l134 sig_type=std_logic lab=eq}
+C {lab_pin.sym} 1200 2030 0 0 {name=l135 sig_type=std_logic lab=fn}
+C {lab_pin.sym} 1200 2000 0 0 {name=l136 sig_type=std_logic lab=vss}
+T {equaliser: 1-2 kohm, leaves under 1 % of the decided difference} 1240 1960 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1640 2000 0 0 {name=MPDP l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1660 1970 0 0 {name=l137 sig_type=std_logic lab=fp}
+C {lab_pin.sym} 1620 2000 0 1 {name=l138 sig_type=std_logic lab=calb}
+C {lab_pin.sym} 1660 2030 0 0 {name=l139 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1660 2000 0 0 {name=l140 sig_type=std_logic lab=vss}
+T {fp to vss in limiting mode, no node floats} 1700 1960 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 2200 0 0 {name=MPDN l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 280 2170 0 0 {name=l141 sig_type=std_logic lab=fn}
+C {lab_pin.sym} 240 2200 0 1 {name=l142 sig_type=std_logic lab=calb}
+C {lab_pin.sym} 280 2230 0 0 {name=l143 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 280 2200 0 0 {name=l144 sig_type=std_logic lab=vss}
+T {fn to vss in limiting mode} 320 2160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 2200 0 0 {name=MEA1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 740 2170 0 0 {name=l145 sig_type=std_logic lab=eq}
+C {lab_pin.sym} 700 2200 0 1 {name=l146 sig_type=std_logic lab=o1b}
+C {lab_pin.sym} 740 2230 0 0 {name=l147 sig_type=std_logic lab=ne}
+C {lab_pin.sym} 740 2200 0 0 {name=l148 sig_type=std_logic lab=vss}
+T {eq = not(o1b and o2b or calb): high only once a side has decided, with cal high} 780 2160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1180 2200 0 0 {name=MEA2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1200 2170 0 0 {name=l149 sig_type=std_logic lab=ne}
+C {lab_pin.sym} 1160 2200 0 1 {name=l150 sig_type=std_logic lab=o2b}
+C {lab_pin.sym} 1200 2230 0 0 {name=l151 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1200 2200 0 0 {name=l152 sig_type=std_logic lab=vss}
+T {eq pull-down, series with MEA1} 1240 2160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1640 2200 0 0 {name=MEB l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1660 2170 0 0 {name=l153 sig_type=std_logic lab=eq}
+C {lab_pin.sym} 1620 2200 0 1 {name=l154 sig_type=std_logic lab=calb}
+C {lab_pin.sym} 1660 2230 0 0 {name=l155 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1660 2200 0 0 {name=l156 sig_type=std_logic lab=vss}
+T {eq low in limiting mode} 1700 2160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 260 2400 0 0 {name=MEP1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 280 2430 0 0 {name=l157 sig_type=std_logic lab=pe}
+C {lab_pin.sym} 240 2400 0 1 {name=l158 sig_type=std_logic lab=calb}
+C {lab_pin.sym} 280 2370 0 0 {name=l159 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 280 2400 0 0 {name=l160 sig_type=std_logic lab=vdd}
+T {eq pull-up, series with the pair below} 320 2360 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 720 2400 0 0 {name=MEP2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 740 2430 0 0 {name=l161 sig_type=std_logic lab=eq}
+C {lab_pin.sym} 700 2400 0 1 {name=l162 sig_type=std_logic lab=o1b}
+C {lab_pin.sym} 740 2370 0 0 {name=l163 sig_type=std_logic lab=pe}
+C {lab_pin.sym} 740 2400 0 0 {name=l164 sig_type=std_logic lab=vdd}
+T {eq pull-up: o1b low (o1 decided high)} 780 2360 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1180 2400 0 0 {name=MEP3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1200 2430 0 0 {name=l165 sig_type=std_logic lab=eq}
+C {lab_pin.sym} 1160 2400 0 1 {name=l166 sig_type=std_logic lab=o2b}
+C {lab_pin.sym} 1200 2370 0 0 {name=l167 sig_type=std_logic lab=pe}
+C {lab_pin.sym} 1200 2400 0 0 {name=l168 sig_type=std_logic lab=vdd}
+T {eq pull-up: o2b low} 1240 2360 0 0 0.2 0.2 {}

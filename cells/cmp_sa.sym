@@ -7,8 +7,8 @@ template="name=x1"
 V {}
 S {}
 E {}
-B 4 -80 -20 80 60 {}
-T {@symname} -40 65 0 0 0.3 0.3 {}
+B 4 -80 -20 80 80 {}
+T {@symname} -40 85 0 0 0.3 0.3 {}
 T {@name} -40 -40 0 0 0.3 0.3 {}
 B 5 97.5 -2.5 102.5 2.5 {name=vdd dir=inout}
 L 4 80 0 100 0 {}
@@ -25,6 +25,9 @@ T {in} -75 14 0 0 0.2 0.2 {}
 B 5 -102.5 37.5 -97.5 42.5 {name=clk dir=in}
 L 4 -100 40 -80 40 {}
 T {clk} -75 34 0 0 0.2 0.2 {}
+B 5 -102.5 57.5 -97.5 62.5 {name=cal dir=in}
+L 4 -100 60 -80 60 {}
+T {cal} -75 54 0 0 0.2 0.2 {}
 B 5 97.5 37.5 102.5 42.5 {name=q dir=out}
 L 4 80 40 100 40 {}
 T {q} 75 34 0 1 0.2 0.2 {}

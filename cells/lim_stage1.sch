@@ -22,12 +22,12 @@ C {lab_pin.sym} 270 -120 0 1 {name=l_MTd sig_type=std_logic lab=cs}
 C {lab_pin.sym} 230 -150 0 0 {name=l_MTg sig_type=std_logic lab=ibp}
 C {lab_pin.sym} 270 -180 0 1 {name=l_MTs sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 270 -150 0 1 {name=l_MTb sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 0 0 0 {name=M1 w=24u l=0.3u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 0 0 0 {name=M1 w=40u l=0.5u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 520 30 0 1 {name=l_M1d sig_type=std_logic lab=on}
 C {lab_pin.sym} 480 0 0 0 {name=l_M1g sig_type=std_logic lab=ip}
 C {lab_pin.sym} 520 -30 0 1 {name=l_M1s sig_type=std_logic lab=cs}
 C {lab_pin.sym} 520 0 0 1 {name=l_M1b sig_type=std_logic lab=cs}
-C {sg13g2_pr/sg13_lv_pmos.sym} 750 0 0 0 {name=M2 w=24u l=0.3u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 750 0 0 0 {name=M2 w=40u l=0.5u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 770 30 0 1 {name=l_M2d sig_type=std_logic lab=op}
 C {lab_pin.sym} 730 0 0 0 {name=l_M2g sig_type=std_logic lab=in}
 C {lab_pin.sym} 770 -30 0 1 {name=l_M2s sig_type=std_logic lab=cs}

@@ -19,20 +19,11 @@ xchain vdd vss ip in op1 on1 op on ibp1 ibp2 ibp3 ibp4 ibp5 ibp6 ibn1 ibn2 ibn3 
 + lim_chain
 
 * ---- trim DAC on stage 1's outputs -------------------------------------------------------
-xdac vdd vss op1 on1 code6 code5 code4 code3 code2 code1 code0 codeb6 codeb5 codeb4 codeb3
-+ codeb2 codeb1 codeb0 cal calb ibdac trim_dac
-
-* code complements
-xib6 codeb6 code6 vdd vss sg13g2_inv_1
-xib5 codeb5 code5 vdd vss sg13g2_inv_1
-xib4 codeb4 code4 vdd vss sg13g2_inv_1
-xib3 codeb3 code3 vdd vss sg13g2_inv_1
-xib2 codeb2 code2 vdd vss sg13g2_inv_1
-xib1 codeb1 code1 vdd vss sg13g2_inv_1
-xib0 codeb0 code0 vdd vss sg13g2_inv_1
+* Seven equal elements on the thermometer lines of code[6:4], binary elements on code[3:0].
+xdac vdd vss op1 on1 t6 t5 t4 t3 t2 t1 t0 code3 code2 code1 code0 cal kick ibdac trim_dac
 
 * ---- comparator and slicer on stage 6's outputs ------------------------------------------
-xcmp vdd vss op on cmp_clk cmp cmp_sa
+xcmp vdd vss op on cmp_clk cal cmp cmp_sa
 xsl  vdd vss op on ibsl pd dout slicer
 
 * ---- search logic ------------------------------------------------------------------------

@@ -13,10 +13,10 @@
 .param ton   = 3.775u
 .param tdc   = 11.8u
 .param tstop = 11.9u
-.param t1    = 12.215u
-.param t2    = 14.215u
-.param t3    = 16.225u
-.param t4    = 18.225u
+.param t1    = 12.12u
+.param t2    = 14.12u
+.param t3    = 16.13u
+.param t4    = 18.13u
 .param atone = 5m
 .param ftone = 2e6
 .param vdc   = 2m

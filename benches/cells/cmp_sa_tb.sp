@@ -3,10 +3,13 @@
 * cmp_sa_tb.sp  decision delay, offset and idle current of cmp_sa
 * ==============================================================================================
 * Decision delay for +-1 mV at input common mode 0.3, 0.4 and 0.5 V, a DC offset
-* search by a staircase of the input (0.25 mV steps, one decision a step), the input capacitance
-* with clk idle low and high, and the supply current with clk idle.
+* search by a staircase of the input (0.25 mV steps, one decision a step), both through the
+* calibration filter (cal high); the input capacitance in limiting mode with clk idle low and
+* high, and in calibration mode; the supply current with clk idle.
 * Inputs: the sixth limiter stage stands as 10 kohm and 10 fF per side; clk 2 MHz, 2 ns edges,
-* through a kit sg13g2_inv_1; q loaded by 5 fF (the adc_bridge loads nothing).
+* and cal through kit sg13g2_inv_1 cells; q loaded by 5 fF (the adc_bridge loads nothing).
+* As in the search, each input is set when clk falls (the filter's release) and decided when clk
+* rises 250 ns later.
 * models begin
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
@@ -21,11 +24,13 @@
 * comparator under test: its own supply source, so i(vdd) is its current alone
 vdd vdd 0 {vdd}
 vddc vddc 0 {vdd}
-* clock: inverter input low 100-350 ns of each 500 ns, so clk rises at 100 ns + k 500 ns
-vck ckin 0 pulse({vdd} 0 100n 2n 2n 248n 500n)
+* clock: inverter input low 150-400 ns of each 500 ns, so clk rises at 150 ns + k 500 ns
+vck ckin 0 pulse({vdd} 0 150n 2n 2n 248n 500n)
 xck clk ckin vddc 0 sg13g2_inv_1
+vcl calin 0 0
+xcl cal calin vddc 0 sg13g2_inv_1
 * input: common mode vcm (altered), difference vd: 6 decisions at -1,+1,-1,+1,-1,+1 mV, then
-* -10 mV to +10 mV in 0.25 mV steps; vd changes 200 ns before each rising clk edge
+* -10 mV to +10 mV in 0.25 mV steps; vd changes as clk falls, 250 ns before it rises
 vcm cm 0 0.4
 vd d 0 pwl(
 + 0 -0.001 400n -0.001 401n 0.001 900n 0.001 901n -0.001 1400n -0.001 1401n 0.001 1900n 0.001 1901n -0.001 2400n -0.001 2401n 0.001
@@ -51,24 +56,31 @@ rsp sp ip 10k
 rsn sn in 10k
 cip ip 0 10f
 cin in 0 10f
-x1 vdd 0 ip in clk q cmp_sa
+x1 vdd 0 ip in clk cal q cmp_sa
 cq q 0 5f
 
-* second copy for the input capacitance: ideal sources, ip2 ramps at 0.1 V/us, clk2 low then high
+* second copy for the input capacitance in limiting mode (cal2 low): ideal sources, ip2 ramps at
+* 0.1 V/us, clk2 low then high; a third in calibration mode (cal high, clk low)
 vdd2 vdd2 0 {vdd}
 vck2 ck2in 0 pwl(0 {vdd} 1u {vdd} 1.002u 0)
 xck2 clk2 ck2in vddc 0 sg13g2_inv_1
 vip2 ip2 0 pwl(0 0.35 2u 0.55)
 vin2 in2 0 0.4
-x2 vdd2 0 ip2 in2 clk2 q2 cmp_sa
+vcl2 cal2in 0 {vdd}
+xcl2 cal2 cal2in vddc 0 sg13g2_inv_1
+x2 vdd2 0 ip2 in2 clk2 cal2 q2 cmp_sa
 cq2 q2 0 5f
+vip3 ip3 0 pwl(0 0.35 2u 0.55)
+vin3 in3 0 0.4
+x3 vdd2 0 ip3 in3 0 cal q3 cmp_sa
+cq3 q3 0 5f
 
 .control
 set noaskquit
 set bad = 0
 foreach cmv 0.3 0.4 0.5
   alter vcm dc = $cmv
-  save v(clk) v(q) v(vdd) v(d) i(vdd) i(vip2)
+  save v(clk) v(q) v(vdd) v(d) i(vdd) i(vip2) i(vip3)
   tran 5n 43.5u
   let vh = 0.5 * v(vdd)[0]
   * offset search: the first step of the staircase where q = 1
@@ -77,7 +89,7 @@ foreach cmv 0.3 0.4 0.5
   let qold = 0
   let k = 6
   while k < 87
-    let ts = 100e-9 + 500e-9 * k + 380e-9
+    let ts = 150e-9 + 500e-9 * k + 330e-9
     meas tran qs find v(q) at=$&ts
     let qn = 0
     if qs > vh
@@ -95,7 +107,7 @@ foreach cmv 0.3 0.4 0.5
   set vosstr = "$&vos"
   set flipstr = "$&flips"
   alter voff dc = $&vosv
-  tran 5n 3.1u
+  tran 5n 3.2u
   let vh = 0.5 * v(vdd)[0]
   * decisions 2..5 toggle q (decision 0, the first after the operating point, is a warm-up):
   * delay from clk rising through vdd/2 to q crossing vdd/2
@@ -103,7 +115,7 @@ foreach cmv 0.3 0.4 0.5
   let nbad = 0
   let k = 1
   while k < 6
-    let tk = 100e-9 + 500e-9 * k - 50e-9
+    let tk = 150e-9 + 500e-9 * k - 50e-9
     let dly = -1
     meas tran dly trig v(clk) val=$&vh rise=1 td=$&tk targ v(q) val=$&vh cross=1 td=$&tk
     if (dly < 0) or (dly > 240e-9)
@@ -114,7 +126,7 @@ foreach cmv 0.3 0.4 0.5
     if (dly > dj) and (dly < 240e-9)
       let dj = dly
     end
-    let ts = tk + 430e-9
+    let ts = tk + 380e-9
     meas tran qs find v(q) at=$&ts
     let want = k % 2
     if (qs > vh) ne (want > 0.5)
@@ -126,17 +138,20 @@ foreach cmv 0.3 0.4 0.5
   echo "cm = $cmv V: decision_delay_ns = $&djn (worst of decisions 1-5, +-1 mV about the offset); offset_mV = $vosstr (q changes $flipstr times on the staircase); wrong_or_missing = $&nbad"
   if $cmv = 0.4
     * idle supply current: end of the clk-high phase and of the clk-low phase
-    meas tran ihi avg i(vdd) from=2.80u to=2.845u
-    meas tran ilo avg i(vdd) from=3.05u to=3.095u
+    meas tran ihi avg i(vdd) from=2.85u to=2.895u
+    meas tran ilo avg i(vdd) from=3.10u to=3.145u
     * input capacitance from the current of a 0.1 V/us ramp
     meas tran ilow avg i(vip2) from=0.3u to=0.95u
     meas tran ihigh avg i(vip2) from=1.3u to=1.95u
+    meas tran ical avg i(vip3) from=0.3u to=0.95u
     let cinlo = -ilow / 1e5 * 1e15
     let cinhi = -ihigh / 1e5 * 1e15
+    let cincal = -ical / 1e5 * 1e15
     let ihin = -ihi * 1e9
     let ilon = -ilo * 1e9
     echo "input_cap_clk_low_fF = $&cinlo"
     echo "input_cap_clk_high_fF = $&cinhi"
+    echo "input_cap_cal_fF = $&cincal"
     echo "idle_current_clk_high_nA = $&ihin"
     echo "idle_current_clk_low_nA = $&ilon"
   end
