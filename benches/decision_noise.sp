@@ -2,7 +2,7 @@
 * ==============================================================================================
 * decision_noise.sp  each decision's input-referred noise, estimated from .noise
 * ==============================================================================================
-* An estimate from .noise on the schematic: ngspice has no periodic noise analysis and its
+* An estimate from .noise: ngspice has no periodic noise analysis and its
 * devices are silent in transient. The chain between in_sw and its loads as in noise.sp; the
 * output noise that cmp_sa reads is integrated from 1 kHz to 1 GHz and referred to the input by
 * the chain's gain at 10 kHz, since each decision reads a settled level. The two 1 kohm source
@@ -81,7 +81,7 @@ let nofilter_uv = noise1.nofilter_uv
 let filter_uv = 1e6 * sqrt(var) / ac1.a0
 let window_uv = 1e6 * sqrt(varw) / (ac1.a0 * signal_gain)
 let lowband_uv = 1e6 * sqrt(varl) / (ac1.a0 * signal_gain)
-echo "decision_noise: estimate from .noise on the schematic, input-referred, 1 kHz to 1 GHz, source resistors out"
+echo "decision_noise: estimate from .noise, input-referred, 1 kHz to 1 GHz, source resistors out"
 print gain_db fc_mhz tau_ns signal_gain nofilter_uv filter_uv window_uv lowband_uv
 .endc
 .end

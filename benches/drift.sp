@@ -12,12 +12,12 @@
 * As in the whole bench: a restore is done within 2 us, so the restore runs keep the same
 * timeline and hold the code under the running clock until tstop.
 .param ten   = 0.225u
-.param tdc   = 8.3u
-.param tstop = 8.4u
-.param t1    = 8.62u
-.param t2    = 10.62u
-.param t3    = 14.63u
-.param t4    = 18.63u
+.param tdc   = 9.8u
+.param tstop = 9.9u
+.param t1    = 10.12u
+.param t2    = 12.12u
+.param t3    = 16.13u
+.param t4    = 20.13u
 .param atone = 5m
 .param ftone = 2e6
 .param vdc   = 2m

@@ -7,8 +7,8 @@
 
 * ---- timeline (s) -------------------------------------------------------------------------
 .param ten   = 0.225u
-.param tstop = 8.4u
-.param tend  = 10.9u
+.param tstop = 9.9u
+.param tend  = 12.4u
 .param atone = 5m
 .param ftone = 2e6
 .csparam tend = {tend}

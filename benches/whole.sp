@@ -11,17 +11,17 @@
 * the filter's window and the chain's delay weigh it most. A 2 mV level rides on the tone through
 * calibration, so that a leak through in_sw would show as residual offset.
 .param ten   = 0.225u
-.param tdc   = 8.3u
-.param tstop = 8.4u
-.param t1    = 8.62u
-.param t2    = 10.62u
-.param t3    = 12.63u
-.param t4    = 14.63u
+.param tdc   = 9.8u
+.param tstop = 9.9u
+.param t1    = 10.12u
+.param t2    = 12.12u
+.param t3    = 14.13u
+.param t4    = 16.13u
 .param atone = 5m
 .param ftone = 2e6
 .param vdc   = 2m
 .param vramp = 1m
-.param tdec0 = 2.35u
+.param tdec0 = 3.85u
 .csparam tdec0 = {tdec0}
 .csparam t1 = {t1}
 .csparam t2 = {t2}
@@ -60,26 +60,31 @@ wrdata whole.txt en done dout op on vid phase
 
 * ---- DAC full scale at each decision ---------------------------------------------------------
 * Element 0 (16 units) always flows, so its current tracks the full scale. The error is counted
-* in units of the final full scale (127 units): a quarter is the budget at the MSB's decision.
-* Decision 0 is the comparator cycle that is not read, 1 is the MSB's.
+* in units of the final full scale (127 units). Decision 0 is the comparator cycle that is not
+* read, 1 is the MSB's, whose budget is a quarter unit; the later ones are printed beside it.
 let ielem = @n.xtop.xdac.xmu0.nsg13_lv_nmos[ids]
 meas tran ifinal find ielem at=$&t2
-let fs_worst = 0
+let later_worst = 0
 let k = 0
 while k < 12
   let td = tdec0 + k * 0.5e-6
   meas tran ik find ielem at=$&td
   let err = 127 * (ik - ifinal) / ifinal
   echo "decision $&k at $&td s: full scale $&err units from its final value"
-  if k ge 1
-    if abs(err) gt fs_worst
-      let fs_worst = abs(err)
+  if k eq 1
+    let msb_err = abs(err)
+  end
+  if k gt 1
+    if abs(err) gt later_worst
+      let later_worst = abs(err)
     end
   end
   let k = k + 1
 end
-let dac_fs_err_lsb = fs_worst
+let dac_fs_err_lsb = msb_err
+let dac_fs_later_lsb = later_worst
 echo "dac_fs_err_lsb = $&dac_fs_err_lsb"
+echo "dac_fs_later_lsb = $&dac_fs_later_lsb"
 
 * held code
 let last = length(time) - 1

@@ -214,7 +214,7 @@ proc stage {s stage_x} {
     set n "s$s"
 
     # bleeds and bleed reference: MB1/MB2 interdigitated, MNR beside them
-    set wb [expr {$first ? 1.9 : 1.5}]
+    set wb [expr {$first ? 2.85 : 1.5}]
     set bleeds [list [unit ${n}_MB1a sg13_lv_nmos $wb 2 1 ibn on vss] \
                      [unit ${n}_MB2a sg13_lv_nmos $wb 2 1 ibn vss op] \
                      [unit ${n}_MB2b sg13_lv_nmos $wb 2 1 ibn op vss] \
@@ -225,29 +225,34 @@ proc stage {s stage_x} {
         [list [list n vss $bleeds $reference]]] x_end y
 
     # diode loads: each in its own well at its source, ABBA across three wells
-    set nfl [expr {$first ? 4 : 2}]
+    set nfl [expr {$first ? 6 : 2}]
+    set wl  2
+    set ll  0.5
     lassign [tier $s $stage_x $x0 [expr {$y + $tier_gap}] \
-        [list [list 2 {on vss op} {vss}]] \
-        [list [list p on  [list [unit ${n}_ML1a sg13_lv_pmos 2 0.5 $nfl vss vss on]]] \
-              [list p op  [list [unit ${n}_ML2a sg13_lv_pmos 2 0.5 $nfl vss vss op] \
-                                [unit ${n}_ML2b sg13_lv_pmos 2 0.5 $nfl vss vss op]]] \
-              [list p on  [list [unit ${n}_ML1b sg13_lv_pmos 2 0.5 $nfl vss vss on]]]]] x_end y
+        [list [list $wl {on vss op} {vss}]] \
+        [list [list p on  [list [unit ${n}_ML1a sg13_lv_pmos $wl $ll $nfl vss vss on]]] \
+              [list p op  [list [unit ${n}_ML2a sg13_lv_pmos $wl $ll $nfl vss vss op] \
+                                [unit ${n}_ML2b sg13_lv_pmos $wl $ll $nfl vss vss op]]] \
+              [list p on  [list [unit ${n}_ML1b sg13_lv_pmos $wl $ll $nfl vss vss on]]]]] x_end y
 
     # input pair in the common-source well
-    set dummy_left  [unit ${n}_MDa sg13_lv_pmos 3 0.3 2 cs cs cs]
-    set dummy_right [unit ${n}_MDb sg13_lv_pmos 3 0.3 2 cs cs cs]
-    set a1 [unit ${n}_M1a sg13_lv_pmos 3 0.3 2 ip on cs]
-    set b1 [unit ${n}_M2a sg13_lv_pmos 3 0.3 2 in op cs]
-    set b2 [unit ${n}_M2b sg13_lv_pmos 3 0.3 2 in op cs]
-    set a2 [unit ${n}_M1b sg13_lv_pmos 3 0.3 2 ip on cs]
-    set pair_row {3 {on cs op} {ip cs in}}
+    set wp  [expr {$first ? 5 : 3}]
+    set lp  [expr {$first ? 0.5 : 0.3}]
+    set nfp [expr {$first ? 3 : 2}]
+    set dummy_left  [unit ${n}_MDa sg13_lv_pmos $wp $lp $nfp cs cs cs]
+    set dummy_right [unit ${n}_MDb sg13_lv_pmos $wp $lp $nfp cs cs cs]
+    set a1 [unit ${n}_M1a sg13_lv_pmos $wp $lp $nfp ip on cs]
+    set b1 [unit ${n}_M2a sg13_lv_pmos $wp $lp $nfp in op cs]
+    set b2 [unit ${n}_M2b sg13_lv_pmos $wp $lp $nfp in op cs]
+    set a2 [unit ${n}_M1b sg13_lv_pmos $wp $lp $nfp ip on cs]
+    set pair_row [list $wp {on cs op} {ip cs in}]
     if {$first} {
-        set dummy_left2  [unit ${n}_MDc sg13_lv_pmos 3 0.3 2 cs cs cs]
-        set dummy_right2 [unit ${n}_MDd sg13_lv_pmos 3 0.3 2 cs cs cs]
-        set b3 [unit ${n}_M2c sg13_lv_pmos 3 0.3 2 in op cs]
-        set a3 [unit ${n}_M1c sg13_lv_pmos 3 0.3 2 ip on cs]
-        set a4 [unit ${n}_M1d sg13_lv_pmos 3 0.3 2 ip on cs]
-        set b4 [unit ${n}_M2d sg13_lv_pmos 3 0.3 2 in op cs]
+        set dummy_left2  [unit ${n}_MDc sg13_lv_pmos $wp $lp $nfp cs cs cs]
+        set dummy_right2 [unit ${n}_MDd sg13_lv_pmos $wp $lp $nfp cs cs cs]
+        set b3 [unit ${n}_M2c sg13_lv_pmos $wp $lp $nfp in op cs]
+        set a3 [unit ${n}_M1c sg13_lv_pmos $wp $lp $nfp ip on cs]
+        set a4 [unit ${n}_M1d sg13_lv_pmos $wp $lp $nfp ip on cs]
+        set b4 [unit ${n}_M2d sg13_lv_pmos $wp $lp $nfp in op cs]
         set rows   [list $pair_row $pair_row]
         set blocks [list [list p cs [list $dummy_left $a1 $b1 $b2 $a2 $dummy_right] \
                                     [list $dummy_left2 $b3 $a3 $a4 $b4 $dummy_right2]]]
@@ -261,7 +266,7 @@ proc stage {s stage_x} {
     set pair_span($s) [list $y_pair $y]
 
     # tail and its reference: MR between the halves of MT
-    set nft [expr {$first ? 8 : 5}]
+    set nft [expr {$first ? 12 : 5}]
     lassign [tier $s $stage_x $x0 [expr {$y + $tier_gap}] \
         [list [list 2 {vdd ibp cs} {ibp}]] \
         [list [list p vdd [list [unit ${n}_MTa sg13_lv_pmos 2 1 $nft ibp cs vdd] \

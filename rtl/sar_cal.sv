@@ -42,7 +42,7 @@ module sar_cal (
 
   // ---- search ---------------------------------------------------------------------------
   // A code is set on a rising edge and compared on the next falling edge.
-  logic [3:0] step;
+  logic [4:0] step;
   logic [2:0] ones;            // bit-0 comparisons that said cmp = 1
   logic       restore;
   logic       run;             // comparator clock enabled
@@ -54,7 +54,7 @@ module sar_cal (
       cal     <= 1'b0;
       kick    <= 1'b0;
       done    <= 1'b0;
-      step    <= 4'd0;
+      step    <= 5'd0;
       ones    <= 3'd0;
       restore <= 1'b0;
       run     <= 1'b0;
@@ -68,29 +68,30 @@ module sar_cal (
       if (restore) begin
         done <= 1'b1;
       end else begin
-        step <= step + 4'd1;
+        step <= step + 5'd1;
         case (step)
-          // settle
-          4'd0: ;
+          // settle: the kick brings the DAC's gate node near its level in the first cycle,
+          // and three more cycles take the full scale within a quarter unit at every corner
+          5'd0, 5'd1, 5'd2, 5'd3: ;
 
           // MSB's trial code; its first decision is a comparator cycle that is not read,
           // so the first decision that counts follows a full reset of the latch
-          4'd1: begin
+          5'd4: begin
             code <= 7'b1000000;
             run  <= 1'b1;
           end
-          4'd2: ;
+          5'd5: ;
 
           // bits 6..1: cmp = 1 reads op above on, so the trial bit is too large and is cleared
-          4'd3, 4'd4, 4'd5, 4'd6, 4'd7, 4'd8: begin
-            code[3'd6 - 3'(step - 4'd3)] <= ~cmp;
-            code[3'd5 - 3'(step - 4'd3)] <= 1'b1;
+          5'd6, 5'd7, 5'd8, 5'd9, 5'd10, 5'd11: begin
+            code[3'd6 - 3'(step - 5'd6)] <= ~cmp;
+            code[3'd5 - 3'(step - 5'd6)] <= 1'b1;
           end
 
           // bit 0 compared five times, kept by majority
-          4'd9: ones <= {2'b00, cmp};
-          4'd10, 4'd11, 4'd12: ones <= ones + {2'b00, cmp};
-          4'd13: begin
+          5'd12: ones <= {2'b00, cmp};
+          5'd13, 5'd14, 5'd15: ones <= ones + {2'b00, cmp};
+          5'd16: begin
             code[0] <= ((ones + {2'b00, cmp}) < 3'd3);
             done    <= 1'b1;
             cal     <= 1'b0;

@@ -9,10 +9,10 @@
 * Calibration ends at 7.6 us, the clock stops at 7.9 us and en falls at 8.225 us; the off window
 * starts 1 us later. The tone stays on, so that dout must hold low against an input.
 .param ten   = 0.225u
-.param tstop = 8.4u
-.param tdis  = 8.725u
-.param tw1   = 9.725u
-.param tw2   = 10.725u
+.param tstop = 9.9u
+.param tdis  = 10.225u
+.param tw1   = 11.225u
+.param tw2   = 12.225u
 .param atone = 5m
 .param ftone = 2e6
 .csparam tw1 = {tw1}

@@ -9,14 +9,14 @@
 * en falls at 3.675 us, during the decision on bit 4, and rises 100 ns later, both 75 ns from
 * the nearest clock edge. The second calibration ends on the clock edge at 11.1 us.
 .param ten   = 0.225u
-.param toff  = 3.675u
-.param ton   = 3.775u
-.param tdc   = 11.8u
-.param tstop = 11.9u
-.param t1    = 12.12u
-.param t2    = 14.12u
-.param t3    = 16.13u
-.param t4    = 18.13u
+.param toff  = 5.175u
+.param ton   = 5.275u
+.param tdc   = 14.8u
+.param tstop = 14.9u
+.param t1    = 15.12u
+.param t2    = 17.12u
+.param t3    = 19.13u
+.param t4    = 21.13u
 .param atone = 5m
 .param ftone = 2e6
 .param vdc   = 2m

@@ -31,7 +31,7 @@ CORNERS = {
 
 # ---- benches and the figures judged ----------------------------------------------------------
 # Signoff benches are judged by their rows; cell benches by the block budgets below.
-SIGNOFF_BENCHES = ["chain_ac", "chain_op", "trim", "filter_memory"]
+SIGNOFF_BENCHES = ["chain_ac", "chain_op", "trim", "filter_memory", "first_decision"]
 
 CELL_BUDGETS = {
     "lim_bias_tb": {"max_spread_pct": (None, 5.0)},

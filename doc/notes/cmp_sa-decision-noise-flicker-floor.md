@@ -14,7 +14,19 @@ itself: a filter released 250 ns before the decision has a noise bandwidth of at
 1/(2 x 250 ns) = 2 MHz, however slow its pole, so 33-38 uV remain. The chosen tau (T/tau near
 1-1.5) is within 5 % of that bound and keeps 62-78 % of the signal.
 
-Fix: not in cmp_sa. The flicker part needs more gate area in the chain's first stage (pair and
-loads), and the white part a longer window (the decision later than 250 ns after the code) or
-more first-stage gm. The estimate is rerun by `make decision-noise` after either change; the
-project's row decision_noise holds it at every corner.
+Fix: in the first stage, not in cmp_sa. A .noise breakdown by device at ff_85C_1v32 (scratch
+run, schematic) put the stage-1 pair first (about half the density at 10 kHz and 2 MHz), then
+stage 2's pair (about a fifth, through stage 1's gain of 2.4) and the stage-1 loads. Three
+attempts, each measured with the decision_noise bench at ff_85C_1v32, the worst corner:
+
+| attempt | first stage | window (uV rms) | where |
+|---|---|---|---|
+| 1 | filter alone, 20 uA, pair 24u/0.3u | 59.2 | extracted chain |
+| 2 | pair 40u/0.5u (same W/L, 2.8 times the area) | 51.1 | schematic, no wire loads |
+| 3 | 30 uA, every device 1.5 times (pair 60u/0.5u, loads 24u/0.5u, tail 48u) | 44.9 | extracted chain |
+
+The third is kept: gm1 rises by 1.5 for the white part and the pair's area by 4.2 for the
+flicker, at 12 uW more. The trim DAC's unit follows gm1 (reference 81 unit fingers, Iu near
+31 nA), so the trim step keeps 0.17-0.22 mV. `make decision-noise` gives 31.2-44.9 uV rms over
+the five corners (doc/decision_noise.md); the bandwidth of the extracted chain is 25.4 MHz at
+ss_0C_1v08, its least.

@@ -15,7 +15,13 @@ mV at ff_85C_1v32, against 0.2 V as a diode), MREF runs in triode, and its large
 capacitance then couples vg's slope into the sensed node. The loop settles to the wrong gate
 voltage, and the release of the kick dumps the difference into vg.
 
-Fix (open): the follower's current must be a known multiple of ib, so that MKF and MRC run at
-one current density and MREF's drain stays at its diode level through the kick; or the kick must
-charge vg to a replica level and leave the last per cent to ib. Until then the kick is shown
-only in the scratch runs above, not in a bench of the project.
+Fix: the follower is kept, and the search waits three more settle cycles before the MSB's trial
+(sar_cal; calibration 9.4 us, inside 10 us). Measured with a scratch transient of the chain
+fixture (pd and kick driven as the logic drives them, 30 uA first stage, schematic DAC): the
+element current at ff_85C_1v32 is 18 units of full scale off 0.5 us after the kick, 1.7 units
+1.5 us after it, 0.5 units 2 us after it, and the decay keeps its 0.4 us time constant, so the
+MSB's decision, now 3.75 us after the kick, sees well under a quarter unit (0.24 unit at ff_85C_1v32 in the whole bench with two extra cycles, hence the third). The whole bench
+prints the full scale at every decision against its final value at every corner and sample.
+A follower 8 times narrower (2u) was tried in the same scratch run: better at ss_0C_1v08, no
+better at ff_85C_1v32 (MREF's drain still near 60 mV), so it was not kept. A follower current
+tied to ib stays the better kick, and is not built.

@@ -16,8 +16,8 @@ is the same 0.5u/0.13u device whatever its element's current, so the MSB element
 1.6 uA) loses more drain voltage in its switch than the LSBs (7 mV more at tt) and so carries
 fewer units' worth of current: the short MSB step, shortest at the slow corners.
 
-Fix (to be made in trim_dac): hold every unit's drain near the reference's, by a cascode
-on the units (or by biasing the reference's drain at the outputs' level), bring the units
-towards moderate inversion with a smaller W/L, and size each switch with its element's current
-as the architecture says. Until then the trim rows at ss_85C_1v08 and ff_85C_1v32 fail, and
-benches/trim_post.py prints dnl_lsb and dnl_code so that the short MSB step stays visible.
+Fix (made in the segmented trim_dac): every steering switch is a cascode whose gate sits at the
+reference cascode's gate, so every unit drain sits at the reference's drain; the units are long
+(0.3u/30u, gm/ID near 12-15) and each switch is sized with its element's current. The trim bench
+prints mirror gains of 0.99 to 1.00 at the five corners (schematic chain, before the first stage
+was enlarged), and trim_step is met at every corner.
