@@ -14,12 +14,12 @@ S4 on the changed plan), the first landing was reviewed on its netlists and scra
 L9), and a second reading of the plan raised two cases (C1 and C2). Every finding is listed below
 with the test or run in this project that shows it, and its status on the current landing.
 
-Status words have fixed meanings. *Covered* means that the named test or run exists and passes in
-CI. *Measured* means that the run exists and is in CI, but its row is still missed at some corner
-and stands on signoff/pending with its best figure. *Later* means that the part which carries the
-fix is not built yet; its row or part stands on signoff/pending. Every figure quoted comes from
-the CI run of this landing (`signoff run signoff/siatrim.toml`, recorded in the README) on the
-schematic, since no block is drawn yet.
+Status words have fixed meanings. *Covered* means that the named test or run exists and passes.
+*Later* means that the part which carries the fix is not built yet; its row or part stands on
+signoff/pending. Every figure quoted comes from the CI run of this landing (`signoff run
+signoff/siatrim.toml` and `signoff run signoff/lim_chain.toml`, recorded in the README), with
+the six stages drawn and extracted and the other blocks on the schematic, except where a make
+target outside CI is named.
 
 2 First review of the plan
 ==========================
@@ -38,39 +38,34 @@ findings and their coverage are these.
      - Status
    * - R1
      - Trim DAC sized from the wrong gm
-     - step = 2 Iu / gm1 and span = 127 Iu / gm1; gm1 chosen first
-     - trim bench (rows trim_span, trim_step) at every corner; chain_op prints gm/ID and gm of
-       the stage-1 pair
-     - Measured: span met (13.4 to 21.2 mV); step missed at two corners
+     - step = 2 Iu / gm1 and span = 127 Iu / gm1; gm1 chosen first, Iu sized from it (31 nA for the 30 uA first stage)
+     - trim bench (rows trim_span, trim_step) at every corner; chain_op prints gm/ID and gm of the stage-1 pair
+     - Covered: span 10.88 to 13.83 mV, step 0.174 to 0.221 mV
    * - R2
      - Step window off centre, unit does not track
-     - aim 0.19 mV at tt; units of the tail's own finger
+     - aim near 0.19 mV at tt; long units behind cascode switches, each element one device of its fingers
      - trim_step at ss_85C_1v08 and trim_span at ff_0C_1v32, both in CI
-     - Measured: step 0.278 mV at ss_85C_1v08, 0.341 mV at ff_85C_1v32
+     - Covered: 0.221 mV at ss_85C_1v08, 10.88 mV at ff_0C_1v32
    * - R3
      - The search truncates
      - half-unit rounding cell steered by cal in trim_dac
-     - residual_offset with six samples at every corner (whole); the logic-bench case with
-       offsets at k + 0.4 and k + 0.6 steps comes with the logic bench
-     - Covered: residual offset met at every corner and sample; logic-bench case later
+     - residual_offset with six samples at every corner (whole); the logic-bench case with offsets at k + 0.4 and k + 0.6 steps comes with the logic bench
+     - Covered: within -0.100 to +0.113 mV over 30 samples; logic-bench case later
    * - R4
      - Decision noise left out
-     - estimate from .noise; calibration-only filter before cmp_sa
-     - noise bench (.noise density at 2 MHz, stretch row); the per-decision noise target comes
-       with the filter
-     - Later: density 22.2 to 28.1 nV/rtHz; per-decision estimate with the filter
+     - estimate from .noise; calibration-only filter before cmp_sa; first stage at 30 uA
+     - ``make decision-noise`` and the project's row decision_noise at every corner; noise bench (stretch row); a calibration with seeded noise comes with the model's records
+     - Covered: 31.2 to 44.9 uV rms per decision (estimate); seeded records later
    * - R5
      - A DC sweep after the transient can't hold the code
-     - the residual offset comes from the calibrating transient itself: clock stopped, code held,
-       input ramped up and down, mean zero crossing of op - on
-     - whole bench prints the held code beside offset_mv; the crossing finder's unit tests
-       (known answers, both signs, a garbled file)
+     - the residual offset comes from the calibrating transient itself: clock stopped, code held, input ramped up and down, mean zero crossing of op - on
+     - whole bench prints the held code beside offset_mv; the crossing finder's unit tests (known answers, both signs, a garbled file)
      - Covered
    * - R6
      - Drift needs a second temperature
      - restore mode (load, code_in) in sar_cal
      - whole_restore case (done within 2 us, code held); drift bench
-     - Covered for restore; drift stretch row missed (-1.37 mV, sample 4)
+     - Covered: drift_85C -0.149 to +0.152 mV over four samples (stretch)
    * - R7
      - model_duty compares two dies
      - per-sample comparison from the transistor transient
@@ -79,20 +74,19 @@ findings and their coverage are these.
    * - R8
      - Enable, reset and power-down paths disagree
      - en or rst_n low clears at once and raises pd; pd drives lim_bias, in_sw and the slicer
-     - whole_pulse case (100 ns en-low pulse mid-search, fresh calibration, offset in limit);
-       whole_off case (en low with the clock stopped: dout low, leakage only)
+     - whole_pulse case (100 ns en-low pulse mid-search, fresh calibration, offset in limit); whole_off case (en low with the clock stopped: dout low, leakage only)
      - Covered at tt; logic-bench cases later
    * - R9
      - Verification cost over budget
      - short whole transients, only the needed nodes saved
      - time of one whole transient and of the CI run, in the README
-     - Covered
+     - Covered: CI 31 min on 8 cores
 
 3 Second review of the changed plan
 ===================================
 
-One reviewer read the changed plan after the first circuits were measured. The four findings all
-concern parts that the first cut does not have yet, except S4.
+One reviewer read the changed plan after the first circuits were measured. Its four findings and
+their coverage are these.
 
 .. list-table::
    :header-rows: 1
@@ -105,30 +99,30 @@ concern parts that the first cut does not have yet, except S4.
      - Status
    * - S1
      - The long units' gate charge outlasts the settle cycles
-     - start-up kick on the DAC's gate node
-     - whole prints the DAC's full scale at every decision
-     - Later (segmented DAC)
+     - start-up kick on the DAC's gate node in the first settle cycle, and three more settle cycles before the MSB's trial
+     - whole prints the DAC's full scale at every decision; the project's row dac_settle at the MSB's decision, every corner and sample
+     - Covered: at most 0.161 units (budget 0.25); kick alone misses, see doc/notes/trim_dac-kick-follower-triode.md
    * - S2
      - The filter remembers the previous trial
      - filter nodes equalised from each decision until the next code is set
-     - transistor run at ss_85C_1v08 stepping the code from 96 to 80
-     - Later (filter)
+     - filter_memory at ss_85C_1v08, code 96 then 80 (rows filter_memory_kept, filter_memory_margin)
+     - Covered: kept, 7.4 mV margin; 2.5 mV at a crossing corner (pending)
    * - S3
      - The unit current sits at the bottom of the window
-     - Iu near 20.5 nA
+     - Iu scaled with gm1 (31 nA on the 30 uA first stage); mirror gain 0.99
      - trim_span and trim_step at every corner; the trim bench prints the mirror gain
-     - Later; mirror gain printed (1.23 to 1.59)
+     - Covered: span 10.88 mV at ff_0C_1v32, gain 0.986 to 0.993
    * - S4
      - CI time counted from the chain alone
-     - whole transients near 15 us, only the needed nodes saved
+     - whole transients of 16.1 us, only the needed nodes saved, complements made inside trim_dac
      - time of one whole transient and of the CI run, in the README
-     - Covered: 18.2 us, 42 to 48 s
+     - Covered
 
 4 Review of the first landing
 =============================
 
 The first landing's netlists were read and its blocks simulated in scratch benches. Each finding
-is fixed at its cause or carried by a named later part.
+is fixed at its cause, as the following table shows.
 
 .. list-table::
    :header-rows: 1
@@ -142,53 +136,54 @@ is fixed at its cause or carried by a named later part.
    * - L1
      - Stage bias pins float
      - the tail and bleed mirrors of lim_stage and lim_stage1 are wired to ibp and ibn
-     - chain_ac and chain_op at every corner; the whole bench at tt calibrates and limits
+     - chain_ac and chain_op at every corner; the whole bench calibrates and limits at every corner
      - Covered
    * - L2
      - Cell benches depend on the machine
      - kit through $PDK_ROOT; the models' start-up lines in the project's .spiceinit
-     - ``make cells`` from a clean clone with an empty HOME
+     - ``make cells`` and ``make crossings`` from a clean clone with an empty HOME
      - Covered
    * - L3
      - Trim DAC not monotonic under mismatch
-     - segmented 4+3 DAC with long units
-     - trim bench over mismatch samples, largest step a row of the project
-     - Later (segmented DAC)
+     - segmented 4+3 DAC with long units (0.3u/30u)
+     - trim_mc over six mismatch samples at every corner; rows trim_step_mc and trim_dnl_mc of the project
+     - Covered: largest step 1.33 LSB, DNL 0.33 LSB
    * - L4
      - Trim DAC gain is not 1
-     - long units, reference at the units' drain level, switches sized per element
+     - long units, cascode switches that hold every unit drain at the reference's, switches sized per element
      - trim_step at every corner; mirror gain printed
-     - Measured: gain 1.23 to 1.59; step missed at two corners
+     - Covered: mirror gain 0.986 to 0.993
    * - L5
      - Headroom at slow and cold
-     - lower vcm, wider stage-1 pair or tail
-     - headroom (chain_op) at every corner
-     - Covered: 17.8 mV at ss_0C_1v08
+     - every tail and its reference twice as wide
+     - headroom (chain_op, devices found by their nets in the extracted chain) at every corner
+     - Covered: 39.3 mV at ss_0C_1v08
    * - L6
      - Bandwidth margin
-     - 30 MHz at ss_85C_1v08 on the schematic
-     - bandwidth (chain_ac) at every corner
-     - Row covered (28.4 MHz at ss_85C_1v08); 30 MHz target later
+     - stages 2 to 6 at 12.5 uA (31.0 MHz at ss_85C_1v08 on the schematic with wire loads, before the first stage grew)
+     - bandwidth (chain_ac) at every corner, extracted
+     - Covered: 25.36 MHz least extracted (ss_0C_1v08), 27.5 MHz at ss_85C_1v08
    * - L7
      - Slicer at fast and hot
      - common-source NMOS stage after the slicer's pair, rail to rail into the inverters
      - duty and function_all (whole) at every corner
-     - Covered: duty 48.6 to 50.5 % at ff_85C_1v32
+     - Covered: duty 48.25 to 50.62 %
    * - L8
      - Comparator at the operating point
-     - power taken from a transient after a decision; one comparator cycle before the MSB
-     - power bench (transient after done)
-     - Power covered; comparator cycle before the MSB later
+     - power taken from a transient after a decision; one comparator cycle before the MSB that the search does not read
+     - power bench; first_decision at every corner (MSB decision from the operating point at one step either side)
+     - Covered: 184.1 uW; no wrong decision
    * - L9
      - Decision noise as large as feared
-     - calibration-only filter with a lower corner
-     - noise make target at every corner, with and without the filter
-     - Later (filter)
+     - calibration-only filter (200 kohm, 0.5 pF) released from its equalised state 250 ns before each decision; first stage at 30 uA with 1.5 times its devices
+     - ``make decision-noise`` at every corner with and without the filter; row decision_noise
+     - Covered: 92 to 141 uV without the filter, 31.2 to 44.9 uV with it (estimate from .noise)
 
 5 Cases from a second reading of the plan
 =========================================
 
-Two cases were raised by reading the plan and the specification, without simulation.
+Two cases were raised by reading the plan and the specification, without simulation. Both held
+for the plan and are covered as follows.
 
 .. list-table::
    :header-rows: 1
@@ -201,13 +196,21 @@ Two cases were raised by reading the plan and the specification, without simulat
      - Status
    * - C1
      - Repeating the final decisions leaves noise errors from earlier decisions in the code
-     - every decision under 50 uV rms through the calibration-only filter
-     - per-decision noise estimate from .noise
-     - Later (filter)
+     - every decision, the MSB's included, under 50 uV rms through the calibration-only filter
+     - per-decision noise estimate from .noise (decision_noise row at every corner)
+     - Covered: 44.9 uV rms worst (estimate)
    * - C2
      - The source is quiet during calibration, so no row tests input isolation
      - none needed in the circuit; the bench drives the source through calibration
-     - whole drives the 2 MHz, 5 mV tone, phased to peak at the comparator's decisions, and a
-       2 mV differential DC level through calibration, and removes the DC level before duty and
-       offset are measured
+     - whole drives the 2 MHz, 5 mV tone, peaking at the input 105 ns before each decision (the filter's window), and a 2 mV differential DC level through calibration, and removes both before duty and offset are measured
      - Covered
+
+6 Crossing corners
+==================
+
+Each block's shortest bench was run once outside CI at four crossing corners (`make crossings`,
+table in doc/crossings.md, schematic blocks with the drawn chain extracted, nominal): ss_0C_1v08,
+ff_85C_1v08, ff_85C_1v32 with resistors and capacitors at wcs, and ss_85C_1v08 with them at bcs.
+Every block budget and row holds there except filter_memory_margin at ff_85C_1v32 with wcs
+passives: 2.5 mV against the project's 6 mV, with the bit still kept. It stands on
+signoff/pending with its planned mend, a later release of the equaliser.

@@ -20,7 +20,7 @@ stage during calibration.
                    cal                                    op1/on1
  inp --Rs--+-->[in_sw]--ip/in-->[lim_stage1]--+-->[lim_stage] x5--op/on--+-->[slicer]---> dout
  inn --Rs--+      ^                           |                          |
-                  vcm                    [trim_dac] <-- code, cal        +-->[cmp_sa]--> cmp
+                  vcm                    [trim_dac] <-- t, b, cal, kick  +-->[cmp_sa]--> cmp
                                                 ^                             ^  |
  iref -->[lim_bias]--> bias of every block      |                     cmp_clk |  |
                                                 |                             |  v
@@ -35,10 +35,10 @@ above them are hand-written SPICE.
 |---|---|---|
 | lim_bias | cells/lim_bias.sch | cascode current mirrors from iref (10 uA) for every block, and the common-mode level vcm; pd cuts every current |
 | in_sw | cells/in_sw.sch | transmission gates that pass the source when cal is low and tie the chain's inputs to vcm when cal is high |
-| lim_stage1, lim_stage | cells/lim_stage1.sch, cells/lim_stage.sch | PMOS differential pair with PMOS diode loads and an NMOS bleed, near 7.5 dB a stage |
-| lim_chain | spice/lim_chain.spice | the six stages with their estimated wire loads (spice/wireload.spice) |
-| trim_dac | cells/trim_dac.sch | 7-bit signed current-steering trim at the first stage's outputs: binary-weighted units steered between op1 and on1, and a half-unit rounding cell steered by cal |
-| cmp_sa | cells/cmp_sa.sch | StrongARM comparator with PMOS inputs and a set-reset latch, read during calibration only |
+| lim_stage1, lim_stage | cells/lim_stage1.sch, cells/lim_stage.sch | PMOS differential pair with PMOS diode loads and an NMOS bleed, near 7.5 dB a stage; the first stage runs 30 uA, the others 12.5 uA |
+| lim_chain | spice/lim_chain.spice, layout/lim_chain.tcl | the six stages; drawn in Magic (common-centroid first pair with dummies, interdigitated loads and bleeds, guard rings) and judged extracted; the schematic level carries estimated wire loads (spice/wireload.spice) |
+| trim_dac | cells/trim_dac.sch | 7-bit segmented current-steering trim at the first stage's outputs: seven unary elements of 16 units on the thermometer lines of code[6:4], binary elements on code[3:0], long units (0.3u/30u) behind cascode switches, a half-unit rounding cell steered by cal, and a start-up kick on the units' gate node |
+| cmp_sa | cells/cmp_sa.sch | StrongARM comparator with PMOS inputs and a set-reset latch, read during calibration only, through a low-pass (200 kohm, 0.5 pF) that cal switches in and that is equalised from each decision until the next code is set |
 | slicer | cells/slicer.sch | differential first stage and two inverters that drive dout to the rails |
 | sar_cal | rtl/sar_cal.sv | the search logic in SystemVerilog, co-simulated with the transistors through ngspice's d_cosim and Icarus |
 | siatrim | spice/siatrim.spice | the top cell; spice/sar_io.spice joins the logic to the analog blocks through kit standard cells |
@@ -50,7 +50,7 @@ The circuit has four modes, set by en, rst_n and load.
 | mode | entered by | behaviour |
 |---|---|---|
 | off | en or rst_n low | search, done and code cleared at once without a clock; every bias current cut, dout low |
-| calibrating | en rising with load low | inputs isolated and tied to vcm; 7 decisions MSB first, done after at most 16 cycles of the 2 MHz clock |
+| calibrating | en rising with load low | inputs isolated and tied to vcm; four settle cycles (the first with the DAC's kick), one comparator cycle that is not read, 7 decisions MSB first and four repeats of the last; done 9.4 us after en at 2 MHz |
 | restoring | en rising with load high | code_in taken as the code without a search; done after the bias settles |
 | limiting | done high | cal low, code held, comparator clock stopped; a new rising en recalibrates |
 
@@ -59,61 +59,72 @@ The supply range is 1.08 to 1.32 V and the temperature range 0 to 85 C.
 ## 2. Results
 
 Every figure below comes from one run of `make test` (the CI job: `signoff run
-signoff/siatrim.toml`) on a clean clone of this landing, on the schematic with estimated wire
-loads, since no layout has been drawn yet. A row over several corners gives its worst figure with
+signoff/siatrim.toml` and `signoff run signoff/lim_chain.toml`) on a clean clone of this landing
+with an empty HOME. The six stages are judged as drawn and extracted (capacitance only, no wire
+loads), the other blocks on the schematic. A row over several corners gives its worst figure with
 the corner (and the mismatch sample) where it occurs, and the margin to the limit. A row with
 samples is run on that many fixed mismatch seeds (1 to N) at each of its corners.
 
 | row | limit | worst figure | where | margin | status |
 |---|---|---|---|---|---|
-| gain | at least 40 dB | 42.36 dB | ff_85C_1v32 | 2.36 dB | met |
-| bandwidth | at least 25 MHz | 28.40 MHz | ss_85C_1v08 | 3.40 MHz | met |
-| headroom | at least 0 mV | 17.8 mV | ss_0C_1v08, stage-1 tail | 17.8 mV | met |
-| trim_span | at least 10 mV | 13.35 mV | ff_0C_1v32 | 3.35 mV | met |
-| trim_step | at most 0.25 mV | 0.341 mV | ff_85C_1v32 (0.278 mV at ss_85C_1v08) | -0.091 mV | missed, pending |
-| residual_offset | -0.4 to 0.4 mV | 0.227 mV | ff_85C_1v32, sample 2 | 0.173 mV | met |
-| cal_time | at most 10 us | 7.38 us | every corner and sample | 2.62 us | met |
-| duty | 46 to 54 % | 48.61 % | ff_85C_1v32, sample 2 | 2.61 pp | met |
+| gain | at least 40 dB | 41.40 dB | ff_85C_1v32 | 1.40 dB | met (extracted chain) |
+| bandwidth | at least 25 MHz | 25.36 MHz | ss_0C_1v08 | 0.36 MHz | met (extracted chain) |
+| headroom | at least 0 mV | 39.3 mV | ss_0C_1v08 | 39.3 mV | met |
+| trim_span | at least 10 mV | 10.88 mV | ff_0C_1v32 | 0.88 mV | met |
+| trim_step | at most 0.25 mV | 0.221 mV | ss_85C_1v08 | 0.029 mV | met |
+| residual_offset | -0.4 to 0.4 mV | 0.113 mV | ss_0C_1v08, sample 2 | 0.287 mV | met |
+| cal_time | at most 10 us | 9.375 us | every corner and sample | 0.625 us | met |
+| duty | 46 to 54 % | 48.25 % | ff_85C_1v32, sample 6 | 2.25 pp | met |
 | function_tt | 100 % | 100 % | tt_27C_1v20, 6 samples | | met |
 | function_all | 100 % | 100 % | all five corners, 6 samples | | met |
-| power | at most 260 uW | 156.1 uW | tt_27C_1v20 | 103.9 uW | met |
+| power | at most 260 uW | 184.1 uW | tt_27C_1v20 | 75.9 uW | met |
 | model_duty | at most 1.5 pp | | | | not built, pending |
 | logic_bench | 0 failures | | | | not built, pending |
 | logic_reset | 0 unknown bits | | | | not built, pending |
 | flow_setup | at least 0 ns | | | | not built, pending |
 | flow_hold | at least 0 ns | | | | not built, pending |
 | flow_routing | 0 violations | | | | not built, pending |
-| noise (stretch) | at most 30 nV/rtHz | 24.2 nV/rtHz | tt_27C_1v20 | 5.8 nV/rtHz | met |
-| drift_85C (stretch) | -0.8 to 0.8 mV | -1.37 mV | tt_27C_1v20, sample 4 (code 90) | -0.57 mV | missed, listed |
+| noise (stretch) | at most 30 nV/rtHz | 19.5 nV/rtHz | tt_27C_1v20 | 10.5 nV/rtHz | met |
+| drift_85C (stretch) | -0.8 to 0.8 mV | -0.149 mV | tt_27C_1v20, sample 3 | 0.651 mV | met |
 
 The five corners are tt_27C_1v20, ss_0C_1v08, ss_85C_1v08, ff_0C_1v32 and ff_85C_1v32. The
-stretch rows are printed and gate nothing. At the other corners than the worst, the trim step is
-0.234 mV (tt), 0.220 mV (ss_0C_1v08) and 0.213 mV (ff_0C_1v32). The first-cut DAC's unit current
-is 1.23 to 1.59 times ib/128, since it follows the units' drain voltage, and the step grows with
-it; the segmented DAC with long units replaces it. The drift row shows that a large trim code does
-not follow temperature (doc/notes/drift-trim-does-not-track-temperature.md).
+stretch rows are printed and gate nothing. The residual offsets of the 30 samples lie between
+-0.100 and +0.113 mV, and the found codes between 57 and 71. The drawn chain passes DRC and LVS
+in its own configuration (signoff/lim_chain.toml, SIGNOFF PASS), whose rows give the same
+extracted gain and bandwidth.
 
-The project adds rows of its own for the modes that the specification's rows leave out. Their
-bounds are the project's, and they are held at typical.
+The project adds rows of its own for what the specification's rows leave out. Their bounds are
+the project's.
 
 | row | limit | figure | where | status |
 |---|---|---|---|---|
-| pulse_offset | -0.4 to 0.4 mV | 0.040 mV | tt_27C_1v20 | met |
-| pulse_cal_time | at most 10 us | 7.33 us from the rising en after the pulse | tt_27C_1v20 | met |
+| pulse_offset | -0.4 to 0.4 mV | 0.045 mV | tt_27C_1v20 | met |
+| pulse_cal_time | at most 10 us | 9.33 us from the rising en after the pulse | tt_27C_1v20 | met |
 | off_dout | at most 120 mV | 0.0001 mV | tt_27C_1v20 | met |
-| off_current | at most 1000 nA | 52.6 nA | tt_27C_1v20 | met |
+| off_current | at most 1000 nA | 143 nA | tt_27C_1v20 | met |
 | restore_time | at most 2 us | 1.38 us | tt_27C_1v20 | met |
 | restore_code | 0 codes | 0 (code 83 restored and held) | tt_27C_1v20 | met |
+| dac_settle | at most 0.25 units | 0.161 units | ss_85C_1v08, sample 3 | met |
+| trim_step_mc | at most 1.5 LSB | 1.327 LSB | ss_0C_1v08, sample 5 | met |
+| trim_dnl_mc | at most 0.5 LSB | 0.327 LSB | ss_0C_1v08, sample 5 | met |
+| first_decision | 0 wrong | 0 | all five corners | met |
+| decision_noise | at most 50 uV rms | 44.9 uV (estimate from .noise) | ff_85C_1v32 | met |
+| filter_memory_kept | 1 | 1 | ss_85C_1v08 | met |
+| filter_memory_margin | at least 6 mV | 7.41 mV | ss_85C_1v08 | met |
+| chain_gain, chain_bandwidth (lim_chain.toml) | 40 dB, 25 MHz | 41.40 dB, 25.36 MHz | ff_85C_1v32, ss_0C_1v08 | met |
 
-The planted chain fault (tests/faults/lim_stage-bleed-width.patch, the bleed devices of stages 2
-to 6 drawn at the reference's width) is caught by the gain row. Rows not yet met and parts not
-yet built are listed in signoff/pending, which CI prints.
+Three planted faults are caught: the chain's bleed drawn at the reference's width (gain row), the
+trim DAC's LSB drawn with two fingers (trim_step row), and a stage-1 dummy's gate drawn on the
+input (LVS of lim_chain). Rows not yet met and parts not yet built are listed in signoff/pending,
+which CI prints. The crossing corners (`make crossings`, doc/crossings.md) hold every block row
+but one: filter_memory_margin falls to 2.5 mV (the bit still kept) with fast devices and slow
+resistors and capacitors; it stands on signoff/pending.
 
-Run times on this machine (8 cores) are the following. One whole-circuit transient of 18.2 us
-(calibration, four tone periods, the offset ramp up and down) takes 42 to 48 s on one thread at
-any corner. The drift bench takes about 2 min 20 s a sample (three such transients). The CI job
-took 448 s and 478 s in two runs from a clean clone with an empty HOME, of which `signoff run`
-took 441 s and 471 s; both gave the same figures.
+Run times on this machine (8 cores) are the following. One whole-circuit transient of 16.1 us
+(calibration, four tone periods, the offset ramp up and down) takes 108 s on one thread at
+tt. The CI job took 31 min 10 s from a clean clone with an empty HOME, of which the
+specification's rows took 1483 s and the faults 373 s; `make crossings` ran beside it on two
+cores.
 
 ## 3. Use
 
@@ -126,6 +137,7 @@ kit, the folder that holds ihp-sg13g2.
 |---|---|
 | make, bash, python3, git | build, scripts and unit tests |
 | xschem | netlists of the leaf cells |
+| magic, netgen, klayout | the drawn chain: layout, extraction, LVS and DRC (through signoff) |
 | iverilog (Icarus) | the search logic for co-simulation |
 | ngspice 45 with OSDI and d_cosim | every simulation |
 | signoff | sign-off of the specification's rows |
@@ -162,4 +174,7 @@ Other targets are listed in the following table.
 |---|---|
 | make | netlists of the leaf cells and the compiled search logic, in build/ |
 | make cells | the cell benches in benches/cells/ at typical, logs in build/cells/ (not part of CI) |
+| make layout | the drawn chain in batch Magic (build/mag/) and its schematic for LVS |
+| make decision-noise | each decision's input-referred noise from .noise at every corner, into doc/decision_noise.md (not part of CI) |
+| make crossings | each block's shortest bench at the crossing corners, into doc/crossings.md (not part of CI) |
 | make clean | removes build/ |

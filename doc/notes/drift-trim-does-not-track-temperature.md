@@ -18,4 +18,10 @@ The DAC's unit current must then follow gm1 rather than the pair's current, for 
 bias of its own whose current is a fixed voltage times a gm of the pair's kind, so that Iu / gm1
 is constant. Lowering stage 1's mismatch, so that codes stay near mid-scale, shrinks the drift
 too. The segmented DAC with long units removes the mirror-gain part. The row is a stretch row
-and gates nothing; it stays on signoff/pending.
+and gates nothing.
+
+Later: with the segmented DAC (mirror gain 0.99 at every corner) and the 30 uA first stage, the
+CI run of this landing (`signoff run signoff/siatrim.toml`, schematic DAC, extracted chain) gave
+drift_85C between -0.149 mV and +0.133 mV over the four samples (codes 58 to 66), inside
++-0.8 mV. The temperature term of Iu / gm1 is unchanged; it is small now because the codes stay
+near mid-scale.
