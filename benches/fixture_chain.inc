@@ -1,5 +1,7 @@
-* Shared fixture of the chain benches (chain_ac, chain_op, trim, noise): the chain between in_sw and
-* its real loads, biased by lim_bias. Included by each deck; not a bench of its own.
+* ==============================================================================================
+* fixture_chain.inc  the chain between in_sw and its real loads
+* ==============================================================================================
+* Shared by chain_ac, chain_op, trim, trim_mc, noise and decision_noise; not a bench of its own.
 vdd vdd 0 {vdd}
 vss vss 0 0
 iref vdd iref dc 10u

@@ -1,4 +1,7 @@
-* noise: input-referred noise density of the chain at 2 MHz
+* Siatrim chain noise bench
+* ==============================================================================================
+* noise.sp  input-referred noise density of the chain at 2 MHz
+* ==============================================================================================
 * The chain after in_sw as in chain_ac (trim DAC at mid code, slicer and cmp_sa on stage 6). The
 * output density of op - on is referred to the input by the differential gain at 2 MHz. vn_nv
 * includes the two 1 kohm source resistors; vn_rs_nv is their own part, vn_ip_nv what is left.

@@ -1,4 +1,7 @@
-* trim: centring input of the chain at every code of the trim DAC
+* Siatrim trim bench
+* ==============================================================================================
+* trim.sp  centring input of the chain at every trim code
+* ==============================================================================================
 * For each code 0..127 (cal = 0, so the half-unit rounding cell sits on on1 as in operation), a DC
 * sweep of the source finds the input vid that makes op = on. The deck writes trim.txt (code, vid,
 * op - on); benches/trim_post.py takes the crossings and prints span_mv and step_mv.
