@@ -18,7 +18,7 @@ $(error PDK_ROOT must name the install of the kit, with ihp-sg13g2 in it (PDK_RO
 endif
 endif
 
-.PHONY: all netlists rtl run test cells crossings layout clean
+.PHONY: all netlists rtl run test cells crossings layout plots clean
 all: netlists rtl layout
 
 # ---- build -----------------------------------------------------------------------------------
@@ -130,6 +130,22 @@ decision-noise: netlists
 	python3 benches/decision_noise_table.py build/decision_noise/spec/decision_noise \
 	  doc/decision_noise.md || exit 1; \
 	exit $$status
+
+# ---- datasheet plots (outside CI) ------------------------------------------------------------
+
+ALL_CORNERS := tt_27C_1v20,ss_0C_1v08,ss_85C_1v08,ff_0C_1v32,ff_85C_1v32
+
+# Gain and bandwidth of the chain over the corners, schematic and extracted.
+doc/chain_corners.png: all benches/plot_chain.py
+	@mkdir -p build/plots
+	rm -rf build/plots/schematic build/plots/extracted
+	signoff sim signoff/siatrim.toml chain_ac --corner $(ALL_CORNERS) --schematic \
+	  --out build/plots/schematic -j 2 > build/plots/schematic.log 2>&1
+	signoff sim signoff/siatrim.toml chain_ac --corner $(ALL_CORNERS) \
+	  --out build/plots/extracted -j 2 > build/plots/extracted.log 2>&1
+	python3 benches/plot_chain.py build/plots/schematic.log build/plots/extracted.log $@
+
+plots: doc/chain_corners.png doc/lim_chain_layout.png run
 
 # ---- clean -----------------------------------------------------------------------------------
 

@@ -9,6 +9,7 @@ corner=tt_27C_1v20
 out=build/run
 run_dir=$out/spec/whole/$corner
 png=doc/whole_tt.png
+search_png=doc/search_tt.png
 
 fail() {
     echo "main: $*" >&2
@@ -42,7 +43,7 @@ duty=$(figure duty_pct "$run_dir/post.log") || exit 1
 t_cal=$(figure t_cal_us "$run_dir/post.log") || exit 1
 
 echo
-echo "whole circuit, $corner, nominal, schematic"
+echo "whole circuit, $corner, nominal, extracted chain"
 printf '  found code          %s\n' "$code"
 printf '  residual offset     %s mV\n' "$offset"
 printf '  duty cycle          %s %%\n' "$duty"
@@ -51,7 +52,11 @@ printf '  calibration time    %s us\n' "$t_cal"
 # ---- plot --------------------------------------------------------------------------------------
 
 python3 benches/plot_whole.py "$run_dir/whole.txt" "$png" \
-    --title "Siatrim whole circuit, $corner, nominal, schematic" || fail "the plot failed"
+    --title "Siatrim whole circuit, $corner, nominal (extracted chain)" || fail "the plot failed"
 echo "  plot                $png"
+
+python3 benches/plot_search.py "$run_dir/search.txt" "$search_png" --until-us 10 \
+    --title "Siatrim search, $corner, nominal (extracted chain)" || fail "the search plot failed"
+echo "  plot                $search_png"
 
 [ "$status" -eq 0 ] || fail "signoff sim exited $status"

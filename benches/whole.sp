@@ -48,7 +48,7 @@ xci0 code_in0 vddb 0 sg13g2_tielo
 
 .control
 set noaskquit
-save en done dout op on vid code6 code5 code4 code3 code2 code1 code0
+save en done dout op on vid code6 code5 code4 code3 code2 code1 code0 cmp xtop.cmp_clk
 save @n.xtop.xdac.xmu0.nsg13_lv_nmos[ids]
 tran 2n $&t4 0 10n
 
@@ -57,6 +57,7 @@ let phase = (time ge t1) + (time ge t2) + (time ge t3) + (time gt t4)
 set wr_singlescale
 set wr_vecnames
 wrdata whole.txt en done dout op on vid phase
+wrdata search.txt code6 code5 code4 code3 code2 code1 code0 cmp xtop.cmp_clk
 
 * ---- DAC full scale at each decision ---------------------------------------------------------
 * Element 0 (16 units) always flows, so its current tracks the full scale. The error is counted

@@ -1,0 +1,181 @@
+# Siatrim datasheet
+
+Self-calibrating limiting amplifier for a 2 MHz low-IF receiver, IHP SG13G2 (sg13_lv devices),
+1.08 to 1.32 V, 0 to 85 C.
+
+## 1. Description
+
+Siatrim turns a 2 MHz tone of a few millivolts into a rail-to-rail square wave for the frequency
+demodulator of a constant-envelope receiver. Six DC-coupled PMOS gain stages limit the signal,
+and a slicer drives the output to the rails. The offset that would saturate the stages is
+cancelled by a 7-bit trim current at the first stage's outputs. A successive-approximation
+search in synthesisable SystemVerilog finds the trim once after enable, with the inputs isolated
+and tied to the common-mode level, and then holds it. No offset servo, external capacitor or pin
+is needed for the offset. A stored code can be restored at enable without a search.
+
+Every figure in this datasheet names the run that made it and whether it comes from the model,
+from the schematic, or from the drawn and extracted layout. Unless a figure says otherwise, the
+six gain stages are drawn and extracted (capacitance only) and the other blocks are simulated
+from their schematics, with kit standard cells at the logic's interface.
+
+## 2. Block diagram
+
+The signal path and the calibration path share the six stages, as the following diagram shows.
+
+```
+                 cal                                     op1/on1
+ inp --Rs--+--[in_sw]--ip/in--[lim_stage1]--+--[lim_stage] x5--op/on--+--[slicer]------> dout
+ inn --Rs--+     |                          |                         |
+                vcm                    [trim_dac] <- t[6:0], b[3:0]   +--[LPF]-[cmp_sa]-> cmp
+ iref --[lim_bias]--> every bias current, vcm        cal, kick               ^ cmp_clk
+ en, rst_n, clk, load, code_in[6:0] --[sar_cal]-- pd, cal, code, kick --------+--------> done
+```
+
+The blocks are the following.
+
+| block | function |
+|---|---|
+| lim_bias | cascode mirrors from iref (10 uA) for every block, the common-mode level vcm; pd cuts every current |
+| in_sw | series transmission gates (cal low) and shunt gates to vcm (cal high) |
+| lim_stage1 | first stage: PMOS pair 60u/0.5u a side at 30 uA, PMOS diode loads, NMOS bleed; common-centroid pair with dummies in layout |
+| lim_stage | stages 2 to 6: PMOS pair 12u/0.3u at 12.5 uA, PMOS diode loads, NMOS bleed |
+| trim_dac | segmented 4+3 current-steering trim: seven unary elements of 16 units (thermometer lines), binary elements of 8, 4, 2, 1 units, a half-unit rounding cell steered by cal; units 0.3u/30u near 31 nA behind cascode switches; a start-up kick on the units' gate node |
+| cmp_sa | StrongARM comparator behind a calibration-only low-pass (200 kohm a side, 0.5 pF across), equalised from each decision until the next code is set |
+| slicer | PMOS pair with an NMOS mirror, a common-source stage and two inverters |
+| sar_cal | enable synchroniser, search, thermometer decode of code[6:4], comparator clock, restore mode |
+
+## 3. Ports
+
+The top cell's ports are listed below. Logic levels are those of vdd.
+
+| port | direction | description |
+|---|---|---|
+| vdd, vss | supply | 1.08 to 1.32 V |
+| inp, inn | input | differential signal from the channel filter, common mode near vcm |
+| iref | input | 10 uA reference current, drawn from vdd |
+| en | input | enable; a rising edge starts a calibration or a restore; low powers the block down at once |
+| rst_n | input | asynchronous reset, active low, same effect as en low |
+| clk | input | 2 MHz clock of the search; may stop after done |
+| load | input | high at the rising en: restore code_in instead of searching |
+| code_in[6:0] | input | stored code for the restore |
+| dout | output | limited signal, rail to rail, low while powered down |
+| done | output | high when the trim is set (after a search or a restore) |
+| code[6:0] | output | the trim code in use, for storing |
+| cmp | output | comparator decision (observation) |
+| op, on, op1, on1, vcm | output | chain outputs, first-stage outputs and common-mode level (observation) |
+
+## 4. Modes and timing
+
+The block has four modes, set by en, rst_n and load, as the following table shows.
+
+| mode | entered by | behaviour |
+|---|---|---|
+| off | en low or rst_n low | search, done and code cleared at once without a clock; every bias current cut, dout low |
+| calibrating | rising en, load low | inputs isolated and tied to vcm; the source may carry any signal |
+| restoring | rising en, load high | code_in taken, no search; done one clock cycle after the bias is enabled |
+| limiting | done high | cal low, code held, comparator clock stopped; a new rising en recalibrates |
+
+A calibration runs as follows, counted in cycles of the 2 MHz clock. The enable is synchronised
+in two cycles, and the bias, the chain and the trim DAC then settle for four cycles. In the
+first of these, the DAC's start-up kick charges the units' gate node. The MSB's trial code is
+then set, and one comparator cycle runs that the search does not read, so that the first
+decision that counts follows a full reset of the latch. Seven decisions follow, MSB first, each
+made 250 ns after its trial code is set. Bit 0 is compared five times and kept by majority, and
+done rises on the next edge. The comparator reads the chain through its low-pass, which is
+equalised from each decision until the next code is set.
+
+The timing figures below come from the CI run named in section 5 (whole, whole_restore).
+
+| parameter | value | condition |
+|---|---|---|
+| rising en to done, calibration | 9.375 us | every corner and sample (limit 10 us) |
+| rising en to done, restore | 1.38 us | tt_27C_1v20 (project's bound 2 us) |
+| en-low pulse of 100 ns mid-search | fresh calibration, done 9.33 us after en returns | tt_27C_1v20 |
+| trim DAC full scale at the MSB's decision | within 0.161 units of its final value | every corner and sample (bound 0.25) |
+
+## 5. Electrical characteristics
+
+All figures in this section come from one CI run (`make test` on a clean clone of this landing
+with an empty HOME: `signoff run signoff/siatrim.toml` and `signoff run signoff/lim_chain.toml`).
+Rows with samples are run on six fixed mismatch seeds at each corner. The table below gives the
+worst figure of each row at each corner and the least margin to the specification's limit. It
+was written by benches/corner_table.py from that run's spec/values.csv.
+
+| row | limit | unit | tt_27C_1v20 | ss_0C_1v08 | ss_85C_1v08 | ff_0C_1v32 | ff_85C_1v32 | least margin |
+|---|---|---|---|---|---|---|---|---|
+| gain | at least 40 | dB | 46.69 | 58.27 | 49.36 | 42.98 | 41.4 | 1.402 |
+| bandwidth | at least 25 | MHz | 33.44 | 25.36 | 27.49 | 38.71 | 32.27 | 0.3592 |
+| headroom | at least 0 | mV | 261.9 | 39.34 | 110.2 | 240.2 | 151.4 | 39.34 |
+| trim_span | at least 10 | mV | 11.86 | 11.29 | 13.83 | 10.87 | 13.36 | 0.8748 |
+| trim_step | at most 0.25 | mV | 0.1896 | 0.1816 | 0.2213 | 0.1743 | 0.2156 | 0.02869 |
+| residual_offset | -0.4 to 0.4 | mV | 0.1111 | 0.113 | 0.09878 | 0.08323 | 0.1044 | 0.287 |
+| cal_time | at most 10 | us | 9.375 | 9.375 | 9.375 | 9.375 | 9.375 | 0.6247 |
+| duty | 46 to 54 | % | 49.19 | 49.19 | 49.32 | 48.93 | 48.25 | 2.249 |
+| function_all | 100 | % | 100 | 100 | 100 | 100 | 100 | 0 |
+
+Gain and bandwidth are those of the extracted chain between its real neighbours. The residual
+offsets of all 30 samples lie between -0.100 and +0.113 mV, with found codes from 57 to 71. The
+chain's gain and bandwidth over the corners, on its schematic without wire loads and as drawn and
+extracted, are plotted in chain_corners.png (`make doc/chain_corners.png`, the same benches
+outside CI). Extraction costs 24 to 26 % of the bandwidth and none of the gain.
+
+![gain and bandwidth over the corners](chain_corners.png)
+
+The trim DAC under mismatch (project's own rows, same run, six samples at each corner) gives a
+largest step of 1.33 times the sample's mean step and a step error of 0.33 LSB at most, both at
+ss_0C_1v08 sample 5. The mirror gain (unit current over ib/81) is 0.986 to 0.993 over the
+corners.
+
+## 6. Power
+
+Supply power at 1.2 V, tt, 27 C, with the clock stopped after done and the tone on, the 10 uA
+reference counted, is 184.1 uW (power bench, same CI run, schematic blocks with the extracted
+chain; limit 260 uW). It is taken from a transient after the decisions, since the comparator's
+latch draws current at its metastable operating point. With en low and the clock stopped, the
+supply current is 143 nA (whole_off, tt). The logic's power is stated apart in section 9.
+
+## 7. Noise
+
+The input-referred noise density at 2 MHz is 19.5 nV/rtHz at tt (noise bench, .noise, same CI
+run; stretch limit 30 nV/rtHz). The 1 kohm source resistors are not counted.
+
+Each decision of the search sees the chain's noise through the comparator's filter, released
+from its equalised state 250 ns before the decision. The estimate below is from .noise,
+integrated from 1 kHz to 1 GHz and referred to the input (`make decision-noise`,
+doc/decision_noise.md). ngspice has no periodic noise analysis, so the window is an estimate.
+The project's budget is 50 uV rms at every decision.
+
+| corner | without the filter (uV rms) | at each decision (uV rms) |
+|---|---|---|
+| tt_27C_1v20 | 115 | 36.6 |
+| ss_0C_1v08 | 92 | 31.2 |
+| ss_85C_1v08 | 123 | 41.0 |
+| ff_0C_1v32 | 117 | 35.9 |
+| ff_85C_1v32 | 141 | 44.9 |
+
+## 8. Layout
+
+The six stages are drawn by a Magic Tcl script (layout/lim_chain.tcl), side by side along x, in
+8290.7 um2 by signoff's measure. The first stage's pair is a common-centroid quad (ABBA over
+BAAB) with dummies; loads and bleeds are interdigitated; every block has its guard ring; the
+chain's ports are labelled on metal. It passes DRC with no violation and LVS with a match in
+signoff/lim_chain.toml (same CI run, SIGNOFF PASS). The trim DAC, the comparator, the slicer,
+the bias and the input switches are not drawn yet.
+
+![the drawn chain](lim_chain_layout.png)
+
+## 9. Model and logic
+
+(This section is completed with the model, the logic's bench and its flow.)
+
+## 10. Open items
+
+The following items of the specification are not met yet or not built, each with its reason.
+The list is signoff/pending, printed by CI.
+
+| item | reason |
+|---|---|
+| model_duty | the real-number model and its bench are not built yet |
+| logic_bench, logic_reset | the logic's bench and reset test are not built yet |
+| flow_setup, flow_hold, flow_routing | the logic's flow is not built yet |
+| filter memory at a crossing corner | with fast devices and slow passives (ff_85C_1v32, resistors and capacitors at wcs) the comparator's margin after a saturated trial is 2.5 mV against the project's 6 mV, the decision still right (`make crossings`) |
