@@ -18,7 +18,7 @@ $(error PDK_ROOT must name the install of the kit, with ihp-sg13g2 in it (PDK_RO
 endif
 endif
 
-.PHONY: all netlists rtl run test cells crossings layout plots clean
+.PHONY: all netlists rtl run test cells crossings layout plots clean model-records
 all: netlists rtl layout
 
 # ---- build -----------------------------------------------------------------------------------
@@ -145,7 +145,27 @@ doc/chain_corners.png: all benches/plot_chain.py
 	  --out build/plots/extracted -j 2 > build/plots/extracted.log 2>&1
 	python3 benches/plot_chain.py build/plots/schematic.log build/plots/extracted.log $@
 
-plots: doc/chain_corners.png doc/lim_chain_layout.png run
+# The model's duty against level with the transistors' duty from the last `make test`.
+doc/duty_vs_level.png: doc/records/duty_vs_level.md benches/plot_duty.py
+	@test -f build/signoff/siatrim/spec/values.csv || \
+	  { echo "plots: run make test first, for the transistors' duty" >&2; exit 1; }
+	python3 benches/plot_duty.py doc/records/duty_vs_level.md build/signoff/siatrim/spec/values.csv $@
+
+plots: doc/chain_corners.png doc/duty_vs_level.png doc/lim_chain_layout.png run
+
+# ---- model records (outside CI) --------------------------------------------------------------
+
+# The model bench's nominal run at every corner gives the model's parameters (chain gain and
+# bandwidth, mean trim step); the model then records duty against input level and calibration
+# over 1000 mismatch draws into doc/records/. The records are written when a figure misses too;
+# the target then fails. A corner whose model row is missed still leaves its parameters, so
+# signoff's status is not taken here; a run that left none stops the records script.
+model-records: all
+	rm -rf build/records
+	@mkdir -p build/records
+	signoff sim signoff/siatrim.toml model --corner $(ALL_CORNERS) --samples 0 \
+	  --out build/records/blocks -j 3 > build/records/blocks.log 2>&1 || true
+	python3 benches/model_records.py build/records/blocks build/records/model
 
 # ---- clean -----------------------------------------------------------------------------------
 

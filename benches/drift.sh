@@ -44,6 +44,19 @@ expand() {
 # The co-simulated logic is named as $ROOT/path in sim_args. ngspice lowers the case of that
 # path, so each run folder holds a link of a lower-case name, and the netlist names the link.
 body=$(expand "$deck") || exit 1
+
+# A subcircuit that the sign-off netlist defines (the drawn chain, extracted) is dropped from the
+# expanded deck, whose own levels include its schematic.
+defined=$(sed -n -E 's/^\.subckt[[:space:]]+([^[:space:]]+).*/\1/Ip' "$cells" | tr '[:upper:]' '[:lower:]')
+body=$(awk -v names="$defined" '
+    BEGIN { n = split(names, list, "\n"); for (i = 1; i <= n; i++) drop[list[i]] = 1 }
+    tolower($1) == ".subckt" && (tolower($2) in drop) { skipping = 1; next }
+    skipping && tolower($1) == ".ends" { skipping = 0; next }
+    !skipping { print }
+' <<< "$body") || fail "could not drop the sign-off netlist's subcircuits from $deck"
+for name in $defined; do
+    grep -qiE "^\.subckt[[:space:]]+$name([[:space:]]|\$)" <<< "$body" && fail "$name is still defined twice"
+done
 links=$(grep -o '\$ROOT/[^"]*' <<< "$body" | sort -u)
 [ -n "$links" ] || fail "no co-simulated logic (\$ROOT/... in sim_args) in $deck"
 while read -r target; do

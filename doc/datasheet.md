@@ -166,16 +166,98 @@ the bias and the input switches are not drawn yet.
 
 ## 9. Model and logic
 
-(This section is completed with the model, the logic's bench and its flow.)
+### 9.1 Logic
+
+The search logic (rtl/sar_cal.sv) holds 24 flops: the enable synchroniser, the step counter, the
+code, the bit-0 vote and the comparator clock's two halves. Its thermometer decode of code[6:4]
+drives the DAC's unary elements.
+
+The logic is checked by a self-checking SystemVerilog bench around the real-number model
+(tests/logic/logic_bench.sv) and by a reset test of sar_cal alone (tests/logic/sar_cal_reset.sv),
+both in Icarus (logic bench, CI run of this landing). Their cases and results are these.
+
+| check | cases | result |
+|---|---|---|
+| rounding to the nearest code | eleven offsets at k + 0.4 and k + 0.6 steps between codes 0 and 127, steps of 0.159 to 0.25 mV | every case lands on the nearest code |
+| repeated decisions | bit 0's trial on the threshold with comparator noise, eight seeds | the 5-way vote decides, splits of 3 to 2 seen both ways |
+| en or rst_n pulse of 100 ns mid-search | cleared within 1 ns, fresh search | right code, done 9.30 us after the new en |
+| clock stopped mid-search | 20 us | done stays low, code held; search resumes |
+| restore | codes 45 and 127 | done 1.12 us after en, no search |
+| signal during calibration | 5 mV tone and 2 mV DC | no effect on the code |
+| reset | eight orders of reset, enable and clock from unknown states | no unknown output bit |
+
+The bench counts 0 failed checks (logic_bench) and the reset test 0 unknown bits
+(logic_reset). A planted slip in the vote (tests/faults/sar_cal-majority-off-by-one.patch) makes
+the bench fail.
+
+The logic was taken through the kit's OpenROAD flow for ihp-sg13g2 (flow/run.sh, flow bench,
+CI run of this landing), timed at the standard cells' slow (1.08 V, 125 C) and fast (1.32 V,
+-40 C) views with a 5 % derate. The results are the following.
+
+| figure | value | condition |
+|---|---|---|
+| setup slack | 18.39 ns | slow view, outputs bounded at 20 ns from their clock edge |
+| hold slack | 0.105 ns | fast view |
+| routing violations | 0 | detailed router |
+| cell area | 2890 um2 | placed cells, 170 cells after synthesis |
+| power | 3.1 uW | typical view, clock running after calibration, stated apart from the analog power |
+
+The comparator's decision is given 200 ns of the clock's low half; the flow's LVS step does not
+run on this platform as installed, so the logic's LVS is left out.
+
+### 9.2 Model
+
+model/siatrim.sv is a real-number SystemVerilog model of the whole IP with the top cell's ports
+and sar_cal itself inside, for chip-level simulation. Every analog update (time step a
+parameter) computes the following: the input is zero while cal is high (in_sw); each of six
+stages follows a single pole towards a tanh limit of its gain; the first stage's input adds the
+input offset and the trim, TRIM_STEP times (code - 63.5) plus a quarter step, whose sign follows
+cal so that the rounding cell moves the trim by half a step when cal falls; the comparator
+decides on cmp_clk's rising edge from the chain's output through a single-pole filter equalised
+while cmp_clk is high, with an offset and a seeded decision noise; the slicer compares op and on.
+
+Its parameters come from block simulations at the corner, made by the model bench itself
+(benches/model.py, CI run of this landing, extracted chain): chain gain and bandwidth from
+chain_ac, the mean trim step from the centring inputs of codes 0 and 127.
+
+| corner | chain gain (dB) | stage gain | chain bandwidth (MHz) | stage pole (MHz) | trim step (mV) |
+|---|---|---|---|---|---|
+| tt_27C_1v20 | 46.69 | 2.449 | 33.44 | 95.6 | 0.1867 |
+| ss_0C_1v08 | 58.27 | 3.059 | 25.36 | 72.5 | 0.1778 |
+| ss_85C_1v08 | 49.36 | 2.578 | 27.49 | 78.5 | 0.2178 |
+| ff_0C_1v32 | 42.98 | 2.281 | 38.71 | 110.6 | 0.1713 |
+| ff_85C_1v32 | 41.40 | 2.213 | 32.27 | 92.2 | 0.2105 |
+
+The model is checked against the transistors sample by sample. For each corner and mismatch
+sample, the whole-circuit transistor transient gives the found code, the residual offset and the
+duty; the model, given that corner's parameters, the sample's untrimmed offset and the found
+code, gives its own duty. The largest difference (model_duty) is MODEL_DUTY_WORST pp against
+1.5 pp. The model's own search finds the transistors' code in every sample but one, where it
+lands one code away.
+
+Two records were made on the model (`make model-records`, doc/records/). The duty against input
+level, with the residual offset at half a step (the most that rounding leaves), is 49.3 % or more
+at 5 mV and 43.0 % or more at 0.5 mV at every corner. The transistors' duty at 5 mV over six
+samples a corner lies on the model's curve, as the plot below shows.
+
+![duty against input level](duty_vs_level.png)
+
+A calibration over 1000 draws of the model (seeded, untrimmed offset 1.0 mV sigma, comparator
+offset 2 mV sigma, the decision noise of section 7 at every decision, an ideal DAC) gives a
+residual offset whose mean plus three sigma is 0.173 to 0.221 mV over the corners and whose
+worst draw is 0.223 mV (ff_85C_1v32), against 0.4 mV.
+
+![residual offset over 1000 draws](records/calibration.png)
 
 ## 10. Open items
 
-The following items of the specification are not met yet or not built, each with its reason.
-The list is signoff/pending, printed by CI.
+The following items are not met or not built, each with its reason. The list is signoff/pending,
+printed by CI.
 
 | item | reason |
 |---|---|
-| model_duty | the real-number model and its bench are not built yet |
-| logic_bench, logic_reset | the logic's bench and reset test are not built yet |
-| flow_setup, flow_hold, flow_routing | the logic's flow is not built yet |
+| trim DAC fault on model_duty | the planted trim DAC slip is caught by trim_step, but model_duty cannot fail on it: the model takes each sample's untrimmed offset from the transistors' own residual, code and step, so its residual equals theirs whatever the DAC does |
 | filter memory at a crossing corner | with fast devices and slow passives (ff_85C_1v32, resistors and capacitors at wcs) the comparator's margin after a saturated trial is 2.5 mV against the project's 6 mV, the decision still right (`make crossings`) |
+
+The trim DAC, the comparator and its filter, the slicer, the bias and the input switches are
+simulated from their schematics; only the six stages are drawn.
