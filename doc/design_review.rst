@@ -49,13 +49,13 @@ findings and their coverage are these.
    * - R3
      - The search truncates
      - half-unit rounding cell steered by cal in trim_dac
-     - residual_offset with six samples at every corner (whole); the logic-bench case with offsets at k + 0.4 and k + 0.6 steps comes with the logic bench
-     - Covered: within -0.100 to +0.113 mV over 30 samples; logic-bench case later
+     - residual_offset with six samples at every corner (whole); the logic bench's cases with offsets at k + 0.4 and k + 0.6 steps
+     - Covered: within -0.100 to +0.113 mV over 30 samples; every rounding case lands on the nearest code
    * - R4
      - Decision noise left out
      - estimate from .noise; calibration-only filter before cmp_sa; first stage at 30 uA
-     - ``make decision-noise`` and the project's row decision_noise at every corner; noise bench (stretch row); a calibration with seeded noise comes with the model's records
-     - Covered: 31.2 to 44.9 uV rms per decision (estimate); seeded records later
+     - ``make decision-noise`` and the project's row decision_noise at every corner; noise bench (stretch row); ``make model-records``, a calibration of 1000 seeded draws of the model with that noise at every decision
+     - Covered: 31.2 to 44.9 uV rms per decision (estimate); mean plus three sigma of the residual 0.221 mV at worst (model)
    * - R5
      - A DC sweep after the transient can't hold the code
      - the residual offset comes from the calibrating transient itself: clock stopped, code held, input ramped up and down, mean zero crossing of op - on
@@ -69,13 +69,13 @@ findings and their coverage are these.
    * - R7
      - model_duty compares two dies
      - per-sample comparison from the transistor transient
-     - model bench
-     - Later (model)
+     - model bench: per sample, the transistors' code, residual and duty against the model's duty with that sample's offset and code; the model's own search printed apart
+     - Covered: model_duty 0.43 pp at worst
    * - R8
      - Enable, reset and power-down paths disagree
      - en or rst_n low clears at once and raises pd; pd drives lim_bias, in_sw and the slicer
      - whole_pulse case (100 ns en-low pulse mid-search, fresh calibration, offset in limit); whole_off case (en low with the clock stopped: dout low, leakage only)
-     - Covered at tt; logic-bench cases later
+     - Covered at tt; the logic bench's en and rst_n pulses, stopped clock and restore
    * - R9
      - Verification cost over budget
      - short whole transients, only the needed nodes saved

@@ -62,7 +62,7 @@ The supply range is 1.08 to 1.32 V and the temperature range 0 to 85 C.
 
 Every figure below comes from one run of `make test` (the CI job: `signoff run
 signoff/siatrim.toml` and `signoff run signoff/lim_chain.toml`) on a clean clone of this landing
-with an empty HOME. The six stages are judged as drawn and extracted (capacitance only, no wire
+with an empty HOME. Both configurations ended SIGNOFF PASS. The six stages are judged as drawn and extracted (capacitance only, no wire
 loads), the other blocks on the schematic. A row over several corners gives its worst figure with
 the corner (and the mismatch sample) where it occurs, and the margin to the limit. A row with
 samples is run on that many fixed mismatch seeds (1 to N) at each of its corners.
@@ -80,12 +80,12 @@ samples is run on that many fixed mismatch seeds (1 to N) at each of its corners
 | function_tt | 100 % | 100 % | tt_27C_1v20, 6 samples | | met |
 | function_all | 100 % | 100 % | all five corners, 6 samples | | met |
 | power | at most 260 uW | 184.1 uW | tt_27C_1v20 | 75.9 uW | met |
-| model_duty | at most 1.5 pp | | | | not built, pending |
-| logic_bench | 0 failures | | | | not built, pending |
-| logic_reset | 0 unknown bits | | | | not built, pending |
-| flow_setup | at least 0 ns | | | | not built, pending |
-| flow_hold | at least 0 ns | | | | not built, pending |
-| flow_routing | 0 violations | | | | not built, pending |
+| model_duty | at most 1.5 pp | 0.426 pp | ff_85C_1v32, sample 1 | 1.074 pp | met (model against transistors) |
+| logic_bench | 0 failures | 0 | Icarus, around the model | | met |
+| logic_reset | 0 unknown bits | 0 | Icarus, sar_cal alone | | met |
+| flow_setup | at least 0 ns | 18.39 ns | slow view, 5 % derate | 18.39 ns | met |
+| flow_hold | at least 0 ns | 0.105 ns | fast view, 5 % derate | 0.105 ns | met |
+| flow_routing | 0 violations | 0 | routed sar_cal | | met |
 | noise (stretch) | at most 30 nV/rtHz | 19.5 nV/rtHz | tt_27C_1v20 | 10.5 nV/rtHz | met |
 | drift_85C (stretch) | -0.8 to 0.8 mV | -0.149 mV | tt_27C_1v20, sample 3 | 0.651 mV | met |
 
@@ -115,18 +115,20 @@ the project's.
 | filter_memory_margin | at least 6 mV | 7.41 mV | ss_85C_1v08 | met |
 | chain_gain, chain_bandwidth (lim_chain.toml) | 40 dB, 25 MHz | 41.40 dB, 25.36 MHz | ff_85C_1v32, ss_0C_1v08 | met |
 
-Three planted faults are caught: the chain's bleed drawn at the reference's width (gain row), the
-trim DAC's LSB drawn with two fingers (trim_step row), and a stage-1 dummy's gate drawn on the
-input (LVS of lim_chain). Rows not yet met and parts not yet built are listed in signoff/pending,
+Four planted faults are caught: the chain's bleed drawn at the reference's width (gain row), the
+trim DAC's LSB drawn with two fingers (trim_step row), a stage-1 dummy's gate drawn on the input
+(LVS of lim_chain), and the search's bit-0 vote off by one (logic_bench). The trim DAC's fault
+cannot fail model_duty, whose model takes each sample's offset from the transistors' own
+residual; it stands on signoff/pending with that reason. Rows not yet met and parts not yet built are listed in signoff/pending,
 which CI prints. The crossing corners (`make crossings`, doc/crossings.md) hold every block row
 but one: filter_memory_margin falls to 2.5 mV (the bit still kept) with fast devices and slow
 resistors and capacitors; it stands on signoff/pending.
 
 Run times on this machine (8 cores) are the following. One whole-circuit transient of 16.1 us
 (calibration, four tone periods, the offset ramp up and down) takes 108 s on one thread at
-tt. The CI job took 31 min 10 s from a clean clone with an empty HOME, of which the
-specification's rows took 1483 s and the faults 373 s; `make crossings` ran beside it on two
-cores.
+tt. The CI job took 33 min 48 s from a clean clone with an empty HOME, of which the
+specification's rows took 1432 s and the faults 577 s. The model bench takes about 2.5 min a
+sample, and the logic's flow about 1 min.
 
 ## 3. Use
 

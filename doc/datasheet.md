@@ -231,7 +231,7 @@ chain_ac, the mean trim step from the centring inputs of codes 0 and 127.
 The model is checked against the transistors sample by sample. For each corner and mismatch
 sample, the whole-circuit transistor transient gives the found code, the residual offset and the
 duty; the model, given that corner's parameters, the sample's untrimmed offset and the found
-code, gives its own duty. The largest difference (model_duty) is MODEL_DUTY_WORST pp against
+code, gives its own duty. The largest difference (model_duty) is 0.43 pp (ff_85C_1v32, sample 1) against
 1.5 pp. The model's own search finds the transistors' code in every sample but one, where it
 lands one code away.
 
