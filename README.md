@@ -62,8 +62,8 @@ The supply range is 1.08 to 1.32 V and the temperature range 0 to 85 C.
 
 Every figure below comes from one run of `make test` (the CI job: `signoff run
 signoff/siatrim.toml` and `signoff run signoff/lim_chain.toml`) on a clean clone of this landing
-with an empty HOME. Both configurations ended SIGNOFF PASS. The six stages are judged as drawn and extracted (capacitance only, no wire
-loads), the other blocks on the schematic. A row over several corners gives its worst figure with
+with an empty HOME. Both configurations ended SIGNOFF PASS. The six stages are judged as drawn
+and extracted (capacitance only, no wire loads), the other blocks on the schematic. A row over several corners gives its worst figure with
 the corner (and the mismatch sample) where it occurs, and the margin to the limit. A row with
 samples is run on that many fixed mismatch seeds (1 to N) at each of its corners.
 
@@ -158,8 +158,9 @@ make run
 ```
 
 The main job calibrates the circuit and limits a 2 MHz, 5 mV tone at typical (tt, 1.2 V, 27 C). It
-prints the found code, the residual offset and the output duty cycle, and writes one PNG plot of
-the waveform.
+prints the found code, the residual offset and the output duty cycle, and writes two PNG plots:
+the waveform (doc/whole_tt.png) and the code and comparator through the search
+(doc/search_tt.png).
 
 ### 3.3 Tests
 
