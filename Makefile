@@ -127,7 +127,7 @@ NOISE_CORNERS := tt_27C_1v20,ss_0C_1v08,ss_85C_1v08,ff_0C_1v32,ff_85C_1v32
 decision-noise: netlists
 	signoff sim signoff/siatrim.toml decision_noise --corner $(NOISE_CORNERS) \
 	  --out build/decision_noise -j 2; status=$$?; \
-	python3 benches/decision_noise_table.py build/decision_noise/spec/decision_noise \
+	python3 scripts/decision_noise_table.py build/decision_noise/spec/decision_noise \
 	  doc/decision_noise.md || exit 1; \
 	exit $$status
 
@@ -136,36 +136,36 @@ decision-noise: netlists
 ALL_CORNERS := tt_27C_1v20,ss_0C_1v08,ss_85C_1v08,ff_0C_1v32,ff_85C_1v32
 
 # Gain and bandwidth of the chain over the corners, schematic and extracted.
-doc/chain_corners.png: all benches/plot_chain.py
+doc/chain_corners.png: all scripts/plot_chain.py
 	@mkdir -p build/plots
 	rm -rf build/plots/schematic build/plots/extracted
 	signoff sim signoff/siatrim.toml chain_ac --corner $(ALL_CORNERS) --schematic \
 	  --out build/plots/schematic -j 2 > build/plots/schematic.log 2>&1
 	signoff sim signoff/siatrim.toml chain_ac --corner $(ALL_CORNERS) \
 	  --out build/plots/extracted -j 2 > build/plots/extracted.log 2>&1
-	python3 benches/plot_chain.py build/plots/schematic.log build/plots/extracted.log $@
+	python3 scripts/plot_chain.py build/plots/schematic.log build/plots/extracted.log $@
 
 # The model's duty against level with the transistors' duty from the last `make test`.
-doc/duty_vs_level.png: doc/records/duty_vs_level.md benches/plot_duty.py
+doc/duty_vs_level.png: doc/records/duty_vs_level.md scripts/plot_duty.py
 	@test -f build/signoff/siatrim/spec/values.csv || \
 	  { echo "plots: run make test first, for the transistors' duty" >&2; exit 1; }
-	python3 benches/plot_duty.py doc/records/duty_vs_level.md build/signoff/siatrim/spec/values.csv $@
+	python3 scripts/plot_duty.py doc/records/duty_vs_level.md build/signoff/siatrim/spec/values.csv $@
 
 plots: doc/chain_corners.png doc/duty_vs_level.png doc/lim_chain_layout.png run
 
 # ---- model records (outside CI) --------------------------------------------------------------
 
-# The model bench's nominal run at every corner gives the model's parameters (chain gain and
-# bandwidth, mean trim step); the model then records duty against input level and calibration
-# over 1000 mismatch draws into doc/records/. The records are written when a figure misses too;
-# the target then fails. A corner whose model row is missed still leaves its parameters, so
-# signoff's status is not taken here; a run that left none stops the records script.
+# The model_params bench's nominal block runs at every corner give the model's parameters (chain
+# gain and bandwidth, mean trim step); the model then records duty against input level and
+# calibration over 1000 mismatch draws into doc/records/. The records are written when a figure
+# misses too; the target then fails. A corner whose parameter row is missed still leaves its
+# parameters, so signoff's status is not taken here; a run that left none stops the records script.
 model-records: all
 	rm -rf build/records
 	@mkdir -p build/records
-	signoff sim signoff/siatrim.toml model --corner $(ALL_CORNERS) --samples 0 \
+	signoff sim signoff/siatrim.toml model_params --corner $(ALL_CORNERS) \
 	  --out build/records/blocks -j 3 > build/records/blocks.log 2>&1 || true
-	python3 benches/model_records.py build/records/blocks build/records/model
+	python3 scripts/model_records.py build/records/blocks build/records/model
 
 # ---- clean -----------------------------------------------------------------------------------
 

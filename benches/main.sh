@@ -51,11 +51,11 @@ printf '  calibration time    %s us\n' "$t_cal"
 
 # ---- plot --------------------------------------------------------------------------------------
 
-python3 benches/plot_whole.py "$run_dir/whole.txt" "$png" \
+python3 scripts/plot_whole.py "$run_dir/whole.txt" "$png" \
     --title "Siatrim whole circuit, $corner, nominal (extracted chain)" || fail "the plot failed"
 echo "  plot                $png"
 
-python3 benches/plot_search.py "$run_dir/search.txt" "$search_png" --until-us 10 \
+python3 scripts/plot_search.py "$run_dir/search.txt" "$search_png" --until-us 10 \
     --title "Siatrim search, $corner, nominal (extracted chain)" || fail "the search plot failed"
 echo "  plot                $search_png"
 

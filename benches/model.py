@@ -10,6 +10,9 @@ the mean trim step (benches/model_trim.sp). The whole-circuit transient of the s
 The model restores that code with the untrimmed offset that the residual, the code and the step
 imply, and its duty is compared; a second model die runs its own search, whose code is printed
 beside the transistors' and compared apart.
+
+With the argument `parameters`, the bench makes the block runs alone and prints the model's
+parameters at the corner (the model_params bench).
 """
 
 import math
@@ -227,11 +230,9 @@ def settings():
     return folder, header.read_text(), netlist, vdd, temp
 
 
-def bench():
-    folder, header, netlist, vdd, temp = settings()
+def block_runs(folder, header, netlist, temp):
+    """Chain gain (dB) and bandwidth (MHz) and the mean trim step (mV), nominal at the corner."""
     values = {}
-
-    # ---- block runs at the corner, nominal ----
     chain = run_ngspice(folder, "chain_ac", nominal(header), netlist,
                         ROOT / "benches/chain_ac.sp", temp)
     values["chain_gain_db"] = figure("gain_db", chain)
@@ -241,6 +242,24 @@ def bench():
     values["lsb_mv"] = figure("lsb_mv", trim)
     if not values["lsb_mv"] > 0:
         raise BenchError(f"the trim step {values['lsb_mv']} mV is not positive")
+    return values
+
+
+def parameters_bench():
+    """The model's parameters at the corner alone, from the block runs."""
+    folder, header, netlist, _, temp = settings()
+    values = block_runs(folder, header, netlist, temp)
+    print(f"param_stage_gain = {stage_gain(values['chain_gain_db']):.6g}")
+    print(f"param_stage_pole_mhz = {stage_pole_hz(values['chain_bw_mhz']):.6g}")
+    for name, value in values.items():
+        print(f"{name} = {value:.6g}")
+
+
+def bench():
+    folder, header, netlist, vdd, temp = settings()
+
+    # ---- block runs at the corner, nominal ----
+    values = block_runs(folder, header, netlist, temp)
 
     # ---- the sample's whole-circuit transient ----
     whole = run_ngspice(folder, "whole", header, netlist, ROOT / "benches/whole.sp", temp)
@@ -304,8 +323,11 @@ def print_figures(parameters, values):
 
 
 def main():
+    if sys.argv[1:] not in ([], ["parameters"]):
+        print("usage: model.py [parameters]", file=sys.stderr)
+        return 2
     try:
-        bench()
+        parameters_bench() if sys.argv[1:] else bench()
     except BenchError as error:
         print(f"model: {error}", file=sys.stderr)
         return 1

@@ -10,6 +10,7 @@ import tempfile
 import unittest
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "benches"))
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "scripts"))
 
 import model  # noqa: E402
 import model_records  # noqa: E402
@@ -175,6 +176,12 @@ class Records(unittest.TestCase):
             model_records.decision_noise("ff_85C_1v32", table)
         with self.assertRaises(model.BenchError):
             model_records.decision_noise("tt_27C_1v20", CASES / "no_such_table.md")
+
+    def test_block_figures_in_their_units(self):
+        gain_db, bw_hz, step = model_records.block_figures(CASES / "model_params", "tt_27C_1v20")
+        self.assertAlmostEqual(gain_db, 46.689)
+        self.assertAlmostEqual(bw_hz, 33.442e6)
+        self.assertAlmostEqual(step, 0.18672e-3)
 
     def test_missing_block_runs_fail(self):
         with tempfile.TemporaryDirectory() as folder:

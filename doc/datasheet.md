@@ -99,7 +99,7 @@ All figures in this section come from one CI run (`make test` on a clean clone o
 with an empty HOME: `signoff run signoff/siatrim.toml` and `signoff run signoff/lim_chain.toml`).
 Rows with samples are run on six fixed mismatch seeds at each corner. The table below gives the
 worst figure of each row at each corner and the least margin to the specification's limit. It
-was written by benches/corner_table.py from that run's spec/values.csv.
+was written by scripts/corner_table.py from that run's spec/values.csv.
 
 | row | limit | unit | tt_27C_1v20 | ss_0C_1v08 | ss_85C_1v08 | ff_0C_1v32 | ff_85C_1v32 | least margin |
 |---|---|---|---|---|---|---|---|---|
