@@ -65,10 +65,11 @@ module sar_cal (
       if (load) code <= code_in;
     end else if (en_s2 && !done) begin
       kick <= 1'b0;
+      step <= step + 5'd1;
       if (restore) begin
-        done <= 1'b1;
+        // the kick's cycle, then one cycle for vg to settle on the reference diode
+        if (step == 5'd1) done <= 1'b1;
       end else begin
-        step <= step + 5'd1;
         case (step)
           // settle: the kick brings the DAC's gate node near its level in the first cycle,
           // and three more cycles take the full scale within a quarter unit at every corner

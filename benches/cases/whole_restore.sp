@@ -6,13 +6,15 @@
 .include ../fixture_whole.inc
 
 * ---- timeline (s) -------------------------------------------------------------------------
-* The clock runs to the end, so the code is shown held under a running clock.
+* The clock runs to the end, so the code is shown held under a running clock. The run lasts 4 us
+* past done, ten of vg's time constants on the reference diode, so its end gives the final value.
 .param ten   = 0.225u
 .param tstop = 10u
-.param tend  = 3.6u
+.param tend  = 6.1u
 .param atone = 5m
 .param ftone = 2e6
 .csparam tend = {tend}
+.csparam tfin = {tend - 20n}
 .csparam vh   = {vdd / 2}
 
 * ---- source: the tone alone ----------------------------------------------------------------
@@ -34,10 +36,23 @@ xci0 code_in0 vddb 0 sg13g2_tiehi
 .control
 set noaskquit
 save en done code6 code5 code4 code3 code2 code1 code0
+save @n.xtop.xdac.xmu0.nsg13_lv_nmos[ids]
 tran 2n $&tend 0 10n
 
 meas tran tdone trig v(en) val=$&vh rise=1 targ v(done) val=$&vh rise=1
 let t_done_us = tdone * 1e6
+meas tran tdone_abs when v(done)=$&vh rise=1
+
+* ---- DAC full scale at done ------------------------------------------------------------------
+* Element 0 (16 units) always flows, so its current tracks the full scale; the error is counted
+* in units of the final full scale (127 units), the final value taken at the end of the run.
+let ielem = @n.xtop.xdac.xmu0.nsg13_lv_nmos[ids]
+meas tran ifinal find ielem at=$&tfin
+meas tran idone find ielem at=$&tdone_abs
+let fs_done_units = 127 * (idone - ifinal) / ifinal
+let fs_err_units = abs(fs_done_units)
+echo "fs_done_units = $&fs_done_units"
+echo "fs_err_units = $&fs_err_units"
 
 * held code at the end
 let last = length(time) - 1
