@@ -53,7 +53,7 @@ The circuit has four modes, set by en, rst_n and load.
 |---|---|---|
 | off | en or rst_n low | search, done and code cleared at once without a clock; every bias current cut, dout low |
 | calibrating | en rising with load low | inputs isolated and tied to vcm; four settle cycles (the first with the DAC's kick), one comparator cycle that is not read, 7 decisions MSB first and four repeats of the last; done 9.4 us after en at 2 MHz |
-| restoring | en rising with load high | code_in taken as the code without a search; done after the bias settles |
+| restoring | en rising with load high | code_in taken as the code without a search; the bias starts with the DAC's kick, and done rises one settle cycle after the kick's cycle, 1.9 us after en at 2 MHz |
 | limiting | done high | cal low, code held, comparator clock stopped; a new rising en recalibrates |
 
 The supply range is 1.08 to 1.32 V and the temperature range 0 to 85 C.

@@ -72,7 +72,7 @@ The block has four modes, set by en, rst_n and load, as the following table show
 |---|---|---|
 | off | en low or rst_n low | search, done and code cleared at once without a clock; every bias current cut, dout low |
 | calibrating | rising en, load low | inputs isolated and tied to vcm; the source may carry any signal |
-| restoring | rising en, load high | code_in taken, no search; done one clock cycle after the bias is enabled |
+| restoring | rising en, load high | code_in taken, no search; done two clock cycles after the bias is enabled (the DAC's kick, then one settle cycle) |
 | limiting | done high | cal low, code held, comparator clock stopped; a new rising en recalibrates |
 
 A calibration runs as follows, counted in cycles of the 2 MHz clock. The enable is synchronised
@@ -182,7 +182,7 @@ both in Icarus (logic bench, CI run of this landing). Their cases and results ar
 | repeated decisions | bit 0's trial on the threshold with comparator noise, eight seeds | the 5-way vote decides, splits of 3 to 2 seen both ways |
 | en or rst_n pulse of 100 ns mid-search | cleared within 1 ns, fresh search | right code, done 9.30 us after the new en |
 | clock stopped mid-search | 20 us | done stays low, code held; search resumes |
-| restore | codes 45 and 127 | done 1.12 us after en, no search |
+| restore | codes 45 and 127 | done 1.62 us after en, no search |
 | signal during calibration | 5 mV tone and 2 mV DC | no effect on the code |
 | reset | eight orders of reset, enable and clock from unknown states | no unknown output bit |
 
