@@ -7,7 +7,8 @@ DAC, pd and kick driven through kit inverters, schematic). MREF stays in saturat
 kick held on the full scale settles within 2-3 units of its diode value. The restore still misses
 its quarter unit at done, 0.5 us after the kick: whole_restore prints 8.8 units at tt_27C_1v20,
 16.3 at ss_0C_1v08, 17.8 at ss_85C_1v08, 8.1 at ff_0C_1v32 and 1.3 at ff_85C_1v32. The kick bench
-(iref stepped 5 % with the kick held on) overshoots by 4.8 units on an 8.9-unit step at tt.
+(iref stepped 5 % with the kick held on) overshoots by 4.8 units on an 8.9-unit step at tt, 2.8 to
+7.0 units at ss_0C_1v08, ss_85C_1v08 and ff_85C_1v32, and stays in a limit cycle at ff_0C_1v32.
 
 Cause: the loop senses MREF's drain, and MREF's drain charge follows its gate. At tt MREF has
 gm = 31 uS and cdg = 1.79 pF (operating point of the 81-finger device at vg = 0.30 V), so every
@@ -15,8 +16,8 @@ volt a microsecond on vg pushes 1.8 uA into r, against ib = 2.5 uA. In the loop 
 right-half-plane zero at gm / cdg = 17.5 Mrad/s, which bounds the loop's crossover near
 6 Mrad/s, a time constant near 170 ns. While vg slews, r is lifted above vc (up to 3.5 V in the
 scratch runs), MRC turns off and the loop loses its sense until vg has overshot. A 1 pF
-capacitor on vc (CKC) keeps the loop from a limit cycle, which it enters with 0.5 pF or none, but
-no value tried settles within the kick's cycle: 2 pF is too slow to reach vg in 0.5 us with the
+capacitor on vc (CKC) keeps the loop from a limit cycle at four corners (it enters one with 0.5 pF
+or none, and at ff_0C_1v32 with 1 pF), but no value tried settles within the kick's cycle: 2 pF is too slow to reach vg in 0.5 us with the
 bias starting at the same edge (ib needs about 100 ns), and 1 pF rings. Switching MKD's gate off
 vg after the kick (MKG, MKH) removed a release step of about 4 units, MKD's gate charge.
 
