@@ -37,8 +37,17 @@ module sar_cal (
     end
   end
 
-  logic start;                 // true before the edge at which en_s2 rises and pd falls
+  logic start;                 // true before the edge at which en_s2 rises
   assign start = en_s1 & ~en_s2;
+
+  // ---- start-up kick ------------------------------------------------------------------------
+  // pd falls and the kick runs from the first synchroniser flop, a cycle ahead of the search, so
+  // that the DAC's gate node has three more cycles to settle on its reference diode. Both drive
+  // only the bias and the DAC's kick; every decision still waits behind the second flop.
+  always_ff @(posedge clk or negedge on_n) begin
+    if (!on_n) kick <= 1'b0;
+    else       kick <= ~en_s1;
+  end
 
   // ---- search ---------------------------------------------------------------------------
   // A code is set on a rising edge and compared on the next falling edge.
@@ -52,7 +61,6 @@ module sar_cal (
     if (!on_n) begin
       code    <= 7'd0;
       cal     <= 1'b0;
-      kick    <= 1'b0;
       done    <= 1'b0;
       step    <= 5'd0;
       ones    <= 3'd0;
@@ -61,18 +69,16 @@ module sar_cal (
     end else if (start) begin
       restore <= load;
       cal     <= ~load;
-      kick    <= 1'b1;         // the DAC's gate node charges fast for one cycle as pd falls
       if (load) code <= code_in;
     end else if (en_s2 && !done) begin
-      kick <= 1'b0;
       step <= step + 5'd1;
       if (restore) begin
-        // the kick's cycle, then one cycle for vg to settle on the reference diode
+        // two cycles after the kick's release for vg to settle on the reference diode
         if (step == 5'd1) done <= 1'b1;
       end else begin
         case (step)
-          // settle: the kick brings the DAC's gate node near its level in the first cycle,
-          // and three more cycles take the full scale within a quarter unit at every corner
+          // settle: the kick ends a cycle before the first of these steps, so the full scale
+          // settles for five cycles before the MSB's trial code
           5'd0, 5'd1, 5'd2, 5'd3: ;
 
           // MSB's trial code; its first decision is a comparator cycle that is not read,
@@ -119,7 +125,7 @@ module sar_cal (
 
   assign cmp_clk = p ^ n;
   assign calb    = ~cal;
-  assign pd      = ~en_s2;
+  assign pd      = ~en_s1;
 
   // ---- trim DAC lines -------------------------------------------------------------------
   // code[6:4] steers seven equal elements: therm[k] is set when code[6:4] exceeds k.

@@ -6,7 +6,7 @@
 
 module logic_bench;
 
-  localparam int  CASES      = 27;
+  localparam int  CASES      = 28;
   localparam real STEP       = 0.19e-3;      // typical trim step (V)
   localparam real NOISE      = 0.2 * STEP;   // decision noise of the majority cases
   localparam int  WATCH_US   = 200;          // every case ends well before this
@@ -75,6 +75,9 @@ module logic_bench;
     c23 (failures[23], votes_one[23], finished[23]);
   search_case #(.NAME("restore 127"), .SCENARIO(5), .OFFSET_CODE(90.0), .STORED_CODE(127))
     c24 (failures[24], votes_one[24], finished[24]);
+  search_case #(.NAME("restore, en just after an edge"), .SCENARIO(5), .OFFSET_CODE(60.0),
+                .STORED_CODE(83), .EN_AT_NS(1250.1))
+    c27 (failures[27], votes_one[27], finished[27]);
 
   // ---- a signal during calibration ------------------------------------------------------------
   search_case #(.NAME("tone during calibration 40.4"), .SCENARIO(1), .OFFSET_CODE(40.4))
