@@ -5,15 +5,20 @@
 .include ../spice/lim_chain.spice
 
 * ---- timeline (s) -------------------------------------------------------------------------
-* The bias starts with the kick at ton and the kick is held on to the end, so that the loop runs
-* alone. iref steps up 5 % at tstep, a step of 6.35 units on the DAC's full scale.
+* The bias starts with the kick at ton. The kick is held on past its own cycle, so that its
+* response to a 5 % step of iref at tstep shows alone (a step of about 6 units on the DAC's full
+* scale), and released at trel. A restore's done comes two cycles, 1 us, after the release.
 .param ton   = 0.1u
-.param tstep = 2u
-.param tend  = 3.5u
+.param tstep = 0.8u
+.param trel  = 1.3u
+.param tend  = 3.3u
 .param istep = 0.5u
 .csparam ton   = {ton}
 .csparam tstep = {tstep}
 .csparam tpre  = {tstep - 10n}
+.csparam trel  = {trel}
+.csparam thold = {trel - 10n}
+.csparam tdone = {trel + 1u}
 .csparam tend  = {tend}
 .csparam tfin  = {tend - 10n}
 
@@ -39,7 +44,7 @@ xsl  vdd vss op on ibsl pd dout slicer
 * ---- logic levels through kit cells --------------------------------------------------------
 vpd  npd 0 pwl(0 0 {ton} 0 {ton + 0.2n} {vdd})
 xipd pd   npd vdd vss sg13g2_inv_1
-vkk  nkk 0 pwl(0 {vdd} {ton} {vdd} {ton + 0.2n} 0)
+vkk  nkk 0 pwl(0 {vdd} {ton} {vdd} {ton + 0.2n} 0 {trel} 0 {trel + 0.2n} {vdd})
 xikk kick nkk vdd vss sg13g2_inv_1
 xcal cal    vdd vss sg13g2_tielo
 xcb  calb   vdd vss sg13g2_tiehi
@@ -65,20 +70,35 @@ tran 2n $&tend 0 5n
 * Element 0 (16 units) always flows, so its current tracks the full scale (127 units).
 let ielem = @n.xdac.xmu0.nsg13_lv_nmos[ids]
 meas tran ipre   find ielem at=$&tpre
+meas tran ihold  find ielem at=$&thold
+meas tran idone  find ielem at=$&tdone
 meas tran ifinal find ielem at=$&tfin
-meas tran ipeak  max  ielem from=$&tstep to=$&tfin
-meas tran ilow   min  ielem from=$&tstep to=$&tfin
-let step_units      = 127 * (ifinal - ipre) / ipre
-let overshoot_units = 127 * (ipeak - ifinal) / ipre
+meas tran ipeak  max  ielem from=$&tstep to=$&thold
+meas tran ilow   min  ielem from=$&tstep to=$&thold
+
+* the kick's own step response, against its level just before the release
+let step_units       = 127 * (ihold - ipre) / ipre
+let overshoot_units  = 127 * (ipeak - ihold) / ipre
 let undershoot_units = 127 * (ipre - ilow) / ipre
-let settle_err_units = 127 * abs(ifinal - ipre) / ipre
 echo "step_units = $&step_units"
 echo "overshoot_units = $&overshoot_units"
 echo "undershoot_units = $&undershoot_units"
 
-* start-up: from the bias's start to the step
-meas tran istart max ielem from=$&ton to=$&tpre
-let startup_overshoot_units = 127 * (istart - ipre) / ipre
-echo "startup_overshoot_units = $&startup_overshoot_units"
+* the release: the kick's level against the diode's, and what is left at a restore's done
+let release_units = 127 * (ihold - ifinal) / ifinal
+let done_units    = 127 * (idone - ifinal) / ifinal
+echo "release_units = $&release_units"
+echo "done_units = $&done_units"
+
+* the diode after the release: its excursion past the final value on the far side of the release
+* step, which a ringing settle would show
+meas tran iafter_max max ielem from=$&trel to=$&tfin
+meas tran iafter_min min ielem from=$&trel to=$&tfin
+if release_units < 0
+  let past_units = 127 * (iafter_max - ifinal) / ifinal
+else
+  let past_units = -127 * (iafter_min - ifinal) / ifinal
+end
+echo "release_past_units = $&past_units"
 .endc
 .end

@@ -25,7 +25,7 @@ C {opin.sym} -400 -120 0 0 {name=p18 lab=ibsl}
 C {opin.sym} -400 -80 0 0 {name=p19 lab=vcm}
 T {lim_bias: cascode mirrors from iref = 10 uA (into iref). Cascode gates are biased by iref itself through R1/R2:} -400 0 0 0 0.2 0.2 {}
 T {no second bias branch, no start-up. Own branches: iref 10 uA + PMOS reference 5 uA + vcm replica 2 uA.} -400 30 0 0 0.2 0.2 {}
-T {Outputs: ibp1-6, ibsl sink 2.5 uA; ibn1-6, ibdac source 2.5 uA. pd = 1 cuts all currents.} -400 60 0 0 0.2 0.2 {}
+T {Outputs: ibp1-6, ibsl sink 2.5 uA; ibn1-6 source 2.5 uA, ibdac 10 uA. pd = 1 cuts all currents.} -400 60 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 200 -800 0 0 {name=R1 w=0.5e-6 l=30e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 200 -830 0 0 {name=l1 sig_type=std_logic lab=iref}
 C {lab_pin.sym} 200 -770 0 0 {name=l2 sig_type=std_logic lab=a}
@@ -226,18 +226,18 @@ C {lab_pin.sym} 1480 530 0 0 {name=l130 sig_type=std_logic lab=ibn6}
 C {lab_pin.sym} 1440 500 0 0 {name=l131 sig_type=std_logic lab=cp}
 C {lab_pin.sym} 1480 500 0 0 {name=l132 sig_type=std_logic lab=vdd}
 T {ibn6 cascode, one 4u/0.5u unit} 1400 550 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1880 500 0 0 {name=MP7 l=2u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1880 500 0 0 {name=MP7 l=2u w=32u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1900 470 0 0 {name=l133 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1900 530 0 0 {name=l134 sig_type=std_logic lab=pn7}
 C {lab_pin.sym} 1860 500 0 0 {name=l135 sig_type=std_logic lab=ap}
 C {lab_pin.sym} 1900 500 0 0 {name=l136 sig_type=std_logic lab=vdd}
-T {ibdac source, one 8u/2u unit = 5 uA/2 = 2.5 uA} 1820 550 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2300 500 0 0 {name=MPC7 l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {ibdac source, four 8u/2u units = 10 uA, for the trim DAC's 324-finger reference} 1820 550 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2300 500 0 0 {name=MPC7 l=0.5u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2320 470 0 0 {name=l137 sig_type=std_logic lab=pn7}
 C {lab_pin.sym} 2320 530 0 0 {name=l138 sig_type=std_logic lab=ibdac}
 C {lab_pin.sym} 2280 500 0 0 {name=l139 sig_type=std_logic lab=cp}
 C {lab_pin.sym} 2320 500 0 0 {name=l140 sig_type=std_logic lab=vdd}
-T {ibdac cascode, one 4u/0.5u unit} 2240 550 0 0 0.15 0.15 {}
+T {ibdac cascode, four 4u/0.5u units} 2240 550 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 760 0 0 {name=MPV l=2u w=6.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 730 0 0 {name=l141 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 220 790 0 0 {name=l142 sig_type=std_logic lab=pv}

@@ -7,7 +7,8 @@
 
 * ---- timeline (s) -------------------------------------------------------------------------
 * The clock runs to the end, so the code is shown held under a running clock. The run lasts 4 us
-* past done, ten of vg's time constants on the reference diode, so its end gives the final value.
+* past done, twenty of vg's time constants on the reference diode, so its end gives the final
+* value.
 .param ten   = 0.225u
 .param tstop = 10u
 .param tend  = 6.1u
