@@ -52,8 +52,8 @@ The circuit has four modes, set by en, rst_n and load.
 | mode | entered by | behaviour |
 |---|---|---|
 | off | en or rst_n low | search, done and code cleared at once without a clock; every bias current cut, dout low |
-| calibrating | en rising with load low | inputs isolated and tied to vcm; four settle cycles (the first with the DAC's kick), one comparator cycle that is not read, 7 decisions MSB first and four repeats of the last; done 9.4 us after en at 2 MHz |
-| restoring | en rising with load high | code_in taken as the code without a search; the bias starts with the DAC's kick, and done rises one settle cycle after the kick's cycle, 1.9 us after en at 2 MHz |
+| calibrating | en rising with load low | inputs isolated and tied to vcm; the bias starts with the DAC's kick a cycle before the search, five settle cycles after the kick's, one comparator cycle that is not read, 7 decisions MSB first and four repeats of the last; done 9.4 us after en at 2 MHz |
+| restoring | en rising with load high | code_in taken as the code without a search; the bias starts with the DAC's kick at the first synchroniser flop, and done rises two cycles after the kick's cycle, 1.9 us after en at 2 MHz (2.0 us with en just after an edge) |
 | limiting | done high | cal low, code held, comparator clock stopped; a new rising en recalibrates |
 
 The supply range is 1.08 to 1.32 V and the temperature range 0 to 85 C.

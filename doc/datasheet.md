@@ -39,7 +39,7 @@ The blocks are the following.
 | in_sw | series transmission gates (cal low) and shunt gates to vcm (cal high) |
 | lim_stage1 | first stage: PMOS pair 60u/0.5u a side at 30 uA, PMOS diode loads, NMOS bleed; common-centroid pair with dummies in layout |
 | lim_stage | stages 2 to 6: PMOS pair 12u/0.3u at 12.5 uA, PMOS diode loads, NMOS bleed |
-| trim_dac | segmented 4+3 current-steering trim: seven unary elements of 16 units (thermometer lines), binary elements of 8, 4, 2, 1 units, a half-unit rounding cell steered by cal; units 0.3u/30u near 31 nA behind cascode switches; a start-up kick on the units' gate node |
+| trim_dac | segmented 4+3 current-steering trim: seven unary elements of 16 units (thermometer lines), binary elements of 8, 4, 2, 1 units, a half-unit rounding cell steered by cal; units 0.3u/30u near 31 nA behind cascode switches, mirrored from a 324-finger reference on 10 uA; a start-up kick that makes the units' gate node a five-fold reference diode for one cycle |
 | cmp_sa | StrongARM comparator behind a calibration-only low-pass (200 kohm a side, 0.5 pF across), equalised from each decision until the next code is set |
 | slicer | PMOS pair with an NMOS mirror, a common-source stage and two inverters |
 | sar_cal | enable synchroniser, search, thermometer decode of code[6:4], comparator clock, restore mode |
@@ -72,12 +72,13 @@ The block has four modes, set by en, rst_n and load, as the following table show
 |---|---|---|
 | off | en low or rst_n low | search, done and code cleared at once without a clock; every bias current cut, dout low |
 | calibrating | rising en, load low | inputs isolated and tied to vcm; the source may carry any signal |
-| restoring | rising en, load high | code_in taken, no search; done two clock cycles after the bias is enabled (the DAC's kick, then one settle cycle) |
+| restoring | rising en, load high | code_in taken, no search; done three clock cycles after the bias is enabled (the DAC's kick, then two settle cycles) |
 | limiting | done high | cal low, code held, comparator clock stopped; a new rising en recalibrates |
 
 A calibration runs as follows, counted in cycles of the 2 MHz clock. The enable is synchronised
-in two cycles, and the bias, the chain and the trim DAC then settle for four cycles. In the
-first of these, the DAC's start-up kick charges the units' gate node. The MSB's trial code is
+in two cycles. The bias starts at the first of them, when the DAC's start-up kick charges the
+units' gate node for one cycle, and the bias, the chain and the trim DAC then settle for five
+more cycles. The search itself waits behind both synchroniser flops. The MSB's trial code is
 then set, and one comparator cycle runs that the search does not read, so that the first
 decision that counts follows a full reset of the latch. Seven decisions follow, MSB first, each
 made 250 ns after its trial code is set. Bit 0 is compared five times and kept by majority, and
