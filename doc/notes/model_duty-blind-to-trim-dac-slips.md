@@ -18,3 +18,13 @@ Fix: none in the bench; making the row sensitive to the DAC would mean comparing
 own search with the transistors', which two mismatch draws make a coin toss (0.6-1.6 pp a code
 at 5 mV). The trim DAC fault stays with the trim_step row, and the model's own search code is
 printed beside the transistors' (code_model, code_diff) for the reader.
+
+Later fix: the model's parameters are a bench of their own (model_params, `python3
+benches/model.py parameters`), the same nominal block runs that the model bench makes, with the
+project's rows at the specification's limits on them (model_gain at least 40 dB,
+model_bandwidth at least 25 MHz, model_step at most 0.25 mV, every corner). A DAC slip that
+moves the model's step past its limit now fails a figure of the model: the reference drawn with
+half its fingers (tests/faults/trim_dac-reference-half-fingers.patch) gives a model step of
+0.345 mV at ff_0C_1v32, the corner of the smallest step (`signoff sim signoff/siatrim.toml
+model_params --corner ff_0C_1v32` with the patch applied, schematic chain). The LSB fault stays
+with trim_step.
