@@ -26,5 +26,5 @@ model_bandwidth at least 25 MHz, model_step at most 0.25 mV, every corner). A DA
 moves the model's step past its limit now fails a figure of the model: the reference drawn with
 half its fingers (tests/faults/trim_dac-reference-half-fingers.patch) gives a model step of
 0.345 mV at ff_0C_1v32, the corner of the smallest step (`signoff sim signoff/siatrim.toml
-model_params --corner ff_0C_1v32` with the patch applied, schematic chain). The LSB fault stays
+model_params --corner ff_0C_1v32` with the patch applied). The LSB fault stays
 with trim_step.
