@@ -9,20 +9,45 @@
 * resistors are taken out (in calibration in_sw isolates the source).
 *   nofilter   op - on, filter switched out (cmp_sa's cal low)
 *   filter     fp - fn inside cmp_sa, filter in and never equalised (its settled noise)
-*   window     fp - fn from the equalised state to the decision, T = 250 ns after release:
+*   window     fp - fn from the equalised state to the decision, T after release:
 *              for a single pole a = exp(-T/tau), the window weights the settled density by
 *              1 - 2 a cos(2 pi f T) + a^2 and the signal by 1 - a; tau from the filter's
-*              measured corner. This is the figure each decision sees.
+*              measured corner. This is the figure each decision sees. The release comes
+*              after clk falls by cmp_sa's own delay (release_ns, timed on a replica below), so
+*              T = 250 ns - release_ns.
 *   lowband    the window's part from 1 kHz to 100 kHz: flicker of the chain, nearly the same
 *              at every decision of one 8 us search, so it moves the found code as an offset
 *              would rather than scattering the decisions.
 .options sparse
 .include ../spice/lim_chain.spice
 .include fixture_chain.inc
+
+* ---- replica for the release delay ------------------------------------------------------------
+* A second cmp_sa on its own inputs (the sixth stage as 10 kohm a side, 1 mV apart), clocked at
+* 2 MHz through a kit inverter with cal high; its noise does not reach the chain's comparator.
+vrck rckin 0 pulse({vdd} 0 100n 2n 2n 248n 500n)
+xrck rclk rckin vdd vss sg13g2_inv_1
+xrcl rcal vdd vss sg13g2_tiehi
+vrp rsp 0 0.4005
+vrn rsn 0 0.3995
+rrp rsp rip 10k
+rrn rsn rin 10k
+xrel vdd vss rip rin rclk rcal rq cmp_sa
+crq rq 0 5f
+
 .control
 set noaskquit
-* release (clk falls, the next code is set) to decision (clk rises)
-set window = 250e-9
+
+* ---- release: clk falling to the equaliser off, second cycle ---------------------------------
+save v(vdd) v(rclk) v(xrel.eq)
+tran 0.2n 1u
+let vh = 0.5 * v(vdd)[0]
+meas tran trel trig v(rclk) val=$&vh fall=2 targ v(xrel.eq) val=$&vh fall=2
+let release_ns = 1e9 * trel
+* release to decision (clk rises 250 ns after it falls)
+let win = 250e-9 - trel
+set window = "$&win"
+delete all
 
 * ---- filter out ------------------------------------------------------------------------------
 op
@@ -73,6 +98,7 @@ while k < n
 end
 
 * ---- figures ---------------------------------------------------------------------------------
+let release_ns = tran1.release_ns
 let gain_db = db(ac1.a0)
 let fc_mhz = ac2.fc_hz / 1e6
 let tau_ns = 1e9 * ac2.tau
@@ -82,6 +108,6 @@ let filter_uv = 1e6 * sqrt(var) / ac1.a0
 let window_uv = 1e6 * sqrt(varw) / (ac1.a0 * signal_gain)
 let lowband_uv = 1e6 * sqrt(varl) / (ac1.a0 * signal_gain)
 echo "decision_noise: estimate from .noise, input-referred, 1 kHz to 1 GHz, source resistors out"
-print gain_db fc_mhz tau_ns signal_gain nofilter_uv filter_uv window_uv lowband_uv
+print release_ns gain_db fc_mhz tau_ns signal_gain nofilter_uv filter_uv window_uv lowband_uv
 .endc
 .end

@@ -9,8 +9,8 @@ import re
 import sys
 
 CORNERS = ["tt_27C_1v20", "ss_0C_1v08", "ss_85C_1v08", "ff_0C_1v32", "ff_85C_1v32"]
-FIGURES = ["gain_db", "tau_ns", "signal_gain", "nofilter_uv", "filter_uv", "window_uv",
-           "lowband_uv"]
+FIGURES = ["release_ns", "gain_db", "tau_ns", "signal_gain", "nofilter_uv", "filter_uv",
+           "window_uv", "lowband_uv"]
 NUMBER = r"([-+]?[0-9]*\.?[0-9]+(?:[eE][-+]?[0-9]+)?)"
 
 
@@ -35,16 +35,18 @@ def table(rows):
         "other blocks on the schematic. Noise is input-referred by the",
         "chain's gain at 10 kHz and integrated from 1 kHz to 1 GHz, without the 1 kohm source",
         "resistors. The window column is the noise each decision sees: the filter released from",
-        "its equalised state 250 ns before the decision, its signal scaled by the signal gain.",
-        "Its part from 1 kHz to 100 kHz (flicker of the chain) is given apart.",
+        "its equalised state by cmp_sa's own delay after the clock edge that sets the code, so",
+        "250 ns less that delay before the decision, its signal scaled by the signal gain. The",
+        "delay is timed on a replica cmp_sa in the same deck. The window's part from 1 kHz to",
+        "100 kHz (flicker of the chain) is given apart.",
         "",
-        "| corner | gain (dB) | tau (ns) | signal gain | no filter (uV rms) | filter settled (uV rms) "
-        "| window (uV rms) | of which 1-100 kHz (uV rms) |",
-        "|---|---|---|---|---|---|---|---|",
+        "| corner | release (ns) | gain (dB) | tau (ns) | signal gain | no filter (uV rms) "
+        "| filter settled (uV rms) | window (uV rms) | of which 1-100 kHz (uV rms) |",
+        "|---|---|---|---|---|---|---|---|---|",
     ]
     for corner, f in rows:
         lines.append(
-            f"| {corner} | {f['gain_db']:.1f} | {f['tau_ns']:.0f} | {f['signal_gain']:.2f} "
+            f"| {corner} | {f['release_ns']:.1f} | {f['gain_db']:.1f} | {f['tau_ns']:.0f} | {f['signal_gain']:.2f} "
             f"| {f['nofilter_uv']:.0f} | {f['filter_uv']:.1f} | {f['window_uv']:.1f} "
             f"| {f['lowband_uv']:.1f} |")
     return "\n".join(lines) + "\n"

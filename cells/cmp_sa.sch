@@ -7,7 +7,7 @@ E {}
 T {cmp_sa} 0 -200 0 0 0.4 0.4 {}
 T {StrongARM comparator, PMOS inputs (inputs 0.28-0.5 V), inverters then a NAND set-reset latch, read through a calibration-only RC low-pass.} 0 -160 0 0 0.2 0.2 {}
 T {clk low: tail off, x1 x2 o1 o2 reset to 0, latch holds q. clk rising: evaluates; q = 1 when ip > in (fp > fn).} 0 -140 0 0 0.2 0.2 {}
-T {cal high: ip/in reach fp/fn through 200 kohm each, fp-fn held by 0.5 pF (tau 200 ns differential). The filter is equalised once the latch has decided and released when clk falls.} 0 -60 0 0 0.2 0.2 {}
+T {cal high: ip/in reach fp/fn through 200 kohm each, fp-fn held by 0.5 pF (tau 200 ns differential). The filter is equalised once the latch has decided and released about 25 ns after clk falls (an RC delay on clkb), once the chain has left the saturated trial.} 0 -60 0 0 0.2 0.2 {}
 T {cal low: the switches isolate ip/in (only their junctions load the chain) and fp, fn are held at vss.} 0 -40 0 0 0.2 0.2 {}
 T {No static current with clk idle at either level (decided latch draws none).} 0 -120 0 0 0.2 0.2 {}
 T {Offset: input pair sigma about 2.2 mV; input capacitance lowest with clk idle low.} 0 -100 0 0 0.2 0.2 {}
@@ -244,13 +244,13 @@ C {lab_pin.sym} 740 2170 0 0 {name=l145 sig_type=std_logic lab=eq}
 C {lab_pin.sym} 700 2200 0 1 {name=l146 sig_type=std_logic lab=o1b}
 C {lab_pin.sym} 740 2230 0 0 {name=l147 sig_type=std_logic lab=ne}
 C {lab_pin.sym} 740 2200 0 0 {name=l148 sig_type=std_logic lab=vss}
-T {eq = not(o1b and o2b or calb): high only once a side has decided, with cal high} 780 2160 0 0 0.2 0.2 {}
+T {eq = not(calb or o1b and o2b and (clkdb or clk)): on from the decision until clkdb rises, with cal high} 780 2160 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1180 2200 0 0 {name=MEA2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1200 2170 0 0 {name=l149 sig_type=std_logic lab=ne}
 C {lab_pin.sym} 1160 2200 0 1 {name=l150 sig_type=std_logic lab=o2b}
-C {lab_pin.sym} 1200 2230 0 0 {name=l151 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1200 2230 0 0 {name=l151 sig_type=std_logic lab=nh}
 C {lab_pin.sym} 1200 2200 0 0 {name=l152 sig_type=std_logic lab=vss}
-T {eq pull-down, series with MEA1} 1240 2160 0 0 0.2 0.2 {}
+T {eq pull-down, series with MEA1 and the release pair} 1240 2160 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1640 2200 0 0 {name=MEB l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1660 2170 0 0 {name=l153 sig_type=std_logic lab=eq}
 C {lab_pin.sym} 1620 2200 0 1 {name=l154 sig_type=std_logic lab=calb}
@@ -275,3 +275,60 @@ C {lab_pin.sym} 1160 2400 0 1 {name=l166 sig_type=std_logic lab=o2b}
 C {lab_pin.sym} 1200 2370 0 0 {name=l167 sig_type=std_logic lab=pe}
 C {lab_pin.sym} 1200 2400 0 0 {name=l168 sig_type=std_logic lab=vdd}
 T {eq pull-up: o2b low} 1240 2360 0 0 0.2 0.2 {}
+T {delayed release of the equaliser} 0 2560 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 2680 0 0 {name=MEC1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 280 2650 0 0 {name=l169 sig_type=std_logic lab=nh}
+C {lab_pin.sym} 240 2680 0 1 {name=l170 sig_type=std_logic lab=clkdb}
+C {lab_pin.sym} 280 2710 0 0 {name=l171 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 280 2680 0 0 {name=l172 sig_type=std_logic lab=vss}
+T {eq pull-down once the delayed clock has fallen too} 320 2640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 2680 0 0 {name=MEC2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 740 2650 0 0 {name=l173 sig_type=std_logic lab=nh}
+C {lab_pin.sym} 700 2680 0 1 {name=l174 sig_type=std_logic lab=clk}
+C {lab_pin.sym} 740 2710 0 0 {name=l175 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 740 2680 0 0 {name=l176 sig_type=std_logic lab=vss}
+T {eq pull-down while clk is high: keeps eq low until the decision} 780 2640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1180 2680 0 0 {name=MEH1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1200 2710 0 0 {name=l177 sig_type=std_logic lab=ph}
+C {lab_pin.sym} 1160 2680 0 1 {name=l178 sig_type=std_logic lab=clk}
+C {lab_pin.sym} 1200 2650 0 0 {name=l179 sig_type=std_logic lab=pe}
+C {lab_pin.sym} 1200 2680 0 0 {name=l180 sig_type=std_logic lab=vdd}
+T {eq pull-up after clk falls, series with MEH2; as MEP2} 1240 2640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1640 2680 0 0 {name=MEH2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1660 2710 0 0 {name=l181 sig_type=std_logic lab=eq}
+C {lab_pin.sym} 1620 2680 0 1 {name=l182 sig_type=std_logic lab=clkdb}
+C {lab_pin.sym} 1660 2650 0 0 {name=l183 sig_type=std_logic lab=ph}
+C {lab_pin.sym} 1660 2680 0 0 {name=l184 sig_type=std_logic lab=vdd}
+T {holds eq high until clkdb rises, so the decided state outlasts the reset} 1700 2640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 260 3080 0 0 {name=MD1P l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 280 3110 0 0 {name=l185 sig_type=std_logic lab=dlb}
+C {lab_pin.sym} 240 3080 0 1 {name=l186 sig_type=std_logic lab=dl}
+C {lab_pin.sym} 280 3050 0 0 {name=l187 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 280 3080 0 0 {name=l188 sig_type=std_logic lab=vdd}
+T {delay inverter: L 0.5 um trims its crowbar current on the slow RC edge} 320 3040 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 3080 0 0 {name=MD1N l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 740 3050 0 0 {name=l189 sig_type=std_logic lab=dlb}
+C {lab_pin.sym} 700 3080 0 1 {name=l190 sig_type=std_logic lab=dl}
+C {lab_pin.sym} 740 3110 0 0 {name=l191 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 740 3080 0 0 {name=l192 sig_type=std_logic lab=vss}
+T {delay inverter, n half; threshold near vdd/2} 780 3040 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1180 3080 0 0 {name=MD2P l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1200 3110 0 0 {name=l193 sig_type=std_logic lab=clkdb}
+C {lab_pin.sym} 1160 3080 0 1 {name=l194 sig_type=std_logic lab=dlb}
+C {lab_pin.sym} 1200 3050 0 0 {name=l195 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1200 3080 0 0 {name=l196 sig_type=std_logic lab=vdd}
+T {buffer: sharp clkdb for the AOI} 1240 3040 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1640 3080 0 0 {name=MD2N l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1660 3050 0 0 {name=l197 sig_type=std_logic lab=clkdb}
+C {lab_pin.sym} 1620 3080 0 1 {name=l198 sig_type=std_logic lab=dlb}
+C {lab_pin.sym} 1660 3110 0 0 {name=l199 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1660 3080 0 0 {name=l200 sig_type=std_logic lab=vss}
+T {buffer, n half} 1700 3040 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 260 2880 0 0 {name=RDL w=0.5e-6 l=38.3e-6 model=rppd body=vss spiceprefix=X b=9 m=1}
+C {lab_pin.sym} 260 2850 0 0 {name=l201 sig_type=std_logic lab=clkb}
+C {lab_pin.sym} 260 2910 0 0 {name=l202 sig_type=std_logic lab=dl}
+T {200 kohm, the filter's own rppd: the delay tracks the filter's tau over the corners} 320 2840 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 720 2880 0 0 {name=CDL model=cap_cmim w=11.1e-6 l=11.1e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 720 2850 0 0 {name=l203 sig_type=std_logic lab=dl}
+C {lab_pin.sym} 720 2910 0 0 {name=l204 sig_type=std_logic lab=vss}
+T {0.18 pF: 0.69 RC puts the release 25 ns after clk falls at typical}  780 2840 0 0 0.2 0.2 {}

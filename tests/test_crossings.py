@@ -27,9 +27,24 @@ class Judge(unittest.TestCase):
 
     def test_upper_bound_catches_a_factor_of_two(self):
         rows = crossings.judge_cell("cmp_sa_tb", "ran", {"decision_delay_ns": [60.0],
-                                                         "wrong_or_missing": [0.0]})
+                                                         "wrong_or_missing": [0.0],
+                                                         "release_delay_ns": [25.0]})
         self.assertEqual(rows[0][3], "MISSED")
         self.assertEqual(rows[1][3], "met")
+        self.assertEqual(rows[2][3], "met")
+
+    def test_release_delay_halved_or_doubled_is_caught(self):
+        for values, worst in (([25.0, 12.5], "12.5"), ([50.0, 25.0], "50")):
+            rows = crossings.judge_cell("cmp_sa_tb", "ran", {"decision_delay_ns": [5.0],
+                                                             "wrong_or_missing": [0.0],
+                                                             "release_delay_ns": values})
+            release = [r for r in rows if r[0] == "release_delay_ns"][0]
+            self.assertEqual((release[1], release[3]), (worst, "MISSED"))
+
+    def test_missing_release_delay_fails(self):
+        rows = crossings.judge_cell("cmp_sa_tb", "ran", {"decision_delay_ns": [5.0],
+                                                         "wrong_or_missing": [0.0]})
+        self.assertEqual(rows[2], ("release_delay_ns", "not printed", "", "FAILED"))
 
     def test_missing_figure_fails(self):
         rows = crossings.judge_cell("lim_bias_tb", "ran", {"other": [1.0]})

@@ -2,7 +2,8 @@
 * ==============================================================================================
 * cmp_sa_tb.sp  decision delay, offset and idle current of cmp_sa
 * ==============================================================================================
-* Decision delay for +-1 mV at input common mode 0.3, 0.4 and 0.5 V, a DC offset
+* Decision delay for +-1 mV at input common mode 0.3, 0.4 and 0.5 V, the filter's release after
+* clk falls, a DC offset
 * search by a staircase of the input (0.25 mV steps, one decision a step), both through the
 * calibration filter (cal high); the input capacitance in limiting mode with clk idle low and
 * high, and in calibration mode; the supply current with clk idle.
@@ -80,7 +81,7 @@ set noaskquit
 set bad = 0
 foreach cmv 0.3 0.4 0.5
   alter vcm dc = $cmv
-  save v(clk) v(q) v(vdd) v(d) i(vdd) i(vip2) i(vip3)
+  save v(clk) v(q) v(vdd) v(d) v(x1.eq) i(vdd) i(vip2) i(vip3)
   tran 5n 43.5u
   let vh = 0.5 * v(vdd)[0]
   * offset search: the first step of the staircase where q = 1
@@ -137,6 +138,10 @@ foreach cmv 0.3 0.4 0.5
   let djn = dj * 1e9
   echo "cm = $cmv V: decision_delay_ns = $&djn (worst of decisions 1-5, +-1 mV about the offset); offset_mV = $vosstr (q changes $flipstr times on the staircase); wrong_or_missing = $&nbad"
   if $cmv = 0.4
+    * release: clk falling to the equaliser off, after a decided cycle
+    meas tran trel trig v(clk) val=$&vh fall=3 targ v(x1.eq) val=$&vh fall=3
+    let treln = trel * 1e9
+    echo "release_delay_ns = $&treln"
     * idle supply current: end of the clk-high phase and of the clk-low phase
     meas tran ihi avg i(vdd) from=2.85u to=2.895u
     meas tran ilo avg i(vdd) from=3.10u to=3.145u

@@ -30,13 +30,16 @@ CORNERS = {
 }
 
 # ---- benches and the figures judged ----------------------------------------------------------
-# Signoff benches are judged by their rows; cell benches by the block budgets below.
+# Signoff benches are judged by their rows; cell benches by the block budgets below. cmp_sa's
+# release must come after the chain's overload recovery (15 ns) and leave the filter a window of
+# at least 210 ns before the decision (40 ns).
 SIGNOFF_BENCHES = ["chain_ac", "chain_op", "trim", "filter_memory", "first_decision"]
 
 CELL_BUDGETS = {
     "lim_bias_tb": {"max_spread_pct": (None, 5.0)},
     "in_sw_tb":    {"series_ron_max_ohm": (None, 2000.0)},
-    "cmp_sa_tb":   {"decision_delay_ns": (None, 50.0), "wrong_or_missing": (None, 0.0)},
+    "cmp_sa_tb":   {"decision_delay_ns": (None, 50.0), "wrong_or_missing": (None, 0.0),
+                    "release_delay_ns": (15.0, 40.0)},
     "slicer_tb":   {"duty_error_pp": (-1.0, 1.0), "supply_current_uA": (None, 20.0)},
 }
 

@@ -6,13 +6,15 @@ benches/decision_noise_table.py); do not edit. Every figure is an estimate from 
 other blocks on the schematic. Noise is input-referred by the
 chain's gain at 10 kHz and integrated from 1 kHz to 1 GHz, without the 1 kohm source
 resistors. The window column is the noise each decision sees: the filter released from
-its equalised state 250 ns before the decision, its signal scaled by the signal gain.
-Its part from 1 kHz to 100 kHz (flicker of the chain) is given apart.
+its equalised state by cmp_sa's own delay after the clock edge that sets the code, so
+250 ns less that delay before the decision, its signal scaled by the signal gain. The
+delay is timed on a replica cmp_sa in the same deck. The window's part from 1 kHz to
+100 kHz (flicker of the chain) is given apart.
 
-| corner | gain (dB) | tau (ns) | signal gain | no filter (uV rms) | filter settled (uV rms) | window (uV rms) | of which 1-100 kHz (uV rms) |
-|---|---|---|---|---|---|---|---|
-| tt_27C_1v20 | 46.7 | 207 | 0.70 | 115 | 31.8 | 36.6 | 22.7 |
-| ss_0C_1v08 | 58.3 | 259 | 0.62 | 92 | 26.2 | 31.2 | 19.5 |
-| ss_85C_1v08 | 49.4 | 255 | 0.62 | 123 | 34.3 | 41.0 | 25.3 |
-| ff_0C_1v32 | 43.0 | 167 | 0.78 | 117 | 32.2 | 35.9 | 22.2 |
-| ff_85C_1v32 | 41.4 | 169 | 0.77 | 141 | 40.1 | 44.9 | 27.3 |
+| corner | release (ns) | gain (dB) | tau (ns) | signal gain | no filter (uV rms) | filter settled (uV rms) | window (uV rms) | of which 1-100 kHz (uV rms) |
+|---|---|---|---|---|---|---|---|---|
+| tt_27C_1v20 | 24.7 | 46.7 | 207 | 0.66 | 115 | 31.8 | 37.4 | 22.7 |
+| ss_0C_1v08 | 31.8 | 58.3 | 259 | 0.57 | 92 | 26.2 | 32.1 | 19.5 |
+| ss_85C_1v08 | 31.2 | 49.4 | 255 | 0.58 | 123 | 34.3 | 42.2 | 25.3 |
+| ff_0C_1v32 | 19.3 | 43.0 | 167 | 0.75 | 117 | 32.2 | 36.4 | 22.2 |
+| ff_85C_1v32 | 19.5 | 41.4 | 169 | 0.74 | 141 | 40.1 | 45.6 | 27.3 |
