@@ -20,7 +20,9 @@
 * models end
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include ../../build/xschem/cmp_sa.spice
-.options method=gear reltol=1e-4
+* trtol=1: with the default the timestep grows to 3 ns on the release delay's slow edge, and a
+* Newton step there can land the held set-reset latch in its other state
+.options method=gear reltol=1e-4 trtol=1
 
 * comparator under test: its own supply source, so i(vdd) is its current alone
 vdd vdd 0 {vdd}
