@@ -32,7 +32,7 @@ falling to eq falling through vdd/2 (schematic cmp_sa, extracted chain), is give
 | ss_85C_1v08 | 31.1 | filter_memory |
 | ff_0C_1v32 | 19.3 | decision_noise |
 | ff_85C_1v32 | 19.5 | filter_memory |
-| ff_85C_1v32, res and cap wcs | 27.8 | scratch transient of filter_memory |
+| ff_85C_1v32, res and cap wcs | 27.8 | cmp_sa_tb in `make crossings` |
 
 With the clock stopped the cell settles to leakage (0.60 nA at tt and 28 nA at ff 85 C 1.32 V,
 against 0.44 and 24 nA before, scratch transients of the schematic cell). cmp_sa_tb's
@@ -42,11 +42,16 @@ charging tail (32 nA at tt), which is gone a microsecond later.
 The filter's window shrinks by the same amount, so decision_noise now takes T = 250 ns less the
 release measured at its corner on a replica cmp_sa in the same deck. Its worst corner is still
 ff_85C_1v32, at 45.6 uV rms against 44.9 uV with the release on the edge (signal gain 0.74
-against 0.77). The margins that follow
-are from `signoff sim signoff/siatrim.toml filter_memory` and the crossing runner.
+against 0.77). The margins that follow are from `signoff sim signoff/siatrim.toml
+filter_memory` (the first two rows) and `make crossings` (the rest), with cmp_sa on the
+schematic and the chain extracted, nominal; the earlier figures are the previous crossing
+table's and this note's first paragraph.
 
 | corner | margin before (mV) | margin now (mV) |
 |---|---|---|
 | ss_85C_1v08 | 10.4 | 25.9 |
 | ff_85C_1v32 | not run | 14.0 |
-| ff_85C_1v32, res and cap wcs | 2.5 | MARGIN_RCWCS |
+| ff_85C_1v32, res and cap wcs | 2.5 | 11.1 |
+| ff_85C_1v08, res and cap bcs | 6.4 | 15.2 |
+| ss_0C_1v08 | 17.9 | 42.0 |
+| ss_85C_1v08, res and cap bcs | 13.9 | 29.4 |
