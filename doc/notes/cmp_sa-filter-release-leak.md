@@ -37,7 +37,7 @@ falling to eq falling through vdd/2 (schematic cmp_sa, extracted chain), is give
 With the clock stopped the cell settles to leakage (0.60 nA at tt and 28 nA at ff 85 C 1.32 V,
 against 0.44 and 24 nA before, scratch transients of the schematic cell). cmp_sa_tb's
 idle_current_clk_low_nA, read 200 ns after clk falls, now includes the delay capacitor's
-charging tail (32 nA at tt), which is gone a microsecond later.
+charging tail (29.8 nA at tt), which is gone a microsecond later.
 
 The filter's window shrinks by the same amount, so decision_noise now takes T = 250 ns less the
 release measured at its corner on a replica cmp_sa in the same deck. Its worst corner is still
