@@ -1,10 +1,11 @@
 * lim_chain_ac: gain and -3 dB bandwidth of the drawn chain
 * ==============================================================================================
-* lim_chain_ac.sp  gain and bandwidth of lim_chain as extracted
+* lim_chain_ac.sp  gain and bandwidth of lim_chain as extracted, centred
 * ==============================================================================================
 * The chain between the same neighbours as in the whole circuit: in_sw before it, the trim DAC
 * at mid code on op1/on1, slicer and cmp_sa on stage 6, bias from lim_bias. Logic levels are
-* wires to the rails. Source: 1 kohm a side, common mode from vcm.
+* wires to the rails. Source: 1 kohm a side, common mode from vcm. The figures are taken at the
+* DC input that makes op = on, found as in chain_ac.
 .include ../build/xschem/lim_bias.spice
 .include ../build/xschem/in_sw.spice
 .include ../build/xschem/trim_dac.spice
@@ -36,12 +37,49 @@ xsl vdd vss op on ibsl vss dout slicer
 .control
 set noaskquit
 op
-ac dec 20 1e4 1e9
-let g = db(v(op) - v(on))
-meas ac gain_db find g at=1e5
-let gn = g - gain_db + 3
-meas ac bw_hz when gn=0 fall=1
-let bw_mhz = bw_hz / 1e6
-print bw_mhz
+
+* ---- coarse: vdp alone -------------------------------------------------------------------------
+alter vdn dc = 0
+dc vdp -30m 30m 0.2m
+let vout   = v(op) - v(on)
+let coarse = 1
+meas dc coarse when vout=0
+set coarse_found = "$&coarse"
+
+* ---- fine: both sides about the coarse centre --------------------------------------------------
+let vn    = -coarse / 2
+let start = coarse / 2 - 0.4m
+let stop  = coarse / 2 + 0.4m
+set vn_fine = "$&vn"
+alter vdn dc = vn
+dc vdp $&start $&stop 4u
+let vout = v(op) - v(on)
+let vdp_fine = 1
+meas dc vdp_fine when vout=0
+set vdp_found = "$&vdp_fine"
+
+* ---- small signal at the centre ----------------------------------------------------------------
+if $coarse_found > 0.5
+  echo "Error: lim_chain_ac: no coarse centre between -30 and 30 mV"
+else
+  if $vdp_found > 0.5
+    echo "Error: lim_chain_ac: no fine centre about the coarse one"
+  else
+    alter vdp dc = $vdp_found
+    op
+    let vin_centre_mv = 1e3 * (($vdp_found) - ($vn_fine))
+    let vout_centre_mv = 1e3 * (v(op) - v(on))
+    echo "vin_centre_mv = $&vin_centre_mv"
+    echo "vout_centre_mv = $&vout_centre_mv"
+    ac dec 20 1e4 1e9
+    let adiff = v(op) - v(on)
+    let g = db(adiff)
+    meas ac gain_db find g at=1e5
+    let gn = g - gain_db + 3
+    meas ac bw_hz when gn=0 fall=1
+    let bw_mhz = bw_hz / 1e6
+    print bw_mhz
+  end
+end
 .endc
 .end

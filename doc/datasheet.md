@@ -113,7 +113,8 @@ was written by benches/corner_table.py from that run's spec/values.csv.
 | duty | 46 to 54 | % | 49.19 | 49.19 | 49.32 | 48.93 | 48.25 | 2.249 |
 | function_all | 100 | % | 100 | 100 | 100 | 100 | 100 | 0 |
 
-Gain and bandwidth are those of the extracted chain between its real neighbours. The residual
+Gain and bandwidth are those of the extracted chain between its real neighbours, taken at the
+DC input that centres its output (op = on) with the trim DAC at code 64. The residual
 offsets of all 30 samples lie between -0.100 and +0.113 mV, with found codes from 57 to 71. The
 chain's gain and bandwidth over the corners, on its schematic without wire loads and as drawn and
 extracted, are plotted in chain_corners.png (`make doc/chain_corners.png`, the same benches
