@@ -8,7 +8,8 @@ A command bench: the chain may come as the schematic (stages as subcircuits) or 
 devices numbered), so the devices are found by their nets in $SIGNOFF_NETLIST. A pair or tail
 device is a PMOS whose source or drain is a stage's common source (a net named cs, or ending in
 _cs) and whose source and drain differ; the dummies, drawn wholly on cs, drop out. The stage-1
-pair is the devices whose gate is the chain's input ip.
+pair is the devices whose gate is the chain's input ip and whose drain is on1; the bleed-share
+finger on ip, which drains into the bleed reference, is judged for headroom but is not the pair.
 
 Prints sat_margin_mv (least |Vds| - |Vdsat|, PSP's own saturation voltage), the device that sets
 it, and gm1_us, id1_ua and gm_id_pair1 of the stage-1 pair side on ip.
@@ -104,7 +105,7 @@ def chain_devices(text, instance="xchain"):
             continue
         device = f"n.{instance}.{path}.n{model}"
         selected.append(device)
-        if gate == "ip":
+        if gate == "ip" and "on1" in (drain, source):
             pair1.append(device)
     if not selected:
         raise NetlistError("no pair or tail device found in the chain")

@@ -6,7 +6,7 @@ vdd vdd 0 {vdd}
 vss vss 0 0
 iref vdd iref dc 10u
 rref vdd iref 10meg
-xbias vdd vss iref pd ibp1 ibp2 ibp3 ibp4 ibp5 ibp6 ibn1 ibn2 ibn3 ibn4 ibn5 ibn6 ibdac ibsl vcm lim_bias
+xbias vdd vss iref pd ibp1 ibp2 ibp3 ibp4 ibp5 ibp6 ibdac ibsl vcm lim_bias
 * source: differential vd (ac 1 across it), common mode from vcm
 ecm scm 0 vcm 0 1
 vdp sp scm dc {vin/2} ac 0.5
@@ -14,7 +14,7 @@ vdn sn scm dc {-vin/2} ac -0.5
 rsp sp inp 1k
 rsn sn inn 1k
 xsw vdd vss inp inn vcm cal calb ip in in_sw
-xchain vdd vss ip in op1 on1 op on ibp1 ibp2 ibp3 ibp4 ibp5 ibp6 ibn1 ibn2 ibn3 ibn4 ibn5 ibn6 lim_chain
+xchain vdd vss ip in op1 on1 op on ibp1 ibp2 ibp3 ibp4 ibp5 ibp6 lim_chain
 xdac vdd vss op1 on1 t6 t5 t4 t3 t2 t1 t0 b3 b2 b1 b0 cal kick ibdac trim_dac
 xcmp vdd vss op on cmp_clk cmpcal cmp cmp_sa
 xsl vdd vss op on ibsl pd dout slicer

@@ -16,7 +16,7 @@ vdd vdd 0 {vdd}
 vss vss 0 0
 iref vdd iref dc 10u
 rref vdd iref 10meg
-xbias vdd vss iref vss ibp1 ibp2 ibp3 ibp4 ibp5 ibp6 ibn1 ibn2 ibn3 ibn4 ibn5 ibn6 ibdac ibsl vcm lim_bias
+xbias vdd vss iref vss ibp1 ibp2 ibp3 ibp4 ibp5 ibp6 ibdac ibsl vcm lim_bias
 
 * source
 ecm scm 0 vcm 0 1
@@ -26,7 +26,7 @@ rsp sp inp 1k
 rsn sn inn 1k
 xsw vdd vss inp inn vcm vss vdd ip in in_sw
 
-xchain vdd vss ip in op1 on1 op on ibp1 ibp2 ibp3 ibp4 ibp5 ibp6 ibn1 ibn2 ibn3 ibn4 ibn5 ibn6 lim_chain
+xchain vdd vss ip in op1 on1 op on ibp1 ibp2 ibp3 ibp4 ibp5 ibp6 lim_chain
 
 * loads: code 64 on the DAC (four of seven segments, no binary unit), limiting mode, no kick,
 * comparator clock low and its filter off

@@ -14,18 +14,12 @@ C {opin.sym} -400 -560 0 0 {name=p7 lab=ibp3}
 C {opin.sym} -400 -520 0 0 {name=p8 lab=ibp4}
 C {opin.sym} -400 -480 0 0 {name=p9 lab=ibp5}
 C {opin.sym} -400 -440 0 0 {name=p10 lab=ibp6}
-C {opin.sym} -400 -400 0 0 {name=p11 lab=ibn1}
-C {opin.sym} -400 -360 0 0 {name=p12 lab=ibn2}
-C {opin.sym} -400 -320 0 0 {name=p13 lab=ibn3}
-C {opin.sym} -400 -280 0 0 {name=p14 lab=ibn4}
-C {opin.sym} -400 -240 0 0 {name=p15 lab=ibn5}
-C {opin.sym} -400 -200 0 0 {name=p16 lab=ibn6}
 C {opin.sym} -400 -160 0 0 {name=p17 lab=ibdac}
 C {opin.sym} -400 -120 0 0 {name=p18 lab=ibsl}
 C {opin.sym} -400 -80 0 0 {name=p19 lab=vcm}
 T {lim_bias: cascode mirrors from iref = 10 uA (into iref). Cascode gates are biased by iref itself through R1/R2:} -400 0 0 0 0.2 0.2 {}
 T {no second bias branch, no start-up. Own branches: iref 10 uA + PMOS reference 5 uA + vcm replica 2 uA.} -400 30 0 0 0.2 0.2 {}
-T {Outputs: ibp1-6, ibsl sink 2.5 uA; ibn1-6, ibdac source 2.5 uA. pd = 1 cuts all currents.} -400 60 0 0 0.2 0.2 {}
+T {Outputs: ibp1-6, ibsl sink 2.5 uA; ibdac sources 2.5 uA. pd = 1 cuts all currents.} -400 60 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 200 -800 0 0 {name=R1 w=0.5e-6 l=30e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 200 -830 0 0 {name=l1 sig_type=std_logic lab=iref}
 C {lab_pin.sym} 200 -770 0 0 {name=l2 sig_type=std_logic lab=a}
@@ -154,78 +148,6 @@ C {lab_pin.sym} 1480 10 0 0 {name=l82 sig_type=std_logic lab=ap}
 C {lab_pin.sym} 1440 -20 0 0 {name=l83 sig_type=std_logic lab=cp}
 C {lab_pin.sym} 1480 -20 0 0 {name=l84 sig_type=std_logic lab=vdd}
 T {PMOS input cascode, 2 units of 4u/0.5u} 1400 30 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1880 -20 0 0 {name=MP1 l=2u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1900 -50 0 0 {name=l85 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1900 10 0 0 {name=l86 sig_type=std_logic lab=pn1}
-C {lab_pin.sym} 1860 -20 0 0 {name=l87 sig_type=std_logic lab=ap}
-C {lab_pin.sym} 1900 -20 0 0 {name=l88 sig_type=std_logic lab=vdd}
-T {ibn1 source, one 8u/2u unit = 5 uA/2 = 2.5 uA} 1820 30 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2300 -20 0 0 {name=MPC1 l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2320 -50 0 0 {name=l89 sig_type=std_logic lab=pn1}
-C {lab_pin.sym} 2320 10 0 0 {name=l90 sig_type=std_logic lab=ibn1}
-C {lab_pin.sym} 2280 -20 0 0 {name=l91 sig_type=std_logic lab=cp}
-C {lab_pin.sym} 2320 -20 0 0 {name=l92 sig_type=std_logic lab=vdd}
-T {ibn1 cascode, one 4u/0.5u unit} 2240 30 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 240 0 0 {name=MP2 l=2u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 220 210 0 0 {name=l93 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 220 270 0 0 {name=l94 sig_type=std_logic lab=pn2}
-C {lab_pin.sym} 180 240 0 0 {name=l95 sig_type=std_logic lab=ap}
-C {lab_pin.sym} 220 240 0 0 {name=l96 sig_type=std_logic lab=vdd}
-T {ibn2 source, one 8u/2u unit = 5 uA/2 = 2.5 uA} 140 290 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 620 240 0 0 {name=MPC2 l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 640 210 0 0 {name=l97 sig_type=std_logic lab=pn2}
-C {lab_pin.sym} 640 270 0 0 {name=l98 sig_type=std_logic lab=ibn2}
-C {lab_pin.sym} 600 240 0 0 {name=l99 sig_type=std_logic lab=cp}
-C {lab_pin.sym} 640 240 0 0 {name=l100 sig_type=std_logic lab=vdd}
-T {ibn2 cascode, one 4u/0.5u unit} 560 290 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 240 0 0 {name=MP3 l=2u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1060 210 0 0 {name=l101 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1060 270 0 0 {name=l102 sig_type=std_logic lab=pn3}
-C {lab_pin.sym} 1020 240 0 0 {name=l103 sig_type=std_logic lab=ap}
-C {lab_pin.sym} 1060 240 0 0 {name=l104 sig_type=std_logic lab=vdd}
-T {ibn3 source, one 8u/2u unit = 5 uA/2 = 2.5 uA} 980 290 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1460 240 0 0 {name=MPC3 l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1480 210 0 0 {name=l105 sig_type=std_logic lab=pn3}
-C {lab_pin.sym} 1480 270 0 0 {name=l106 sig_type=std_logic lab=ibn3}
-C {lab_pin.sym} 1440 240 0 0 {name=l107 sig_type=std_logic lab=cp}
-C {lab_pin.sym} 1480 240 0 0 {name=l108 sig_type=std_logic lab=vdd}
-T {ibn3 cascode, one 4u/0.5u unit} 1400 290 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1880 240 0 0 {name=MP4 l=2u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1900 210 0 0 {name=l109 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1900 270 0 0 {name=l110 sig_type=std_logic lab=pn4}
-C {lab_pin.sym} 1860 240 0 0 {name=l111 sig_type=std_logic lab=ap}
-C {lab_pin.sym} 1900 240 0 0 {name=l112 sig_type=std_logic lab=vdd}
-T {ibn4 source, one 8u/2u unit = 5 uA/2 = 2.5 uA} 1820 290 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2300 240 0 0 {name=MPC4 l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2320 210 0 0 {name=l113 sig_type=std_logic lab=pn4}
-C {lab_pin.sym} 2320 270 0 0 {name=l114 sig_type=std_logic lab=ibn4}
-C {lab_pin.sym} 2280 240 0 0 {name=l115 sig_type=std_logic lab=cp}
-C {lab_pin.sym} 2320 240 0 0 {name=l116 sig_type=std_logic lab=vdd}
-T {ibn4 cascode, one 4u/0.5u unit} 2240 290 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 500 0 0 {name=MP5 l=2u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 220 470 0 0 {name=l117 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 220 530 0 0 {name=l118 sig_type=std_logic lab=pn5}
-C {lab_pin.sym} 180 500 0 0 {name=l119 sig_type=std_logic lab=ap}
-C {lab_pin.sym} 220 500 0 0 {name=l120 sig_type=std_logic lab=vdd}
-T {ibn5 source, one 8u/2u unit = 5 uA/2 = 2.5 uA} 140 550 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 620 500 0 0 {name=MPC5 l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 640 470 0 0 {name=l121 sig_type=std_logic lab=pn5}
-C {lab_pin.sym} 640 530 0 0 {name=l122 sig_type=std_logic lab=ibn5}
-C {lab_pin.sym} 600 500 0 0 {name=l123 sig_type=std_logic lab=cp}
-C {lab_pin.sym} 640 500 0 0 {name=l124 sig_type=std_logic lab=vdd}
-T {ibn5 cascode, one 4u/0.5u unit} 560 550 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 500 0 0 {name=MP6 l=2u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1060 470 0 0 {name=l125 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1060 530 0 0 {name=l126 sig_type=std_logic lab=pn6}
-C {lab_pin.sym} 1020 500 0 0 {name=l127 sig_type=std_logic lab=ap}
-C {lab_pin.sym} 1060 500 0 0 {name=l128 sig_type=std_logic lab=vdd}
-T {ibn6 source, one 8u/2u unit = 5 uA/2 = 2.5 uA} 980 550 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1460 500 0 0 {name=MPC6 l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1480 470 0 0 {name=l129 sig_type=std_logic lab=pn6}
-C {lab_pin.sym} 1480 530 0 0 {name=l130 sig_type=std_logic lab=ibn6}
-C {lab_pin.sym} 1440 500 0 0 {name=l131 sig_type=std_logic lab=cp}
-C {lab_pin.sym} 1480 500 0 0 {name=l132 sig_type=std_logic lab=vdd}
-T {ibn6 cascode, one 4u/0.5u unit} 1400 550 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1880 500 0 0 {name=MP7 l=2u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1900 470 0 0 {name=l133 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1900 530 0 0 {name=l134 sig_type=std_logic lab=pn7}

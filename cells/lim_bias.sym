@@ -7,7 +7,7 @@ template="name=x1"
 V {}
 S {}
 E {}
-B 4 -80 -10 80 390 {}
+B 4 -80 -10 80 270 {}
 T {@symname} -60 190 0 0 0.3 0.3 {}
 T {@name} -60 -30 0 0 0.2 0.2 {}
 B 5 -102.5 7.5 -97.5 12.5 {name=vdd dir=inout}
@@ -40,30 +40,12 @@ T {ibp5} -75 164 0 0 0.15 0.15 {}
 B 5 -102.5 187.5 -97.5 192.5 {name=ibp6 dir=out}
 L 4 -100 190 -80 190 {}
 T {ibp6} -75 184 0 0 0.15 0.15 {}
-B 5 -102.5 207.5 -97.5 212.5 {name=ibn1 dir=out}
+B 5 -102.5 207.5 -97.5 212.5 {name=ibdac dir=out}
 L 4 -100 210 -80 210 {}
-T {ibn1} -75 204 0 0 0.15 0.15 {}
-B 5 -102.5 227.5 -97.5 232.5 {name=ibn2 dir=out}
+T {ibdac} -75 204 0 0 0.15 0.15 {}
+B 5 -102.5 227.5 -97.5 232.5 {name=ibsl dir=out}
 L 4 -100 230 -80 230 {}
-T {ibn2} -75 224 0 0 0.15 0.15 {}
-B 5 -102.5 247.5 -97.5 252.5 {name=ibn3 dir=out}
+T {ibsl} -75 224 0 0 0.15 0.15 {}
+B 5 -102.5 247.5 -97.5 252.5 {name=vcm dir=out}
 L 4 -100 250 -80 250 {}
-T {ibn3} -75 244 0 0 0.15 0.15 {}
-B 5 -102.5 267.5 -97.5 272.5 {name=ibn4 dir=out}
-L 4 -100 270 -80 270 {}
-T {ibn4} -75 264 0 0 0.15 0.15 {}
-B 5 -102.5 287.5 -97.5 292.5 {name=ibn5 dir=out}
-L 4 -100 290 -80 290 {}
-T {ibn5} -75 284 0 0 0.15 0.15 {}
-B 5 -102.5 307.5 -97.5 312.5 {name=ibn6 dir=out}
-L 4 -100 310 -80 310 {}
-T {ibn6} -75 304 0 0 0.15 0.15 {}
-B 5 -102.5 327.5 -97.5 332.5 {name=ibdac dir=out}
-L 4 -100 330 -80 330 {}
-T {ibdac} -75 324 0 0 0.15 0.15 {}
-B 5 -102.5 347.5 -97.5 352.5 {name=ibsl dir=out}
-L 4 -100 350 -80 350 {}
-T {ibsl} -75 344 0 0 0.15 0.15 {}
-B 5 -102.5 367.5 -97.5 372.5 {name=vcm dir=out}
-L 4 -100 370 -80 370 {}
-T {vcm} -75 364 0 0 0.15 0.15 {}
+T {vcm} -75 244 0 0 0.15 0.15 {}

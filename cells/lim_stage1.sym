@@ -7,8 +7,8 @@ template="name=x1"
 V {}
 S {}
 E {}
-B 4 -80 -10 80 170 {}
-T {@symname} -60 175 0 0 0.25 0.25 {}
+B 4 -80 -10 80 150 {}
+T {@symname} -60 155 0 0 0.25 0.25 {}
 T {@name} -60 -30 0 0 0.2 0.2 {}
 B 5 -102.5 8.5 -97.5 12.5 {name=vdd dir=inout}
 L 4 -100 10 -80 10 {}
@@ -31,6 +31,3 @@ T {on} -75 104 0 0 0.15 0.15 {}
 B 5 -102.5 128.5 -97.5 132.5 {name=ibp dir=inout}
 L 4 -100 130 -80 130 {}
 T {ibp} -75 124 0 0 0.15 0.15 {}
-B 5 -102.5 148.5 -97.5 152.5 {name=ibn dir=inout}
-L 4 -100 150 -80 150 {}
-T {ibn} -75 144 0 0 0.15 0.15 {}

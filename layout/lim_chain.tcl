@@ -10,7 +10,7 @@
 
 # ---- grid and helpers ------------------------------------------------------------------------
 
-set track_nets  {vss ip vdd in ibp on cs op ibn}
+set track_nets  {vss ip vdd in ibp on cs op nb}
 set track_pitch 0.8
 set unit_gap    0.5
 set ring_margin 0.6
@@ -205,38 +205,57 @@ proc tier {stage stage_x x0 y0 rows blocks} {
 
 # ---- stage -----------------------------------------------------------------------------------
 
-# Stage 1: pair 24u/0.3u ng8 a side as a quad of 3u fingers, ABBA over BAAB, dummies at the
-# row ends. Stages 2-6: 12u/0.3u ng4 a side, ABBA in one row.
+# Stage 1: pair 60u/0.5u ng12 a side as a quad of 5u fingers, ABBA over BAAB, the bleed-share
+# fingers M3A and M3B at opposite ends and dummies outside them. Stages 2-6: 12u/0.3u ng5 a side,
+# single fingers ABBAABBAAB in one row between M3A and M3B.
 proc stage {s stage_x} {
     global track_nets track_pitch tier_gap pair_span
     set first [expr {$s == 1}]
     set x0 [expr {$stage_x + 0.3 + [llength $track_nets] * $track_pitch + 0.6}]
     set n "s$s"
 
-    # bleeds and bleed reference: MB1/MB2 interdigitated, MNR beside them
-    set wb [expr {$first ? 2.85 : 1.5}]
-    set bleeds [list [unit ${n}_MB1a sg13_lv_nmos $wb 2 1 ibn on vss] \
-                     [unit ${n}_MB2a sg13_lv_nmos $wb 2 1 ibn vss op] \
-                     [unit ${n}_MB2b sg13_lv_nmos $wb 2 1 ibn op vss] \
-                     [unit ${n}_MB1b sg13_lv_nmos $wb 2 1 ibn vss on]]
-    set reference [list [unit ${n}_MNR sg13_lv_nmos 1 2 2 ibn ibn vss]]
-    lassign [tier $s $stage_x $x0 0 \
-        [list [list $wb {on vss op} {ibn}] [list 1 {vss ibn} {ibn}]] \
-        [list [list n vss $bleeds $reference]]] x_end y
+    # bleeds and bleed reference: fingers of one 1.5u/2u device, so that the bleed is an exact
+    # multiple of the share that MNR carries; MB1/MB2 interdigitated, MNR in its own row
+    set nr [expr {$first ? 3 : 2}]
+    set reference [list [unit ${n}_MNR sg13_lv_nmos 1.5 2 $nr nb nb vss]]
+    set bleed_row [list 1.5 {on vss op} {nb}]
+    set reference_row [list 1.5 {vss nb} {nb}]
+    if {$first} {
+        set rows [list $bleed_row $bleed_row $reference_row]
+        set bleeds [list [list [unit ${n}_MB1a sg13_lv_nmos 1.5 2 4 nb on vss] \
+                               [unit ${n}_MB2a sg13_lv_nmos 1.5 2 4 nb op vss]] \
+                         [list [unit ${n}_MB2b sg13_lv_nmos 1.5 2 4 nb op vss] \
+                               [unit ${n}_MB1b sg13_lv_nmos 1.5 2 4 nb on vss]]]
+    } else {
+        set rows [list $bleed_row $reference_row]
+        set bleeds {}
+        foreach {name net} {MB1a on MB2a op MB2b op MB1b on MB1c on MB2c op} {
+            lappend bleeds [unit ${n}_$name sg13_lv_nmos 1.5 2 1 nb $net vss]
+        }
+        set bleeds [list $bleeds]
+    }
+    lassign [tier $s $stage_x $x0 0 $rows \
+        [list [concat [list n vss] $bleeds [list $reference]]]] x_end y
 
-    # diode loads: each in its own well at its source, ABBA across three wells
-    set nfl [expr {$first ? 6 : 2}]
-    set wl  2
-    set ll  0.5
+    # diode loads, each in its own well at its source: stage 1 ABBA across three wells; stages
+    # 2-6 one two-finger device a well, source strips outside, because each well hangs on an
+    # output and its capacitance sets the stage's pole
+    if {$first} {
+        set wl 2
+        set loads [list [list p on  [list [unit ${n}_ML1a sg13_lv_pmos $wl 0.5 6 vss vss on]]] \
+                        [list p op  [list [unit ${n}_ML2a sg13_lv_pmos $wl 0.5 6 vss vss op] \
+                                          [unit ${n}_ML2b sg13_lv_pmos $wl 0.5 6 vss vss op]]] \
+                        [list p on  [list [unit ${n}_ML1b sg13_lv_pmos $wl 0.5 6 vss vss on]]]]
+    } else {
+        set wl 2.4
+        set loads [list [list p on  [list [unit ${n}_ML1 sg13_lv_pmos $wl 0.3 2 vss on vss]]] \
+                        [list p op  [list [unit ${n}_ML2 sg13_lv_pmos $wl 0.3 2 vss op vss]]]]
+    }
     lassign [tier $s $stage_x $x0 [expr {$y + $tier_gap}] \
-        [list [list $wl {on vss op} {vss}]] \
-        [list [list p on  [list [unit ${n}_ML1a sg13_lv_pmos $wl $ll $nfl vss vss on]]] \
-              [list p op  [list [unit ${n}_ML2a sg13_lv_pmos $wl $ll $nfl vss vss op] \
-                                [unit ${n}_ML2b sg13_lv_pmos $wl $ll $nfl vss vss op]]] \
-              [list p on  [list [unit ${n}_ML1b sg13_lv_pmos $wl $ll $nfl vss vss on]]]]] x_end y
+        [list [list $wl {on vss op} {vss}]] $loads] x_end y
 
     # input pair in the common-source well
-    set wp  [expr {$first ? 5 : 3}]
+    set wp  [expr {$first ? 5 : 2.4}]
     set lp  [expr {$first ? 0.5 : 0.3}]
     set nfp [expr {$first ? 3 : 2}]
     set dummy_left  [unit ${n}_MDa sg13_lv_pmos $wp $lp $nfp cs cs cs]
@@ -245,7 +264,9 @@ proc stage {s stage_x} {
     set b1 [unit ${n}_M2a sg13_lv_pmos $wp $lp $nfp in op cs]
     set b2 [unit ${n}_M2b sg13_lv_pmos $wp $lp $nfp in op cs]
     set a2 [unit ${n}_M1b sg13_lv_pmos $wp $lp $nfp ip on cs]
-    set pair_row [list $wp {on cs op} {ip cs in}]
+    set share_a [unit ${n}_M3A sg13_lv_pmos $wp $lp 1 ip nb cs]
+    set share_b [unit ${n}_M3B sg13_lv_pmos $wp $lp 1 in nb cs]
+    set pair_row [list $wp {on cs op nb} {ip cs in}]
     if {$first} {
         set dummy_left2  [unit ${n}_MDc sg13_lv_pmos $wp $lp $nfp cs cs cs]
         set dummy_right2 [unit ${n}_MDd sg13_lv_pmos $wp $lp $nfp cs cs cs]
@@ -254,11 +275,23 @@ proc stage {s stage_x} {
         set a4 [unit ${n}_M1d sg13_lv_pmos $wp $lp $nfp ip on cs]
         set b4 [unit ${n}_M2d sg13_lv_pmos $wp $lp $nfp in op cs]
         set rows   [list $pair_row $pair_row]
-        set blocks [list [list p cs [list $dummy_left $a1 $b1 $b2 $a2 $dummy_right] \
-                                    [list $dummy_left2 $b3 $a3 $a4 $b4 $dummy_right2]]]
+        set blocks [list [list p cs [list $dummy_left $share_a $a1 $b1 $b2 $a2 $dummy_right] \
+                                    [list $dummy_left2 $b3 $a3 $a4 $b4 $share_b $dummy_right2]]]
     } else {
+        # five single fingers a side, ABBAABBAAB
+        set units [list $dummy_left $share_a]
+        set k 0
+        foreach side {A B B A A B B A A B} {
+            incr k
+            if {$side eq "A"} {
+                lappend units [unit ${n}_M1_$k sg13_lv_pmos $wp $lp 1 ip on cs]
+            } else {
+                lappend units [unit ${n}_M2_$k sg13_lv_pmos $wp $lp 1 in op cs]
+            }
+        }
+        lappend units $share_b $dummy_right
         set rows   [list $pair_row]
-        set blocks [list [list p cs [list $dummy_left $a1 $b1 $b2 $a2 $dummy_right]]]
+        set blocks [list [list p cs $units]]
     }
     set y_pair [expr {$y + $tier_gap}]
     lassign [tier $s $stage_x $x0 $y_pair $rows $blocks] x_pair y
@@ -266,12 +299,13 @@ proc stage {s stage_x} {
     set pair_span($s) [list $y_pair $y]
 
     # tail and its reference: MR between the halves of MT
-    set nft [expr {$first ? 12 : 5}]
+    set nft [expr {$first ? 13 : 6}]
+    set wt  [expr {$first ? 2 : 4}]
     lassign [tier $s $stage_x $x0 [expr {$y + $tier_gap}] \
-        [list [list 2 {vdd ibp cs} {ibp}]] \
-        [list [list p vdd [list [unit ${n}_MTa sg13_lv_pmos 2 1 $nft ibp cs vdd] \
-                                [unit ${n}_MR  sg13_lv_pmos 2 1 2    ibp ibp vdd] \
-                                [unit ${n}_MTb sg13_lv_pmos 2 1 $nft ibp vdd cs]]]]] x_mirror y
+        [list [list $wt {vdd ibp cs} {ibp}]] \
+        [list [list p vdd [list [unit ${n}_MTa sg13_lv_pmos $wt 1 $nft ibp cs vdd] \
+                                [unit ${n}_MR  sg13_lv_pmos $wt 1 2    ibp ibp vdd] \
+                                [unit ${n}_MTb sg13_lv_pmos $wt 1 $nft ibp vdd cs]]]]] x_mirror y
     if {$x_mirror > $x_end} { set x_end $x_mirror }
     return [list $x_end $y]
 }
@@ -384,8 +418,7 @@ track_pin on1 6 1 on
 track_pin op  7 6 op
 track_pin on  8 6 on
 for {set s 1} {$s <= 6} {incr s} {
-    track_pin ibp$s [expr {8 + $s}]  $s ibp
-    track_pin ibn$s [expr {14 + $s}] $s ibn
+    track_pin ibp$s [expr {8 + $s}] $s ibp
 }
 
 # ---- write -----------------------------------------------------------------------------------

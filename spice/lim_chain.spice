@@ -2,14 +2,14 @@
 * lim_chain.spice  six limiter stages with their estimated wire loads
 * ==============================================================================================
 * op1/on1 (stage 1 outputs) are ports for the trim DAC. Each stage is loaded by the next one; stage 6
-* by the slicer and cmp_sa at the level above. Bias: ibpK is sunk from stage K's tail reference,
-* ibnK sourced into its bleed reference (lim_bias).
-.subckt lim_chain vdd vss ip in op1 on1 op on ibp1 ibp2 ibp3 ibp4 ibp5 ibp6 ibn1 ibn2 ibn3 ibn4 ibn5 ibn6
-x1 vdd vss ip  in  op1 on1 ibp1 ibn1 lim_stage1
-x2 vdd vss op1 on1 o2p o2n ibp2 ibn2 lim_stage
-x3 vdd vss o2p o2n o3p o3n ibp3 ibn3 lim_stage
-x4 vdd vss o3p o3n o4p o4n ibp4 ibn4 lim_stage
-x5 vdd vss o4p o4n o5p o5n ibp5 ibn5 lim_stage
-x6 vdd vss o5p o5n op  on  ibp6 ibn6 lim_stage
+* by the slicer and cmp_sa at the level above. Bias: ibpK is sunk from stage K's tail reference
+* (lim_bias); each stage takes its bleed from its own tail.
+.subckt lim_chain vdd vss ip in op1 on1 op on ibp1 ibp2 ibp3 ibp4 ibp5 ibp6
+x1 vdd vss ip  in  op1 on1 ibp1 lim_stage1
+x2 vdd vss op1 on1 o2p o2n ibp2 lim_stage
+x3 vdd vss o2p o2n o3p o3n ibp3 lim_stage
+x4 vdd vss o3p o3n o4p o4n ibp4 lim_stage
+x5 vdd vss o4p o4n o5p o5n ibp5 lim_stage
+x6 vdd vss o5p o5n op  on  ibp6 lim_stage
 .include wireload.spice
 .ends

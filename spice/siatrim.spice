@@ -10,12 +10,12 @@
 + code_in2 code_in1 code_in0 dout done code6 code5 code4 code3 code2 code1 code0 cmp op on op1 on1 vcm
 
 * ---- bias --------------------------------------------------------------------------------
-xbias vdd vss iref pd ibp1 ibp2 ibp3 ibp4 ibp5 ibp6 ibn1 ibn2 ibn3 ibn4 ibn5 ibn6 ibdac ibsl vcm
+xbias vdd vss iref pd ibp1 ibp2 ibp3 ibp4 ibp5 ibp6 ibdac ibsl vcm
 + lim_bias
 
 * ---- input switches and the six stages ---------------------------------------------------
 xsw vdd vss inp inn vcm cal calb ip in in_sw
-xchain vdd vss ip in op1 on1 op on ibp1 ibp2 ibp3 ibp4 ibp5 ibp6 ibn1 ibn2 ibn3 ibn4 ibn5 ibn6
+xchain vdd vss ip in op1 on1 op on ibp1 ibp2 ibp3 ibp4 ibp5 ibp6
 + lim_chain
 
 * ---- trim DAC on stage 1's outputs -------------------------------------------------------

@@ -29,13 +29,14 @@ class DeviceSearch(unittest.TestCase):
         selected, pair1 = chain_op.chain_devices(case("schematic.spice"))
         self.assertEqual(sorted(selected), sorted([
             "n.xchain.x1.xmt.nsg13_lv_pmos", "n.xchain.x1.xm1.nsg13_lv_pmos",
-            "n.xchain.x1.xm2.nsg13_lv_pmos", "n.xchain.x2.xmt.nsg13_lv_pmos",
+            "n.xchain.x1.xm2.nsg13_lv_pmos", "n.xchain.x1.xm3a.nsg13_lv_pmos",
+            "n.xchain.x2.xmt.nsg13_lv_pmos",
             "n.xchain.x2.xm1.nsg13_lv_pmos", "n.xchain.x2.xm2.nsg13_lv_pmos"]))
         self.assertEqual(pair1, ["n.xchain.x1.xm1.nsg13_lv_pmos"])
 
     def test_extracted_drops_dummy_load_and_bleed(self):
         selected, pair1 = chain_op.chain_devices(case("extracted.spice"))
-        self.assertEqual(selected, [f"n.xchain.x{k}.nsg13_lv_pmos" for k in (0, 1, 2, 3, 7)])
+        self.assertEqual(selected, [f"n.xchain.x{k}.nsg13_lv_pmos" for k in (0, 1, 2, 3, 7, 8)])
         self.assertEqual(pair1, ["n.xchain.x1.nsg13_lv_pmos", "n.xchain.x2.nsg13_lv_pmos"])
 
     def test_unended_subcircuit_fails(self):

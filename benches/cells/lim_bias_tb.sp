@@ -21,12 +21,12 @@ Rref vdd iref 10meg
 * pd from a kit buffer on vdd, as in the chip
 Vpdin pdin 0 {pdv*vdd}
 Xpdbuf pd pdin vdd 0 sg13g2_buf_1
-X1 vddb 0 iref pd ibp1 ibp2 ibp3 ibp4 ibp5 ibp6 ibn1 ibn2 ibn3 ibn4 ibn5 ibn6 ibdac ibsl vcm lim_bias
+X1 vddb 0 iref pd ibp1 ibp2 ibp3 ibp4 ibp5 ibp6 ibdac ibsl vcm lim_bias
 * ibp1-6, ibsl: PMOS diode loads (the stage's load mirror), ammeter on their source
 .subckt pload out s
 XM out out s s sg13_lv_pmos w=4u l=0.5u ng=2
 .ends
-* ibn1-6, ibdac: NMOS diode loads (the stage's bleed mirror / the DAC's unit input)
+* ibdac: NMOS diode load (the DAC's unit input)
 .subckt nload out s
 XM out out s 0 sg13_lv_nmos w=2u l=0.5u ng=1
 .ends
@@ -44,24 +44,12 @@ Vmp6 vdd smp6 0
 XLp6 ibp6 smp6 pload
 Vmpsl vdd smpsl 0
 XLpsl ibsl smpsl pload
-Vmn1 smn1 0 0
-XLn1 ibn1 smn1 nload
-Vmn2 smn2 0 0
-XLn2 ibn2 smn2 nload
-Vmn3 smn3 0 0
-XLn3 ibn3 smn3 nload
-Vmn4 smn4 0 0
-XLn4 ibn4 smn4 nload
-Vmn5 smn5 0 0
-XLn5 ibn5 smn5 nload
-Vmn6 smn6 0 0
-XLn6 ibn6 smn6 nload
 Vmndac smndac 0 0
 XLndac ibdac smndac nload
-* compliance copy: X2 with ibp1 and ibn1 forced over the loads' voltage ranges (other outputs loaded)
+* compliance copy: X2 with ibp1 and ibdac forced over the loads' voltage ranges (other outputs loaded)
 Iref2 vdd iref2 10u
 Rref2 vdd iref2 10meg
-X2 vdd 0 iref2 pd fp 0p2 0p3 0p4 0p5 0p6 fn 0n2 0n3 0n4 0n5 0n6 0ndac 0psl vcm2 lim_bias
+X2 vdd 0 iref2 pd fp 0p2 0p3 0p4 0p5 0p6 fn 0psl vcm2 lim_bias
 .param vfp=0.6 vfn=0.4
 Vfp fp 0 {vfp}
 Vfn fn 0 {vfn}
@@ -71,12 +59,6 @@ XL2p4 0p4 vdd pload
 XL2p5 0p5 vdd pload
 XL2p6 0p6 vdd pload
 XL2psl 0psl vdd pload
-XL2n2 0n2 0 nload
-XL2n3 0n3 0 nload
-XL2n4 0n4 0 nload
-XL2n5 0n5 0 nload
-XL2n6 0n6 0 nload
-XL2ndac 0ndac 0 nload
 Rvcm2 vcm2 0 10G
 * vcm into a high-impedance bench input (10 Gohm)
 Rvcm vcm 0 10G
@@ -84,7 +66,7 @@ Rvcm vcm 0 10G
 set wr_singlescale
 dc vdd 1.08 1.32 0.24
 let maxsp = 0
-foreach o p1 p2 p3 p4 p5 p6 psl n1 n2 n3 n4 n5 n6 ndac
+foreach o p1 p2 p3 p4 p5 p6 psl ndac
   let ii = abs(i(vm$o))
   let sp = 100*(ii[1]-ii[0])/ii[0]
   let ua0 = ii[0]*1e6
@@ -96,7 +78,7 @@ foreach o p1 p2 p3 p4 p5 p6 psl n1 n2 n3 n4 n5 n6 ndac
 end
 echo "max_spread_pct = $&maxsp"
 let iblk = i(vblk)*1e6
-let isrc = (abs(i(vmn1))+abs(i(vmn2))+abs(i(vmn3))+abs(i(vmn4))+abs(i(vmn5))+abs(i(vmn6))+abs(i(vmndac)))*1e6
+let isrc = abs(i(vmndac))*1e6
 let own = iblk + 10 - isrc
 let b0 = iblk[0]
 let b1 = iblk[1]
@@ -118,7 +100,7 @@ let ic = abs(i(vfn))*1e6
 let e = 100*(ic[1]-ic[0])/ic[0]
 let c0 = ic[0]
 let c1 = ic[1]
-echo "compliance ibn1 uA: at 0.30 V $&c0  at 0.50 V $&c1  change % $&e"
+echo "compliance ibdac uA: at 0.30 V $&c0  at 0.50 V $&c1  change % $&e"
 op
 let iblk = i(vblk)*1e6
 let iv = v(vcm)
@@ -128,7 +110,7 @@ alterparam pdv=1
 reset
 op
 echo "pd = 1:"
-foreach o p1 p2 p3 p4 p5 p6 psl n1 n2 n3 n4 n5 n6 ndac
+foreach o p1 p2 p3 p4 p5 p6 psl ndac
   let ii = abs(i(vm$o))*1e9
   echo "  I($o) nA: $&ii"
 end

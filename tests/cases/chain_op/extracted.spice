@@ -8,5 +8,6 @@ X4 x1_cs x1_cs x1_cs x1_cs sg13_lv_pmos w=3u l=0.3u
 X5 vss vss on1 on1 sg13_lv_pmos w=2u l=0.5u
 X6 on1 ibn1 vss vss sg13_lv_nmos w=1.9u l=2u
 X7 op on1 x2_cs x2_cs sg13_lv_pmos w=3u l=0.3u
+X8 x1_nb ip x1_cs x1_cs sg13_lv_pmos w=5u l=0.5u
 C0 op1 on1 0.2f
 .ends

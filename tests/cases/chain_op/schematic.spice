@@ -10,6 +10,7 @@ XMT cs ibp vdd vdd sg13_lv_pmos w=32u l=1u ng=16
 XM1 on ip cs cs sg13_lv_pmos w=24u l=0.3u
 + ng=8
 XM2 op in cs cs sg13_lv_pmos w=24u l=0.3u ng=8
+XM3A nb ip cs cs sg13_lv_pmos w=5u l=0.5u ng=1
 XML1 vss vss on on sg13_lv_pmos w=16u l=0.5u ng=8
 XMB1 on ibn vss vss sg13_lv_nmos w=3.8u l=2u ng=2
 .ends

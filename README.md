@@ -36,7 +36,7 @@ above them are hand-written SPICE.
 |---|---|---|
 | lim_bias | cells/lim_bias.sch | cascode current mirrors from iref (10 uA) for every block, and the common-mode level vcm; pd cuts every current |
 | in_sw | cells/in_sw.sch | transmission gates that pass the source when cal is low and tie the chain's inputs to vcm when cal is high |
-| lim_stage1, lim_stage | cells/lim_stage1.sch, cells/lim_stage.sch | PMOS differential pair with PMOS diode loads and an NMOS bleed, near 7.5 dB a stage; the first stage runs 30 uA, the others 12.5 uA |
+| lim_stage1, lim_stage | cells/lim_stage1.sch, cells/lim_stage.sch | PMOS differential pair with PMOS diode loads and an NMOS bleed, near 7.7 dB a stage; pair and loads share current density and length, and the bleed is mirrored from a fixed share of the stage's own tail, so the gain is a ratio of currents; the first stage's pair runs 30 uA, the others 12.5 uA |
 | lim_chain | spice/lim_chain.spice, layout/lim_chain.tcl | the six stages; drawn in Magic (common-centroid first pair with dummies, interdigitated loads and bleeds, guard rings) and judged extracted; the schematic level carries estimated wire loads (spice/wireload.spice) |
 | trim_dac | cells/trim_dac.sch | 7-bit segmented current-steering trim at the first stage's outputs: seven unary elements of 16 units on the thermometer lines of code[6:4], binary elements on code[3:0], long units (0.3u/30u) behind cascode switches, a half-unit rounding cell steered by cal, and a start-up kick on the units' gate node |
 | cmp_sa | cells/cmp_sa.sch | StrongARM comparator with PMOS inputs and a set-reset latch, read during calibration only, through a low-pass (200 kohm, 0.5 pF) that cal switches in and that is equalised from each decision until the next code is set |
@@ -115,7 +115,7 @@ the project's.
 | filter_memory_margin | at least 6 mV | 7.41 mV | ss_85C_1v08 | met |
 | chain_gain, chain_bandwidth (lim_chain.toml) | 40 dB, 25 MHz | 41.40 dB, 25.36 MHz | ff_85C_1v32, ss_0C_1v08 | met |
 
-Four planted faults are caught: the chain's bleed drawn at the reference's width (gain row), the
+Four planted faults are caught: the bleeds of stages 2 to 6 drawn with the reference's two fingers (gain row), the
 trim DAC's LSB drawn with two fingers (trim_step row), a stage-1 dummy's gate drawn on the input
 (LVS of lim_chain), and the search's bit-0 vote off by one (logic_bench). The trim DAC's fault
 cannot fail model_duty, whose model takes each sample's offset from the transistors' own

@@ -37,8 +37,8 @@ The blocks are the following.
 |---|---|
 | lim_bias | cascode mirrors from iref (10 uA) for every block, the common-mode level vcm; pd cuts every current |
 | in_sw | series transmission gates (cal low) and shunt gates to vcm (cal high) |
-| lim_stage1 | first stage: PMOS pair 60u/0.5u a side at 30 uA, PMOS diode loads, NMOS bleed; common-centroid pair with dummies in layout |
-| lim_stage | stages 2 to 6: PMOS pair 12u/0.3u at 12.5 uA, PMOS diode loads, NMOS bleed |
+| lim_stage1 | first stage: PMOS pair 60u/0.5u a side at 30 uA, PMOS diode loads at the pair's current density, NMOS bleed mirrored from a share of the stage's own tail; common-centroid pair with dummies in layout |
+| lim_stage | stages 2 to 6: PMOS pair 12u/0.3u at 12.5 uA, PMOS diode loads of the pair's fingers, NMOS bleed mirrored from a share of the stage's own tail |
 | trim_dac | segmented 4+3 current-steering trim: seven unary elements of 16 units (thermometer lines), binary elements of 8, 4, 2, 1 units, a half-unit rounding cell steered by cal; units 0.3u/30u near 31 nA behind cascode switches; a start-up kick on the units' gate node |
 | cmp_sa | StrongARM comparator behind a calibration-only low-pass (200 kohm a side, 0.5 pF across), equalised from each decision until the next code is set |
 | slicer | PMOS pair with an NMOS mirror, a common-source stage and two inverters |
@@ -157,8 +157,10 @@ The project's budget is 50 uV rms at every decision.
 ## 8. Layout
 
 The six stages are drawn by a Magic Tcl script (layout/lim_chain.tcl), side by side along x, in
-8290.7 um2 by signoff's measure. The first stage's pair is a common-centroid quad (ABBA over
-BAAB) with dummies; loads and bleeds are interdigitated; every block has its guard ring; the
+9469.4 um2 by signoff's measure. The first stage's pair is a common-centroid quad (ABBA over
+BAAB) with dummies, and the two bleed-share fingers sit at opposite ends of its rows. The pairs
+of stages 2 to 6 are single fingers in the order ABBAABBAAB. Loads and bleeds are interdigitated,
+every block has its guard ring, and the
 chain's ports are labelled on metal. It passes DRC with no violation and LVS with a match in
 signoff/lim_chain.toml (same CI run, SIGNOFF PASS). The trim DAC, the comparator, the slicer,
 the bias and the input switches are not drawn yet.
