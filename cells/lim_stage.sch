@@ -12,7 +12,7 @@ C {opin.sym} -400 160 0 0 {name=p_op lab=op}
 C {opin.sym} -400 200 0 0 {name=p_on lab=on}
 C {iopin.sym} -400 240 0 0 {name=p_ibp lab=ibp}
 T {lim_stage: limiter stage 2 to 6. PMOS pair (n-well on its common source), PMOS diode loads (each on its own n-well at its source), NMOS bleed that takes 3.75 uA of the 6.25 uA per side from the load.} -400 -300 0 0 0.25 0.25 {}
-T {Gain = gm(pair)/gm(load) = I(pair)/I(load): pair and loads at one current density and one length, so gm/ID cancels. The bleed is a fixed share of the stage's own tail, taken by M3a/M3b beside the pair, so I(load)/I(pair) holds whatever the tail does.} -400 -270 0 0 0.25 0.25 {}
+T {Gain = gm(pair)/gm(load) = I(pair)/I(load): pair and loads at one current density and one length, so gm/ID cancels. The bleed is a fixed share of the stage's own tail, taken by M3A/M3B beside the pair, so I(load)/I(pair) holds whatever the tail does.} -400 -270 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -150 0 0 {name=MR w=8u l=1u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -120 0 1 {name=l_MRd sig_type=std_logic lab=ibp}
 C {lab_pin.sym} -20 -150 0 0 {name=l_MRg sig_type=std_logic lab=ibp}
@@ -42,7 +42,7 @@ C {lab_pin.sym} 1020 30 0 1 {name=l_M3Ad sig_type=std_logic lab=nb}
 C {lab_pin.sym} 980 0 0 0 {name=l_M3Ag sig_type=std_logic lab=ip}
 C {lab_pin.sym} 1020 -30 0 1 {name=l_M3As sig_type=std_logic lab=cs}
 C {lab_pin.sym} 1020 0 0 1 {name=l_M3Ab sig_type=std_logic lab=cs}
-T {bleed share: one pair finger on ip, 1/12 of the tail into the bleed reference} 940 50 0 0 0.16 0.16 {}
+T {bleed share: one pair finger on ip, 1/12 of the tail; with M3B the 2.5 uA share into the bleed reference} 940 50 0 0 0.16 0.16 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1250 0 0 0 {name=M3B w=2.4u l=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1270 30 0 1 {name=l_M3Bd sig_type=std_logic lab=nb}
 C {lab_pin.sym} 1230 0 0 0 {name=l_M3Bg sig_type=std_logic lab=in}

@@ -11,7 +11,7 @@ C {ipin.sym} -400 120 0 0 {name=p_in lab=in}
 C {opin.sym} -400 160 0 0 {name=p_op lab=op}
 C {opin.sym} -400 200 0 0 {name=p_on lab=on}
 C {iopin.sym} -400 240 0 0 {name=p_ibp lab=ibp}
-T {lim_stage1: first limiter stage, 30 uA in the pair for the calibration's decision noise and the trim DAC on its outputs. PMOS pair, PMOS diode loads on their own n-wells, NMOS bleed that takes 6.7 uA of the 15 uA per side (the trim DAC takes its 1.9 uA mean per side beside it).} -400 -300 0 0 0.25 0.25 {}
+T {lim_stage1: first limiter stage, 30 uA in the pair for the calibration's decision noise and the trim DAC on its outputs. PMOS pair, PMOS diode loads on their own n-wells, NMOS bleed that takes 7.5 uA of the 15 uA per side (the trim DAC takes its 1.9 uA mean per side beside it).} -400 -300 0 0 0.25 0.25 {}
 T {Gain = I(pair)/I(load): pair and loads at one current density and one length. The bleed is a fixed share of the stage's own tail, taken by M3A/M3B beside the pair.} -400 -270 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -150 0 0 {name=MR w=4u l=1u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -120 0 1 {name=l_MRd sig_type=std_logic lab=ibp}
@@ -42,20 +42,20 @@ C {lab_pin.sym} 1020 30 0 1 {name=l_M3Ad sig_type=std_logic lab=nb}
 C {lab_pin.sym} 980 0 0 0 {name=l_M3Ag sig_type=std_logic lab=ip}
 C {lab_pin.sym} 1020 -30 0 1 {name=l_M3As sig_type=std_logic lab=cs}
 C {lab_pin.sym} 1020 0 0 1 {name=l_M3Ab sig_type=std_logic lab=cs}
-T {bleed share: one pair finger on ip, 1/13 of the tail into the bleed reference} 940 50 0 0 0.16 0.16 {}
+T {bleed share: one pair finger on ip, 1/26 of the tail; with M3B the 2.5 uA share into the bleed reference} 940 50 0 0 0.16 0.16 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1250 0 0 0 {name=M3B w=5u l=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1270 30 0 1 {name=l_M3Bd sig_type=std_logic lab=nb}
 C {lab_pin.sym} 1230 0 0 0 {name=l_M3Bg sig_type=std_logic lab=in}
 C {lab_pin.sym} 1270 -30 0 1 {name=l_M3Bs sig_type=std_logic lab=cs}
 C {lab_pin.sym} 1270 0 0 1 {name=l_M3Bb sig_type=std_logic lab=cs}
 T {bleed share: one pair finger on in; with M3A its current holds under a differential input} 1190 50 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 250 0 0 {name=ML1 w=24u l=0.5u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 250 0 0 {name=ML1 w=22u l=0.5u ng=11 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 520 280 0 1 {name=l_ML1d sig_type=std_logic lab=vss}
 C {lab_pin.sym} 480 250 0 0 {name=l_ML1g sig_type=std_logic lab=vss}
 C {lab_pin.sym} 520 220 0 1 {name=l_ML1s sig_type=std_logic lab=on}
 C {lab_pin.sym} 520 250 0 1 {name=l_ML1b sig_type=std_logic lab=on}
-T {load: 6.4 uA at about the pair's current density, same length; wide for a low Vsg (output common mode near 0.38 V at tt)} 440 300 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 750 250 0 0 {name=ML2 w=24u l=0.5u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {load: 5.6 uA at about the pair's current density (22u against 60u at 15 uA), same length; wide for a low Vsg} 440 300 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 750 250 0 0 {name=ML2 w=22u l=0.5u ng=11 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 770 280 0 1 {name=l_ML2d sig_type=std_logic lab=vss}
 C {lab_pin.sym} 730 250 0 0 {name=l_ML2g sig_type=std_logic lab=vss}
 C {lab_pin.sym} 770 220 0 1 {name=l_ML2s sig_type=std_logic lab=op}
@@ -67,13 +67,13 @@ C {lab_pin.sym} -20 250 0 0 {name=l_MNRg sig_type=std_logic lab=nb}
 C {lab_pin.sym} 20 280 0 1 {name=l_MNRs sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 250 0 1 {name=l_MNRb sig_type=std_logic lab=vss}
 T {bleed reference: three 1.5u/2u fingers at the 2.5 uA share; long for matching and output resistance} -60 300 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 250 0 0 {name=MB1 w=12u l=2u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 250 0 0 {name=MB1 w=13.5u l=2u ng=9 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 220 0 1 {name=l_MB1d sig_type=std_logic lab=on}
 C {lab_pin.sym} 980 250 0 0 {name=l_MB1g sig_type=std_logic lab=nb}
 C {lab_pin.sym} 1020 280 0 1 {name=l_MB1s sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1020 250 0 1 {name=l_MB1b sig_type=std_logic lab=vss}
-T {bleed: eight fingers of the reference, 6.7 uA out of the 15 uA; with the DAC's 1.9 uA it leaves 6.4 uA in the load} 940 300 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1250 250 0 0 {name=MB2 w=12u l=2u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {bleed: nine fingers of the reference, three times the share, 7.5 uA out of the 15 uA; with the DAC's 1.9 uA it leaves 5.6 uA in the load} 940 300 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1250 250 0 0 {name=MB2 w=13.5u l=2u ng=9 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1270 220 0 1 {name=l_MB2d sig_type=std_logic lab=op}
 C {lab_pin.sym} 1230 250 0 0 {name=l_MB2g sig_type=std_logic lab=nb}
 C {lab_pin.sym} 1270 280 0 1 {name=l_MB2s sig_type=std_logic lab=vss}

@@ -222,9 +222,9 @@ proc stage {s stage_x} {
     set reference_row [list 1.5 {vss nb} {nb}]
     if {$first} {
         set rows [list $bleed_row $bleed_row $reference_row]
-        set bleeds [list [list [unit ${n}_MB1a sg13_lv_nmos 1.5 2 4 nb on vss] \
+        set bleeds [list [list [unit ${n}_MB1a sg13_lv_nmos 1.5 2 5 nb on vss] \
                                [unit ${n}_MB2a sg13_lv_nmos 1.5 2 4 nb op vss]] \
-                         [list [unit ${n}_MB2b sg13_lv_nmos 1.5 2 4 nb op vss] \
+                         [list [unit ${n}_MB2b sg13_lv_nmos 1.5 2 5 nb op vss] \
                                [unit ${n}_MB1b sg13_lv_nmos 1.5 2 4 nb on vss]]]
     } else {
         set rows [list $bleed_row $reference_row]
@@ -243,9 +243,9 @@ proc stage {s stage_x} {
     if {$first} {
         set wl 2
         set loads [list [list p on  [list [unit ${n}_ML1a sg13_lv_pmos $wl 0.5 6 vss vss on]]] \
-                        [list p op  [list [unit ${n}_ML2a sg13_lv_pmos $wl 0.5 6 vss vss op] \
+                        [list p op  [list [unit ${n}_ML2a sg13_lv_pmos $wl 0.5 5 vss vss op] \
                                           [unit ${n}_ML2b sg13_lv_pmos $wl 0.5 6 vss vss op]]] \
-                        [list p on  [list [unit ${n}_ML1b sg13_lv_pmos $wl 0.5 6 vss vss on]]]]
+                        [list p on  [list [unit ${n}_ML1b sg13_lv_pmos $wl 0.5 5 vss vss on]]]]
     } else {
         set wl 2.4
         set loads [list [list p on  [list [unit ${n}_ML1 sg13_lv_pmos $wl 0.3 2 vss on vss]]] \
