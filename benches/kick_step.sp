@@ -29,13 +29,13 @@ iref vdd  iref pwl(0 10u {tstep} 10u {tstep + 10n} {10u + istep})
 rref vdd  iref 10meg
 
 * ---- bias, chain and DAC, code 83 ----------------------------------------------------------
-xbias vdd vss iref pd ibp1 ibp2 ibp3 ibp4 ibp5 ibp6 ibn1 ibn2 ibn3 ibn4 ibn5 ibn6 ibdac ibsl vcm
+xbias vdd vss iref pd ibp1 ibp2 ibp3 ibp4 ibp5 ibp6 ibdac ibsl vcm
 + lim_bias
 ecm  scm 0 vcm 0 1
 rsp  scm inp 1k
 rsn  scm inn 1k
 xsw  vdd vss inp inn vcm cal calb ip in in_sw
-xchain vdd vss ip in op1 on1 op on ibp1 ibp2 ibp3 ibp4 ibp5 ibp6 ibn1 ibn2 ibn3 ibn4 ibn5 ibn6
+xchain vdd vss ip in op1 on1 op on ibp1 ibp2 ibp3 ibp4 ibp5 ibp6
 + lim_chain
 xdac vdd vss op1 on1 t6 t5 t4 t3 t2 t1 t0 b3 b2 b1 b0 cal kick ibdac trim_dac
 xcmp vdd vss op on cmpclk cal cmp cmp_sa
@@ -76,7 +76,11 @@ meas tran ifinal find ielem at=$&tfin
 meas tran ipeak  max  ielem from=$&tstep to=$&thold
 meas tran ilow   min  ielem from=$&tstep to=$&thold
 
-* the kick's own step response, against its level just before the release
+* the kick's own step response, against its level just before the release; the window's peak
+* includes its end, which meas max reads between time points only
+if ipeak < ihold
+  let ipeak = ihold
+end
 let step_units       = 127 * (ihold - ipre) / ipre
 let overshoot_units  = 127 * (ipeak - ihold) / ipre
 let undershoot_units = 127 * (ipre - ilow) / ipre
