@@ -48,7 +48,6 @@ def figure(name, log):
     return float(found[-1]) if found else None
 
 
-@unittest.skipUnless(shutil.which("ngspice"), "ngspice not on PATH")
 class CentringSearch(unittest.TestCase):
 
     def test_positive_offset_found_with_its_sign(self):

@@ -1,0 +1,126 @@
+# ==============================================================================================
+# test_kick_restore.py  tests of the kick and restore benches' measurements
+# ==============================================================================================
+
+import pathlib
+import re
+import shutil
+import subprocess
+import tempfile
+import unittest
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+ELEMENT = re.compile(r"@n\.\S*xmu0\.nsg13_lv_nmos\[ids\]")
+
+
+def stand_in(deck, sources):
+    """The deck's parameters and control section around stand-in sources.
+
+    Element 0's current is read from the voltage of node ie (1 V for 1 A), so the deck's own
+    measurements run on a waveform with a known answer.
+    """
+    text = (ROOT / deck).read_text()
+    params = [line for line in text.splitlines()
+              if re.match(r"^\.(cs)?param\s", line)]
+    control = ELEMENT.sub("v(ie)", text[text.index(".control"):])
+    return "* stand-in\n.param vdd = 1.2\n" + "\n".join(params) + "\n" + sources + control
+
+
+def run(deck, sources):
+    folder = tempfile.mkdtemp(prefix="kick_restore_test")
+    try:
+        path = pathlib.Path(folder) / "t.sp"
+        path.write_text(stand_in(deck, sources))
+        result = subprocess.run(["ngspice", "-b", "t.sp"], cwd=folder, capture_output=True,
+                                text=True, timeout=60)
+        return result.stdout + result.stderr
+    finally:
+        shutil.rmtree(folder)
+
+
+def figure(name, log):
+    found = re.findall(rf"^\s*{name}\s*=\s*([-+0-9.eE]+)", log, re.MULTILINE)
+    return float(found[-1]) if found else None
+
+
+# ---- kick_step --------------------------------------------------------------------------------
+# Timeline of the deck: step at 0.8 us, release at 1.3 us, done at 2.3 us, end at 3.3 us.
+
+KICK = "benches/kick_step.sp"
+
+
+def kick_sources(peak, release_to, past, held=0.50):
+    """Element current 0.48 before the step, held after it with a peak, then the release to
+    release_to, a swing to past and the final 0.52."""
+    return (f"vie ie 0 pwl(0 0.48 0.8u 0.48 0.81u {held} 0.9u {peak} 1.0u {held} 1.3u {held} "
+            f"1.31u {release_to} 1.6u {past} 2.3u 0.519 3.0u 0.52 3.3u 0.52)\n")
+
+
+class KickStep(unittest.TestCase):
+
+    def test_known_step_overshoot_and_release(self):
+        log = run(KICK, kick_sources(0.505, 0.49, 0.523))
+        self.assertAlmostEqual(figure("step_units", log), 127 * 0.02 / 0.48, places=3)
+        self.assertAlmostEqual(figure("overshoot_units", log), 127 * 0.005 / 0.48, places=3)
+        self.assertAlmostEqual(figure("release_units", log), 127 * -0.02 / 0.52, places=3)
+        self.assertAlmostEqual(figure("done_units", log), 127 * -0.001 / 0.52, places=3)
+        self.assertAlmostEqual(figure("release_past_units", log), 127 * 0.003 / 0.52, places=3)
+
+    def test_release_from_above_reads_the_swing_below(self):
+        log = run(KICK, kick_sources(0.555, 0.56, 0.516, held=0.55))
+        self.assertAlmostEqual(figure("release_units", log), 127 * 0.03 / 0.52, places=3)
+        self.assertAlmostEqual(figure("release_past_units", log), 127 * 0.004 / 0.52, places=3)
+
+    def test_no_overshoot_reads_zero(self):
+        log = run(KICK, kick_sources(0.50, 0.49, 0.515))
+        self.assertEqual(figure("overshoot_units", log), 0.0)
+
+    def test_missing_current_prints_no_figure(self):
+        log = run(KICK, "vother other 0 0.5\n")
+        self.assertIsNone(figure("overshoot_units", log))
+
+
+# ---- whole_restore ----------------------------------------------------------------------------
+# The deck ends at 6.1 us; en rises at 0.225 us.
+
+RESTORE = "benches/cases/whole_restore.sp"
+
+CODE_83 = "".join(f"vc{bit} code{bit} 0 {1.2 if (83 >> bit) & 1 else 0}\n" for bit in range(7))
+
+
+def restore_sources(done_at, current_at_done, code=CODE_83):
+    return (f"ven en 0 pwl(0 0 0.225u 0 0.227u 1.2)\n"
+            f"vdone done 0 pwl(0 0 {done_at} 0 {done_at + 2e-9} 1.2)\n"
+            f"vie ie 0 pwl(0 0 1u 0.3 {done_at} {current_at_done} 4u 0.52 6.1u 0.52)\n"
+            + code)
+
+
+class WholeRestore(unittest.TestCase):
+
+    def test_known_time_error_and_code(self):
+        log = run(RESTORE, restore_sources(2.1e-6, 0.519))
+        self.assertAlmostEqual(figure("t_done_us", log), 1.876, places=2)
+        self.assertAlmostEqual(figure("fs_done_units", log), 127 * -0.001 / 0.52, places=3)
+        self.assertAlmostEqual(figure("fs_err_units", log), 127 * 0.001 / 0.52, places=3)
+        self.assertEqual(figure("code_err", log), 0.0)
+
+    def test_error_above_final_reads_positive_and_its_size(self):
+        log = run(RESTORE, restore_sources(2.1e-6, 0.5226))
+        self.assertAlmostEqual(figure("fs_done_units", log), 127 * 0.0026 / 0.52, places=3)
+        self.assertAlmostEqual(figure("fs_err_units", log), 127 * 0.0026 / 0.52, places=3)
+
+    def test_wrong_code_counts(self):
+        code_81 = CODE_83.replace("vc1 code1 0 1.2", "vc1 code1 0 0")
+        log = run(RESTORE, restore_sources(2.1e-6, 0.519, code_81))
+        self.assertEqual(figure("code_err", log), 2.0)
+
+    def test_done_never_rising_prints_no_time(self):
+        sources = restore_sources(2.1e-6, 0.519).replace(
+            "vdone done 0 pwl(0 0 2.1e-06 0 2.102e-06 1.2)", "vdone done 0 0")
+        log = run(RESTORE, sources)
+        self.assertIsNone(figure("t_done_us", log))
+        self.assertIsNone(figure("fs_err_units", log))
+
+
+if __name__ == "__main__":
+    unittest.main()
