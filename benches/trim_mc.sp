@@ -13,7 +13,7 @@ set vsup = "$&vsup"
 * ---- mirror gain at mid code -----------------------------------------------------------------
 let iu_na       = 1e9 * @n.xdac.xmu0.nsg13_lv_nmos[ids] / 16
 let ib_ua       = 1e6 * @n.xdac.xmref.nsg13_lv_nmos[ids]
-let mirror_gain = iu_na / (1000 * ib_ua / 81)
+let mirror_gain = iu_na / (1000 * ib_ua / 324)
 set mirror_gain = "$&mirror_gain"
 
 * ---- mean step referred to the input ---------------------------------------------------------

@@ -34,12 +34,12 @@ above them are hand-written SPICE.
 
 | block | source | function |
 |---|---|---|
-| lim_bias | cells/lim_bias.sch | cascode current mirrors from iref (10 uA) for every block, and the common-mode level vcm; pd cuts every current |
+| lim_bias | cells/lim_bias.sch | cascode current mirrors from iref (10 uA) for every block (a tail reference for each stage, the slicer's and the trim DAC's currents), and the common-mode level vcm; pd cuts every current |
 | in_sw | cells/in_sw.sch | transmission gates that pass the source when cal is low and tie the chain's inputs to vcm when cal is high |
 | lim_stage1, lim_stage | cells/lim_stage1.sch, cells/lim_stage.sch | PMOS differential pair with PMOS diode loads and an NMOS bleed, near 7.7 dB a stage; pair and loads share current density and length, and the bleed is mirrored from a fixed share of the stage's own tail, so the gain is a ratio of currents; the first stage's pair runs 30 uA, the others 12.5 uA |
 | lim_chain | spice/lim_chain.spice, layout/lim_chain.tcl | the six stages; drawn in Magic (common-centroid first pair with dummies, interdigitated loads and bleeds, guard rings) and judged extracted; the schematic level carries estimated wire loads (spice/wireload.spice) |
-| trim_dac | cells/trim_dac.sch | 7-bit segmented current-steering trim at the first stage's outputs: seven unary elements of 16 units on the thermometer lines of code[6:4], binary elements on code[3:0], long units (0.3u/30u) behind cascode switches, a half-unit rounding cell steered by cal, and a start-up kick on the units' gate node |
-| cmp_sa | cells/cmp_sa.sch | StrongARM comparator with PMOS inputs and a set-reset latch, read during calibration only, through a low-pass (200 kohm, 0.5 pF) that cal switches in and that is equalised from each decision until the next code is set |
+| trim_dac | cells/trim_dac.sch | 7-bit segmented current-steering trim at the first stage's outputs: seven unary elements of 16 units on the thermometer lines of code[6:4], binary elements on code[3:0], long units (0.3u/30u) behind cascode switches, mirrored from a 324-finger reference on 10 uA, a half-unit rounding cell steered by cal, and a start-up kick that makes the units' gate node a reference diode five times as strong for one cycle |
+| cmp_sa | cells/cmp_sa.sch | StrongARM comparator with PMOS inputs and a set-reset latch, read during calibration only, through a low-pass (200 kohm, 0.5 pF) that cal switches in and that is equalised from each decision until 19 to 32 ns after the next code is set (an rppd and MIM delay) |
 | slicer | cells/slicer.sch | differential first stage and two inverters that drive dout to the rails |
 | sar_cal | rtl/sar_cal.sv | the search logic in SystemVerilog, co-simulated with the transistors through ngspice's d_cosim and Icarus |
 | model | model/siatrim.sv | the real-number model of the whole IP, with sar_cal inside, for chip-level simulation |

@@ -83,7 +83,8 @@ then set, and one comparator cycle runs that the search does not read, so that t
 decision that counts follows a full reset of the latch. Seven decisions follow, MSB first, each
 made 250 ns after its trial code is set. Bit 0 is compared five times and kept by majority, and
 done rises on the next edge. The comparator reads the chain through its low-pass, which is
-equalised from each decision until the next code is set.
+equalised from each decision until 19 to 32 ns after the next code is set. The late release keeps
+the chain's recovery from an overloaded trial out of the filter.
 
 The timing figures below come from the CI run named in section 5 (whole, whole_restore).
 
@@ -142,18 +143,19 @@ The input-referred noise density at 2 MHz is 19.5 nV/rtHz at tt (noise bench, .n
 run; stretch limit 30 nV/rtHz). The 1 kohm source resistors are not counted.
 
 Each decision of the search sees the chain's noise through the comparator's filter, released
-from its equalised state 250 ns before the decision. The estimate below is from .noise,
+from its equalised state 19 to 32 ns after the code is set, so 218 to 231 ns before the
+decision. The estimate below is from .noise,
 integrated from 1 kHz to 1 GHz and referred to the input (`make decision-noise`,
 doc/decision_noise.md). ngspice has no periodic noise analysis, so the window is an estimate.
 The project's budget is 50 uV rms at every decision.
 
 | corner | without the filter (uV rms) | at each decision (uV rms) |
 |---|---|---|
-| tt_27C_1v20 | 115 | 36.6 |
-| ss_0C_1v08 | 92 | 31.2 |
-| ss_85C_1v08 | 123 | 41.0 |
-| ff_0C_1v32 | 117 | 35.9 |
-| ff_85C_1v32 | 141 | 44.9 |
+| tt_27C_1v20 | 116 | 38.4 |
+| ss_0C_1v08 | 113 | 36.9 |
+| ss_85C_1v08 | 131 | 44.9 |
+| ff_0C_1v32 | 110 | 35.4 |
+| ff_85C_1v32 | 130 | 43.7 |
 
 ## 8. Layout
 
