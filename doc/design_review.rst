@@ -11,15 +11,20 @@ Siatrim design review
 
 The plan of Siatrim was reviewed twice before any circuit existed (findings R1 to R9, then S1 to
 S4 on the changed plan), the first landing was reviewed on its netlists and scratch runs (L1 to
-L9), and a second reading of the plan raised two cases (C1 and C2). Every finding is listed below
-with the test or run in this project that shows it, and its status on the current landing.
+L9), and a second reading of the plan raised two cases (C1 and C2). The first release candidate
+was reviewed on a fresh clone with scratch runs (M1 to M6), and a third round read the second
+release's plan (N1 to N5). Every finding is listed below with the test or run in this project
+that shows it, and its status on the current landing.
 
 Status words have fixed meanings. *Covered* means that the named test or run exists and passes.
-*Later* means that the part which carries the fix is not built yet; its row or part stands on
-signoff/pending. Every figure quoted comes from the CI run of this landing (`signoff run
+*Missed* means that the run exists and shows an aim of the plan missed, with its figure.
+*Later* means that the block which carries the fix is not part of this release (the received
+signal strength output, which the specification names as later work); no row of this release
+depends on it. Every figure quoted comes from the CI run of this landing (`signoff run
 signoff/siatrim.toml` and `signoff run signoff/lim_chain.toml`, recorded in the README), with
 the six stages drawn and extracted and the other blocks on the schematic, except where a make
-target outside CI is named.
+target outside CI is named. Findings of the earlier rounds describe the design as it was when
+they were raised; their fix column says what the design does now.
 
 2 First review of the plan
 ==========================
@@ -40,22 +45,22 @@ findings and their coverage are these.
      - Trim DAC sized from the wrong gm
      - step = 2 Iu / gm1 and span = 127 Iu / gm1; gm1 chosen first, Iu sized from it (31 nA for the 30 uA first stage)
      - trim bench (rows trim_span, trim_step) at every corner; chain_op prints gm/ID and gm of the stage-1 pair
-     - Covered: span 10.88 to 13.83 mV, step 0.174 to 0.221 mV
+     - Covered: span 10.89 to 13.85 mV, step 0.175 to 0.222 mV
    * - R2
      - Step window off centre, unit does not track
      - aim near 0.19 mV at tt; long units behind cascode switches, each element one device of its fingers
      - trim_step at ss_85C_1v08 and trim_span at ff_0C_1v32, both in CI
-     - Covered: 0.221 mV at ss_85C_1v08, 10.88 mV at ff_0C_1v32
+     - Covered: 0.2217 mV at ss_85C_1v08, 10.89 mV at ff_0C_1v32
    * - R3
      - The search truncates
      - half-unit rounding cell steered by cal in trim_dac
      - residual_offset with six samples at every corner (whole); the logic bench's cases with offsets at k + 0.4 and k + 0.6 steps
-     - Covered: within -0.100 to +0.113 mV over 30 samples; every rounding case lands on the nearest code
+     - Covered: within -0.106 to +0.111 mV over 30 samples; every rounding case lands on the nearest code
    * - R4
      - Decision noise left out
      - estimate from .noise; calibration-only filter before cmp_sa; first stage at 30 uA
      - ``make decision-noise`` and the project's row decision_noise at every corner; noise bench (stretch row); ``make model-records``, a calibration of 1000 seeded draws of the model with that noise at every decision
-     - Covered: 31.2 to 44.9 uV rms per decision (estimate); mean plus three sigma of the residual 0.221 mV at worst (model)
+     - Covered: 35.4 to 44.9 uV rms per decision (estimate); mean plus three sigma of the residual 0.218 mV at worst (model, ``make model-records``)
    * - R5
      - A DC sweep after the transient can't hold the code
      - the residual offset comes from the calibrating transient itself: clock stopped, code held, input ramped up and down, mean zero crossing of op - on
@@ -65,12 +70,12 @@ findings and their coverage are these.
      - Drift needs a second temperature
      - restore mode (load, code_in) in sar_cal
      - whole_restore case (done within 2 us, code held); drift bench
-     - Covered: drift_85C -0.149 to +0.152 mV over four samples (stretch)
+     - Covered: drift_85C -0.200 to +0.084 mV over four samples (stretch)
    * - R7
      - model_duty compares two dies
      - per-sample comparison from the transistor transient
      - model bench: per sample, the transistors' code, residual and duty against the model's duty with that sample's offset and code; the model's own search printed apart
-     - Covered: model_duty 0.43 pp at worst
+     - Covered: model_duty 0.32 pp at worst
    * - R8
      - Enable, reset and power-down paths disagree
      - en or rst_n low clears at once and raises pd; pd drives lim_bias, in_sw and the slicer
@@ -80,7 +85,7 @@ findings and their coverage are these.
      - Verification cost over budget
      - short whole transients, only the needed nodes saved
      - time of one whole transient and of the CI run, in the README
-     - Covered: CI 31 min on 8 cores
+     - Covered: CI 43 min on 8 cores (see N5)
 
 3 Second review of the changed plan
 ===================================
@@ -101,17 +106,17 @@ their coverage are these.
      - The long units' gate charge outlasts the settle cycles
      - start-up kick on the DAC's gate node in the first settle cycle, and three more settle cycles before the MSB's trial
      - whole prints the DAC's full scale at every decision; the project's row dac_settle at the MSB's decision, every corner and sample
-     - Covered: at most 0.161 units (budget 0.25); kick alone misses, see doc/notes/trim_dac-kick-follower-triode.md
+     - Covered: at most 0.035 units (budget 0.25); the kick is rebuilt (M1), see doc/notes/trim_dac-kick-loop-drain-charge.md
    * - S2
      - The filter remembers the previous trial
      - filter nodes equalised from each decision until the next code is set
      - filter_memory at ss_85C_1v08, code 96 then 80 (rows filter_memory_kept, filter_memory_margin)
-     - Covered: kept, 7.4 mV margin; 2.5 mV at a crossing corner (pending)
+     - Covered: kept, 22.7 mV margin; 11.05 mV at the crossing corner of M5
    * - S3
      - The unit current sits at the bottom of the window
      - Iu scaled with gm1 (31 nA on the 30 uA first stage); mirror gain 0.99
      - trim_span and trim_step at every corner; the trim bench prints the mirror gain
-     - Covered: span 10.88 mV at ff_0C_1v32, gain 0.986 to 0.993
+     - Covered: span 10.89 mV at ff_0C_1v32, mirror gain 0.992 to 0.993
    * - S4
      - CI time counted from the chain alone
      - whole transients of 16.1 us, only the needed nodes saved, complements made inside trim_dac
@@ -135,7 +140,7 @@ is fixed at its cause, as the following table shows.
      - Status
    * - L1
      - Stage bias pins float
-     - the tail and bleed mirrors of lim_stage and lim_stage1 are wired to ibp and ibn
+     - the tail mirrors of lim_stage and lim_stage1 are wired to ibp; since M3 the bleeds are mirrored inside each stage from a share of its own tail, so no bleed pin is left
      - chain_ac and chain_op at every corner; the whole bench calibrates and limits at every corner
      - Covered
    * - L2
@@ -147,37 +152,37 @@ is fixed at its cause, as the following table shows.
      - Trim DAC not monotonic under mismatch
      - segmented 4+3 DAC with long units (0.3u/30u)
      - trim_mc over six mismatch samples at every corner; rows trim_step_mc and trim_dnl_mc of the project
-     - Covered: largest step 1.33 LSB, DNL 0.33 LSB
+     - Covered: largest step 1.26 LSB, DNL 0.26 LSB
    * - L4
      - Trim DAC gain is not 1
      - long units, cascode switches that hold every unit drain at the reference's, switches sized per element
      - trim_step at every corner; mirror gain printed
-     - Covered: mirror gain 0.986 to 0.993
+     - Covered: mirror gain 0.992 to 0.993
    * - L5
      - Headroom at slow and cold
      - every tail and its reference twice as wide
      - headroom (chain_op, devices found by their nets in the extracted chain) at every corner
-     - Covered: 39.3 mV at ss_0C_1v08
+     - Covered: 36.8 mV at ss_0C_1v08
    * - L6
      - Bandwidth margin
      - stages 2 to 6 at 12.5 uA (31.0 MHz at ss_85C_1v08 on the schematic with wire loads, before the first stage grew)
      - bandwidth (chain_ac) at every corner, extracted
-     - Covered: 25.36 MHz least extracted (ss_0C_1v08), 27.5 MHz at ss_85C_1v08
+     - Covered: 28.30 MHz least extracted, centred (ss_85C_1v08)
    * - L7
      - Slicer at fast and hot
      - common-source NMOS stage after the slicer's pair, rail to rail into the inverters
      - duty and function_all (whole) at every corner
-     - Covered: duty 48.25 to 50.62 %
+     - Covered: duty 49.00 to 50.63 %
    * - L8
      - Comparator at the operating point
      - power taken from a transient after a decision; one comparator cycle before the MSB that the search does not read
      - power bench; first_decision at every corner (MSB decision from the operating point at one step either side)
-     - Covered: 184.1 uW; no wrong decision
+     - Covered: 193.7 uW; no wrong decision
    * - L9
      - Decision noise as large as feared
-     - calibration-only filter (200 kohm, 0.5 pF) released from its equalised state 250 ns before each decision; first stage at 30 uA with 1.5 times its devices
+     - calibration-only filter (200 kohm, 0.5 pF) released from its equalised state 19 to 32 ns after each code is set; first stage at 30 uA with 1.5 times its devices
      - ``make decision-noise`` at every corner with and without the filter; row decision_noise
-     - Covered: 92 to 141 uV without the filter, 31.2 to 44.9 uV with it (estimate from .noise)
+     - Covered: 110 to 131 uV without the filter, 35.4 to 44.9 uV with it (estimate from .noise)
 
 5 Cases from a second reading of the plan
 =========================================
@@ -211,6 +216,93 @@ for the plan and are covered as follows.
 Each block's shortest bench was run once outside CI at four crossing corners (`make crossings`,
 table in doc/crossings.md, schematic blocks with the drawn chain extracted, nominal): ss_0C_1v08,
 ff_85C_1v08, ff_85C_1v32 with resistors and capacitors at wcs, and ss_85C_1v08 with them at bcs.
-Every block budget and row holds there except filter_memory_margin at ff_85C_1v32 with wcs
-passives: 2.5 mV against the project's 6 mV, with the bit still kept. It stands on
-signoff/pending with its planned mend, a later release of the equaliser.
+Every block budget and row holds there. filter_memory_margin, which fell to 2.5 mV at ff_85C_1v32
+with wcs passives before the comparator's equaliser was released late (M5), is 11.05 mV there.
+
+7 Review of the first release candidate
+=======================================
+
+The first release candidate was cloned afresh, its CI run with an empty HOME, and scratch runs
+were made with its own top cell and benches. Each finding is fixed at its cause, as the following
+table shows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 30 30 10
+
+   * - #
+     - Finding
+     - Fix in the design
+     - Test or run
+     - Status
+   * - M1
+     - A restore signals done before the trim is there
+     - the kick makes the DAC's gate node a reference diode five times as strong for one cycle, the reference runs 324 unit fingers on 10 uA (gate node time constant 0.16 to 0.20 us after the kick), pd and the kick start at the first synchroniser flop, and a restore raises done two cycles after the kick's release
+     - whole_restore at every corner, rows restore_time, restore_code and restore_settle (the DAC's full scale at done); kick_step at every corner (row kick_overshoot)
+     - Covered: full scale at done 0.019 to 0.138 units from its final value (ff_85C_1v32), done 1.875 us after en at every corner, no overshoot in kick_step; the attempts are in doc/notes/trim_dac-kick-loop-drain-charge.md
+   * - M2
+     - chain_ac measures an unbalanced chain
+     - chain_ac and lim_chain_ac find the input at which op = on with the DAC at code 64 and run .ac there; the model's block runs use chain_ac
+     - gain and bandwidth at every corner, centred, the centring input printed (vin_centre_mv); the decks' search tested on a linear stand-in (tests/test_chain_ac.py)
+     - Covered: centring inputs -0.126 to -0.165 mV; gain 46.24 to 48.64 dB, bandwidth 28.30 to 34.42 MHz
+   * - M3
+     - Gain does not hold across process
+     - each stage's bleed is mirrored from a fixed share of its own tail (two fingers of the pair's device beside the pair); pair and loads at one current density and one length in stages 2 to 6; stage 2 to 6 tails 48u/1u
+     - gain and bandwidth at every corner, extracted and centred, with their spread in the README; headroom at every corner
+     - Covered: gain 46.24 to 48.64 dB centred and extracted (spread 2.40 dB, 12.07 dB before), bandwidth at least 28.30 MHz (ss_85C_1v08), headroom 36.8 mV (ss_0C_1v08), power 193.7 uW; doc/notes/lim_chain-gain-across-process.md
+   * - M4
+     - The model's fault cannot be caught as asked
+     - the model's parameters at each corner are a bench of their own (model_params), with the project's rows model_gain, model_bandwidth and model_step at the specification's limits
+     - fault trim_reference_half_fingers (the DAC's reference drawn with half its fingers) fails model_step
+     - Covered: model step 0.345 mV at ff_0C_1v32 with the patch, 0.1715 to 0.2181 mV without it
+   * - M5
+     - Crossing corner left open
+     - the equaliser's release is delayed 19 to 32 ns after the edge that sets the code, by an rppd and MIM delay that tracks the filter's resistors
+     - filter_memory at ss_85C_1v08 in CI; ``make crossings`` (doc/crossings.md)
+     - Covered: release 19 to 32 ns after the edge; filter_memory_margin 22.7 mV at ss_85C_1v08 (7.4 mV before), 11.05 mV at ff_85C_1v32 with wcs passives (2.5 mV before)
+   * - M6
+     - Layout comment out of date
+     - the comment in layout/lim_chain.tcl names the stage-1 pair as drawn
+     - reading
+     - Covered
+
+8 Third review round, the second release's plan
+===============================================
+
+One reviewer read the second release's plan against the specification, the locked limits and
+the built project. Its five findings and their coverage are these.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 30 30 10
+
+   * - #
+     - Finding
+     - Fix in the design
+     - Test or run
+     - Status
+   * - N1
+     - Settle cycles can't give a restore both its 2 us and a settled trim
+     - the kick rebuilt so that it senses nothing but the gate node (no loop through the reference's drain), a faster reference diode, and the kick one cycle earlier; the calibration's step count unchanged
+     - whole_restore at every corner (restore_time, restore_settle); kick_step at every corner
+     - Covered: see M1; calibration still 9.375 us, the DAC's full scale within 0.035 units at the MSB's decision
+   * - N2
+     - The rssi swing does not fit the output window at 1.08 V
+     - slope near 12 mV/dB in the plan
+     - rssi_out and rssi_range at both 1.08 V corners, when the rssi is built
+     - Later
+   * - N3
+     - The chain's detectors alone give 41 to 43 dB above the noise floor
+     - two attenuated input detectors in the plan; the rssi bench with a 0.15 mV DC input
+     - rssi_range with the floor printed at every corner, when the rssi is built
+     - Later
+   * - N4
+     - One RC can't give both 0.5 dB ripple and 2 us settling
+     - two RC sections of rppd and MIM in the plan
+     - rssi_ripple at ff_85C and rssi_settle at ss_0C, when the rssi is built
+     - Later
+   * - N5
+     - CI time has no budget for the second release
+     - each new bench timed once before it entered CI; CI held under 40 minutes on 8 cores
+     - CI's own time in the README
+     - Missed: CI took 43 min 6 s on 8 cores (rows 1861 s, faults 698 s); the cause and the run are in the README

@@ -35,9 +35,9 @@ LIMIT_MV = 0.4
 WORKERS = 3                  # Icarus runs at once
 RECORDS = ROOT / "doc" / "records"
 
-OFFSET_SOURCE = ("the whole bench's found codes over its 30 samples lie between 57 and 71, "
-                 "untrimmed offsets of about -1.5 to +1.2 mV, and the model bench derives "
-                 "-0.14 and +1.0 mV for its two samples at every corner; a normal spread of "
+OFFSET_SOURCE = ("the whole bench's found codes over its 30 samples lie between 54 and 70, "
+                 "untrimmed offsets of about -1.8 to +1.2 mV, and the model bench derives "
+                 "-0.33 to -0.20 mV for its two samples at the five corners; a normal spread of "
                  "1.0 mV sigma is drawn")
 
 

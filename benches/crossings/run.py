@@ -33,7 +33,7 @@ CORNERS = {
 # Signoff benches are judged by their rows; cell benches by the block budgets below. cmp_sa's
 # release must come after the chain's overload recovery (15 ns) and leave the filter a window of
 # at least 210 ns before the decision (40 ns).
-SIGNOFF_BENCHES = ["chain_ac", "chain_op", "trim", "filter_memory", "first_decision"]
+SIGNOFF_BENCHES = ["chain_ac", "chain_op", "trim", "filter_memory", "first_decision", "kick_step"]
 
 CELL_BUDGETS = {
     "lim_bias_tb": {"max_spread_pct": (None, 5.0)},

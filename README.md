@@ -36,7 +36,7 @@ above them are hand-written SPICE.
 |---|---|---|
 | lim_bias | cells/lim_bias.sch | cascode current mirrors from iref (10 uA) for every block (a tail reference for each stage, the slicer's and the trim DAC's currents), and the common-mode level vcm; pd cuts every current |
 | in_sw | cells/in_sw.sch | transmission gates that pass the source when cal is low and tie the chain's inputs to vcm when cal is high |
-| lim_stage1, lim_stage | cells/lim_stage1.sch, cells/lim_stage.sch | PMOS differential pair with PMOS diode loads and an NMOS bleed, near 7.7 dB a stage; pair and loads share current density and length, and the bleed is mirrored from a fixed share of the stage's own tail, so the gain is a ratio of currents; the first stage's pair runs 30 uA, the others 12.5 uA |
+| lim_stage1, lim_stage | cells/lim_stage1.sch, cells/lim_stage.sch | PMOS differential pair with PMOS diode loads and an NMOS bleed, near 8 dB a stage; pair and loads share current density and length, and the bleed is mirrored from a fixed share of the stage's own tail, so the gain is a ratio of currents; the first stage's pair runs 30 uA, the others 12.5 uA |
 | lim_chain | spice/lim_chain.spice, layout/lim_chain.tcl | the six stages; drawn in Magic (common-centroid first pair with dummies, interdigitated loads and bleeds, guard rings) and judged extracted; the schematic level carries estimated wire loads (spice/wireload.spice) |
 | trim_dac | cells/trim_dac.sch | 7-bit segmented current-steering trim at the first stage's outputs: seven unary elements of 16 units on the thermometer lines of code[6:4], binary elements on code[3:0], long units (0.3u/30u) behind cascode switches, mirrored from a 324-finger reference on 10 uA, a half-unit rounding cell steered by cal, and a start-up kick that makes the units' gate node a reference diode five times as strong for one cycle |
 | cmp_sa | cells/cmp_sa.sch | StrongARM comparator with PMOS inputs and a set-reset latch, read during calibration only, through a low-pass (200 kohm, 0.5 pF) that cal switches in and that is equalised from each decision until 19 to 32 ns after the next code is set (an rppd and MIM delay) |
@@ -60,75 +60,101 @@ The supply range is 1.08 to 1.32 V and the temperature range 0 to 85 C.
 
 ## 2. Results
 
-Every figure below comes from one run of `make test` (the CI job: `signoff run
-signoff/siatrim.toml` and `signoff run signoff/lim_chain.toml`) on a clean clone of this landing
-with an empty HOME. Both configurations ended SIGNOFF PASS. The six stages are judged as drawn
-and extracted (capacitance only, no wire loads), the other blocks on the schematic. A row over several corners gives its worst figure with
-the corner (and the mismatch sample) where it occurs, and the margin to the limit. A row with
-samples is run on that many fixed mismatch seeds (1 to N) at each of its corners.
+Every figure below comes from one release run of the CI job, `bash .ci/run --release` (`make
+test`, then `signoff run --release` on signoff/siatrim.toml and signoff/lim_chain.toml), on a
+clean clone of this landing with an empty HOME. Both configurations ended SIGNOFF PASS with
+nothing pending. The six stages are judged as drawn and extracted (capacitance only, no wire
+loads), the other blocks on the schematic. A row over several corners gives its worst figure
+with the corner (and the mismatch sample) where it occurs, and the margin to the limit. A row
+with samples is run on that many fixed mismatch seeds (1 to N) at each of its corners.
 
 | row | limit | worst figure | where | margin | status |
 |---|---|---|---|---|---|
-| gain | at least 40 dB | 41.40 dB | ff_85C_1v32 | 1.40 dB | met (extracted chain) |
-| bandwidth | at least 25 MHz | 25.36 MHz | ss_0C_1v08 | 0.36 MHz | met (extracted chain) |
-| headroom | at least 0 mV | 39.3 mV | ss_0C_1v08 | 39.3 mV | met |
-| trim_span | at least 10 mV | 10.88 mV | ff_0C_1v32 | 0.88 mV | met |
-| trim_step | at most 0.25 mV | 0.221 mV | ss_85C_1v08 | 0.029 mV | met |
-| residual_offset | -0.4 to 0.4 mV | 0.113 mV | ss_0C_1v08, sample 2 | 0.287 mV | met |
+| gain | at least 40 dB | 46.24 dB | ff_85C_1v32 | 6.24 dB | met (extracted chain, centred) |
+| bandwidth | at least 25 MHz | 28.30 MHz | ss_85C_1v08 | 3.30 MHz | met (extracted chain, centred) |
+| headroom | at least 0 mV | 36.8 mV | ss_0C_1v08 | 36.8 mV | met (extracted chain) |
+| trim_span | at least 10 mV | 10.89 mV | ff_0C_1v32 | 0.89 mV | met |
+| trim_step | at most 0.25 mV | 0.2217 mV | ss_85C_1v08 | 0.0283 mV | met |
+| residual_offset | -0.4 to 0.4 mV | 0.1105 mV | ff_85C_1v32, sample 2 | 0.2895 mV | met |
 | cal_time | at most 10 us | 9.375 us | every corner and sample | 0.625 us | met |
-| duty | 46 to 54 % | 48.25 % | ff_85C_1v32, sample 6 | 2.25 pp | met |
+| duty | 46 to 54 % | 49.00 % | ff_0C_1v32, sample 3 | 3.00 pp | met |
 | function_tt | 100 % | 100 % | tt_27C_1v20, 6 samples | | met |
 | function_all | 100 % | 100 % | all five corners, 6 samples | | met |
-| power | at most 260 uW | 184.1 uW | tt_27C_1v20 | 75.9 uW | met |
-| model_duty | at most 1.5 pp | 0.426 pp | ff_85C_1v32, sample 1 | 1.074 pp | met (model against transistors) |
+| power | at most 260 uW | 193.7 uW | tt_27C_1v20 | 66.3 uW | met |
+| model_duty | at most 1.5 pp | 0.325 pp | ff_0C_1v32, sample 2 | 1.175 pp | met (model against transistors) |
 | logic_bench | 0 failures | 0 | Icarus, around the model | | met |
 | logic_reset | 0 unknown bits | 0 | Icarus, sar_cal alone | | met |
-| flow_setup | at least 0 ns | 18.39 ns | slow view, 5 % derate | 18.39 ns | met |
-| flow_hold | at least 0 ns | 0.105 ns | fast view, 5 % derate | 0.105 ns | met |
+| flow_setup | at least 0 ns | 18.51 ns | slow view, 5 % derate | 18.51 ns | met |
+| flow_hold | at least 0 ns | 0.101 ns | fast view, 5 % derate | 0.101 ns | met |
 | flow_routing | 0 violations | 0 | routed sar_cal | | met |
-| noise (stretch) | at most 30 nV/rtHz | 19.5 nV/rtHz | tt_27C_1v20 | 10.5 nV/rtHz | met |
-| drift_85C (stretch) | -0.8 to 0.8 mV | -0.149 mV | tt_27C_1v20, sample 3 | 0.651 mV | met |
+| noise (stretch) | at most 30 nV/rtHz | 19.8 nV/rtHz | tt_27C_1v20 | 10.2 nV/rtHz | met |
+| drift_85C (stretch) | -0.8 to 0.8 mV | -0.200 mV | tt_27C_1v20, sample 4 | 0.600 mV | met |
 
 The five corners are tt_27C_1v20, ss_0C_1v08, ss_85C_1v08, ff_0C_1v32 and ff_85C_1v32. The
 stretch rows are printed and gate nothing. The residual offsets of the 30 samples lie between
--0.100 and +0.113 mV, and the found codes between 57 and 71. The drawn chain passes DRC and LVS
-in its own configuration (signoff/lim_chain.toml, SIGNOFF PASS), whose rows give the same
-extracted gain and bandwidth.
+-0.106 and +0.111 mV, and the found codes between 54 and 70.
+
+The chain's gain and bandwidth at each corner are given below, from the same run (chain_ac,
+extracted chain, each stage loaded by its next one, taken at the DC input that centres the
+output with the trim DAC at code 64). The gain spreads by 2.40 dB over the corners, against
+12.07 dB in the first release (41.25 to 53.32 dB, centred and extracted), because each stage's
+gain is now a ratio of currents drawn from one tail.
+
+| corner | gain (dB) | bandwidth (MHz) | centring input (mV) |
+|---|---|---|---|
+| tt_27C_1v20 | 47.86 | 32.01 | -0.140 |
+| ss_0C_1v08 | 48.64 | 32.20 | -0.135 |
+| ss_85C_1v08 | 47.33 | 28.30 | -0.165 |
+| ff_0C_1v32 | 47.73 | 34.42 | -0.126 |
+| ff_85C_1v32 | 46.24 | 28.75 | -0.154 |
+| spread | 2.40 | | |
+
+The drawn chain passes DRC and LVS in its own configuration (signoff/lim_chain.toml, SIGNOFF
+PASS), whose rows give the same extracted gain and bandwidth.
 
 The project adds rows of its own for what the specification's rows leave out. Their bounds are
 the project's.
 
 | row | limit | figure | where | status |
 |---|---|---|---|---|
-| pulse_offset | -0.4 to 0.4 mV | 0.045 mV | tt_27C_1v20 | met |
+| pulse_offset | -0.4 to 0.4 mV | 0.046 mV | tt_27C_1v20 | met |
 | pulse_cal_time | at most 10 us | 9.33 us from the rising en after the pulse | tt_27C_1v20 | met |
 | off_dout | at most 120 mV | 0.0001 mV | tt_27C_1v20 | met |
-| off_current | at most 1000 nA | 143 nA | tt_27C_1v20 | met |
-| restore_time | at most 2 us | 1.38 us | tt_27C_1v20 | met |
-| restore_code | 0 codes | 0 (code 83 restored and held) | tt_27C_1v20 | met |
-| dac_settle | at most 0.25 units | 0.161 units | ss_85C_1v08, sample 3 | met |
-| trim_step_mc | at most 1.5 LSB | 1.327 LSB | ss_0C_1v08, sample 5 | met |
-| trim_dnl_mc | at most 0.5 LSB | 0.327 LSB | ss_0C_1v08, sample 5 | met |
+| off_current | at most 1000 nA | 235 nA | tt_27C_1v20 | met |
+| restore_time | at most 2 us | 1.875 us | every corner | met |
+| restore_code | 0 codes | 0 (code 83 restored and held) | every corner | met |
+| restore_settle | at most 0.25 units | 0.138 units | ff_85C_1v32 | met |
+| kick_overshoot | at most 0.25 units | 0 | every corner | met |
+| dac_settle | at most 0.25 units | 0.035 units | ff_85C_1v32, sample 6 | met |
+| trim_step_mc | at most 1.5 LSB | 1.263 LSB | ss_0C_1v08, sample 5 | met |
+| trim_dnl_mc | at most 0.5 LSB | 0.263 LSB | ss_0C_1v08, sample 5 | met |
 | first_decision | 0 wrong | 0 | all five corners | met |
-| decision_noise | at most 50 uV rms | 44.9 uV (estimate from .noise) | ff_85C_1v32 | met |
+| decision_noise | at most 50 uV rms | 44.9 uV (estimate from .noise) | ss_85C_1v08 | met |
 | filter_memory_kept | 1 | 1 | ss_85C_1v08 | met |
-| filter_memory_margin | at least 6 mV | 7.41 mV | ss_85C_1v08 | met |
-| chain_gain, chain_bandwidth (lim_chain.toml) | 40 dB, 25 MHz | 41.40 dB, 25.36 MHz | ff_85C_1v32, ss_0C_1v08 | met |
+| filter_memory_margin | at least 6 mV | 22.7 mV | ss_85C_1v08 | met |
+| model_gain | at least 40 dB | 46.24 dB | ff_85C_1v32 | met (the model's parameter) |
+| model_bandwidth | at least 25 MHz | 28.30 MHz | ss_85C_1v08 | met (the model's parameter) |
+| model_step | at most 0.25 mV | 0.2181 mV | ss_85C_1v08 | met (the model's parameter) |
+| chain_gain, chain_bandwidth (lim_chain.toml) | 40 dB, 25 MHz | 46.24 dB, 28.30 MHz | ff_85C_1v32, ss_85C_1v08 | met |
 
-Four planted faults are caught: the bleeds of stages 2 to 6 drawn with the reference's two fingers (gain row), the
-trim DAC's LSB drawn with two fingers (trim_step row), a stage-1 dummy's gate drawn on the input
-(LVS of lim_chain), and the search's bit-0 vote off by one (logic_bench). The trim DAC's fault
-cannot fail model_duty, whose model takes each sample's offset from the transistors' own
-residual; it stands on signoff/pending with that reason. Rows not yet met and parts not yet built are listed in signoff/pending,
-which CI prints. The crossing corners (`make crossings`, doc/crossings.md) hold every block row
-but one: filter_memory_margin falls to 2.5 mV (the bit still kept) with fast devices and slow
-resistors and capacitors; it stands on signoff/pending.
+restore_time is taken with en 25 ns before a clock edge. A restore raises done on the fourth
+clock edge after en, so with en just after an edge it takes 2.0 us plus the done flop's delay,
+which touches the 2 us bound; the logic bench's case at that phase measures 1.9999 us in Icarus.
 
-Run times on this machine (8 cores) are the following. One whole-circuit transient of 16.1 us
-(calibration, four tone periods, the offset ramp up and down) takes 108 s on one thread at
-tt. The CI job took 33 min 48 s from a clean clone with an empty HOME, of which the
-specification's rows took 1432 s and the faults 577 s. The model bench takes about 2.5 min a
-sample, and the logic's flow about 1 min.
+Five planted faults are caught: the bleeds of stages 2 to 6 drawn with the reference's two
+fingers (gain row), the trim DAC's LSB drawn with two fingers (trim_step row), the trim DAC's
+reference drawn with half its fingers (model_step row, a figure of the model), a stage-1
+dummy's gate drawn on the input (LVS of lim_chain), and the search's bit-0 vote off by one
+(logic_bench). signoff/pending, which CI prints, is empty. The crossing corners (`make
+crossings`, doc/crossings.md) hold every block row and budget.
+
+Run times on this machine (8 cores) are the following. The CI job took 43 min 6 s from a clean
+clone with an empty HOME, of which the specification's rows took 1861 s and the faults 698 s,
+against an aim of 40 minutes. The rows' simulations add up to 14,380 s of one thread (whole
+4891 s, drift 2201 s, model 2183 s, trim_mc 1368 s, trim 1045 s), so the rows alone fill the 8
+cores for 30 minutes. The faults run after them, and the trim DAC's LSB fault is their long pole:
+five trim runs of 3 to 4.5 min each. One whole-circuit transient of 16.1 us took 140 to 180 s on
+one thread in that run, eight simulations at a time.
 
 ## 3. Use
 
