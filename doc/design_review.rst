@@ -111,7 +111,7 @@ their coverage are these.
      - The filter remembers the previous trial
      - filter nodes equalised from each decision until the next code is set
      - filter_memory at ss_85C_1v08, code 96 then 80 (rows filter_memory_kept, filter_memory_margin)
-     - Covered: kept, 22.7 mV margin; 11.05 mV at the crossing corner of M5
+     - Covered: kept, 22.7 mV margin; 19.9 mV at the crossing corner of M5
    * - S3
      - The unit current sits at the bottom of the window
      - Iu scaled with gm1 (31 nA on the 30 uA first stage); mirror gain 0.99
@@ -217,7 +217,7 @@ Each block's shortest bench was run once outside CI at four crossing corners (`m
 table in doc/crossings.md, schematic blocks with the drawn chain extracted, nominal): ss_0C_1v08,
 ff_85C_1v08, ff_85C_1v32 with resistors and capacitors at wcs, and ss_85C_1v08 with them at bcs.
 Every block budget and row holds there. filter_memory_margin, which fell to 2.5 mV at ff_85C_1v32
-with wcs passives before the comparator's equaliser was released late (M5), is 11.05 mV there.
+with wcs passives before the comparator's equaliser was released late (M5), is 19.9 mV there (11.05 mV with the late release alone, before the chain changed for M3).
 
 7 Review of the first release candidate
 =======================================
@@ -259,7 +259,7 @@ table shows.
      - Crossing corner left open
      - the equaliser's release is delayed 19 to 32 ns after the edge that sets the code, by an rppd and MIM delay that tracks the filter's resistors
      - filter_memory at ss_85C_1v08 in CI; ``make crossings`` (doc/crossings.md)
-     - Covered: release 19 to 32 ns after the edge; filter_memory_margin 22.7 mV at ss_85C_1v08 (7.4 mV before), 11.05 mV at ff_85C_1v32 with wcs passives (2.5 mV before)
+     - Covered: release 19 to 32 ns after the edge; filter_memory_margin 22.7 mV at ss_85C_1v08 (7.4 mV before), 19.9 mV at ff_85C_1v32 with wcs passives (2.5 mV before)
    * - M6
      - Layout comment out of date
      - the comment in layout/lim_chain.tcl names the stage-1 pair as drawn

@@ -11,65 +11,69 @@ signoff benches by their rows.
 
 | corner | bench | figure | value | bound | verdict |
 |---|---|---|---|---|---|
-| ss_0C_1v08 | lim_bias_tb | max_spread_pct | 0.8129 |  .. 5.0 | met |
+| ss_0C_1v08 | lim_bias_tb | max_spread_pct | 0.8199 |  .. 5.0 | met |
 | ss_0C_1v08 | in_sw_tb | series_ron_max_ohm | 1508 |  .. 2000.0 | met |
 | ss_0C_1v08 | cmp_sa_tb | decision_delay_ns | 7.909 |  .. 50.0 | met |
 | ss_0C_1v08 | cmp_sa_tb | wrong_or_missing | 0 |  .. 0.0 | met |
 | ss_0C_1v08 | cmp_sa_tb | release_delay_ns | 31.74 | 15.0 .. 40.0 | met |
 | ss_0C_1v08 | slicer_tb | duty_error_pp | -0.1786 | -1.0 .. 1.0 | met |
 | ss_0C_1v08 | slicer_tb | supply_current_uA | 8.756 |  .. 20.0 | met |
-| ss_0C_1v08 | chain_ac | gain | 58.27 | row | met |
-| ss_0C_1v08 | chain_ac | bandwidth | 25.36 | row | met |
-| ss_0C_1v08 | chain_op | headroom | 39.34 | row | met |
-| ss_0C_1v08 | trim | trim_span | 11.29 | row | met |
-| ss_0C_1v08 | trim | trim_step | 0.1816 | row | met |
+| ss_0C_1v08 | chain_ac | gain | 48.64 | row | met |
+| ss_0C_1v08 | chain_ac | bandwidth | 32.2 | row | met |
+| ss_0C_1v08 | chain_op | headroom | 36.79 | row | met |
+| ss_0C_1v08 | trim | trim_span | 11.31 | row | met |
+| ss_0C_1v08 | trim | trim_step | 0.182 | row | met |
 | ss_0C_1v08 | filter_memory | filter_memory_kept | 1 | row | met |
-| ss_0C_1v08 | filter_memory | filter_memory_margin | 41.99 | row | met |
+| ss_0C_1v08 | filter_memory | filter_memory_margin | 21.46 | row | met |
 | ss_0C_1v08 | first_decision | first_decision | 0 | row | met |
-| ff_85C_1v08 | lim_bias_tb | max_spread_pct | 0.7831 |  .. 5.0 | met |
+| ss_0C_1v08 | kick_step | kick_overshoot | 0 | row | met |
+| ff_85C_1v08 | lim_bias_tb | max_spread_pct | 0.794 |  .. 5.0 | met |
 | ff_85C_1v08 | in_sw_tb | series_ron_max_ohm | 221.7 |  .. 2000.0 | met |
 | ff_85C_1v08 | cmp_sa_tb | decision_delay_ns | 4.263 |  .. 50.0 | met |
 | ff_85C_1v08 | cmp_sa_tb | wrong_or_missing | 0 |  .. 0.0 | met |
 | ff_85C_1v08 | cmp_sa_tb | release_delay_ns | 19.71 | 15.0 .. 40.0 | met |
 | ff_85C_1v08 | slicer_tb | duty_error_pp | -0.2374 | -1.0 .. 1.0 | met |
 | ff_85C_1v08 | slicer_tb | supply_current_uA | 9.038 |  .. 20.0 | met |
-| ff_85C_1v08 | chain_ac | gain | 42.15 | row | met |
-| ff_85C_1v08 | chain_ac | bandwidth | 31.25 | row | met |
-| ff_85C_1v08 | chain_op | headroom | 151 | row | met |
-| ff_85C_1v08 | trim | trim_span | 13.47 | row | met |
-| ff_85C_1v08 | trim | trim_step | 0.2174 | row | met |
+| ff_85C_1v08 | chain_ac | gain | 46.31 | row | met |
+| ff_85C_1v08 | chain_ac | bandwidth | 28.18 | row | met |
+| ff_85C_1v08 | chain_op | headroom | 139.5 | row | met |
+| ff_85C_1v08 | trim | trim_span | 13.52 | row | met |
+| ff_85C_1v08 | trim | trim_step | 0.2182 | row | met |
 | ff_85C_1v08 | filter_memory | filter_memory_kept | 1 | row | met |
-| ff_85C_1v08 | filter_memory | filter_memory_margin | 15.18 | row | met |
+| ff_85C_1v08 | filter_memory | filter_memory_margin | 24.58 | row | met |
 | ff_85C_1v08 | first_decision | first_decision | 0 | row | met |
-| ff_85C_1v32_rcwcs | lim_bias_tb | max_spread_pct | 0.7028 |  .. 5.0 | met |
+| ff_85C_1v08 | kick_step | kick_overshoot | 0 | row | met |
+| ff_85C_1v32_rcwcs | lim_bias_tb | max_spread_pct | 0.7086 |  .. 5.0 | met |
 | ff_85C_1v32_rcwcs | in_sw_tb | series_ron_max_ohm | 122.9 |  .. 2000.0 | met |
 | ff_85C_1v32_rcwcs | cmp_sa_tb | decision_delay_ns | 2.618 |  .. 50.0 | met |
 | ff_85C_1v32_rcwcs | cmp_sa_tb | wrong_or_missing | 0 |  .. 0.0 | met |
 | ff_85C_1v32_rcwcs | cmp_sa_tb | release_delay_ns | 27.78 | 15.0 .. 40.0 | met |
 | ff_85C_1v32_rcwcs | slicer_tb | duty_error_pp | -0.305 | -1.0 .. 1.0 | met |
 | ff_85C_1v32_rcwcs | slicer_tb | supply_current_uA | 9.282 |  .. 20.0 | met |
-| ff_85C_1v32_rcwcs | chain_ac | gain | 41.31 | row | met |
-| ff_85C_1v32_rcwcs | chain_ac | bandwidth | 32.29 | row | met |
-| ff_85C_1v32_rcwcs | chain_op | headroom | 151.1 | row | met |
-| ff_85C_1v32_rcwcs | trim | trim_span | 13.34 | row | met |
-| ff_85C_1v32_rcwcs | trim | trim_step | 0.2152 | row | met |
+| ff_85C_1v32_rcwcs | chain_ac | gain | 46.24 | row | met |
+| ff_85C_1v32_rcwcs | chain_ac | bandwidth | 28.71 | row | met |
+| ff_85C_1v32_rcwcs | chain_op | headroom | 140.5 | row | met |
+| ff_85C_1v32_rcwcs | trim | trim_span | 13.39 | row | met |
+| ff_85C_1v32_rcwcs | trim | trim_step | 0.216 | row | met |
 | ff_85C_1v32_rcwcs | filter_memory | filter_memory_kept | 1 | row | met |
-| ff_85C_1v32_rcwcs | filter_memory | filter_memory_margin | 11.05 | row | met |
+| ff_85C_1v32_rcwcs | filter_memory | filter_memory_margin | 19.9 | row | met |
 | ff_85C_1v32_rcwcs | first_decision | first_decision | 0 | row | met |
-| ss_85C_1v08_rcbcs | lim_bias_tb | max_spread_pct | 1.19 |  .. 5.0 | met |
+| ff_85C_1v32_rcwcs | kick_step | kick_overshoot | 0 | row | met |
+| ss_85C_1v08_rcbcs | lim_bias_tb | max_spread_pct | 1.207 |  .. 5.0 | met |
 | ss_85C_1v08_rcbcs | in_sw_tb | series_ron_max_ohm | 717.4 |  .. 2000.0 | met |
 | ss_85C_1v08_rcbcs | cmp_sa_tb | decision_delay_ns | 6.663 |  .. 50.0 | met |
 | ss_85C_1v08_rcbcs | cmp_sa_tb | wrong_or_missing | 0 |  .. 0.0 | met |
 | ss_85C_1v08_rcbcs | cmp_sa_tb | release_delay_ns | 22.11 | 15.0 .. 40.0 | met |
 | ss_85C_1v08_rcbcs | slicer_tb | duty_error_pp | -0.1812 | -1.0 .. 1.0 | met |
 | ss_85C_1v08_rcbcs | slicer_tb | supply_current_uA | 8.816 |  .. 20.0 | met |
-| ss_85C_1v08_rcbcs | chain_ac | gain | 49.31 | row | met |
-| ss_85C_1v08_rcbcs | chain_ac | bandwidth | 27.61 | row | met |
-| ss_85C_1v08_rcbcs | chain_op | headroom | 109.5 | row | met |
-| ss_85C_1v08_rcbcs | trim | trim_span | 13.82 | row | met |
-| ss_85C_1v08_rcbcs | trim | trim_step | 0.2211 | row | met |
+| ss_85C_1v08_rcbcs | chain_ac | gain | 47.31 | row | met |
+| ss_85C_1v08_rcbcs | chain_ac | bandwidth | 28.41 | row | met |
+| ss_85C_1v08_rcbcs | chain_op | headroom | 112.5 | row | met |
+| ss_85C_1v08_rcbcs | trim | trim_span | 13.84 | row | met |
+| ss_85C_1v08_rcbcs | trim | trim_step | 0.2215 | row | met |
 | ss_85C_1v08_rcbcs | filter_memory | filter_memory_kept | 1 | row | met |
-| ss_85C_1v08_rcbcs | filter_memory | filter_memory_margin | 29.43 | row | met |
+| ss_85C_1v08_rcbcs | filter_memory | filter_memory_margin | 26.65 | row | met |
 | ss_85C_1v08_rcbcs | first_decision | first_decision | 0 | row | met |
+| ss_85C_1v08_rcbcs | kick_step | kick_overshoot | 0 | row | met |
 
 Items not met: 0.
