@@ -116,7 +116,7 @@ their coverage are these.
      - The unit current sits at the bottom of the window
      - Iu scaled with gm1 (31 nA on the 30 uA first stage); mirror gain 0.99
      - trim_span and trim_step at every corner; the trim bench prints the mirror gain
-     - Covered: span 10.89 mV at ff_0C_1v32, mirror gain 0.992 to 0.993
+     - Covered: span 10.89 mV at ff_0C_1v32, mirror gain 0.986 to 0.993
    * - S4
      - CI time counted from the chain alone
      - whole transients of 16.1 us, only the needed nodes saved, complements made inside trim_dac
@@ -157,7 +157,7 @@ is fixed at its cause, as the following table shows.
      - Trim DAC gain is not 1
      - long units, cascode switches that hold every unit drain at the reference's, switches sized per element
      - trim_step at every corner; mirror gain printed
-     - Covered: mirror gain 0.992 to 0.993
+     - Covered: mirror gain 0.986 to 0.993
    * - L5
      - Headroom at slow and cold
      - every tail and its reference twice as wide

@@ -139,7 +139,7 @@ the project's.
 
 restore_time is taken with en 25 ns before a clock edge. A restore raises done on the fourth
 clock edge after en, so with en just after an edge it takes 2.0 us plus the done flop's delay,
-which touches the 2 us bound; the logic bench's case at that phase measures 1.9999 us in Icarus.
+which touches the 2 us bound (the logic bench prints 2.00 us for that phase, in Icarus).
 
 Five planted faults are caught: the bleeds of stages 2 to 6 drawn with the reference's two
 fingers (gain row), the trim DAC's LSB drawn with two fingers (trim_step row), the trim DAC's

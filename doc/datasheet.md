@@ -130,9 +130,10 @@ outside CI). Extraction costs 24 to 27 % of the bandwidth and none of the gain.
 
 The trim DAC under mismatch (project's own rows, same run, six samples at each corner) gives a
 largest step of 1.26 times the sample's mean step and a step error of 0.26 LSB at most, both at
-ss_0C_1v08 sample 5. The mirror gain (unit current over ib/324) is 0.992 to 0.993 at tt_27C_1v20,
-ss_85C_1v08 and ff_0C_1v32 (trim bench, `signoff sim` at those corners on the same netlists;
-the CI run printed it against a stale ratio).
+ss_0C_1v08 sample 5. The mirror gain (unit current over ib/324) is 0.986 to 0.993 over the
+corners. It comes from the trim bench in a second CI run, of the commit after the release run's,
+which corrects the ratio that the release run printed it against and gives every row's figure
+unchanged.
 
 ## 6. Power
 
