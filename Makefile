@@ -91,8 +91,8 @@ crossings: all
 
 # ---- layout ----------------------------------------------------------------------------------
 
-# The drawn chain in batch Magic, and the chain's schematic for LVS: the stage netlists under
-# lim_chain without its estimated wire loads, which the extraction replaces.
+# The drawn chain in batch Magic, and the chain's schematic for LVS: the stage, detector and
+# mirror netlists under lim_chain without its estimated wire loads, which the extraction replaces.
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 layout: build/mag/lim_chain.mag build/lvs/lim_chain.spice
@@ -104,11 +104,13 @@ build/mag/lim_chain.mag: layout/lim_chain.tcl
 	  { tail -n 20 build/lim_chain_magic.log; exit 1; }
 	@test -s $@ || { echo "layout: magic wrote no $@" >&2; exit 1; }
 
-build/lvs/lim_chain.spice: spice/lim_chain.spice build/xschem/lim_stage1.spice build/xschem/lim_stage.spice
+LVS_LEAVES := lim_stage1 lim_stage rssi_det rssi_det_att rssi_mirror
+
+build/lvs/lim_chain.spice: spice/lim_chain.spice $(LVS_LEAVES:%=build/xschem/%.spice)
 	@mkdir -p build/lvs
 	sed '/^\.include wireload\.spice/d' spice/lim_chain.spice > $@.tmp
 	@! grep -q wireload $@.tmp || { echo "layout: wire loads left in $@" >&2; exit 1; }
-	cat build/xschem/lim_stage1.spice build/xschem/lim_stage.spice >> $@.tmp
+	cat $(LVS_LEAVES:%=build/xschem/%.spice) >> $@.tmp
 	mv $@.tmp $@
 
 # A picture of the drawn chain for the datasheet (KLayout, from the GDS that Magic writes).

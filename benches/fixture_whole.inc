@@ -37,7 +37,11 @@ xrst rst_n vddb 0 sg13g2_tiehi
 * ---- the IP --------------------------------------------------------------------------------
 xtop vdd vss inp inn iref en rst_n clk load code_in6 code_in5 code_in4 code_in3 code_in2
 + code_in1 code_in0 dout done code6 code5 code4 code3 code2 code1 code0 cmp op on op1 on1 vcm
-+ siatrim
++ rssi siatrim
+
+* ---- ADC input on rssi ----------------------------------------------------------------------
+cadc rssi 0 1p
+radc rssi 0 1meg
 
 * ---- demodulator input ---------------------------------------------------------------------
 xdl  dinv dout vddb 0 sg13g2_inv_1

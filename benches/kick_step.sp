@@ -35,8 +35,12 @@ ecm  scm 0 vcm 0 1
 rsp  scm inp 1k
 rsn  scm inn 1k
 xsw  vdd vss inp inn vcm cal calb ip in in_sw
-xchain vdd vss ip in op1 on1 op on ibp1 ibp2 ibp3 ibp4 ibp5 ibp6
+xchain vdd vss ip in op1 on1 op on ibp1 ibp2 ibp3 ibp4 ibp5 ibp6 rsum
 + lim_chain
+* rssi: the summing load on the chain's detector current, and an ADC input on rssi
+xrl vss rsum rssi rssi_load
+cadc rssi 0 1p
+radc rssi 0 1meg
 xdac vdd vss op1 on1 t6 t5 t4 t3 t2 t1 t0 b3 b2 b1 b0 cal kick ibdac trim_dac
 xcmp vdd vss op on cmpclk cal cmp cmp_sa
 xsl  vdd vss op on ibsl pd dout slicer

@@ -3,7 +3,7 @@
 * lim_chain_ac.sp  gain and bandwidth of lim_chain as extracted, centred
 * ==============================================================================================
 * The chain between the same neighbours as in the whole circuit: in_sw before it, the trim DAC
-* at mid code on op1/on1, slicer and cmp_sa on stage 6, bias from lim_bias. Logic levels are
+* at mid code on op1/on1, slicer and cmp_sa on stage 6, the rssi load on rsum, bias from lim_bias. Logic levels are
 * wires to the rails. Source: 1 kohm a side, common mode from vcm. The figures are taken at the
 * DC input that makes op = on, found as in chain_ac.
 .include ../build/xschem/lim_bias.spice
@@ -11,6 +11,7 @@
 .include ../build/xschem/trim_dac.spice
 .include ../build/xschem/slicer.spice
 .include ../build/xschem/cmp_sa.spice
+.include ../build/xschem/rssi_load.spice
 
 vdd vdd 0 {vdd}
 vss vss 0 0
@@ -26,7 +27,11 @@ rsp sp inp 1k
 rsn sn inn 1k
 xsw vdd vss inp inn vcm vss vdd ip in in_sw
 
-xchain vdd vss ip in op1 on1 op on ibp1 ibp2 ibp3 ibp4 ibp5 ibp6 lim_chain
+xchain vdd vss ip in op1 on1 op on ibp1 ibp2 ibp3 ibp4 ibp5 ibp6 rsum lim_chain
+* rssi: the summing load on the chain's detector current, and an ADC input on rssi
+xrl vss rsum rssi rssi_load
+cadc rssi 0 1p
+radc rssi 0 1meg
 
 * loads: code 64 on the DAC (four of seven segments, no binary unit), limiting mode, no kick,
 * comparator clock low and its filter off

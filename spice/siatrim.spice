@@ -8,6 +8,7 @@
 
 .subckt siatrim vdd vss inp inn iref en rst_n clk load code_in6 code_in5 code_in4 code_in3
 + code_in2 code_in1 code_in0 dout done code6 code5 code4 code3 code2 code1 code0 cmp op on op1 on1 vcm
++ rssi
 
 * ---- bias --------------------------------------------------------------------------------
 xbias vdd vss iref pd ibp1 ibp2 ibp3 ibp4 ibp5 ibp6 ibdac ibsl vcm
@@ -15,8 +16,12 @@ xbias vdd vss iref pd ibp1 ibp2 ibp3 ibp4 ibp5 ibp6 ibdac ibsl vcm
 
 * ---- input switches and the six stages ---------------------------------------------------
 xsw vdd vss inp inn vcm cal calb ip in in_sw
-xchain vdd vss ip in op1 on1 op on ibp1 ibp2 ibp3 ibp4 ibp5 ibp6
+xchain vdd vss ip in op1 on1 op on ibp1 ibp2 ibp3 ibp4 ibp5 ibp6 rsum
 + lim_chain
+
+* ---- received-signal strength -----------------------------------------------------------
+* The chain sources its detectors' current at rsum; the load sums it and filters it to rssi.
+xrl vss rsum rssi rssi_load
 
 * ---- trim DAC on stage 1's outputs -------------------------------------------------------
 * Seven equal elements on the thermometer lines of code[6:4], binary elements on code[3:0].
