@@ -10,9 +10,11 @@ Cause: the pairs' gates sit on the stage outputs, whose common mode is 0.29 V at
 toward its source leaves saturation, and the unbalanced pair's split depends on the small
 device's drain voltage before that (its length is 0.13 um).
 
-Fix: the detectors' drains join at an internal node of the chain, held near 0.3 V by the NMOS
-diode of rssi_mirror, which sources a quarter of the summed current at rsum through a PMOS
-mirror (NMOS 4:1, PMOS 1:1). The summing resistor then sees a current source that stays
-saturated up to about vdd - 0.15 V, and the mirror adds half the detectors' current to the
-supply. The law of each detector, fitted with its drains at 0.3 V, holds within 1 % of It at
+Fix: the detectors' drains join at an internal node of the chain, held near 0.2 to 0.4 V by the NMOS
+diode of rssi_mirror, which sources a copy of the summed current at rsum through a PMOS mirror
+(NMOS 4:1 by area, PMOS 1:1). The summing resistor then sees a current source that stays
+saturated up to about vdd - 0.2 V. The copy is 0.31 to 0.38 of the summed current over the
+corners, not 0.25: in weak inversion the output device's drain, 0.5 V above the diode's, draws
+more current through drain-induced barrier lowering. The slope still holds within 2.5 % over the
+corners. The law of each detector, fitted with its drains at 0.3 V, holds within 1 % of It at
 every corner.
