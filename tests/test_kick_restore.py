@@ -114,6 +114,15 @@ class WholeRestore(unittest.TestCase):
         log = run(RESTORE, restore_sources(2.1e-6, 0.519, code_81))
         self.assertEqual(figure("code_err", log), 2.0)
 
+    def test_tone_on_the_element_reads_no_error(self):
+        # A 2 MHz ripple on a settled element: the two values sit a whole number of periods
+        # apart, so the ripple cancels; at the old end of run it would read up to 2.4 units.
+        sources = restore_sources(2.1e-6, 0.519).replace(
+            "vie ie 0 pwl(0 0 1u 0.3 2.1e-06 0.519 4u 0.52 6.1u 0.52)",
+            "bie ie 0 v = 0.52 + 0.005 * sin(2 * pi * 2e6 * (time - 0.1e-6))")
+        log = run(RESTORE, sources)
+        self.assertLess(abs(figure("fs_done_units", log)), 0.02)
+
     def test_done_never_rising_prints_no_time(self):
         sources = restore_sources(2.1e-6, 0.519).replace(
             "vdone done 0 pwl(0 0 2.1e-06 0 2.102e-06 1.2)", "vdone done 0 0")

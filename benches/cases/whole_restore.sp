@@ -6,17 +6,17 @@
 .include ../fixture_whole.inc
 
 * ---- timeline (s) -------------------------------------------------------------------------
-* The clock runs to the end, so the code is shown held under a running clock. The run lasts 4 us
-* past done, twenty of vg's time constants on the reference diode, so its end gives the final
-* value.
+* The clock runs to the end, so the code is shown held under a running clock. The final value is
+* taken seven tone periods after done (3.5 us, about twenty of vg's time constants on the
+* reference diode), so that both values see the tone at the same phase.
 .param ten   = 0.225u
 .param tstop = 10u
 .param tend  = 6.1u
 .param atone = 5m
 .param ftone = 2e6
-.csparam tend = {tend}
-.csparam tfin = {tend - 20n}
-.csparam vh   = {vdd / 2}
+.csparam tend  = {tend}
+.csparam tlate = {7 / ftone}
+.csparam vh    = {vdd / 2}
 
 * ---- source: the tone alone ----------------------------------------------------------------
 btone vid 0 v = {atone} * sin(2 * pi * {ftone} * (time - 0.215u))
@@ -46,9 +46,10 @@ meas tran tdone_abs when v(done)=$&vh rise=1
 
 * ---- DAC full scale at done ------------------------------------------------------------------
 * Element 0 (16 units) always flows, so its current tracks the full scale; the error is counted
-* in units of the final full scale (127 units), the final value taken at the end of the run.
+* in units of the final full scale (127 units).
 let ielem = @n.xtop.xdac.xmu0.nsg13_lv_nmos[ids]
-meas tran ifinal find ielem at=$&tfin
+let tfinal = tdone_abs + tlate
+meas tran ifinal find ielem at=$&tfinal
 meas tran idone find ielem at=$&tdone_abs
 let fs_done_units = 127 * (idone - ifinal) / ifinal
 let fs_err_units = abs(fs_done_units)
