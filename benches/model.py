@@ -25,6 +25,7 @@ import sys
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 from measure import MeasureError, high_share, read_table  # noqa: E402
+from model_sim import SimulationError, simulate  # noqa: E402
 
 STAGES = 6
 MID    = 63.5          # the model's zero-trim code
@@ -185,22 +186,15 @@ def run_ngspice(folder, name, header, netlist, deck, temp):
 
 # ---- model -----------------------------------------------------------------------------------
 
-def run_model(folder, parameters):
-    """The model bench in Icarus; its printed lines and its tone window's samples."""
+def run_model(folder, parameters, simulator="icarus"):
+    """The model bench; its printed lines and its tone window's samples."""
     directory = folder / "model"
-    directory.mkdir(parents=True, exist_ok=True)
-    overrides = [f"-Pmodel_tb.{name}={value!r}" for name, value in parameters.items()]
-    compile_ = subprocess.run(["iverilog", "-g2012", "-o", str(directory / "model_tb.vvp")]
-                              + overrides + [str(ROOT / source) for source in MODEL_SOURCES],
-                              capture_output=True, text=True)
-    if compile_.returncode != 0 or compile_.stderr.strip():
-        raise BenchError(f"iverilog: {compile_.stderr.strip() or 'failed'}")
-    run = subprocess.run(["vvp", "-n", "model_tb.vvp"], cwd=directory, capture_output=True,
-                         text=True)
-    (directory / "run.log").write_text(run.stdout + run.stderr)
-    if run.returncode != 0:
-        raise BenchError(f"vvp exited {run.returncode}; see {directory}/run.log")
-    return run.stdout, directory / "model.txt"
+    try:
+        output = simulate(directory, "model_tb", [ROOT / source for source in MODEL_SOURCES],
+                          parameters, simulator)
+    except SimulationError as error:
+        raise BenchError(f"model: {error}")
+    return output, directory / "model.txt"
 
 
 def model_duty(samples_path, output, column):

@@ -65,7 +65,8 @@ module model_tb #(
   // ---- the two dies of one sample -------------------------------------------------------------
   logic       dout_r, done_r, cmp_r, dout_s, done_s, cmp_s;
   logic [6:0] code_r, code_s;
-  real        op_r, on_r, op1_r, on1_r, vcm_r, op_s, on_s, op1_s, on1_s, vcm_s;
+  real        op_r, on_r, op1_r, on1_r, vcm_r, rssi_r;
+  real        op_s, on_s, op1_s, on1_s, vcm_s, rssi_s;
 
   siatrim #(
       .STAGE_GAIN(STAGE_GAIN), .STAGE_POLE_HZ(STAGE_POLE_HZ), .STAGE_SWING(STAGE_SWING),
@@ -76,7 +77,7 @@ module model_tb #(
       .vdd(vdd), .vss(vss), .inp(inp), .inn(inn), .iref(iref), .en(en), .rst_n(rst_n),
       .clk(clk), .load(load_restored), .code_in(stored), .dout(dout_r), .done(done_r),
       .code(code_r), .cmp(cmp_r), .op(op_r), .on(on_r), .op1(op1_r), .on1(on1_r),
-      .vcm(vcm_r));
+      .vcm(vcm_r), .rssi(rssi_r));
 
   siatrim #(
       .STAGE_GAIN(STAGE_GAIN), .STAGE_POLE_HZ(STAGE_POLE_HZ), .STAGE_SWING(STAGE_SWING),
@@ -87,17 +88,20 @@ module model_tb #(
       .vdd(vdd), .vss(vss), .inp(inp), .inn(inn), .iref(iref), .en(en), .rst_n(rst_n),
       .clk(clk), .load(load_searched), .code_in(7'd0), .dout(dout_s), .done(done_s),
       .code(code_s), .cmp(cmp_s), .op(op_s), .on(on_s), .op1(op1_s), .on1(on1_s),
-      .vcm(vcm_s));
+      .vcm(vcm_s), .rssi(rssi_s));
 
   // ---- tone window to a file ------------------------------------------------------------------
-  // Sampled half a step after each update, so that every row holds settled values.
-  int file;
+  // Sampled half a step after each update, so that every row holds settled values. The time is
+  // read into a variable first: Verilator 5 truncates $realtime to whole units in a product.
+  int  file;
+  real now;
   initial begin
     file = $fopen("model.txt", "w");
     $fdisplay(file, "time dout_restored dout_searched");
     #(T_TONE - TIME_STEP_NS / 2.0);
     while ($realtime <= T_END + TIME_STEP_NS) begin
-      $fdisplay(file, "%.6e %0d %0d", $realtime * 1.0e-9, dout_r, dout_s);
+      now = $realtime;
+      $fdisplay(file, "%.6e %0d %0d", now * 1.0e-9, dout_r, dout_s);
       #(TIME_STEP_NS);
     end
     $fclose(file);

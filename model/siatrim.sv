@@ -26,6 +26,17 @@ module siatrim #(
     // ---- slicer -----------------------------------------------------------------------------
     parameter real SLICER_OFFSET = 0.0,       // at the slicer's inputs (V)
 
+    // ---- received-signal strength -----------------------------------------------------------
+    parameter real DET_CURRENT   = 1.25e-6,   // tail current of one of a detector's two pairs (A)
+    parameter real DET_RATIO     = 9.0,       // area ratio K of each unbalanced pair
+    parameter real DET_VT        = 35.0e-3,   // slope voltage of the pairs' exponential law (V)
+    parameter real ATT_CURRENT   = 1.25e-6,   // the same three for the attenuated input detector
+    parameter real ATT_RATIO     = 9.0,
+    parameter real ATT_VT        = 88.0e-3,   // 8 dB above DET_VT
+    parameter real LOAD_OHM      = 80.0e3,    // summing load's DC transresistance, ADC included
+    parameter real LOAD_TAU1_NS  = 300.0,     // the load's two real poles
+    parameter real LOAD_TAU2_NS  = 300.0,
+
     // ---- supply and update ------------------------------------------------------------------
     parameter real VDD_MIN       = 1.0,       // below it the analog part is off (V)
     parameter real IREF_MIN      = 5.0e-6,    // below it the bias is off (A)
@@ -37,7 +48,7 @@ module siatrim #(
     output logic       dout, done,
     output logic [6:0] code,
     output logic       cmp,
-    output real        op, on, op1, on1, vcm
+    output real        op, on, op1, on1, vcm, rssi
 );
 
   localparam int  STAGES = 6;
@@ -62,18 +73,30 @@ module siatrim #(
     return STAGE_SWING * $tanh(STAGE_GAIN * x / STAGE_SWING);
   endfunction
 
+  // ---- one detector: two unbalanced pairs of ratio K:1 --------------------------------------
+  function automatic real detector(input real v, input real current, input real ratio,
+                                   input real vt);
+    return current * (1.0 / (1.0 + ratio * $exp(v / vt)) + 1.0 / (1.0 + ratio * $exp(-v / vt)));
+  endfunction
+
   // ---- state --------------------------------------------------------------------------------
   real stage [STAGES];                       // differential output of each stage
   real filtered;                             // differential output of the calibration filter
   real stage_settle, filter_settle;          // share of the gap closed in one update
   real released_at;                          // when the filter last left its equalised state
+  real section1, section2;                   // the summing load's two sections (V)
+  real load1_settle, load2_settle;
 
   initial begin
     stage_settle  = 1.0 - $exp(-2.0 * PI * STAGE_POLE_HZ * TIME_STEP_NS * 1.0e-9);
     filter_settle = 1.0 - $exp(-TIME_STEP_NS / FILTER_TAU_NS);
     foreach (stage[k]) stage[k] = 0.0;
+    load1_settle  = 1.0 - $exp(-TIME_STEP_NS / LOAD_TAU1_NS);
+    load2_settle  = 1.0 - $exp(-TIME_STEP_NS / LOAD_TAU2_NS);
     filtered    = 0.0;
     released_at = 0.0;
+    section1    = 0.0;
+    section2    = 0.0;
   end
 
   always @(negedge cmp_clk) released_at = $realtime;
@@ -83,7 +106,7 @@ module siatrim #(
   // half a step low through the search and moves up as cal falls, so that the search's floor
   // becomes the nearest code. The filter is equalised from each decision until the next code
   // is set (cmp_clk high), and whenever cal is low.
-  real vin, trim;
+  real vin, trim, detected;
 
   always #(TIME_STEP_NS) begin
     vin  = cal ? 0.0 : inp - inn;
@@ -92,6 +115,8 @@ module siatrim #(
     if (!powered) begin
       foreach (stage[k]) stage[k] = 0.0;
       filtered = 0.0;
+      section1 = 0.0;
+      section2 = 0.0;
     end else begin
       for (int k = STAGES - 1; k > 0; k--)
         stage[k] += stage_settle * (limit(stage[k - 1]) - stage[k]);
@@ -99,6 +124,13 @@ module siatrim #(
 
       if (cmp_clk || !cal) filtered = 0.0;
       else                 filtered += filter_settle * (stage[STAGES - 1] - filtered);
+
+      // detectors on the chain's input and on every stage's output, summed into the load
+      detected = detector(vin, DET_CURRENT, DET_RATIO, DET_VT)
+                 + detector(vin, ATT_CURRENT, ATT_RATIO, ATT_VT);
+      foreach (stage[k]) detected += detector(stage[k], DET_CURRENT, DET_RATIO, DET_VT);
+      section1 += load1_settle * (LOAD_OHM * detected - section1);
+      section2 += load2_settle * (section1 - section2);
     end
 
     op1  = powered ? OUTPUT_CM + stage[0] / 2.0 : vss;
@@ -106,6 +138,7 @@ module siatrim #(
     op   = powered ? OUTPUT_CM + stage[STAGES - 1] / 2.0 : vss;
     on   = powered ? OUTPUT_CM - stage[STAGES - 1] / 2.0 : vss;
     vcm  = powered ? VCM_LEVEL : vss;
+    rssi = powered ? vss + section2 : vss;
     dout = powered && (op - on > SLICER_OFFSET);
   end
 

@@ -139,7 +139,7 @@ def calibration_bench(path, gain, pole, step, noise, tau, draws):
             f"die{index} (.vdd(vdd), .vss(vss), .inp(inp), .inn(inn), .iref(iref), .en(en), "
             f".rst_n(rst_n), .clk(clk), .load(1'b0), .code_in(7'd0), .dout(), "
             f".done(done[{index}]), .code(code[{index}]), .cmp(), .op(), .on(), .op1(), "
-            f".on1(), .vcm());")
+            f".on1(), .vcm(), .rssi());")
     lines += ["  initial begin",
               "    #10200.0;",
               f"    for (int k = 0; k < {len(draws)}; k++)",

@@ -52,7 +52,7 @@ module search_case #(
   logic [6:0] code_in;
   logic       dout, done, cmp;
   logic [6:0] code;
-  real        op, on, op1, on1, vcm;
+  real        op, on, op1, on1, vcm, rssi;
 
   siatrim #(
       .STAGE_GAIN   (STAGE_GAIN),
@@ -62,7 +62,7 @@ module search_case #(
       .NOISE_SEED   (NOISE_SEED)
   ) dut (
       .vdd, .vss, .inp, .inn, .iref, .en, .rst_n, .clk, .load, .code_in, .dout, .done, .code,
-      .cmp, .op, .on, .op1, .on1, .vcm);
+      .cmp, .op, .on, .op1, .on1, .vcm, .rssi);
 
   logic cal, cmp_clk, pd;
   assign cal     = dut.logic_core.cal;
