@@ -43,13 +43,12 @@ def literal(name, value):
     return repr(value)
 
 
-# ---- one run ---------------------------------------------------------------------------------
+# ---- build and run ---------------------------------------------------------------------------
 
-def simulate(folder, top, sources, parameters, simulator):
-    """Builds top from sources with parameters overridden, runs it in folder; its output.
+def build(folder, top, sources, parameters, simulator):
+    """Builds top from sources with parameters overridden, in folder; the command that runs it.
 
-    Both simulators run in folder, so files that the testbench opens are read and written there.
-    Any message from the build fails it, as does a run that does not reach $finish.
+    Any message from the build fails it.
     """
     if not present(simulator):
         raise SimulationError(f"{simulator} is not on PATH")
@@ -58,34 +57,48 @@ def simulate(folder, top, sources, parameters, simulator):
     values = {name: literal(name, value) for name, value in parameters.items()}
     files = [str(pathlib.Path(source).resolve()) for source in sources]
 
-    # ---- build ----
     if simulator == "icarus":
         image = folder / f"{top}.vvp"
-        build = ["iverilog", "-g2012", "-s", top, "-o", str(image)]
-        build += [f"-P{top}.{name}={value}" for name, value in values.items()]
-        run = ["vvp", "-n", str(image)]
+        command = ["iverilog", "-g2012", "-s", top, "-o", str(image)]
+        command += [f"-P{top}.{name}={value}" for name, value in values.items()]
+        runner = ["vvp", "-n", str(image)]
     else:
         objects = folder / "obj"
         if objects.exists():
             shutil.rmtree(objects)
-        build = ["verilator", "--binary", "--timing", "--build-jobs", "1", "--top-module", top,
-                 "-Mdir", str(objects)]
-        build += [f"-G{name}={value}" for name, value in values.items()]
-        run = [str(objects / f"V{top}")]
-    built = subprocess.run(build + files, cwd=folder, capture_output=True, text=True)
+        command = ["verilator", "--binary", "--timing", "--build-jobs", "1", "--top-module", top,
+                   "-Mdir", str(objects)]
+        command += [f"-G{name}={value}" for name, value in values.items()]
+        runner = [str(objects / f"V{top}")]
+
+    built = subprocess.run(command + files, cwd=folder, capture_output=True, text=True)
     (folder / "build.log").write_text(built.stdout + built.stderr)
     if built.returncode != 0:
-        raise SimulationError(f"{build[0]} exited {built.returncode}; see {folder}/build.log")
+        raise SimulationError(f"{command[0]} exited {built.returncode}; see {folder}/build.log")
     if simulator == "icarus" and built.stderr.strip():
         raise SimulationError(f"iverilog: {built.stderr.strip()}")
     if simulator == "verilator" and "%Warning" in built.stdout + built.stderr:
         raise SimulationError(f"verilator warned; see {folder}/build.log")
+    return runner
 
-    # ---- run ----
-    ran = subprocess.run(run, cwd=folder, capture_output=True, text=True)
+
+def run(folder, runner, plusargs=()):
+    """Runs a built testbench in folder, where it reads and writes its files; its output.
+
+    A run that does not reach $finish fails.
+    """
+    folder = pathlib.Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    ran = subprocess.run(list(runner) + list(plusargs), cwd=folder, capture_output=True,
+                         text=True)
     (folder / "run.log").write_text(ran.stdout + ran.stderr)
     if ran.returncode != 0:
-        raise SimulationError(f"{simulator} run exited {ran.returncode}; see {folder}/run.log")
+        raise SimulationError(f"{runner[0]} exited {ran.returncode}; see {folder}/run.log")
     if "$finish" not in ran.stdout + ran.stderr:
-        raise SimulationError(f"{simulator} run ended before $finish; see {folder}/run.log")
+        raise SimulationError(f"the run ended before $finish; see {folder}/run.log")
     return ran.stdout
+
+
+def simulate(folder, top, sources, parameters, simulator):
+    """Builds and runs top in folder; its output."""
+    return run(folder, build(folder, top, sources, parameters, simulator))

@@ -38,12 +38,17 @@ module model_tb #(
   logic load_restored = 1'b1, load_searched = 1'b0;
   logic [6:0] stored = 7'(FOUND_CODE);
 
+  // The tone's peak can also be set at run time (+tone_v=VOLTS), so that one build serves many
+  // levels.
+  real tone_v;
+  initial if (!$value$plusargs("tone_v=%f", tone_v)) tone_v = TONE_V;
+
   always #(TIME_STEP_NS) begin
     if ($realtime < T_TONE)
       vid = ($realtime < T_LEVEL ? CAL_LEVEL_V : 0.0)
-            + TONE_V * $sin(2.0 * PI * TONE_HZ * ($realtime - T_TONE) * 1.0e-9);
+            + tone_v * $sin(2.0 * PI * TONE_HZ * ($realtime - T_TONE) * 1.0e-9);
     else if ($realtime < T_END)
-      vid = TONE_V * $sin(2.0 * PI * TONE_HZ * ($realtime - T_TONE) * 1.0e-9);
+      vid = tone_v * $sin(2.0 * PI * TONE_HZ * ($realtime - T_TONE) * 1.0e-9);
     else
       vid = 0.0;
     inp = 0.4 + vid / 2.0;
