@@ -156,14 +156,15 @@ plots: doc/chain_corners.png doc/duty_vs_level.png doc/lim_chain_layout.png run
 # ---- model records (outside CI) --------------------------------------------------------------
 
 # The model_params bench's nominal block runs at every corner give the model's parameters (chain
-# gain and bandwidth, mean trim step); the model then records duty against input level and
-# calibration over 1000 mismatch draws into doc/records/. The records are written when a figure
-# misses too; the target then fails. A corner whose parameter row is missed still leaves its
-# parameters, so signoff's status is not taken here; a run that left none stops the records script.
+# gain and bandwidth, mean trim step), and the rssi bench's printed figures its rssi parameters;
+# the model then records duty and rssi against input level and calibration over 1000 mismatch
+# draws into doc/records/. The records are written when a figure misses too; the target then
+# fails. A corner whose parameter row is missed still leaves its parameters, so signoff's status
+# is not taken here; a run that left none stops the records script.
 model-records: all
 	rm -rf build/records
 	@mkdir -p build/records
-	signoff sim signoff/siatrim.toml model_params --corner $(ALL_CORNERS) \
+	signoff sim signoff/siatrim.toml model_params rssi --corner $(ALL_CORNERS) \
 	  --out build/records/blocks -j 3 > build/records/blocks.log 2>&1 || true
 	python3 scripts/model_records.py build/records/blocks build/records/model
 

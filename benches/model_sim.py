@@ -32,6 +32,18 @@ def preferred():
     raise SimulationError("neither Verilator nor Icarus is on PATH")
 
 
+def version(simulator):
+    """The simulator's own version line."""
+    if not present(simulator):
+        raise SimulationError(f"{simulator} is not on PATH")
+    command = ["verilator", "--version"] if simulator == "verilator" else ["iverilog", "-V"]
+    answer = subprocess.run(command, capture_output=True, text=True)
+    lines = (answer.stdout + answer.stderr).strip().splitlines()
+    if answer.returncode not in (0, 1) or not lines:
+        raise SimulationError(f"{command[0]} gave no version")
+    return lines[0].strip()
+
+
 # ---- parameter values ------------------------------------------------------------------------
 
 def literal(name, value):

@@ -14,6 +14,7 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."
 
 import model  # noqa: E402
 import model_records  # noqa: E402
+import model_rssi  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
 CASES = pathlib.Path(__file__).resolve().parent / "cases"
@@ -187,6 +188,78 @@ class Records(unittest.TestCase):
         with tempfile.TemporaryDirectory() as folder:
             with self.assertRaises(model.BenchError):
                 model_records.block_figures(pathlib.Path(folder), "tt_27C_1v20")
+
+
+# ---- rssi records --------------------------------------------------------------------------------
+
+class RssiRecords(unittest.TestCase):
+
+    def test_line_known_answer(self):
+        levels_mv = [1.0, 10.0, 100.0, 1000.0]
+        rssi_v = [0.2 + 0.012 * 20 * math.log10(level) for level in levels_mv]
+        slope, intercept, deviation = model_records.rssi_line(levels_mv, rssi_v, 1.0, 100.0)
+        self.assertAlmostEqual(slope, 12.0)
+        self.assertAlmostEqual(20 * math.log10(intercept), -0.2 / 0.012)
+        self.assertAlmostEqual(deviation, 0.0)
+
+    def test_double_slope_seen(self):
+        levels_mv = [1.0, 2.0, 4.0]
+        slope, _, _ = model_records.rssi_line(levels_mv, [0.1, 0.1 + 0.144, 0.1 + 0.288],
+                                              1.0, 4.0)
+        self.assertAlmostEqual(slope, 144.0 / (20 * math.log10(2)), places=6)
+
+    def test_deviation_signed_worst_in_both_orders(self):
+        levels_mv = [1.0, 10.0, 100.0, 1000.0, 10000.0]
+        line = [0.012 * 20 * k for k in range(5)]
+        low = list(line)
+        low[2] -= 0.012 * 3.0
+        high = list(line)
+        high[2] += 0.012 * 3.0
+        _, _, below = model_records.rssi_line(levels_mv, low, 1.0, 10000.0)
+        _, _, above = model_records.rssi_line(levels_mv, high, 1.0, 10000.0)
+        self.assertLess(below, -1.5)
+        self.assertAlmostEqual(above, -below)
+        _, _, reversed_ = model_records.rssi_line(levels_mv[::-1], low[::-1], 1.0, 10000.0)
+        self.assertAlmostEqual(reversed_, below)
+
+    def test_falling_or_short_fails(self):
+        with self.assertRaises(model.BenchError):
+            model_records.rssi_line([1.0, 10.0], [0.3, 0.2], 1.0, 10.0)
+        with self.assertRaises(model.BenchError):
+            model_records.rssi_line([1.0, 10.0, 100.0], [0.1, 0.2, 0.3], 5.0, 50.0)
+        with self.assertRaises(model.BenchError):
+            model_records.rssi_line([1.0, 10.0], [0.1], 1.0, 10.0)
+
+    def test_parameters_from_the_rssi_bench(self):
+        values = model_records.rssi_parameters(CASES / "model_params", "tt_27C_1v20")
+        self.assertEqual(set(values), set(model_rssi.PARAMETERS) - {"STAGE_GAIN",
+                                                                     "STAGE_POLE_HZ"})
+        self.assertAlmostEqual(values["LOAD_OHM"], 80e3)
+        self.assertAlmostEqual(values["DET_CURRENT"], 1.25e-6)
+        self.assertAlmostEqual(values["ATT_VT"], 88e-3)
+        self.assertAlmostEqual(values["LOAD_TAU2_NS"], 250.0)
+
+    def test_a_block_run_wins(self):
+        values = model_records.rssi_parameters(CASES / "model_params", "ff_0C_1v32")
+        self.assertAlmostEqual(values["STAGE_SWING"], 0.350)
+        self.assertAlmostEqual(values["ATT_RATIO"], 8.5)
+
+    def test_missing_parameter_fails(self):
+        with self.assertRaises(model.BenchError):
+            model_records.rssi_parameters(CASES / "model_params", "ss_0C_1v08")
+        with self.assertRaises(model.BenchError):
+            model_records.rssi_parameters(CASES / "model_params", "ss_85C_1v08")
+
+    def test_printed_parameters_read_back(self):
+        parameters = {"STAGE_GAIN": 2.5, "STAGE_POLE_HZ": 91.5e6, "STAGE_SWING": 0.38,
+                      "DET_CURRENT": 1.25e-6, "DET_RATIO": 9.0, "DET_VT": 35e-3,
+                      "ATT_CURRENT": 1.5e-6, "ATT_RATIO": 8.0, "ATT_VT": 88e-3,
+                      "LOAD_OHM": 80e3, "LOAD_TAU1_NS": 300.0, "LOAD_TAU2_NS": 250.0}
+        text = "\n".join(model_rssi.printed_parameters(parameters)) + "\n"
+        self.assertIn("param_load_kohm = 80\n", text)
+        read = model_rssi.parameters_from_figures(text)
+        for name, value in parameters.items():
+            self.assertAlmostEqual(read[name] / value, 1.0, places=5)
 
 
 if __name__ == "__main__":

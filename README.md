@@ -42,7 +42,7 @@ above them are hand-written SPICE.
 | cmp_sa | cells/cmp_sa.sch | StrongARM comparator with PMOS inputs and a set-reset latch, read during calibration only, through a low-pass (200 kohm, 0.5 pF) that cal switches in and that is equalised from each decision until 19 to 32 ns after the next code is set (an rppd and MIM delay) |
 | slicer | cells/slicer.sch | differential first stage and two inverters that drive dout to the rails |
 | sar_cal | rtl/sar_cal.sv | the search logic in SystemVerilog, co-simulated with the transistors through ngspice's d_cosim and Icarus |
-| model | model/siatrim.sv | the real-number model of the whole IP, with sar_cal inside, for chip-level simulation |
+| model | model/siatrim.sv | the real-number model of the whole IP, rssi included, with sar_cal inside, for chip-level simulation in Icarus or Verilator |
 | siatrim | spice/siatrim.spice | the top cell; spice/sar_io.spice joins the logic to the analog blocks through kit standard cells |
 
 ### 1.2 Modes
@@ -170,6 +170,7 @@ kit, the folder that holds ihp-sg13g2.
 | magic, netgen, klayout | the drawn chain: layout, extraction, LVS and DRC (through signoff) |
 | OpenROAD, Yosys and the OpenROAD flow scripts (FLOW_HOME) | the logic's flow |
 | iverilog (Icarus) | the search logic for co-simulation |
+| verilator (5 or later) | the real-number model's long records, and its test against Icarus |
 | ngspice 45 with OSDI and d_cosim | every simulation |
 | signoff | sign-off of the specification's rows |
 
@@ -209,6 +210,6 @@ Other targets are listed in the following table.
 | make layout | the drawn chain in batch Magic (build/mag/) and its schematic for LVS |
 | make decision-noise | each decision's input-referred noise from .noise at every corner, into doc/decision_noise.md (not part of CI) |
 | make crossings | each block's shortest bench at the crossing corners, into doc/crossings.md (not part of CI) |
-| make model-records | the model's records (duty against level, calibration over 1000 draws) into doc/records/ (not part of CI) |
+| make model-records | the model's records (duty and rssi against level, calibration over 1000 draws) into doc/records/ (not part of CI) |
 | make plots | the datasheet's plots (chain over the corners, duty against level, layout, waveforms); run after make test |
 | make clean | removes build/ |

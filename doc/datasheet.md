@@ -228,6 +228,23 @@ cal so that the rounding cell moves the trim by half a step when cal falls; the 
 decides on cmp_clk's rising edge from the chain's output through a single-pole filter equalised
 while cmp_clk is high, with an offset and a seeded decision noise; the slicer compares op and on.
 
+Every update also gives the received-signal strength. Eight detectors follow the law of two
+unbalanced pairs of ratio K on tails of current It, I(v) = It [1/(1 + K exp(v/VT)) +
+1/(1 + K exp(-v/VT))]. One reads each stage's differential output, one the chain's input, and one
+more the chain's input with its own It, K and VT (the attenuated detector). The input detectors
+read the input after in_sw, because the offset and the trim act inside stage 1. The summed
+current times LOAD_OHM, through two real poles (LOAD_TAU1_NS and LOAD_TAU2_NS), is rssi. rssi is
+at vss while the IP is powered down and starts from zero when pd falls. benches/model_rssi.py runs
+the model, restored and centred, over a list of tone levels on a DC input, and gives rssi for
+each level. The rssi bench and the records call it.
+
+The model runs in Icarus 13 and in Verilator 5 (`verilator --binary --timing`). A case of the
+model bench gives the same samples, codes and duty in both, and one rssi level agrees within
+10 uV (tests/test_model_simulators.py). On this machine Verilator ran that case in 0.13 s after a
+9 s build, against 7.6 s in Icarus. The two simulators draw different decision noise from the same
+seed, so runs with decision noise differ between them
+(doc/notes/model-verilator-time-and-noise.md).
+
 Its parameters come from block simulations at the corner, made by the model bench itself
 (benches/model.py, same CI run, extracted chain): chain gain and bandwidth from chain_ac at the
 centred operating point, the mean trim step from the centring inputs of codes 0 and 127. The same
@@ -263,6 +280,10 @@ residual offset whose mean plus three sigma is 0.180 to 0.218 mV over the corner
 worst draw is 0.256 mV (ss_85C_1v08), against 0.4 mV.
 
 ![residual offset over 1000 draws](records/calibration.png)
+
+A third record, rssi against input level at each corner (doc/records/rssi_vs_level.md), is
+written by the same target from the rssi bench's parameters at the corner. It has not been made
+at the five corners yet.
 
 ## 10. Open items
 
