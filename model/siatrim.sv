@@ -90,9 +90,9 @@ module siatrim #(
   initial begin
     stage_settle  = 1.0 - $exp(-2.0 * PI * STAGE_POLE_HZ * TIME_STEP_NS * 1.0e-9);
     filter_settle = 1.0 - $exp(-TIME_STEP_NS / FILTER_TAU_NS);
-    foreach (stage[k]) stage[k] = 0.0;
     load1_settle  = 1.0 - $exp(-TIME_STEP_NS / LOAD_TAU1_NS);
     load2_settle  = 1.0 - $exp(-TIME_STEP_NS / LOAD_TAU2_NS);
+    foreach (stage[k]) stage[k] = 0.0;
     filtered    = 0.0;
     released_at = 0.0;
     section1    = 0.0;
@@ -125,7 +125,7 @@ module siatrim #(
       if (cmp_clk || !cal) filtered = 0.0;
       else                 filtered += filter_settle * (stage[STAGES - 1] - filtered);
 
-      // detectors on the chain's input and on every stage's output, summed into the load
+      // detectors into the summing load
       detected = detector(vin, DET_CURRENT, DET_RATIO, DET_VT)
                  + detector(vin, ATT_CURRENT, ATT_RATIO, ATT_VT);
       foreach (stage[k]) detected += detector(stage[k], DET_CURRENT, DET_RATIO, DET_VT);
