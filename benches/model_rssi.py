@@ -86,36 +86,15 @@ def checked_levels(levels_v, dc_v):
 
 # ---- parameters as printed figures -------------------------------------------------------------
 
-# figure, parameter, scale from the parameter's unit to the figure's
-PRINTED = [
-    ("param_stage_gain",     "STAGE_GAIN",    1.0),
-    ("param_stage_pole_mhz", "STAGE_POLE_HZ", 1e-6),
-    ("param_stage_swing_mv", "STAGE_SWING",   1e3),
-    ("param_det_current_ua", "DET_CURRENT",   1e6),
-    ("param_det_ratio",      "DET_RATIO",     1.0),
-    ("param_det_vt_mv",      "DET_VT",        1e3),
-    ("param_att_current_ua", "ATT_CURRENT",   1e6),
-    ("param_att_ratio",      "ATT_RATIO",     1.0),
-    ("param_att_vt_mv",      "ATT_VT",        1e3),
-    ("param_load_kohm",      "LOAD_OHM",      1e-3),
-    ("param_load_tau1_ns",   "LOAD_TAU1_NS",  1.0),
-    ("param_load_tau2_ns",   "LOAD_TAU2_NS",  1.0),
-]
-
-
 def printed_parameters(parameters):
-    """The model's rssi parameters as 'figure = value' lines, in the figures' units."""
+    """The model's rssi parameters as 'param_name = value' lines, each in its own unit."""
     values = checked_parameters(parameters)
-    return [f"{figure_name} = {values[name] * scale:.6g}" for figure_name, name, scale in PRINTED]
+    return [f"param_{name.lower()} = {values[name]:.6g}" for name in PARAMETERS]
 
 
 def parameters_from_figures(text, names=PARAMETERS):
-    """The parameters named, read back from printed figures; a missing one fails."""
-    values = {}
-    for figure_name, name, scale in PRINTED:
-        if name in names:
-            values[name] = figure(figure_name, text) / scale
-    return values
+    """The parameters named, read back from printed 'param_name' figures; a missing one fails."""
+    return {name: figure(f"param_{name.lower()}", text) for name in names}
 
 
 # ---- output ----------------------------------------------------------------------------------

@@ -256,7 +256,7 @@ class RssiRecords(unittest.TestCase):
                       "ATT_CURRENT": 1.5e-6, "ATT_RATIO": 8.0, "ATT_VT": 88e-3,
                       "LOAD_OHM": 80e3, "LOAD_TAU1_NS": 300.0, "LOAD_TAU2_NS": 250.0}
         text = "\n".join(model_rssi.printed_parameters(parameters)) + "\n"
-        self.assertIn("param_load_kohm = 80\n", text)
+        self.assertIn("param_load_ohm = 80000\n", text)
         read = model_rssi.parameters_from_figures(text)
         for name, value in parameters.items():
             self.assertAlmostEqual(read[name] / value, 1.0, places=5)
