@@ -1,0 +1,365 @@
+# ==============================================================================================
+# test_rssi.py  tests of the received-signal strength measurements
+# ==============================================================================================
+
+import math
+import os
+import sys
+import unittest
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "benches"))
+
+import rssi_measure as rm  # noqa: E402
+from measure import MeasureError  # noqa: E402
+
+PERIOD = 0.5e-6
+SLOPE  = 0.012
+ZERO   = -80.0        # dBV at which the ideal rssi crosses 0 V
+VDD    = 1.2
+
+
+# ---- synthetic waveforms -----------------------------------------------------------------------
+
+def ideal(level):
+    return SLOPE * (level - ZERO)
+
+
+def two_pole(times, targets, tau):
+    """A target stepped at given times through two equal first-order sections."""
+    out, first, second, previous = [], targets[0][1], targets[0][1], times[0]
+    for time in times:
+        goal = [value for start, value in targets if start <= time][-1]
+        step = time - previous
+        first += (goal - first) * step / tau
+        second += (first - second) * step / tau
+        out.append(second)
+        previous = time
+    return out
+
+
+def grid(stop, step):
+    return [index * step for index in range(int(round(stop / step)) + 1)]
+
+
+def with_ripple(times, values, amplitude):
+    return [value + amplitude * math.sin(4 * math.pi * time / PERIOD)
+            for time, value in zip(times, values)]
+
+
+# ---- period mean and peak to peak --------------------------------------------------------------
+
+class PeriodMean(unittest.TestCase):
+
+    def test_sine_over_whole_periods(self):
+        times = grid(3e-6, 1e-9)
+        values = [0.4 + 0.1 * math.sin(2 * math.pi * time / PERIOD) for time in times]
+        self.assertAlmostEqual(rm.period_mean(times, values, 2.9e-6, PERIOD, 2), 0.4, places=6)
+
+    def test_uneven_samples_and_a_ramp(self):
+        times = [0.0, 0.1e-6, 0.15e-6, 0.9e-6, 1.2e-6]
+        values = [2 * time / 1e-6 for time in times]
+        self.assertAlmostEqual(rm.period_mean(times, values, 1.0e-6, PERIOD, 1), 1.5, places=9)
+
+    def test_half_period_is_not_whole(self):
+        times = grid(3e-6, 1e-9)
+        values = [math.sin(2 * math.pi * time / PERIOD) for time in times]
+        self.assertNotAlmostEqual(rm.period_mean(times, values, 0.25e-6, PERIOD / 2, 1), 0.0,
+                                  places=2)
+        with self.assertRaises(MeasureError):
+            rm.period_mean(times, values, 2e-6, PERIOD, 1.5)
+
+    def test_window_outside_samples(self):
+        with self.assertRaises(MeasureError):
+            rm.period_mean([0.0, 1e-6], [0.0, 1.0], 1.2e-6, PERIOD, 1)
+
+    def test_garbled_inputs(self):
+        for times, values in (([0.0, 1e-6], [0.0]), ([0.0, 1e-6, 0.5e-6], [0, 1, 2]),
+                              ([0.0, 1e-6], [0.0, float("nan")]), ([0.0, 1e-6], ["a", 1.0]),
+                              ([], [])):
+            with self.assertRaises(MeasureError):
+                rm.period_mean(times, values, 1e-6, PERIOD, 1)
+
+    def test_peak_to_peak(self):
+        times = grid(2e-6, 1e-9)
+        values = with_ripple(times, [0.3] * len(times), 0.002)
+        self.assertAlmostEqual(rm.peak_to_peak(times, values, 1e-6, 1.5e-6), 0.004, places=6)
+
+
+# ---- levels and floor --------------------------------------------------------------------------
+
+class Levels(unittest.TestCase):
+
+    def test_level_db(self):
+        self.assertAlmostEqual(rm.level_db(0.1), -20.0)
+        for bad in (0.0, -1e-3, float("nan")):
+            with self.assertRaises(MeasureError):
+                rm.level_db(bad)
+
+    def test_floor_adds_one_db(self):
+        rms = 115e-6
+        floor = rm.noise_floor(rms)
+        self.assertAlmostEqual(floor / rms, 2.779, places=3)
+        rise = 10 * math.log10((floor ** 2 / 2 + rms ** 2) / (floor ** 2 / 2))
+        self.assertAlmostEqual(rise, 1.0, places=9)
+        with self.assertRaises(MeasureError):
+            rm.noise_floor(0.0)
+
+
+# ---- line and range ----------------------------------------------------------------------------
+
+class Range(unittest.TestCase):
+
+    def setUp(self):
+        self.levels = [-73.0 + 3 * k for k in range(23)]         # -73 .. -7 dBV
+
+    def test_fit_line_known(self):
+        slope, offset = rm.fit_line([0, 1, 2, 3], [1, 3, 5, 7])
+        self.assertAlmostEqual(slope, 2.0)
+        self.assertAlmostEqual(offset, 1.0)
+        with self.assertRaises(MeasureError):
+            rm.fit_line([1, 1], [0, 1])
+        with self.assertRaises(MeasureError):
+            rm.fit_line([1, 2], [0])
+
+    def test_whole_line_from_the_floor(self):
+        values = [ideal(level) for level in self.levels]
+        span, first, last, slope, offset = rm.rssi_range(self.levels, values, -70.5)
+        self.assertEqual((first, last), (1, 22))
+        self.assertAlmostEqual(span, 63.0)
+        self.assertAlmostEqual(slope, SLOPE)
+        self.assertAlmostEqual(rm.intercept_db(slope, offset), ZERO)
+
+    def test_double_slope_read_as_double(self):
+        values = [2 * ideal(level) for level in self.levels]
+        slope = rm.rssi_range(self.levels, values, -75)[3]
+        self.assertAlmostEqual(slope / SLOPE, 2.0)
+
+    def test_compressed_top_ends_the_range(self):
+        # flat from -25 dBV up: a line through the first flat level leaves it 1 dB out
+        values = [ideal(min(level, -25.0)) for level in self.levels]
+        span, first, last, slope, _ = rm.rssi_range(self.levels, values, -75)
+        self.assertEqual((first, self.levels[last]), (0, -25.0))
+        self.assertAlmostEqual(span, 48.0)
+        self.assertAlmostEqual(slope, SLOPE)
+
+    def test_floor_effect_below_the_floor_is_not_counted(self):
+        # below -64 dBV the noise holds the output up; the floor at -64 keeps it out
+        values = [ideal(max(level, -64.0)) for level in self.levels]
+        span, first, last, _, _ = rm.rssi_range(self.levels, values, -64.0)
+        self.assertEqual(self.levels[first], -64.0)
+        self.assertEqual(last, 22)
+        self.assertAlmostEqual(span, 57.0)
+
+    def test_falling_output_fails(self):
+        values = [-ideal(level) for level in self.levels]
+        with self.assertRaises(MeasureError):
+            rm.rssi_range(self.levels, values, -75)
+
+    def test_floor_above_every_level_fails(self):
+        with self.assertRaises(MeasureError):
+            rm.rssi_range(self.levels, [ideal(x) for x in self.levels], 0.0)
+
+    def test_levels_out_of_order_fail(self):
+        levels = list(reversed(self.levels))
+        with self.assertRaises(MeasureError):
+            rm.rssi_range(levels, [ideal(x) for x in levels], -75)
+
+
+# ---- ripple and settling -----------------------------------------------------------------------
+
+class Settling(unittest.TestCase):
+    TAU = 0.42e-6
+
+    def run_steps(self, order):
+        """Holds of 6 us at each level of order, with a small ripple; times of the steps."""
+        targets = [(6e-6 * k, ideal(level)) for k, level in enumerate(order)]
+        times = grid(6e-6 * len(order), 2e-9)
+        values = with_ripple(times, two_pole(times, targets, self.TAU), 0.0005)
+        steps = [(6e-6 * k, 6e-6 * (k + 1)) for k in range(1, len(order))]
+        return times, values, steps
+
+    def expected(self, change_db):
+        # equal sections: the rest of a step after t is exp(-x) (1 + x), x = t / tau, here
+        # averaged over one period about 2 us
+        rest = 0.0
+        for k in range(100):
+            x = (2e-6 - PERIOD / 2 + PERIOD * (k + 0.5) / 100) / self.TAU
+            rest += math.exp(-x) * (1 + x) / 100
+        return -change_db * rest
+
+    def test_up_then_down(self):
+        times, values, steps = self.run_steps([-60.0, -40.0, -60.0])
+        up, down = rm.settle_errors_db(times, values, steps, PERIOD, SLOPE)
+        self.assertAlmostEqual(up, self.expected(20.0), delta=0.02)
+        self.assertAlmostEqual(down, self.expected(-20.0), delta=0.02)
+        self.assertGreater(abs(up), 0.3)
+
+    def test_worst_in_both_orders(self):
+        times, values, steps = self.run_steps([-60.0, -40.0, -50.0])
+        errors = rm.settle_errors_db(times, values, steps, PERIOD, SLOPE)
+        self.assertEqual(rm.worst(errors), errors[0])
+        times, values, steps = self.run_steps([-40.0, -50.0, -30.0])
+        errors = rm.settle_errors_db(times, values, steps, PERIOD, SLOPE)
+        self.assertEqual(rm.worst(errors), errors[1])
+        self.assertLess(rm.worst(errors), 0)
+        times, values, steps = self.run_steps([-40.0, -60.0, -50.0])
+        errors = rm.settle_errors_db(times, values, steps, PERIOD, SLOPE)
+        self.assertEqual(rm.worst(errors), errors[0])
+        self.assertGreater(rm.worst(errors), 0)
+        self.assertEqual(rm.worst([0.2, -0.7, 0.5]), -0.7)
+        self.assertEqual(rm.worst([-0.2, 0.7, -0.5]), 0.7)
+
+    def test_slow_load_is_caught(self):
+        self.TAU = 0.84e-6
+        times, values, steps = self.run_steps([-60.0, -40.0])
+        self.assertGreater(abs(rm.worst(rm.settle_errors_db(times, values, steps, PERIOD,
+                                                            SLOPE))), 1.0)
+
+    def test_hold_too_short_fails(self):
+        times, values, _ = self.run_steps([-60.0, -40.0])
+        with self.assertRaises(MeasureError):
+            rm.settle_errors_db(times, values, [(6e-6, 8.2e-6)], PERIOD, SLOPE)
+        with self.assertRaises(MeasureError):
+            rm.settle_errors_db(times, values, [], PERIOD, SLOPE)
+
+    def test_ripple_in_db(self):
+        times, values, _ = self.run_steps([-60.0, -40.0])
+        self.assertAlmostEqual(rm.ripple_db(times, values, 11e-6, 11.5e-6, SLOPE),
+                               0.001 / SLOPE, delta=0.002)
+        self.assertAlmostEqual(rm.ripple_db(times, values, 11e-6, 11.5e-6, 2 * SLOPE),
+                               0.0005 / SLOPE, delta=0.002)
+        with self.assertRaises(MeasureError):
+            rm.ripple_db(times, values, 11e-6, 11.5e-6, -SLOPE)
+
+
+# ---- output window and model -------------------------------------------------------------------
+
+class Window(unittest.TestCase):
+
+    def test_window(self):
+        low, high = rm.output_window_pct([0.3, 0.15, 0.9, 0.6], VDD)
+        self.assertAlmostEqual(low, 12.5)
+        self.assertAlmostEqual(high, 75.0)
+        with self.assertRaises(MeasureError):
+            rm.output_window_pct([], VDD)
+        with self.assertRaises(MeasureError):
+            rm.output_window_pct([0.2, float("nan")], VDD)
+
+    def test_model_error_both_orders(self):
+        measured = [0.2, 0.4, 0.6]
+        self.assertAlmostEqual(rm.model_error_db([0.206, 0.4, 0.57], measured, SLOPE), 2.5)
+        self.assertAlmostEqual(rm.model_error_db([0.23, 0.4, 0.594], measured, SLOPE), 2.5)
+        with self.assertRaises(MeasureError):
+            rm.model_error_db([0.2, 0.4], measured, SLOPE)
+        with self.assertRaises(MeasureError):
+            rm.model_error_db([0.2, 0.4, float("inf")], measured, SLOPE)
+
+
+# ---- load --------------------------------------------------------------------------------------
+
+class Load(unittest.TestCase):
+
+    def response(self, resistance, tau1, tau2, frequencies):
+        out = [resistance / ((1 + 2j * math.pi * f * tau1) * (1 + 2j * math.pi * f * tau2))
+               for f in frequencies]
+        return [z.real for z in out], [z.imag for z in out]
+
+    def test_two_poles_recovered(self):
+        frequencies = [1e4, 1e5, 3e5, 1e6]
+        real, imaginary = self.response(60e3, 0.4e-6, 0.1e-6, frequencies)
+        tau1, tau2 = rm.load_time_constants(frequencies, real, imaginary, 60e3)
+        self.assertAlmostEqual(tau1 / 0.4e-6, 1.0, places=6)
+        self.assertAlmostEqual(tau2 / 0.1e-6, 1.0, places=6)
+
+    def test_two_frequencies_suffice(self):
+        frequencies = [2e5, 6e5]
+        real, imaginary = self.response(1e4, 0.3e-6, 0.3e-6, frequencies)
+        tau1, tau2 = rm.load_time_constants(frequencies, real, imaginary, 1e4)
+        self.assertAlmostEqual(tau1 / 0.3e-6, 1.0, places=3)
+        self.assertAlmostEqual(tau2 / 0.3e-6, 1.0, places=3)
+
+    def test_swapped_phase_fails(self):
+        frequencies = [1e5, 1e6]
+        real, imaginary = self.response(60e3, 0.4e-6, 0.1e-6, frequencies)
+        with self.assertRaises(MeasureError):
+            rm.load_time_constants(frequencies, real, [-b for b in imaginary], 60e3)
+
+    def test_missing_input_fails(self):
+        with self.assertRaises(MeasureError):
+            rm.load_time_constants([1e5], [1.0], [0.0], 1.0)
+        with self.assertRaises(MeasureError):
+            rm.load_time_constants([1e5, 1e6], [1.0, 0.5], [0.0], 1.0)
+
+
+# ---- stage limit ------------------------------------------------------------------------------
+
+class StageSwing(unittest.TestCase):
+
+    def sweep(self, swing, gain=2.5, top=0.5):
+        inputs = [-top + 5e-3 * k for k in range(int(round(2 * top / 5e-3)) + 1)]
+        return inputs, [swing * math.tanh(gain * v / swing) for v in inputs]
+
+    def test_limit_of_tanh(self):
+        for swing in (0.38, 0.19):
+            inputs, outputs = self.sweep(swing)
+            self.assertAlmostEqual(rm.stage_swing(inputs, outputs), swing, delta=1e-3 * swing)
+
+    def test_unsaturated_sweep_fails(self):
+        inputs, outputs = self.sweep(0.38, top=0.1)
+        with self.assertRaises(MeasureError):
+            rm.stage_swing(inputs, outputs)
+
+    def test_swapped_output_fails(self):
+        inputs, outputs = self.sweep(0.38)
+        with self.assertRaises(MeasureError):
+            rm.stage_swing(inputs, [-value for value in outputs])
+        with self.assertRaises(MeasureError):
+            rm.stage_swing(inputs, outputs[:-1])
+
+
+# ---- detector law ------------------------------------------------------------------------------
+
+class Detector(unittest.TestCase):
+
+    def sweep(self, current, ratio, thermal, top=0.3, step=4e-3):
+        inputs = [-top + step * k for k in range(int(round(2 * top / step)) + 1)]
+        return inputs, [rm.detector_law(v, current, ratio, thermal) for v in inputs]
+
+    def test_law_limits(self):
+        self.assertAlmostEqual(rm.detector_law(0.0, 2e-6, 4.0, 0.03), 0.8e-6)
+        self.assertAlmostEqual(rm.detector_law(1.0, 2e-6, 4.0, 0.03), 2e-6)
+        self.assertAlmostEqual(rm.detector_law(-1.0, 2e-6, 4.0, 0.03), 2e-6)
+
+    def test_fit_recovers_law(self):
+        for current, ratio, thermal in ((2e-6, 6.0, 0.035), (4e-6, 20.0, 0.08)):
+            inputs, currents = self.sweep(current, ratio, thermal)
+            found = rm.fit_detector(inputs, currents)
+            self.assertAlmostEqual(found[0] / current, 1.0, places=3)
+            self.assertAlmostEqual(found[1] / ratio, 1.0, places=2)
+            self.assertAlmostEqual(found[2] / thermal, 1.0, places=2)
+            self.assertLess(found[3], 1e-3)
+
+    def test_factor_two_in_current_caught(self):
+        inputs, currents = self.sweep(2e-6, 6.0, 0.035)
+        found = rm.fit_detector(inputs, [2 * i for i in currents])
+        self.assertAlmostEqual(found[0] / 4e-6, 1.0, places=3)
+
+    def test_flat_or_falling_current_fails(self):
+        inputs, currents = self.sweep(2e-6, 6.0, 0.035)
+        with self.assertRaises(MeasureError):
+            rm.fit_detector(inputs, [1e-6] * len(inputs))
+        with self.assertRaises(MeasureError):
+            rm.fit_detector(inputs, [3e-6 - i for i in currents])
+
+    def test_garbled_sweep_fails(self):
+        inputs, currents = self.sweep(2e-6, 6.0, 0.035)
+        with self.assertRaises(MeasureError):
+            rm.fit_detector(inputs[:5], currents[:5])
+        with self.assertRaises(MeasureError):
+            rm.fit_detector(inputs, currents[:-1])
+        with self.assertRaises(MeasureError):
+            rm.fit_detector(inputs[len(inputs) // 2 + 2:], currents[len(inputs) // 2 + 2:])
+
+
+if __name__ == "__main__":
+    unittest.main()
