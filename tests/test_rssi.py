@@ -9,8 +9,10 @@ import unittest
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "benches"))
 
+import rssi  # noqa: E402
 import rssi_measure as rm  # noqa: E402
 from measure import MeasureError  # noqa: E402
+from model import BenchError  # noqa: E402
 
 PERIOD = 0.5e-6
 SLOPE  = 0.012
@@ -359,6 +361,66 @@ class Detector(unittest.TestCase):
             rm.fit_detector(inputs, currents[:-1])
         with self.assertRaises(MeasureError):
             rm.fit_detector(inputs[len(inputs) // 2 + 2:], currents[len(inputs) // 2 + 2:])
+
+
+# ---- the bench's schedule and model ------------------------------------------------------------
+
+class Schedule(unittest.TestCase):
+
+    def test_staircase_from_below_the_floor(self):
+        levels = rssi.staircase(0.34e-3)
+        self.assertAlmostEqual(levels[-1], 0.3)
+        self.assertLess(levels[0], 0.34e-3 * 10 ** (-3 / 20))
+        self.assertGreaterEqual(levels[1], 0.34e-3 * 10 ** (-3 / 20))
+        for low, high in zip(levels, levels[1:]):
+            self.assertAlmostEqual(20 * math.log10(high / low), 3.0)
+        with self.assertRaises(BenchError):
+            rssi.staircase(0.0)
+
+    def test_holds_are_whole_periods_from_zero_crossings(self):
+        holds = rssi.schedule(rssi.staircase(0.34e-3))
+        for start, end, _, _ in holds:
+            self.assertAlmostEqual(start / rssi.PERIOD, round(start / rssi.PERIOD), places=6)
+            self.assertAlmostEqual(end / rssi.PERIOD, round(end / rssi.PERIOD), places=6)
+        for before, after in zip(holds, holds[1:]):
+            self.assertEqual(before[1], after[0])
+        kinds = [kind for _, _, _, kind in holds if kind != "stair"]
+        self.assertEqual(kinds, ["down", "down", "up", "up"])
+        big = [level for _, _, level, kind in holds if kind != "stair"]
+        self.assertAlmostEqual(20 * math.log10(0.3 / big[0]), 20.0)
+        self.assertAlmostEqual(20 * math.log10(big[2] / big[1]), 20.0)
+
+    def test_source_starts_from_zero(self):
+        holds = rssi.schedule([1e-3, 0.3])
+        lines = rssi.source_lines(holds)
+        values = [float(word) for word in lines.split("pwl(")[1].split(")")[0].split()]
+        self.assertEqual(values[:2], [0.0, 0.0])
+        self.assertEqual(values[3], 1e-3)
+        self.assertIn(f"tstop={holds[-1][1]:.6e}", lines)
+        self.assertIn("dc_above=1.5", lines)
+
+
+class Model(unittest.TestCase):
+
+    def setUp(self):
+        self.original = rssi.model_rssi
+
+    def tearDown(self):
+        rssi.model_rssi = self.original
+
+    def test_stub_fails_the_bench(self):
+        with self.assertRaises(BenchError):
+            rssi.model_error(None, {}, [1e-3, 1e-2], [0.2, 0.4], 0, 1, SLOPE)
+
+    def test_model_compared_over_the_range(self):
+        rssi.model_rssi = lambda folder, parameters, levels, dc: [0.0, 0.2, 0.43]
+        error = rssi.model_error(None, {}, [1e-4, 1e-3, 1e-2], [0.5, 0.2, 0.4], 1, 2, SLOPE)
+        self.assertAlmostEqual(error, 2.5)
+
+    def test_model_short_of_levels_fails(self):
+        rssi.model_rssi = lambda folder, parameters, levels, dc: [0.2]
+        with self.assertRaises(BenchError):
+            rssi.model_error(None, {}, [1e-3, 1e-2], [0.2, 0.4], 0, 1, SLOPE)
 
 
 if __name__ == "__main__":

@@ -1,0 +1,280 @@
+#!/usr/bin/env python3
+# ==============================================================================================
+# rssi.py  received-signal strength against the tone's level
+# ==============================================================================================
+"""A command bench, run once for each corner, nominal.
+
+Block runs give the model's parameters (benches/rssi_blocks.sp: detector laws, a stage's limit,
+the summing load) and the chain's centring input, gain, bandwidth and output noise
+(benches/rssi_chain.sp), from which the floor is estimated. One transient (benches/rssi_sweep.sp)
+steps the tone's level in 3 dB steps from below the floor to 300 mV peak, then in 20 dB steps down
+and up; the model is run over the same levels and compared.
+"""
+
+import math
+import os
+import pathlib
+import re
+import subprocess
+import sys
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+import rssi_measure as rm  # noqa: E402
+from measure import MeasureError, read_table  # noqa: E402
+from model import (ERRORS, BenchError, defined_subckts, drop_subckts, expand, figure,  # noqa: E402
+                   nominal, settings, stage_gain, stage_pole_hz)
+from model_rssi import model_rssi  # noqa: E402
+
+TONE_HZ      = 2e6
+PERIOD       = 1 / TONE_HZ
+DC_ABOVE_V   = 0.15e-3      # DC input above the chain's centre
+TOP_V        = 0.3          # highest tone level, peak
+STEP_DB      = 3.0
+BIG_STEP_DB  = 20.0
+SETTLE       = 5            # periods before the average at each level
+AVERAGE      = 1            # periods averaged
+FIRST_EXTRA  = 4            # more periods at the first level, for the start
+BIG_HOLD     = 8            # periods at each level of the 20 dB steps
+EDGE_S       = 10e-9        # the level's change, at a zero crossing of the tone
+SETTLE_DELAY = 2e-6
+DC_LINE      = f".csparam dc_above={DC_ABOVE_V:.6e}\n"
+
+
+# ---- schedule ----------------------------------------------------------------------------------
+
+def staircase(floor_v):
+    """Tone levels in 3 dB steps from TOP_V down to a full step below floor_v, rising."""
+    if not floor_v > 0 or floor_v >= TOP_V:
+        raise BenchError(f"floor {floor_v} V is not between 0 and {TOP_V} V")
+    levels, k = [], 0
+    while True:
+        level = TOP_V * 10 ** (-STEP_DB * k / 20)
+        levels.append(level)
+        if level <= floor_v * 10 ** (-STEP_DB / 20):
+            break
+        k += 1
+    return list(reversed(levels))
+
+
+def schedule(levels):
+    """Holds of the staircase and of the 20 dB steps: (start, end, level, kind) in seconds.
+
+    The 20 dB steps go down twice from TOP_V and back up twice; kind is "stair", "down" or "up".
+    """
+    holds, time = [], 0.0
+    for index, level in enumerate(levels):
+        periods = SETTLE + AVERAGE + (FIRST_EXTRA if index == 0 else 0)
+        holds.append((time, time + periods * PERIOD, level, "stair"))
+        time += periods * PERIOD
+    factor = 10 ** (BIG_STEP_DB / 20)
+    for level, kind in ((TOP_V / factor, "down"), (TOP_V / factor ** 2, "down"),
+                        (TOP_V / factor, "up"), (TOP_V, "up")):
+        holds.append((time, time + BIG_HOLD * PERIOD, level, kind))
+        time += BIG_HOLD * PERIOD
+    return holds
+
+
+def source_lines(holds):
+    """vamp as a PWL of the holds, and tstop.
+
+    The level starts from zero: in a DC sweep ngspice gives a B source's time the swept value,
+    so a tone present at time zero would corrupt the centring sweeps.
+    """
+    points = [(0.0, 0.0), (EDGE_S, holds[0][2])]
+    for start, _, level, _ in holds[1:]:
+        points += [(start, points[-1][1]), (start + EDGE_S, level)]
+    points.append((holds[-1][1], holds[-1][2]))
+    pairs = " ".join(f"{time:.6e} {level:.6e}" for time, level in points)
+    return f"vamp amp 0 pwl({pairs})\n.csparam tstop={holds[-1][1]:.6e}\n{DC_LINE}"
+
+
+# ---- ngspice -----------------------------------------------------------------------------------
+
+def simulate(folder, name, header, netlist, deck, temp, extra=""):
+    """One ngspice session of deck, with extra netlist lines before it; its log and CPU time."""
+    directory = folder / name
+    directory.mkdir(parents=True, exist_ok=True)
+    body = drop_subckts(expand(deck), defined_subckts(netlist.read_text()))
+    (directory / "run.sp").write_text(f"* Siatrim rssi bench, {name}\n{header}"
+                                      f".include \"{netlist}\"\n{extra}"
+                                      + "\n".join(body) + "\n.end\n")
+    before = os.times()
+    with open(directory / "run.log", "w") as log:
+        status = subprocess.run(["ngspice", "-b", "run.sp"], cwd=directory, stdout=log,
+                                stderr=subprocess.STDOUT).returncode
+    after = os.times()
+    cpu = (after.children_user - before.children_user
+           + after.children_system - before.children_system)
+    output = (directory / "run.log").read_text(errors="replace")
+    if status != 0:
+        raise BenchError(f"ngspice exited {status} in {name}; see {directory}/run.log")
+    error = ERRORS.search(output)
+    if error:
+        raise BenchError(f"ngspice failed in {name} ({error.group(0).strip()}); "
+                         f"see {directory}/run.log")
+    used = set(re.findall(r"^Doing analysis at TEMP = ([-+0-9.eE]+)", output, re.MULTILINE))
+    if not used or any(abs(float(value) - temp) > 0.01 for value in used):
+        raise BenchError(f"{name} ran at {sorted(used)} C, not at {temp} C")
+    return output, cpu
+
+
+def table(folder, name, names):
+    try:
+        return read_table(folder / name, names)
+    except MeasureError as error:
+        raise BenchError(str(error))
+
+
+# ---- block runs --------------------------------------------------------------------------------
+
+def block_parameters(folder, header, netlist, temp):
+    """The model's detector, stage and load parameters at the corner."""
+    simulate(folder, "blocks", header, netlist, ROOT / "benches/rssi_blocks.sp", temp)
+    directory = folder / "blocks"
+    values = {}
+    for prefix, file, column in (("DET", "det.txt", "idet"), ("ATT", "att.txt", "iatt")):
+        sweep = table(directory, file, ["v-sweep", column])
+        current, ratio, thermal, error = rm.fit_detector(sweep["v-sweep"], sweep[column])
+        values[f"{prefix}_CURRENT"], values[f"{prefix}_RATIO"] = current, ratio
+        values[f"{prefix}_VT"] = thermal
+        values[f"{prefix.lower()}_fit_err_pct"] = 100 * error
+
+    stage = table(directory, "stage.txt", ["v-sweep", "vout"])
+    values["STAGE_SWING"] = rm.stage_swing(stage["v-sweep"], stage["vout"])
+
+    load = table(directory, "load_dc.txt", ["i-sweep", "vload"])
+    currents, volts = load["i-sweep"], load["vload"]
+    if len(currents) < 3 or currents[0] != 0:
+        raise BenchError("the load's DC sweep does not start at zero current")
+    slope, _ = rm.fit_line(currents, volts)
+    values["LOAD_OHM"] = slope
+
+    response = table(directory, "load_ac.txt", ["frequency", "re_z", "im_z"])
+    tau1, tau2 = rm.load_time_constants(response["frequency"], response["re_z"],
+                                        response["im_z"], slope)
+    values["LOAD_TAU1_NS"], values["LOAD_TAU2_NS"] = 1e9 * tau1, 1e9 * tau2
+    return values
+
+
+def chain_figures(folder, header, netlist, temp):
+    """Centring input, gain, bandwidth and the floor from the chain's output noise."""
+    output, _ = simulate(folder, "chain", header, netlist, ROOT / "benches/rssi_chain.sp",
+                         temp, DC_LINE)
+    values = {name: figure(name, output) for name in
+              ("vin_centre_mv", "gain_db", "gain_tone_db", "bw_hz", "out_noise_uv")}
+    rms = 1e-6 * values["out_noise_uv"] / 10 ** (values["gain_tone_db"] / 20)
+    values["noise_rms_uv"] = 1e6 * rms
+    values["floor_v"] = rm.noise_floor(rms)
+    return values
+
+
+# ---- the sweep ---------------------------------------------------------------------------------
+
+def sweep_figures(folder, header, netlist, temp, floor_v, vdd):
+    levels = staircase(floor_v)
+    holds = schedule(levels)
+    output, cpu = simulate(folder, "sweep", header, netlist, ROOT / "benches/rssi_sweep.sp",
+                           temp, source_lines(holds))
+    data = table(folder / "sweep", "sweep.txt", ["time", "rssi", "amp"])
+    t, rssi = data["time"], data["rssi"]
+    if t[-1] < holds[-1][1] * (1 - 1e-6):
+        raise BenchError(f"the sweep ended at {t[-1]:.4g} s, before {holds[-1][1]:.4g} s")
+
+    # each level's mean, and the level the source held
+    stairs = [hold for hold in holds if hold[3] == "stair"]
+    means = []
+    for start, end, level, _ in stairs:
+        held = rm.period_mean(t, data["amp"], end, PERIOD, AVERAGE)
+        if abs(held - level) > 1e-3 * level:
+            raise BenchError(f"the source held {held:.4g} V for a level of {level:.4g} V")
+        means.append(rm.period_mean(t, rssi, end, PERIOD, AVERAGE))
+    levels_db = [rm.level_db(level) for level in levels]
+
+    span, first, last, slope, offset = rm.rssi_range(levels_db, means, rm.level_db(floor_v))
+    bottom_end = stairs[first][1]
+    steps = [(start, end) for start, end, _, kind in holds if kind != "stair"]
+    low, high = rm.output_window_pct(means[first:last + 1], vdd)
+
+    values = {
+        "range_db":     span,
+        "range_low_mv": 1e3 * levels[first],
+        "range_top_mv": 1e3 * levels[last],
+        "slope_mv_db":  1e3 * slope,
+        "intercept_mv": 1e3 * 10 ** (rm.intercept_db(slope, offset) / 20),
+        "ripple_db":    rm.ripple_db(t, rssi, bottom_end - AVERAGE * PERIOD, bottom_end, slope),
+        "settle_db":    abs(rm.worst(rm.settle_errors_db(t, rssi, steps, PERIOD, slope,
+                                                         SETTLE_DELAY))),
+        "out_low_pct":  low,
+        "out_high_pct": high,
+        "sweep_us":     1e6 * holds[-1][1],
+        "sweep_cpu_s":  cpu,
+    }
+    return values, levels, means, (first, last, slope)
+
+
+# ---- main --------------------------------------------------------------------------------------
+
+def bench():
+    folder, header, netlist, vdd, temp = settings()
+    header = nominal(header)
+
+    blocks = block_parameters(folder, header, netlist, temp)
+    chain = chain_figures(folder, header, netlist, temp)
+    sweep, levels, means, (first, last, slope) = sweep_figures(folder, header, netlist, temp,
+                                                               chain["floor_v"], vdd)
+
+    parameters = {
+        "STAGE_GAIN":    stage_gain(chain["gain_db"]),
+        "STAGE_POLE_HZ": stage_pole_hz(chain["bw_hz"]),
+    }
+    parameters.update({name: value for name, value in blocks.items() if name.isupper()})
+
+    # ---- figures of the transistors ----
+    print(f"floor_mv = {1e3 * chain['floor_v']:.6g}")
+    for name, value in sweep.items():
+        print(f"{name} = {value:.6g}")
+    for name in ("vin_centre_mv", "gain_db", "bw_hz", "noise_rms_uv"):
+        print(f"{name} = {chain[name]:.6g}")
+    for name, value in blocks.items():
+        if not name.isupper():
+            print(f"{name} = {value:.6g}")
+    for name, value in parameters.items():
+        print(f"param_{name.lower()} = {value:.6g}")
+    for level, mean in zip(levels, means):
+        print(f"level {1e3 * level:9.4f} mV peak: rssi {1e3 * mean:8.2f} mV")
+    sys.stdout.flush()
+
+    # ---- the model over the same levels ----
+    error = model_error(folder / "model", parameters, levels, means, first, last, slope)
+    print(f"model_err_db = {error:.6g}")
+
+
+def model_error(folder, parameters, levels, means, first, last, slope):
+    """The model's largest distance from the transistors' rssi over the range, in dB."""
+    try:
+        model = model_rssi(folder, parameters, levels, DC_ABOVE_V)
+    except NotImplementedError as error:
+        raise BenchError(f"model: {error}")
+    if len(model) != len(levels):
+        raise BenchError(f"the model gave {len(model)} values for {len(levels)} levels")
+    try:
+        return rm.model_error_db(model[first:last + 1], means[first:last + 1], slope)
+    except MeasureError as failure:
+        raise BenchError(f"model: {failure}")
+
+
+def main():
+    if sys.argv[1:]:
+        print("usage: rssi.py", file=sys.stderr)
+        return 2
+    try:
+        bench()
+    except (BenchError, MeasureError) as error:
+        print(f"rssi: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
