@@ -151,8 +151,10 @@ def block_parameters(folder, header, netlist, temp):
     values["LOAD_OHM"] = slope
 
     response = table(directory, "load_ac.txt", ["frequency", "re_z", "im_z"])
+    # the poles are fitted against the small-signal transresistance at the lowest frequency,
+    # since the mirror's copy ratio at the bias point differs a little from the DC line's slope
     tau1, tau2 = rm.load_time_constants(response["frequency"], response["re_z"],
-                                        response["im_z"], slope)
+                                        response["im_z"], response["re_z"][0])
     values["LOAD_TAU1_NS"], values["LOAD_TAU2_NS"] = 1e9 * tau1, 1e9 * tau2
     return values
 
