@@ -13,7 +13,8 @@ from model import MODEL_FIXED, BenchError, figure, untrimmed_offset  # noqa: E40
 from model_sim import SimulationError, preferred, simulate  # noqa: E402
 
 PARAMETERS = ("STAGE_GAIN", "STAGE_POLE_HZ", "STAGE_SWING", "DET_CURRENT", "DET_RATIO", "DET_VT",
-              "ATT_CURRENT", "ATT_RATIO", "ATT_VT", "LOAD_OHM", "LOAD_TAU1_NS", "LOAD_TAU2_NS")
+              "ATT_CURRENT", "ATT_RATIO", "ATT_VT", "LOAD_OHM", "LOAD_COMPRESSION_OHM", "LOAD_TAU1_NS",
+              "LOAD_TAU2_NS")
 SOURCES = ["benches/model_rssi_tb.sv", "model/siatrim.sv", "rtl/sar_cal.sv"]
 
 TONE_HZ         = 2.0e6
@@ -66,7 +67,10 @@ def checked_parameters(parameters):
         value = parameters[name]
         if isinstance(value, bool) or not isinstance(value, (int, float)):
             raise BenchError(f"model_rssi parameter {name} = {value!r} is not a number")
-        if not math.isfinite(value) or value <= 0:
+        if not math.isfinite(value):
+            raise BenchError(f"model_rssi parameter {name} = {value!r} is not finite")
+        # the load's compression may take either sign; every other parameter is a size
+        if value <= 0 and name != "LOAD_COMPRESSION_OHM":
             raise BenchError(f"model_rssi parameter {name} = {value!r} is not positive")
         values[name] = float(value)
     return values

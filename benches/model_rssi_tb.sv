@@ -18,6 +18,7 @@ module model_rssi_tb #(
     parameter real ATT_RATIO       = 9.0,
     parameter real ATT_VT          = 88.0e-3,
     parameter real LOAD_OHM        = 80.0e3,
+    parameter real LOAD_COMPRESSION_OHM = 0.0,
     parameter real LOAD_TAU1_NS    = 300.0,
     parameter real LOAD_TAU2_NS    = 300.0,
     parameter real TIME_STEP_NS    = 0.1,
@@ -83,7 +84,8 @@ module model_rssi_tb #(
       .STAGE_GAIN(STAGE_GAIN), .STAGE_POLE_HZ(STAGE_POLE_HZ), .STAGE_SWING(STAGE_SWING),
       .INPUT_OFFSET(INPUT_OFFSET), .TRIM_STEP(TRIM_STEP), .DET_CURRENT(DET_CURRENT),
       .DET_RATIO(DET_RATIO), .DET_VT(DET_VT), .ATT_CURRENT(ATT_CURRENT), .ATT_RATIO(ATT_RATIO),
-      .ATT_VT(ATT_VT), .LOAD_OHM(LOAD_OHM), .LOAD_TAU1_NS(LOAD_TAU1_NS),
+      .ATT_VT(ATT_VT), .LOAD_OHM(LOAD_OHM),
+      .LOAD_COMPRESSION_OHM(LOAD_COMPRESSION_OHM), .LOAD_TAU1_NS(LOAD_TAU1_NS),
       .LOAD_TAU2_NS(LOAD_TAU2_NS), .TIME_STEP_NS(TIME_STEP_NS))
   dut (
       .vdd(vdd), .vss(vss), .inp(inp), .inn(inn), .iref(iref), .en(en), .rst_n(rst_n),

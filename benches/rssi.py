@@ -147,14 +147,17 @@ def block_parameters(folder, header, netlist, temp):
     currents, volts = load["i-sweep"], load["vload"]
     if len(currents) < 3 or currents[0] != 0:
         raise BenchError("the load's DC sweep does not start at zero current")
-    slope, _ = rm.fit_line(currents, volts)
-    values["LOAD_OHM"] = slope
+    values["LOAD_OHM"], values["LOAD_COMPRESSION_OHM"] = rm.fit_load(currents, volts)
 
     response = table(directory, "load_ac.txt", ["frequency", "re_z", "im_z"])
-    # the poles are fitted against the small-signal transresistance at the lowest frequency,
-    # since the mirror's copy ratio at the bias point differs a little from the DC line's slope
-    tau1, tau2 = rm.load_time_constants(response["frequency"], response["re_z"],
-                                        response["im_z"], response["re_z"][0])
+    # The poles are fitted against the small-signal transresistance at the lowest frequency,
+    # since the mirror's copy ratio at the bias point is not the DC fit's, and up to 3 MHz
+    # alone, where two poles describe the load: the mirror adds more above.
+    kept = [k for k, frequency in enumerate(response["frequency"]) if frequency <= 3e6]
+    tau1, tau2 = rm.load_time_constants([response["frequency"][k] for k in kept],
+                                        [response["re_z"][k] for k in kept],
+                                        [response["im_z"][k] for k in kept],
+                                        response["re_z"][0])
     values["LOAD_TAU1_NS"], values["LOAD_TAU2_NS"] = 1e9 * tau1, 1e9 * tau2
     return values
 

@@ -92,6 +92,23 @@ def noise_floor(rms):
 
 # ---- straight line and range -------------------------------------------------------------------
 
+def fit_load(currents, volts, low=0.5e-6, high=10e-6):
+    """Transresistance at 1 uA and its fall for each neper of current: v = I (R - c ln(I / 1 uA)).
+
+    The summing mirror's copy ratio falls as its diode takes more current, so the load is fitted
+    over the summed currents of the range (low to high) rather than as one line.
+    """
+    if len(currents) != len(volts):
+        raise MeasureError("load: columns of unequal length")
+    kept = [(math.log(i / 1e-6), v / i) for i, v in zip(currents, volts) if low <= i <= high]
+    if len(kept) < 3:
+        raise MeasureError(f"load: {len(kept)} points between {low} and {high} A, three needed")
+    slope, offset = fit_line([k[0] for k in kept], [k[1] for k in kept])
+    if not offset > 0:
+        raise MeasureError(f"load: transresistance {offset} ohm at 1 uA is not positive")
+    return offset, -slope
+
+
 def fit_line(x, y):
     """Least-squares slope and offset of y = slope x + offset."""
     if len(x) != len(y) or len(x) < 2:

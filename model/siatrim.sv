@@ -33,7 +33,8 @@ module siatrim #(
     parameter real ATT_CURRENT   = 1.25e-6,   // the same three for the attenuated input detector
     parameter real ATT_RATIO     = 9.0,
     parameter real ATT_VT        = 88.0e-3,   // 8 dB above DET_VT
-    parameter real LOAD_OHM      = 80.0e3,    // summing load's DC transresistance, ADC included
+    parameter real LOAD_OHM      = 80.0e3,    // summing load's DC transresistance at 1 uA, ADC included
+    parameter real LOAD_COMPRESSION_OHM = 0.0, // its fall for each neper of summed current (the mirror's)
     parameter real LOAD_TAU1_NS  = 300.0,     // the load's two real poles
     parameter real LOAD_TAU2_NS  = 300.0,
 
@@ -129,7 +130,8 @@ module siatrim #(
       detected = detector(vin, DET_CURRENT, DET_RATIO, DET_VT)
                  + detector(vin, ATT_CURRENT, ATT_RATIO, ATT_VT);
       foreach (stage[k]) detected += detector(stage[k], DET_CURRENT, DET_RATIO, DET_VT);
-      section1 += load1_settle * (LOAD_OHM * detected - section1);
+      section1 += load1_settle * (detected * (LOAD_OHM - LOAD_COMPRESSION_OHM
+                                              * $ln(detected / 1.0e-6)) - section1);
       section2 += load2_settle * (section1 - section2);
     end
 

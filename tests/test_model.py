@@ -254,7 +254,8 @@ class RssiRecords(unittest.TestCase):
         parameters = {"STAGE_GAIN": 2.5, "STAGE_POLE_HZ": 91.5e6, "STAGE_SWING": 0.38,
                       "DET_CURRENT": 1.25e-6, "DET_RATIO": 9.0, "DET_VT": 35e-3,
                       "ATT_CURRENT": 1.5e-6, "ATT_RATIO": 8.0, "ATT_VT": 88e-3,
-                      "LOAD_OHM": 80e3, "LOAD_TAU1_NS": 300.0, "LOAD_TAU2_NS": 250.0}
+                      "LOAD_OHM": 80e3, "LOAD_COMPRESSION_OHM": 12e3, "LOAD_TAU1_NS": 300.0,
+                      "LOAD_TAU2_NS": 250.0}
         text = "\n".join(model_rssi.printed_parameters(parameters)) + "\n"
         self.assertIn("param_load_ohm = 80000\n", text)
         read = model_rssi.parameters_from_figures(text)

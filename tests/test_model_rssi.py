@@ -25,6 +25,7 @@ PARAMETERS = {
     "ATT_RATIO":     8.0,
     "ATT_VT":        88e-3,
     "LOAD_OHM":      80e3,
+    "LOAD_COMPRESSION_OHM": 0.0,
     "LOAD_TAU1_NS":  300.0,
     "LOAD_TAU2_NS":  250.0,
 }

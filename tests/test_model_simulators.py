@@ -53,7 +53,7 @@ class Simulators(unittest.TestCase):
         parameters = {"STAGE_GAIN": 2.505, "STAGE_POLE_HZ": 91.5e6, "STAGE_SWING": 0.38,
                       "DET_CURRENT": 1.25e-6, "DET_RATIO": 9.0, "DET_VT": 35e-3,
                       "ATT_CURRENT": 1.25e-6, "ATT_RATIO": 9.0, "ATT_VT": 88e-3,
-                      "LOAD_OHM": 80e3, "LOAD_TAU1_NS": 300.0, "LOAD_TAU2_NS": 300.0}
+                      "LOAD_OHM": 80e3, "LOAD_COMPRESSION_OHM": 0.0, "LOAD_TAU1_NS": 300.0, "LOAD_TAU2_NS": 300.0}
         with tempfile.TemporaryDirectory() as folder:
             rssi = {simulator: model_rssi.model_rssi(pathlib.Path(folder) / simulator,
                                                      parameters, [3e-3], 0.15e-3, simulator)[0]

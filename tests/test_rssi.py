@@ -280,6 +280,24 @@ class Load(unittest.TestCase):
         self.assertAlmostEqual(tau1 / 0.3e-6, 1.0, places=3)
         self.assertAlmostEqual(tau2 / 0.3e-6, 1.0, places=3)
 
+    def test_compressing_load_recovered(self):
+        currents = [k * 0.5e-6 for k in range(25)]
+        volts = [i * (110e3 - 12e3 * math.log(i / 1e-6)) if i > 0 else 0.0 for i in currents]
+        resistance, compression = rm.fit_load(currents, volts)
+        self.assertAlmostEqual(resistance / 110e3, 1.0, places=6)
+        self.assertAlmostEqual(compression / 12e3, 1.0, places=6)
+
+    def test_expanding_load_reads_negative_compression(self):
+        currents = [1e-6, 2e-6, 4e-6, 8e-6]
+        volts = [i * (50e3 + 5e3 * math.log(i / 1e-6)) for i in currents]
+        self.assertAlmostEqual(rm.fit_load(currents, volts)[1], -5e3, places=3)
+
+    def test_load_with_too_few_points_fails(self):
+        with self.assertRaises(MeasureError):
+            rm.fit_load([0.0, 1e-6, 20e-6], [0.0, 0.1, 1.0])
+        with self.assertRaises(MeasureError):
+            rm.fit_load([1e-6, 2e-6], [0.1])
+
     def test_swapped_phase_fails(self):
         frequencies = [1e5, 1e6]
         real, imaginary = self.response(60e3, 0.4e-6, 0.1e-6, frequencies)
