@@ -48,15 +48,15 @@ C {lab_pin.sym} 1180 100 0 0 {name=l22 sig_type=std_logic lab=tp}
 C {lab_pin.sym} 1220 130 0 1 {name=l23 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1220 100 0 1 {name=l24 sig_type=std_logic lab=sb}
 T {big: matched to M1B} 1140 150 0 0 0.16 0.16 {}
-C {sg13g2_pr/rppd.sym} 0 400 0 0 {name=RA1 w=0.5e-6 l=46e-6 model=rppd body=vss spiceprefix=X b=2 m=1}
+C {sg13g2_pr/rppd.sym} 0 400 0 0 {name=RA1 w=0.5e-6 l=138e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 370 0 0 {name=l25 sig_type=std_logic lab=ip}
 C {lab_pin.sym} 0 430 0 0 {name=l26 sig_type=std_logic lab=tp}
-T {three 46u segments, about 71 kohm; ten units in all keep the input's load under 1 % of the 1 kohm sources} 60 360 0 0 0.16 0.16 {}
-C {sg13g2_pr/rppd.sym} 400 400 0 0 {name=RB w=0.5e-6 l=46e-6 model=rppd body=vss spiceprefix=X b=3 m=1}
+T {138u straight (b = 0), about 71 kohm, drawn as three 46u bars in series; b = 0 drops the kit's bend correction, 1 % of the length, alike in all three; ten units in all keep the input's load under 1 % of the 1 kohm sources} 60 360 0 0 0.16 0.16 {}
+C {sg13g2_pr/rppd.sym} 400 400 0 0 {name=RB w=0.5e-6 l=184e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 370 0 0 {name=l27 sig_type=std_logic lab=tp}
 C {lab_pin.sym} 400 430 0 0 {name=l28 sig_type=std_logic lab=tn}
-T {four segments of the same unit: tp - tn = 0.4 (ip - in)} 460 360 0 0 0.16 0.16 {}
-C {sg13g2_pr/rppd.sym} 800 400 0 0 {name=RA2 w=0.5e-6 l=46e-6 model=rppd body=vss spiceprefix=X b=2 m=1}
+T {four units of RA1's 46u, straight: tp - tn = 0.4 (ip - in)} 460 360 0 0 0.16 0.16 {}
+C {sg13g2_pr/rppd.sym} 800 400 0 0 {name=RA2 w=0.5e-6 l=138e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 800 370 0 0 {name=l29 sig_type=std_logic lab=in}
 C {lab_pin.sym} 800 430 0 0 {name=l30 sig_type=std_logic lab=tn}
 T {matched to RA1} 860 360 0 0 0.16 0.16 {}

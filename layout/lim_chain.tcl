@@ -10,7 +10,14 @@
 
 # ---- grid and helpers ------------------------------------------------------------------------
 
-set track_nets  {vss ip vdd in ibp on cs op nb}
+# Stage 1 also carries its detectors' ibp2 (ibx) and divider taps (tp, tn); stage 6 the mirror.
+set track_nets  {vss ip vdd in ibp on cs op nb sa sb isum}
+set stage_tracks(1) [concat $track_nets {ibx tp tn}]
+set stage_tracks(2) $track_nets
+set stage_tracks(3) $track_nets
+set stage_tracks(4) $track_nets
+set stage_tracks(5) $track_nets
+set stage_tracks(6) [concat $track_nets {pg rsum}]
 set track_pitch 0.8
 set unit_gap    0.5
 set ring_margin 0.6
@@ -39,9 +46,13 @@ proc track_use {stage net y} {
     dict lappend track_span $stage,$net $y
 }
 
+# A net name may carry a suffix (sa.i): its own span on the track of its base name.
 proc track_x {stage_x net} {
-    global track_nets track_pitch
-    return [expr {$stage_x + 0.3 + [lsearch -exact $track_nets $net] * $track_pitch}]
+    global stage_tracks track_pitch column_stage
+    set tracks $stage_tracks($column_stage([snap $stage_x]))
+    set index [lsearch -exact $tracks [lindex [split $net .] 0]]
+    if {$index < 0} { error "no track $net at $stage_x" }
+    return [expr {$stage_x + 0.3 + $index * $track_pitch}]
 }
 
 # A device cell: strips k = 0..nf alternate between nets even and odd.
@@ -78,8 +89,10 @@ proc ring {kind x1 y1 x2 y2} {
 
 # ---- tier ------------------------------------------------------------------------------------
 
-# rows: {w straps buses} each; blocks: {kind body units-of-row-0 units-of-row-1 ...} each.
-# Returns the tier's top edge.
+# rows: {w straps buses ?below?} each; blocks: {kind body units-of-row-0 units-of-row-1 ...}
+# each. Returns the tier's top edge.
+# A row too narrow for its straps (below = 1) has them under its diffusion, each strip reaching
+# its own on a Metal2 riser.
 proc tier {stage stage_x x0 y0 rows blocks} {
     global unit_gap ring_margin ring_width block_gap devices
 
@@ -87,14 +100,20 @@ proc tier {stage stage_x x0 y0 rows blocks} {
     set y [expr {$y0 + $ring_width + $ring_margin}]
     set row_geometry {}
     foreach row $rows {
-        lassign $row w strap_nets bus_nets
+        lassign $row w strap_nets bus_nets below
+        if {$below eq ""} { set below 0 }
         set strap_y [dict create]
         set count [llength $strap_nets]
         set i 0
         foreach net $strap_nets {
-            dict set strap_y $net [expr {$y + $w * ($i + 0.5) / $count}]
+            if {$below} {
+                dict set strap_y $net [expr {$y + 0.1 + $i * 0.45}]
+            } else {
+                dict set strap_y $net [expr {$y + $w * ($i + 0.5) / $count}]
+            }
             incr i
         }
+        if {$below} { set y [expr {$y + 0.1 + ($count - 1) * 0.45 + 0.55}] }
         set bus_y [dict create]
         set i 0
         foreach net $bus_nets {
@@ -102,7 +121,7 @@ proc tier {stage stage_x x0 y0 rows blocks} {
             incr i
         }
         set top [expr {$y + $w + 0.55 + ([llength $bus_nets] - 1) * 0.45 + 0.1}]
-        lappend row_geometry [list $y $w $strap_y $bus_y]
+        lappend row_geometry [list $y $w $strap_y $bus_y $below]
         set y [expr {$top + $ring_margin}]
     }
     set ring_top [expr {$y + $ring_width}]
@@ -124,7 +143,7 @@ proc tier {stage stage_x x0 y0 rows blocks} {
 
         set r 0
         foreach units [lrange $block 2 end] {
-            lassign [lindex $row_geometry $r] y_diff w strap_y bus_y
+            lassign [lindex $row_geometry $r] y_diff w strap_y bus_y below
             set xc $x_units
             foreach u $units {
                 set hw [half_width $u]
@@ -140,6 +159,12 @@ proc tier {stage stage_x x0 y0 rows blocks} {
                 foreach net [dict get $u nets] {
                     set xs [expr {$cx + ($k - $nf / 2.0) * $p}]
                     square via2 $xs [dict get $strap_y $net] 0.1
+                    if {$below} {
+                        rect metal2 [expr {$xs - 0.13}] [expr {[dict get $strap_y $net] - 0.16}] \
+                                    [expr {$xs + 0.13}] [expr {$y_diff + $w / 2.0}]
+                        rect metal1 [expr {$xs - 0.08}] [expr {$y_diff - 0.4}] \
+                                    [expr {$xs + 0.08}] [expr {$y_diff + $w / 2.0}]
+                    }
                     dict set reach $stage $r strap $net $xs
                     incr k
                 }
@@ -181,7 +206,7 @@ proc tier {stage stage_x x0 y0 rows blocks} {
     # straps and buses run left to the stage's tracks
     set r 0
     foreach geometry $row_geometry {
-        lassign $geometry y_diff w strap_y bus_y
+        lassign $geometry y_diff w strap_y bus_y below
         dict for {net y_strap} $strap_y {
             set xt [track_x $stage_x $net]
             set xe [dict get $reach $stage $r strap $net]
@@ -209,9 +234,9 @@ proc tier {stage stage_x x0 y0 rows blocks} {
 # fingers M3A and M3B at opposite ends and dummies outside them. Stages 2-6: 12u/0.3u ng5 a side,
 # single fingers ABBAABBAAB in one row between M3A and M3B.
 proc stage {s stage_x} {
-    global track_nets track_pitch tier_gap pair_span
+    global stage_tracks track_pitch tier_gap pair_span
     set first [expr {$s == 1}]
-    set x0 [expr {$stage_x + 0.3 + [llength $track_nets] * $track_pitch + 0.6}]
+    set x0 [expr {$stage_x + 0.3 + [llength $stage_tracks($s)] * $track_pitch + 0.6}]
     set n "s$s"
 
     # bleeds and bleed reference: fingers of one 1.5u/2u device, so that the bleed is an exact
@@ -307,28 +332,164 @@ proc stage {s stage_x} {
                                 [unit ${n}_MR  sg13_lv_pmos $wt 1 2    ibp ibp vdd] \
                                 [unit ${n}_MTb sg13_lv_pmos $wt 1 $nft ibp vdd cs]]]]] x_mirror y
     if {$x_mirror > $x_end} { set x_end $x_mirror }
+    return [list $x_end $y $x0]
+}
+
+# ---- rssi detectors --------------------------------------------------------------------------
+
+# Pairs of 9:1 on 0.3u/0.13u units, each pair in its own well at its common source; tails of
+# one 4u/1u finger. The pair row is too narrow for in-row straps, so they sit below it.
+set detector_k          9
+set detector_pair_w     0.3
+set detector_pair_l     0.13
+set detector_tail_w     4
+set detector_tail_l     1
+
+# gates: the nets of the detector's ip and in; bias: the tail's gate net; tag: its own sa, sb.
+proc detector {s stage_x x0 y0 tag gates bias} {
+    global detector_k detector_pair_w detector_pair_l detector_tail_w detector_tail_l tier_gap
+    lassign $gates gp gn
+    set n "s${s}_D$tag"
+    set sa sa.$tag
+    set sb sb.$tag
+    set w $detector_pair_w
+    set l $detector_pair_l
+    set k $detector_k
+
+    # pairs: small devices into isum, big ones to vss
+    set pair_a [list p $sa [list [unit ${n}_M1S sg13_lv_pmos $w $l 1  $gp $sa isum] \
+                                 [unit ${n}_M1B sg13_lv_pmos $w $l $k $gn $sa vss]]]
+    set pair_b [list p $sb [list [unit ${n}_M2S sg13_lv_pmos $w $l 1  $gn $sb isum] \
+                                 [unit ${n}_M2B sg13_lv_pmos $w $l $k $gp $sb vss]]]
+    lassign [tier $s $stage_x $x0 $y0 [list [list $w [list $sa $sb isum vss] [list $gp $gn] 1]] \
+        [list $pair_a $pair_b]] x_end y
+
+    # tails
+    set w $detector_tail_w
+    set l $detector_tail_l
+    lassign [tier $s $stage_x $x0 [expr {$y + $tier_gap}] [list [list $w [list vdd $sa $sb] [list $bias]]] \
+        [list [list p vdd [list [unit ${n}_MTA sg13_lv_pmos $w $l 1 $bias $sa vdd] \
+                                [unit ${n}_MTB sg13_lv_pmos $w $l 1 $bias vdd $sb]]]]] x_tail y
+    if {$x_tail > $x_end} { set x_end $x_tail }
+    return [list $x_end $y]
+}
+
+# Divider of rssi_det_att: straight rppd bars in series, RA1, RB and RA2 of 3, 4 and 3 bars,
+# folded at alternate ends. Returns the top edge.
+set divider_w     0.5
+set divider_l     46
+set divider_pitch 1.4
+set divider_bars  {RA1 3 RB 4 RA2 3}
+
+proc divider {s stage_x x0 y0} {
+    global divider_w divider_l divider_pitch divider_bars resistors
+    set head [expr {$divider_l / 2.0 + 0.28}]
+    set cx   [expr {$x0 + 0.8 + $head}]
+    set left  [expr {$cx - $head}]
+    set right [expr {$cx + $head}]
+    set bar 0
+    set y [expr {$y0 + 0.6}]
+    foreach {name count} $divider_bars {
+        for {set i 1} {$i <= $count} {incr i} {
+            lappend resistors [list s${s}_${name}_$i $divider_w $divider_l [snap $cx] [snap $y]]
+            set bar_y($bar) $y
+            incr bar
+            set y [expr {$y + $divider_pitch}]
+        }
+    }
+
+    # folds at the right end after even bars, at the left end after odd ones
+    for {set b 0} {$b < $bar - 1} {incr b} {
+        set xe [expr {$b % 2 ? $left : $right}]
+        rect metal2 [expr {$xe - 0.15}] [expr {$bar_y($b) - 0.15}] [expr {$xe + 0.15}] [expr {$bar_y([expr {$b + 1}]) + 0.15}]
+    }
+
+    # ends onto the tracks: ip, tp after RA1, tn after RB, in
+    set taps [list ip $left $bar_y(0) tp $right $bar_y(2) tn $right $bar_y(6) in $left $bar_y(9)]
+    foreach {net xe ye} $taps {
+        set xt [track_x $stage_x $net]
+        rect metal3 [expr {$xt - 0.15}] [expr {$ye - 0.1}] [expr {$xe + 0.15}] [expr {$ye + 0.1}]
+        rect metal2 [expr {$xe - 0.15}] [expr {$ye - 0.3}] [expr {$xe + 0.15}] [expr {$ye + 0.3}]
+        square via2 $xe $ye 0.1
+        square via3 $xt $ye 0.1
+        track_use $s $net $ye
+    }
+    return [list [expr {$right + 0.6}] [expr {$y - $divider_pitch + 0.6}]]
+}
+
+# ---- rssi mirror ------------------------------------------------------------------------------
+
+# NMOS diode of four 2u/2u fingers and one finger out; PMOS 1:1 of two 2u/2u fingers each.
+proc mirror {s stage_x x0 y0} {
+    global tier_gap
+    set n "s${s}_X"
+    lassign [tier $s $stage_x $x0 $y0 [list [list 2 {vss isum pg} {isum}]] \
+        [list [list n vss [list [unit ${n}_MN1 sg13_lv_nmos 2 2 4 isum vss isum] \
+                                [unit ${n}_MN2 sg13_lv_nmos 2 2 1 isum vss pg]]]]] x_end y
+    lassign [tier $s $stage_x $x0 [expr {$y + $tier_gap}] [list [list 2 {vdd pg rsum} {pg}]] \
+        [list [list p vdd [list [unit ${n}_MP1 sg13_lv_pmos 2 2 2 pg vdd pg] \
+                                [unit ${n}_MP2 sg13_lv_pmos 2 2 2 pg vdd rsum]]]]] x_top y
+    if {$x_top > $x_end} { set x_end $x_top }
     return [list $x_end $y]
 }
 
 # ---- chain -----------------------------------------------------------------------------------
 
+# Each column's detectors sit on its tail tier: the detector of its outputs first; stage 1's
+# column also holds the input's detectors and the divider, stage 6's the mirror.
 set stage_x {}
+set resistors {}
 set x 0
 set y_top 0
 for {set s 1} {$s <= 6} {incr s} {
     lappend stage_x $x
-    lassign [stage $s $x] x_end y_end
-    if {$y_end > $y_top} { set y_top $y_end }
+    set column_stage([snap $x]) $s
+    lassign [stage $s $x] x_end y x0
+    set bias [expr {$s == 1 ? "ibx" : "ibp"}]
+    lassign [detector $s $x $x0 [expr {$y + $tier_gap}] o {op on} $bias] x_column y
+    set y_detector($s) $y
+    if {$s == 1} {
+        lassign [detector $s $x $x0 [expr {$y + $tier_gap}] i {ip in} $bias] x_d y
+        lassign [detector $s $x $x0 [expr {$y + $tier_gap}] a {tp tn} $bias] x_d y
+        lassign [divider $s $x $x0 [expr {$y + $tier_gap}]] x_d y
+    }
+    if {$s == 6} {
+        lassign [mirror $s $x $x0 [expr {$y + $tier_gap}]] x_d y
+        if {$x_d > $x_column} { set x_column $x_d }
+    }
+    if {$x_column > $x_end} { set x_end $x_column }
+    if {$y > $y_top} { set y_top $y }
     set x $x_end
 }
 set x_right $x
 
 # rails, links and tracks
 # Links run below and above the receiving stage's pair tier, apart, to keep op-on coupling low.
-set y_vss [expr {-2.0}]
-set y_vdd [expr {$y_top + 2.0}]
+set y_vss  [expr {-2.0}]
+set y_isum [expr {$y_top + 1.0}]
+set y_vdd  [expr {$y_top + 2.5}]
 rect metal5 0 [expr {$y_vss - 0.5}] $x_right [expr {$y_vss + 0.5}]
 rect metal5 0 [expr {$y_vdd - 0.5}] $x_right [expr {$y_vdd + 0.5}]
+
+# detectors' drains joined above the columns
+set x1 [track_x [lindex $stage_x 0] isum]
+set x2 [track_x [lindex $stage_x 5] isum]
+rect metal5 [expr {$x1 - 0.15}] [expr {$y_isum - 0.15}] [expr {$x2 + 0.15}] [expr {$y_isum + 0.15}]
+for {set s 1} {$s <= 6} {incr s} {
+    set xt [track_x [lindex $stage_x [expr {$s - 1}]] isum]
+    square via4 $xt $y_isum 0.1
+    track_use $s isum $y_isum
+}
+
+# ibp2 to stage 1's detectors, over stage 1's output detector
+set y_link [expr {$y_detector(1) + 0.75}]
+set x1 [track_x [lindex $stage_x 0] ibx]
+set x2 [track_x [lindex $stage_x 1] ibp]
+rect metal5 [expr {$x1 - 0.15}] [expr {$y_link - 0.15}] [expr {$x2 + 0.15}] [expr {$y_link + 0.15}]
+square via4 $x1 $y_link 0.1
+square via4 $x2 $y_link 0.1
+track_use 1 ibx $y_link
+track_use 2 ibp $y_link
 for {set s 1} {$s <= 6} {incr s} {
     set sx [lindex $stage_x [expr {$s - 1}]]
     track_use $s vss [expr {$y_vss - 0.5}]
@@ -353,11 +514,13 @@ for {set s 1} {$s <= 6} {incr s} {
 }
 for {set s 1} {$s <= 6} {incr s} {
     set sx [lindex $stage_x [expr {$s - 1}]]
-    foreach net $track_nets {
-        set ys [lsort -real [dict get $track_span $s,$net]]
+    foreach key [dict keys $track_span $s,*] {
+        set net [lindex [split $key ,] 1]
+        set ys [lsort -real [dict get $track_span $key]]
         set xt [track_x $sx $net]
         set track_bottom($s,$net) [expr {[lindex $ys 0] - 0.15}]
-        rect metal4 [expr {$xt - 0.1}] $track_bottom($s,$net) [expr {$xt + 0.1}] [expr {[lindex $ys end] + 0.15}]
+        set track_top [expr {max([lindex $ys end] + 0.15, $track_bottom($s,$net) + 0.8)}]
+        rect metal4 [expr {$xt - 0.1}] $track_bottom($s,$net) [expr {$xt + 0.1}] $track_top
     }
 }
 
@@ -379,6 +542,26 @@ foreach device $devices {
     lassign $device name type w l nf cx cy
     box values ${cx}um ${cy}um ${cx}um ${cy}um
     select cell [getcell [dict get $made "$type $w $l $nf"] child 0 0]
+    identify $name
+}
+
+# divider bars along x: the generated bar goes out to GDS for its EXTBlock marker and comes
+# back read-only, so that the marker stays in the GDS written from lim_chain
+set generated [magic::gencell_makecell sg13g2::rppd w $divider_w l $divider_l m 1 nx 1 \
+                   guard 0 bar 0]
+file mkdir build/mag
+load $generated
+gds write build/mag/rppd_generated.gds
+exec $::env(PYTHON_EXE) layout/rppd_extblock.py build/mag/rppd_generated.gds \
+    build/mag/rppd_bar.gds rppd_bar
+gds readonly true
+gds read build/mag/rppd_bar.gds
+set bar_cell rppd_bar
+load lim_chain
+foreach resistor $resistors {
+    lassign $resistor name w l cx cy
+    box values ${cx}um ${cy}um ${cx}um ${cy}um
+    select cell [getcell $bar_cell 90 child 0 0]
     identify $name
 }
 select clear
@@ -420,6 +603,7 @@ track_pin on  8 6 on
 for {set s 1} {$s <= 6} {incr s} {
     track_pin ibp$s [expr {8 + $s}] $s ibp
 }
+track_pin rsum 15 6 rsum
 
 # ---- write -----------------------------------------------------------------------------------
 
