@@ -10,14 +10,16 @@
 
 # ---- grid and helpers ------------------------------------------------------------------------
 
-# Stage 1 also carries its detectors' ibp2 (ibx) and divider taps (tp, tn); stage 6 the mirror.
-set track_nets  {vss ip vdd in ibp on cs op nb sa sb isum}
-set stage_tracks(1) [concat $track_nets {ibx tp tn}]
-set stage_tracks(2) $track_nets
-set stage_tracks(3) $track_nets
-set stage_tracks(4) $track_nets
-set stage_tracks(5) $track_nets
-set stage_tracks(6) [concat $track_nets {pg rsum}]
+# The detectors' own tracks lie left of the stage's, so that the stage's straps and buses keep
+# their length. Stage 1 also carries its detectors' ibp2 (ibx) and divider taps (tp, tn), stage 6
+# the mirror's nets.
+set track_nets  {vss ip vdd in ibp on cs op nb}
+set stage_tracks(1) [concat {tp tn ibx sa sb isum} $track_nets]
+set stage_tracks(2) [concat {sa sb isum} $track_nets]
+set stage_tracks(3) $stage_tracks(2)
+set stage_tracks(4) $stage_tracks(2)
+set stage_tracks(5) $stage_tracks(2)
+set stage_tracks(6) [concat {pg rsum sa sb isum} $track_nets]
 set track_pitch 0.8
 set unit_gap    0.5
 set ring_margin 0.6
