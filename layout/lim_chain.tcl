@@ -11,10 +11,10 @@
 # ---- grid and helpers ------------------------------------------------------------------------
 
 # The detectors' own tracks lie left of the stage's, so that the stage's straps and buses keep
-# their length. Stage 1 also carries its detectors' ibp2 (ibx) and divider taps (tp, tn), stage 6
-# the mirror's nets.
+# their length. Stage 1 also carries its detectors' ibp2 (ibx), divider taps (tp, tn) and the
+# input detectors' own sa and sb, stage 6 the mirror's nets.
 set track_nets  {vss ip vdd in ibp on cs op nb}
-set stage_tracks(1) [concat {tp tn ibx sa sb isum} $track_nets]
+set stage_tracks(1) [concat {tp tn ibx saa sba sai sbi sa sb isum} $track_nets]
 set stage_tracks(2) [concat {sa sb isum} $track_nets]
 set stage_tracks(3) $stage_tracks(2)
 set stage_tracks(4) $stage_tracks(2)
@@ -119,7 +119,7 @@ proc tier {stage stage_x x0 y0 rows blocks} {
         set bus_y [dict create]
         set i 0
         foreach net $bus_nets {
-            dict set bus_y $net [expr {$y + $w + 0.55 + $i * 0.45}]
+            if {$net ne "-"} { dict set bus_y $net [expr {$y + $w + 0.55 + $i * 0.45}] }
             incr i
         }
         set top [expr {$y + $w + 0.55 + ([llength $bus_nets] - 1) * 0.45 + 0.1}]
@@ -235,7 +235,7 @@ proc tier {stage stage_x x0 y0 rows blocks} {
 # Stage 1: pair 60u/0.5u ng12 a side as a quad of 5u fingers, ABBA over BAAB, the bleed-share
 # fingers M3A and M3B at opposite ends and dummies outside them. Stages 2-6: 12u/0.3u ng5 a side,
 # single fingers ABBAABBAAB in one row between M3A and M3B.
-proc stage {s stage_x} {
+proc stage {s stage_x y0} {
     global stage_tracks track_pitch tier_gap pair_span
     set first [expr {$s == 1}]
     set x0 [expr {$stage_x + 0.3 + [llength $stage_tracks($s)] * $track_pitch + 0.6}]
@@ -261,7 +261,7 @@ proc stage {s stage_x} {
         }
         set bleeds [list $bleeds]
     }
-    lassign [tier $s $stage_x $x0 0 $rows \
+    lassign [tier $s $stage_x $x0 $y0 $rows \
         [list [concat [list n vss] $bleeds [list $reference]]]] x_end y
 
     # diode loads, each in its own well at its source: stage 1 ABBA across three wells; stages
@@ -347,33 +347,38 @@ set detector_pair_l     0.13
 set detector_tail_w     4
 set detector_tail_l     1
 
-# gates: the nets of the detector's ip and in; bias: the tail's gate net; tag: its own sa, sb.
-proc detector {s stage_x x0 y0 tag gates bias} {
-    global detector_k detector_pair_w detector_pair_l detector_tail_w detector_tail_l tier_gap
+# The pair tier takes the outputs' taps, so it sits at the end of the tracks it reads; its tails
+# sit above the stage's own, on the stage's reference line, and reach the pairs on the sa and sb
+# tracks. tag names the detector (o, i, a); gates are the nets of its ip and in.
+proc detector_pairs {s stage_x x0 y0 tag gates} {
+    global detector_k detector_pair_w detector_pair_l
     lassign $gates gp gn
     set n "s${s}_D$tag"
-    set sa sa.$tag
-    set sb sb.$tag
+    set sa [expr {$tag eq "o" ? "sa" : "sa$tag"}]
+    set sb [expr {$tag eq "o" ? "sb" : "sb$tag"}]
     set w $detector_pair_w
     set l $detector_pair_l
     set k $detector_k
 
-    # pairs: small devices into isum, big ones to vss
+    # small devices into isum, big ones to vss; the gate buses a slot apart
     set pair_a [list p $sa [list [unit ${n}_M1S sg13_lv_pmos $w $l 1  $gp $sa isum] \
                                  [unit ${n}_M1B sg13_lv_pmos $w $l $k $gn $sa vss]]]
     set pair_b [list p $sb [list [unit ${n}_M2S sg13_lv_pmos $w $l 1  $gn $sb isum] \
                                  [unit ${n}_M2B sg13_lv_pmos $w $l $k $gp $sb vss]]]
-    lassign [tier $s $stage_x $x0 $y0 [list [list $w [list $sa $sb isum vss] [list $gp $gn] 1]] \
-        [list $pair_a $pair_b]] x_end y
+    return [tier $s $stage_x $x0 $y0 [list [list $w [list $sa $sb isum vss] [list $gp - $gn] 1]] \
+        [list $pair_a $pair_b]]
+}
 
-    # tails
+proc detector_tails {s stage_x x0 y0 tag bias} {
+    global detector_tail_w detector_tail_l
+    set n "s${s}_D$tag"
+    set sa [expr {$tag eq "o" ? "sa" : "sa$tag"}]
+    set sb [expr {$tag eq "o" ? "sb" : "sb$tag"}]
     set w $detector_tail_w
     set l $detector_tail_l
-    lassign [tier $s $stage_x $x0 [expr {$y + $tier_gap}] [list [list $w [list vdd $sa $sb] [list $bias]]] \
+    return [tier $s $stage_x $x0 $y0 [list [list $w [list vdd $sa $sb] [list $bias]]] \
         [list [list p vdd [list [unit ${n}_MTA sg13_lv_pmos $w $l 1 $bias $sa vdd] \
-                                [unit ${n}_MTB sg13_lv_pmos $w $l 1 $bias vdd $sb]]]]] x_tail y
-    if {$x_tail > $x_end} { set x_end $x_tail }
-    return [list $x_end $y]
+                                [unit ${n}_MTB sg13_lv_pmos $w $l 1 $bias vdd $sb]]]]]
 }
 
 # Divider of rssi_det_att: straight rppd bars in series, RA1, RB and RA2 of 3, 4 and 3 bars,
@@ -437,8 +442,8 @@ proc mirror {s stage_x x0 y0} {
 
 # ---- chain -----------------------------------------------------------------------------------
 
-# Each column's detectors sit on its tail tier: the detector of its outputs first; stage 1's
-# column also holds the input's detectors and the divider, stage 6's the mirror.
+# Each column's detector pairs below its stage, their tails above it; stage 1's column also holds
+# the input's pairs and the divider over its tail tier, stage 6's the mirror on top.
 set stage_x {}
 set resistors {}
 set x 0
@@ -446,14 +451,21 @@ set y_top 0
 for {set s 1} {$s <= 6} {incr s} {
     lappend stage_x $x
     set column_stage([snap $x]) $s
-    lassign [stage $s $x] x_end y x0
-    set bias [expr {$s == 1 ? "ibx" : "ibp"}]
-    lassign [detector $s $x $x0 [expr {$y + $tier_gap}] o {op on} $bias] x_column y
-    set y_detector($s) $y
+    set x0 [expr {$x + 0.3 + [llength $stage_tracks($s)] * $track_pitch + 0.6}]
+    lassign [detector_pairs $s $x $x0 0 o {op on}] x_column y
+    lassign [stage $s $x [expr {$y + $tier_gap}]] x_end y
+    set y_stage($s) $y
+    set tags o
     if {$s == 1} {
-        lassign [detector $s $x $x0 [expr {$y + $tier_gap}] i {ip in} $bias] x_d y
-        lassign [detector $s $x $x0 [expr {$y + $tier_gap}] a {tp tn} $bias] x_d y
+        lassign [detector_pairs $s $x $x0 [expr {$y + $tier_gap}] i {ip in}] x_d y
         lassign [divider $s $x $x0 [expr {$y + $tier_gap}]] x_d y
+        lassign [detector_pairs $s $x $x0 [expr {$y + $tier_gap}] a {tp tn}] x_d y
+        set tags {o i a}
+    }
+    set bias [expr {$s == 1 ? "ibx" : "ibp"}]
+    foreach tag $tags {
+        lassign [detector_tails $s $x $x0 [expr {$y + $tier_gap}] $tag $bias] x_d y
+        if {$x_d > $x_column} { set x_column $x_d }
     }
     if {$s == 6} {
         lassign [mirror $s $x $x0 [expr {$y + $tier_gap}]] x_d y
@@ -483,8 +495,8 @@ for {set s 1} {$s <= 6} {incr s} {
     track_use $s isum $y_isum
 }
 
-# ibp2 to stage 1's detectors, over stage 1's output detector
-set y_link [expr {$y_detector(1) + 0.75}]
+# ibp2 to stage 1's detectors, from the top of stage 2's tail tier
+set y_link [expr {$y_stage(2) + 0.75}]
 set x1 [track_x [lindex $stage_x 0] ibx]
 set x2 [track_x [lindex $stage_x 1] ibp]
 rect metal5 [expr {$x1 - 0.15}] [expr {$y_link - 0.15}] [expr {$x2 + 0.15}] [expr {$y_link + 0.15}]
