@@ -369,16 +369,22 @@ proc detector_pairs {s stage_x x0 y0 tag gates} {
         [list $pair_a $pair_b]]
 }
 
-proc detector_tails {s stage_x x0 y0 tag bias} {
+# One tier holds the tails of every detector of the column, each with its own sa and sb straps.
+proc detector_tails {s stage_x x0 y0 tags bias} {
     global detector_tail_w detector_tail_l
-    set n "s${s}_D$tag"
-    set sa [expr {$tag eq "o" ? "sa" : "sa$tag"}]
-    set sb [expr {$tag eq "o" ? "sb" : "sb$tag"}]
     set w $detector_tail_w
     set l $detector_tail_l
-    return [tier $s $stage_x $x0 $y0 [list [list $w [list vdd $sa $sb] [list $bias]]] \
-        [list [list p vdd [list [unit ${n}_MTA sg13_lv_pmos $w $l 1 $bias $sa vdd] \
-                                [unit ${n}_MTB sg13_lv_pmos $w $l 1 $bias vdd $sb]]]]]
+    set straps vdd
+    set units {}
+    foreach tag $tags {
+        set n "s${s}_D$tag"
+        set sa [expr {$tag eq "o" ? "sa" : "sa$tag"}]
+        set sb [expr {$tag eq "o" ? "sb" : "sb$tag"}]
+        lappend straps $sa $sb
+        lappend units [unit ${n}_MTA sg13_lv_pmos $w $l 1 $bias $sa vdd] \
+                      [unit ${n}_MTB sg13_lv_pmos $w $l 1 $bias vdd $sb]
+    }
+    return [tier $s $stage_x $x0 $y0 [list [list $w $straps [list $bias]]] [list [list p vdd $units]]]
 }
 
 # Divider of rssi_det_att: straight rppd bars in series, RA1, RB and RA2 of 3, 4 and 3 bars,
@@ -463,10 +469,8 @@ for {set s 1} {$s <= 6} {incr s} {
         set tags {o i a}
     }
     set bias [expr {$s == 1 ? "ibx" : "ibp"}]
-    foreach tag $tags {
-        lassign [detector_tails $s $x $x0 [expr {$y + $tier_gap}] $tag $bias] x_d y
-        if {$x_d > $x_column} { set x_column $x_d }
-    }
+    lassign [detector_tails $s $x $x0 [expr {$y + $tier_gap}] $tags $bias] x_d y
+    if {$x_d > $x_column} { set x_column $x_d }
     if {$s == 6} {
         lassign [mirror $s $x $x0 [expr {$y + $tier_gap}]] x_d y
         if {$x_d > $x_column} { set x_column $x_d }
