@@ -573,7 +573,7 @@ gds write build/mag/rppd_generated.gds
 exec $::env(PYTHON_EXE) layout/rppd_extblock.py build/mag/rppd_generated.gds \
     build/mag/rppd_bar.gds rppd_bar
 gds readonly true
-gds read build/mag/rppd_bar.gds
+gds read [file normalize build/mag/rppd_bar.gds]
 set bar_cell rppd_bar
 load lim_chain
 foreach resistor $resistors {

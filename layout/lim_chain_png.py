@@ -12,6 +12,7 @@ LAYERS = [
     ("NWell",  31, 0, "#c8e6c9"),
     ("Activ",   1, 0, "#66bb6a"),
     ("GatPoly", 5, 0, "#e53935"),
+    ("PolyRes", 128, 0, "#e53935"),
     ("Metal1",  8, 0, "#1e88e5"),
     ("Metal2", 10, 0, "#8e24aa"),
     ("Metal3", 30, 0, "#fb8c00"),
@@ -19,7 +20,7 @@ LAYERS = [
     ("Metal5", 67, 0, "#6d4c41"),
 ]
 
-WIDTH, HEIGHT = 1400, 320
+WIDTH, HEIGHT = 1400, 540
 
 
 def main(gds, png):
