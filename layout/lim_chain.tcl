@@ -325,6 +325,14 @@ proc stage {s stage_x y0} {
     if {$x_pair > $x_end} { set x_end $x_pair }
     set pair_span($s) [list $y_pair $y]
 
+    # stage 1: the input's detector pairs and the divider next to the pair tier, where the ip
+    # and in tracks end
+    if {$first} {
+        lassign [detector_pairs $s $stage_x $x0 [expr {$y + $tier_gap}] i {ip in}] x_inputs y
+        lassign [divider $s $stage_x $x0 [expr {$y + $tier_gap}]] x_inputs y
+        lassign [detector_pairs $s $stage_x $x0 [expr {$y + $tier_gap}] a {tp tn}] x_inputs y
+    }
+
     # tail and its reference: MR between the halves of MT
     set nft [expr {$first ? 13 : 6}]
     set wt  [expr {$first ? 2 : 4}]
@@ -448,8 +456,8 @@ proc mirror {s stage_x x0 y0} {
 
 # ---- chain -----------------------------------------------------------------------------------
 
-# Each column's detector pairs below its stage, their tails above it; stage 1's column also holds
-# the input's pairs and the divider over its tail tier, stage 6's the mirror on top.
+# Each column's detector pairs below its stage, their tails above it; stage 6's column holds the
+# mirror on top.
 set stage_x {}
 set resistors {}
 set x 0
@@ -462,12 +470,7 @@ for {set s 1} {$s <= 6} {incr s} {
     lassign [stage $s $x [expr {$y + $tier_gap}]] x_end y
     set y_stage($s) $y
     set tags o
-    if {$s == 1} {
-        lassign [detector_pairs $s $x $x0 [expr {$y + $tier_gap}] i {ip in}] x_d y
-        lassign [divider $s $x $x0 [expr {$y + $tier_gap}]] x_d y
-        lassign [detector_pairs $s $x $x0 [expr {$y + $tier_gap}] a {tp tn}] x_d y
-        set tags {o i a}
-    }
+    if {$s == 1} { set tags {o i a} }
     set bias [expr {$s == 1 ? "ibx" : "ibp"}]
     lassign [detector_tails $s $x $x0 [expr {$y + $tier_gap}] $tags $bias] x_d y
     if {$x_d > $x_column} { set x_column $x_d }

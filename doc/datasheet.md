@@ -170,7 +170,7 @@ their rssi detectors, the divider of the attenuated detector and the rssi mirror
 by signoff's measure (`signoff run signoff/lim_chain.toml`, extracted, SIGNOFF PASS). Each
 detector's pairs are placed at the foot of the column of the stage whose outputs they read, and
 its tails above that stage's own. The input detectors and the divider are placed in stage 1's
-column, and the mirror on top of stage 6's. The first stage's pair is a common-centroid quad (ABBA over
+column between its pair and tail tiers, and the mirror on top of stage 6's column. The first stage's pair is a common-centroid quad (ABBA over
 BAAB) with dummies, and the two bleed-share fingers sit at opposite ends of its rows. The pairs
 of stages 2 to 6 are single fingers in the order ABBAABBAAB. Loads and bleeds are interdigitated,
 every block has its guard ring, and the

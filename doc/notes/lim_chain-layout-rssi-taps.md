@@ -13,7 +13,10 @@ further from the channel and lengthened every op and on strap and gate bus of th
 Fix: the detectors' tracks lie left of the stage's, so the stage's straps keep their length.
 The pair tier of each stage's detector sits at the foot of its column, below the bleed tier
 where the op and on tracks begin, and its tails sit above the stage's tail tier on the stage's
-own reference track. The two gate buses of a pair tier are one slot apart. The added wiring is
-then 3.8 to 4.7 fF on each stage output and 8.3 fF on each chain input, which carries two taps
-(the input detector's pairs, about 6 fF, and the divider's end). The extracted chain gives
+own reference track. In stage 1's column the input detector's pairs, the divider and the
+attenuated detector's pairs sit between the pair tier and the tail tier, where the ip and in
+tracks end. The two gate buses of a pair tier are one slot apart. The added wiring is then 3.8
+to 4.7 fF on each stage output and 7.2 to 7.5 fF on each chain input, which carries two taps:
+the input detector's pairs (5.8 fF on ip, 5.0 fF on in) and the divider's ends (1.4 and 2.5 fF,
+from Magic's extraction with and without the divider's end straps). The extracted chain gives
 26.87 MHz at ss_85C_1v08 and 27.37 MHz at ff_85C_1v32 (signoff sim chain_ac).
