@@ -90,7 +90,7 @@ ADC: with its gate at 0.22 V and 0.85 V (rsum at the bottom and top of the range
 0.54 and 0.61 V (tt), 0.49 and 0.52 V (ss_85C_1v08), so the top of the range is lost at 1.08 V. The
 NMOS follower (4u/1u, 1 Mohm to vss) gave 0.070 and 0.564 V (tt), 0.080 and 0.561 V (ss_85C_1v08),
 0.138 and 0.637 V (ff_85C_1v32): its level shift is small in weak inversion but it puts the bottom
-near 0.1 vdd. Four NMOS variants were run, each with RL as committed and the follower XMF
+near 0.1 vdd. Five NMOS variants were run, each with RL as committed and the follower XMF
 sg13_lv_nmos 4u/1u (drain vdd, gate rsum) biased by rppd RB to vss, then R2 into C2 beside the ADC.
 
 | variant | C0 at rsum          | RB              | R2              | C2 beside the ADC   |
@@ -99,6 +99,7 @@ sg13_lv_nmos 4u/1u (drain vdd, gate rsum) biased by rppd RB to vss, then R2 into
 | b       | 20.8u x 20.8u, 0.65 pF | 0.5u x 96u b=5, 300 kohm | 0.5u x 48u b=5, 150 kohm | 25.8u x 25.8u, 1.0 pF |
 | c       | 22.4u x 22.4u, 0.75 pF | as b            | as b            | 29.4u x 29.4u, 1.3 pF |
 | d       | 19u x 19u, 0.54 pF  | as b            | 0.5u x 48u b=3, 100 kohm, to 2 pF (36.5u x 36.5u), then 0.5u x 48u b=1, 50 kohm | 18.3u x 18.3u, 0.5 pF |
+| e       | 21.6u x 21.6u, 0.70 pF | as b          | as b            | 27.6u x 27.6u, 1.15 pF |
 
 The following table gives their runs.
 
@@ -115,17 +116,20 @@ The following table gives their runs.
 | c       | ff_85C_1v32 | 0.36 dB | 0.22, 0.26 dB     | 11.19 mV/dB | 0.184 V         |
 | d       | tt_27C_1v20 | 0.44 dB | 0.43, 0.61 dB     | 11.41 mV/dB | 0.125 V         |
 | d       | ss_85C_1v08 | 0.26 dB | 0.91, 1.23 dB     | 11.20 mV/dB | 0.127 V         |
+| e       | tt_27C_1v20 | 0.52 dB | 0.35, 0.42 dB     | 11.42 mV/dB | 0.125 V         |
+| e       | ss_85C_1v08 | 0.32 dB | 0.75, 0.89 dB     | 11.20 mV/dB | 0.127 V         |
 
 Result: with 1 Mohm of bias (a) the follower's output resistance in weak inversion (near 120 kohm
 at 0.3 uA, an estimate from n kT/q over the current) joins R2, and a falling step is slewed by the
 bias alone, so the settling fails. With 300 kohm (b, c) the settling recovers, and the ripple and
 the ss_85C_1v08 settling trade against each other: 0.59 dB with 0.67 dB, or 0.45 dB with 1.14 dB. A
 third section after the follower (d) lands with c, since the ss_85C_1v08 settling, not the number
-of poles, sets the time constants. No variant meets both at every corner. The supply current rose
-by 0.6 uA at tt (near 0.7 uW). rssi at the bottom sits 0.02 V above 0.1 vdd at 1.08 V, and
-ss_0C_1v08, where the shift is largest, was not run. The slope is 7 to 9 % higher than in the
-passive load, probably because the follower's gain is lower at the 1 mV level, where its current is
-least.
+of poles, sets the time constants. Variant e, between b and c, gave 0.52 dB at tt with 0.89 dB at
+ss_85C_1v08, so the follower's trade crosses 0.5 dB near 0.95 dB of settling, with no margin on
+either. No variant meets both at every corner. The supply current rose by 0.6 uA at tt (near 0.7
+uW). rssi at the bottom sits 0.02 V above 0.1 vdd at 1.08 V, and ss_0C_1v08, where the shift is
+largest, was not run. The slope is 7 to 9 % higher than in the passive load, probably because the
+follower's gain is lower at the 1 mV level, where its current is least.
 
 ## 3. Cause of the range's lower end
 
@@ -166,7 +170,7 @@ layout and was not run here.
 
 Not fixed. No load on the committed detectors and mirror met 0.5 dB of ripple with the settling at
 ss_85C_1v08 inside the rssi's 30 uW, so rssi_load is unchanged. The nearest is the NMOS follower
-(2.3, variants b to d), which misses by 0.09 dB of ripple at tt or 0.14 dB of settling at
-ss_85C_1v08 and leaves the bottom 0.02 V above the window. Meeting both needs three isolated poles,
-so two buffers, or a follower whose bias tracks the level. None of the figures above comes from
-signoff, and none from an extracted layout.
+(2.3, variants b to e), which misses by 0.02 dB of ripple at tt (e) or reaches the ripple only with
+1.14 dB of settling at ss_85C_1v08 (c) and leaves the bottom 0.02 V above the window. Meeting both
+needs three isolated poles, so two buffers, or a follower whose bias tracks the level. None of the
+figures above comes from signoff, and none from an extracted layout.
