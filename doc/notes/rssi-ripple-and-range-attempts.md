@@ -171,6 +171,6 @@ layout and was not run here.
 Not fixed. No load on the committed detectors and mirror met 0.5 dB of ripple with the settling at
 ss_85C_1v08 inside the rssi's 30 uW, so rssi_load is unchanged. The nearest is the NMOS follower
 (2.3, variants b to e), which misses by 0.02 dB of ripple at tt (e) or reaches the ripple only with
-1.14 dB of settling at ss_85C_1v08 (c) and leaves the bottom 0.02 V above the window. Meeting both
+1.14 dB of settling at ss_85C_1v08 (c) and leaves rssi at the bottom only 0.02 V above 0.1 vdd. Meeting both
 needs three isolated poles, so two buffers, or a follower whose bias tracks the level. None of the
 figures above comes from signoff, and none from an extracted layout.
