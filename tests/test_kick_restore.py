@@ -92,6 +92,7 @@ def restore_sources(done_at, current_at_done, code=CODE_83):
     return (f"ven en 0 pwl(0 0 0.225u 0 0.227u 1.2)\n"
             f"vdone done 0 pwl(0 0 {done_at} 0 {done_at + 2e-9} 1.2)\n"
             f"vie ie 0 pwl(0 0 1u 0.3 {done_at} {current_at_done} 4u 0.52 6.1u 0.52)\n"
+            + "vrs rssi 0 pwl(0 0 2.1u 0.2 2.6u 0.33 3.1u 0.35 6.1u 0.35)\n"
             + code)
 
 
@@ -113,6 +114,15 @@ class WholeRestore(unittest.TestCase):
         code_81 = CODE_83.replace("vc1 code1 0 1.2", "vc1 code1 0 0")
         log = run(RESTORE, restore_sources(2.1e-6, 0.519, code_81))
         self.assertEqual(figure("code_err", log), 2.0)
+
+    def test_rssi_at_done_end_and_its_settling(self):
+        # rssi 0.2 V at done, 0.33 V 0.5 us later, 0.35 V from 1 us on: it last stands 9 mV
+        # (a dB at the least slope) from 0.35 V at 2.6 + 0.5 * 11 / 20 us; done crosses vh at
+        # 2.101 us
+        log = run(RESTORE, restore_sources(2.1e-6, 0.519))
+        self.assertAlmostEqual(figure("rssi_done_mv", log), 200.26, delta=0.05)
+        self.assertAlmostEqual(figure("rssi_end_mv", log), 350.0, places=1)
+        self.assertAlmostEqual(figure("t_rssi_db_us", log), 0.499 + 0.5 * 11 / 20, delta=0.005)
 
     def test_tone_on_the_element_reads_no_error(self):
         # A 2 MHz ripple on a settled element: the two values sit a whole number of periods
