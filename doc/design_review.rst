@@ -18,9 +18,11 @@ that shows it, and its status on the current landing.
 
 Status words have fixed meanings. *Covered* means that the named test or run exists and passes.
 *Missed* means that the run exists and shows an aim of the plan missed, with its figure.
-*Later* means that the block which carries the fix is not part of this release (the received
-signal strength output, which the specification names as later work); no row of this release
-depends on it. Every figure quoted comes from the CI run of this landing (`signoff run
+*Later* means that the block or repair which carries the fix is not part of this landing (the
+drawn trim DAC, comparator and remaining leaves, and the third release's repairs); no row of this
+landing depends on it. *Open* means that the row stands in signoff/pending with its reason.
+Figures of the received-signal strength come from run R1 of the README (signoff sim of the rssi
+bench at the five corners, the chain and its detectors drawn and extracted). Every figure quoted comes from the CI run of this landing (`signoff run
 signoff/siatrim.toml` and `signoff run signoff/lim_chain.toml`, recorded in the README), with
 the six stages drawn and extracted and the other blocks on the schematic, except where a make
 target outside CI is named. Findings of the earlier rounds describe the design as it was when
@@ -288,21 +290,109 @@ the built project. Its five findings and their coverage are these.
      - Covered: see M1; calibration still 9.375 us, the DAC's full scale within 0.035 units at the MSB's decision
    * - N2
      - The rssi swing does not fit the output window at 1.08 V
-     - slope near 12 mV/dB in the plan
-     - rssi_out and rssi_range at both 1.08 V corners, when the rssi is built
-     - Later
+     - slope near 10 mV/dB: the detectors' summed current is copied out by a PMOS mirror (rssi_mirror) into a 470 kohm rppd load, so the summing node keeps its headroom to near vdd
+     - rssi_out_low, rssi_out_high and rssi_slope at every corner (rssi bench)
+     - Open: 16.7 to 18.6 % and 28.6 to 51.9 % of vdd, slope 8.95 to 10.50 mV/dB at four corners (run R1 of the README); at ss_0C_1v08 the sweep stops (signoff/pending)
    * - N3
      - The chain's detectors alone give 41 to 43 dB above the noise floor
-     - two attenuated input detectors in the plan; the rssi bench with a 0.15 mV DC input
-     - rssi_range with the floor printed at every corner, when the rssi is built
-     - Later
+     - an input detector and one behind a 0.4 rppd divider (rssi_det_att); the rssi bench runs with 0.15 mV above the chain's centre
+     - rssi_range with the floor printed at every corner (rssi bench)
+     - Missed: 18 to 45 dB (run R1); attempts in doc/notes/rssi-ripple-and-range-attempts.md; signoff/pending
    * - N4
      - One RC can't give both 0.5 dB ripple and 2 us settling
-     - two RC sections of rppd and MIM in the plan
-     - rssi_ripple at ff_85C and rssi_settle at ss_0C, when the rssi is built
-     - Later
+     - two sections of rppd and MIM after the mirror (rssi_load)
+     - rssi_ripple and rssi_settle at every corner (rssi bench)
+     - Missed: ripple 0.83 to 1.50 dB, settling 0.40 to 0.95 dB (run R1); three attempts in doc/notes/rssi-ripple-and-range-attempts.md; signoff/pending
    * - N5
      - CI time has no budget for the second release
      - each new bench timed once before it entered CI; CI held under 40 minutes on 8 cores
      - CI's own time in the README
      - Missed: CI took 43 min 6 s on 8 cores (rows 1861 s, faults 698 s); the cause and the run are in the README
+
+9 Fourth review round, the third release's plan
+===============================================
+
+One reviewer read the third release's plan against the built project. The findings that the
+received-signal strength touches are covered here; the others wait for the blocks that carry
+their fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 30 30 10
+
+   * - #
+     - Finding
+     - Fix in the design
+     - Test or run
+     - Status
+   * - W1
+     - A better kick alone gives the restore no margin
+     - done on the third edge
+     - whole_restore with en just after and before an edge
+     - Later
+   * - W2
+     - Extraction removes the device currents that the benches read
+     - figures of drawn blocks from nets and ports
+     - every bench with the DAC drawn
+     - Later: the trim DAC is not drawn yet
+   * - W3
+     - The rssi taps and the nets between leaves have no wire budget
+     - the detectors drawn in layout/lim_chain.tcl at the foot of the stage each reads, on the stage's own tracks; no stage output gains a pin
+     - chain_ac and lim_chain.toml extracted with the detectors; tap wire from the extracted netlist (doc/notes/lim_chain-layout-rssi-taps.md)
+     - Covered for the bound of 25 MHz: least bandwidth 26.87 MHz at ss_85C_1v08 (aim 28 MHz missed); taps 3.8 to 4.7 fF, except the input detector's 5.8 fF on ip
+   * - W4
+     - CI time with all of it had no arithmetic
+     - the rssi bench timed before it entered CI (about 3 minutes of one thread a corner alone)
+     - CI's time in the README
+     - Open: see the README
+   * - W5
+     - After a restore, done no longer means rssi is valid
+     - whole_restore prints rssi at done, at the end, and the time from done to within a dB of its final value (at the least slope)
+     - whole_restore at every corner; tests/test_kick_restore.py
+     - Covered: figures in the README
+   * - W6
+     - lim_bias's 5 % per output moves the trim's span
+     - lim_bias's own row
+     - lim_bias drawn, its own configuration
+     - Later
+
+10 Review of the second release
+===============================
+
+The second release was cloned afresh and reviewed with scratch runs (V1 to V5).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 30 30 10
+
+   * - #
+     - Finding
+     - Fix in the design
+     - Test or run
+     - Status
+   * - V1
+     - The restore's 2 us holds only at a kind phase of en
+     - done on the third edge, a kick landing within 2 units
+     - whole_restore at both phases
+     - Later
+   * - V2
+     - Gain over mismatch is nowhere shown
+     - chain_ac over samples
+     - project rows over six samples
+     - Later
+   * - V3
+     - CI has no room for the two issues in flight
+     - faults on short benches
+     - CI's time in the README
+     - Later
+   * - V4
+     - restore_settle compares two phases of the tone
+     - the final value is taken seven tone periods after done, so both values see the tone at one phase
+     - whole_restore at every corner; tests/test_kick_restore.py, a 2 MHz ripple on the element reads no error (the earlier deck reads up to 2.4 units on it)
+     - Covered: 0.137 units at ff_85C_1v32 (0.136 without the tone in the review), 0.129 at ss_85C_1v08
+   * - V5
+     - The reference current's range is nowhere stated
+     - iref as a fixture parameter
+     - chain_ac at 8 and 12 uA
+     - Later
+

@@ -27,6 +27,8 @@ stage during calibration.
                                                 |                             |  v
  en, rst_n, clk, load, code_in[6:0] ------->[sar_cal]---------------------------+---> done
                                              (pd, cal, code to the analog blocks)
+
+ detectors on ip/in and on every stage's outputs --isum--[rssi_mirror]--rsum--[rssi_load]--> rssi
 ```
 
 The blocks are listed in the following table. Leaf cells are xschem schematics, and the levels
@@ -37,6 +39,8 @@ above them are hand-written SPICE.
 | lim_bias | cells/lim_bias.sch | cascode current mirrors from iref (10 uA) for every block (a tail reference for each stage, the slicer's and the trim DAC's currents), and the common-mode level vcm; pd cuts every current |
 | in_sw | cells/in_sw.sch | transmission gates that pass the source when cal is low and tie the chain's inputs to vcm when cal is high |
 | lim_stage1, lim_stage | cells/lim_stage1.sch, cells/lim_stage.sch | PMOS differential pair with PMOS diode loads and an NMOS bleed, near 8 dB a stage; pair and loads share current density and length, and the bleed is mirrored from a fixed share of the stage's own tail, so the gain is a ratio of currents; the first stage's pair runs 30 uA, the others 12.5 uA |
+| rssi_det, rssi_det_att, rssi_mirror | cells/rssi_det.sch, cells/rssi_det_att.sch, cells/rssi_mirror.sch | the received-signal strength's detectors (two 9:1 PMOS pairs on tails copied from a stage's bias), one of them behind a 0.4 rppd divider, and the mirror that copies their summed current out at rsum; leaves of lim_chain, drawn with it |
+| rssi_load | cells/rssi_load.sch | the summing load: 470 kohm rppd, then 10 kohm with 0.6 pF MIM and 130 kohm into the ADC's 1 pF, output rssi (schematic) |
 | lim_chain | spice/lim_chain.spice, layout/lim_chain.tcl | the six stages, their rssi detectors and mirror; drawn in Magic (common-centroid first pair with dummies, interdigitated loads and bleeds, guard rings, the detectors in their stages' columns) and judged extracted; the schematic level carries estimated wire loads (spice/wireload.spice) |
 | trim_dac | cells/trim_dac.sch | 7-bit segmented current-steering trim at the first stage's outputs: seven unary elements of 16 units on the thermometer lines of code[6:4], binary elements on code[3:0], long units (0.3u/30u) behind cascode switches, mirrored from a 324-finger reference on 10 uA, a half-unit rounding cell steered by cal, and a start-up kick that makes the units' gate node a reference diode five times as strong for one cycle |
 | cmp_sa | cells/cmp_sa.sch | StrongARM comparator with PMOS inputs and a set-reset latch, read during calibration only, through a low-pass (200 kohm, 0.5 pF) that cal switches in and that is equalised from each decision until 19 to 32 ns after the next code is set (an rppd and MIM delay) |
@@ -60,7 +64,10 @@ The supply range is 1.08 to 1.32 V and the temperature range 0 to 85 C.
 
 ## 2. Results
 
-Every figure below comes from one release run of the CI job, `bash .ci/run --release` (`make
+This landing adds the received-signal strength (section 2.1 below, run R1) and moves the chain's
+figures with its detectors; the table that follows still gives the second release's run, which
+the rows met. This landing's own CI run is R2, given at the end of this section. Every figure of
+the table below comes from one release run of the CI job, `bash .ci/run --release` (`make
 test`, then `signoff run --release` on signoff/siatrim.toml and signoff/lim_chain.toml), on a
 clean clone of this landing with an empty HOME. Both configurations ended SIGNOFF PASS with
 nothing pending. The six stages are judged as drawn and extracted (capacitance only, no wire
@@ -155,6 +162,34 @@ against an aim of 40 minutes. The rows' simulations add up to 14,380 s of one th
 cores for 30 minutes. The faults run after them, and the trim DAC's LSB fault is their long pole:
 five trim runs of 3 to 4.5 min each. One whole-circuit transient of 16.1 us took 140 to 180 s on
 one thread in that run, eight simulations at a time.
+
+### 2.1 Received-signal strength
+
+The rssi output is a current-mode log detector. Seven detectors (the chain's input and each
+stage's output) and one behind a 0.4 divider on the input sum their currents into rssi_mirror,
+whose copy drives rssi_load and the ADC's 1 pF and 1 Mohm. The figures below come from run R1:
+`signoff sim signoff/siatrim.toml rssi --corner` at the five corners, the chain and its detectors
+drawn and extracted, the load on the schematic, a 2 MHz tone 0.15 mV above the chain's centre,
+its level in 3 dB steps. The floor is an estimate from .noise. At ss_0C_1v08 the bench's
+transient stopped at 61.5 us with a time step too small on node iref, so that corner gives no
+figure.
+
+| corner | floor (mV peak) | range (dB) | slope (mV/dB) | ripple (dB) | settling (dB) | window (% vdd) | model (dB) |
+|---|---|---|---|---|---|---|---|
+| tt_27C_1v20 | 0.392 | 30 | 10.19 | 1.28 | 0.63 | 17.8 to 42.4 | 3.64 |
+| ss_85C_1v08 | 0.373 | 18 | 9.30 | 0.96 | 0.95 | 18.6 to 33.9 | 2.98 |
+| ff_0C_1v32 | 0.314 | 45 | 10.50 | 1.50 | 0.40 | 17.1 to 51.9 | 4.64 |
+| ff_85C_1v32 | 0.369 | 18 | 8.95 | 0.83 | 0.54 | 16.7 to 28.6 | 2.61 |
+| limit (project) | | at least 50 | 9 to 15 | at most 0.5 | at most 1 | 10 to 90 | at most 1 |
+
+Range, ripple and the model's agreement are missed, and every rssi row stands in signoff/pending
+with its reason and attempts (doc/notes/rssi-ripple-and-range-attempts.md,
+doc/notes/rssi-load-sections-not-isolated.md). The rssi adds 28.1 uW at tt: the power bench gives
+221.8 uW with the detectors in place (R1's power run at tt, limit 260 uW). With the detectors the
+extracted chain's least bandwidth is 26.87 MHz at ss_85C_1v08 (`signoff run
+signoff/lim_chain.toml` on the drawn detectors), against 28.30 MHz before and an aim of 28 MHz.
+The whole circuit at tt with the detectors drawn (R1's whole run, two samples) calibrates with
+residual offsets of +0.020 and +0.124 mV and a duty of 48.8 to 49.5 %.
 
 ## 3. Use
 

@@ -63,6 +63,7 @@ The top cell's ports are listed below. Logic levels are those of vdd.
 | code[6:0] | output | the trim code in use, for storing |
 | cmp | output | comparator decision (observation) |
 | op, on, op1, on1, vcm | output | chain outputs, first-stage outputs and common-mode level (observation) |
+| rssi | output | received-signal strength, about 10 mV/dB, for an ADC input (1 pF, 1 Mohm); valid once done is high |
 
 ## 4. Modes and timing
 
@@ -289,9 +290,40 @@ A third record, rssi against input level at each corner (doc/records/rssi_vs_lev
 written by the same target from the rssi bench's parameters at the corner. It has not been made
 at the five corners yet.
 
-## 10. Open items
+## 10. Received-signal strength
 
-Nothing is open in this release: signoff/pending, which CI prints, is empty, and the release run
-ended SIGNOFF PASS on both configurations. The trim DAC, the comparator and its filter, the
+The rssi output rises with the logarithm of the input tone's level. A detector reads the
+chain's input and each stage's outputs. Each detector is two unbalanced PMOS pairs (9:1) whose
+tails are copied from a stage's own bias, so its current tracks the stage's, and pd cuts it. The
+small devices' currents rise from 2/(K+1) of a tail to a whole tail as the swing grows. One more
+detector reads the input through a 0.4 rppd divider, for the top of the range. The summed
+current enters the diode of rssi_mirror, which holds the detectors' drains near 0.2 V and copies
+the current into rssi_load. The load is 470 kohm of rppd, then 10 kohm with 0.6 pF and 130 kohm
+into the ADC's 1 pF. The detectors and the mirror are drawn in the chain's own layout, each
+beside the stage it reads.
+
+The figures below come from the rssi bench at each corner (`signoff sim signoff/siatrim.toml
+rssi`, the chain and detectors extracted, the load on the schematic). The tone is 2 MHz, 0.15 mV
+above the chain's centre, in 3 dB steps. The floor is an estimate from .noise. The model's
+figure is its largest distance from the transistors over the range. The bench did not complete
+at ss_0C_1v08.
+
+| corner | floor (mV peak) | range (dB) | slope (mV/dB) | ripple (dB p-p) | settling (dB) | output (% of vdd) | model (dB) |
+|---|---|---|---|---|---|---|---|
+| tt_27C_1v20 | 0.392 | 30 | 10.19 | 1.28 | 0.63 | 17.8 to 42.4 | 3.64 |
+| ss_85C_1v08 | 0.373 | 18 | 9.30 | 0.96 | 0.95 | 18.6 to 33.9 | 2.98 |
+| ff_0C_1v32 | 0.314 | 45 | 10.50 | 1.50 | 0.40 | 17.1 to 51.9 | 4.64 |
+| ff_85C_1v32 | 0.369 | 18 | 8.95 | 0.83 | 0.54 | 16.7 to 28.6 | 2.61 |
+
+The range within 1 dB of a straight line, the ripple at its bottom and the model's agreement
+miss the project's aims (50 dB, 0.5 dB and 1 dB), and these rows are open. The rssi draws
+28.1 uW at 1.2 V, tt. After a restore, rssi starts from zero when pd falls, so it is valid only
+some time after done; whole_restore prints that time at each corner (see the README).
+
+## 11. Open items
+
+The received-signal strength's rows (range, ripple, the model's agreement, and every rssi row
+at ss_0C_1v08, where the bench's transient stops) stand in signoff/pending, which CI prints, with
+their reasons, and the planted rssi fault is not built yet. The trim DAC, the comparator and its filter, the
 slicer, the bias and the input switches are simulated from their schematics; only the six
-stages are drawn. The received-signal-strength output is not part of this release.
+stages and the rssi detectors are drawn.
