@@ -347,9 +347,9 @@ their fix.
      - Open: see the README
    * - W5
      - After a restore, done no longer means rssi is valid
-     - whole_restore prints rssi at done, at the end, and the time from done to within a dB of its final value (at the least slope)
+     - whole_restore prints rssi at done and seven tone periods later, at one phase of the tone; the datasheet gives the difference at each corner
      - whole_restore at every corner; tests/test_kick_restore.py
-     - Covered: figures in the README
+     - Covered: 0.9 to 13.9 mV below the final value at done (within 1 dB at three corners, 1.4 to 1.5 dB short at the slow corners), CI run R2
    * - W6
      - lim_bias's 5 % per output moves the trim's span
      - lim_bias's own row

@@ -115,14 +115,20 @@ class WholeRestore(unittest.TestCase):
         log = run(RESTORE, restore_sources(2.1e-6, 0.519, code_81))
         self.assertEqual(figure("code_err", log), 2.0)
 
-    def test_rssi_at_done_end_and_its_settling(self):
-        # rssi 0.2 V at done, 0.33 V 0.5 us later, 0.35 V from 1 us on: it last stands 9 mV
-        # (a dB at the least slope) from 0.35 V at 2.6 + 0.5 * 11 / 20 us; done crosses vh at
-        # 2.101 us
+    def test_rssi_at_done_and_at_the_end(self):
+        # rssi 0.2 V at done (done crosses vh at 2.101 us), 0.35 V from 3.1 us on
         log = run(RESTORE, restore_sources(2.1e-6, 0.519))
         self.assertAlmostEqual(figure("rssi_done_mv", log), 200.26, delta=0.05)
-        self.assertAlmostEqual(figure("rssi_end_mv", log), 350.0, places=1)
-        self.assertAlmostEqual(figure("t_rssi_db_us", log), 0.499 + 0.5 * 11 / 20, delta=0.005)
+        self.assertAlmostEqual(figure("rssi_end_mv", log), 350.0, delta=0.05)
+        self.assertAlmostEqual(figure("rssi_done_err_mv", log), -149.74, delta=0.05)
+
+    def test_rssi_ripple_at_one_phase_reads_no_error(self):
+        # a settled rssi with a 2 MHz ripple: done and the end see it at one phase
+        sources = restore_sources(2.1e-6, 0.519).replace(
+            "vrs rssi 0 pwl(0 0 2.1u 0.2 2.6u 0.33 3.1u 0.35 6.1u 0.35)",
+            "brs rssi 0 v = 0.35 + 0.01 * sin(2 * pi * 2e6 * (time - 0.1e-6))")
+        log = run(RESTORE, sources)
+        self.assertLess(abs(figure("rssi_done_err_mv", log)), 0.2)
 
     def test_tone_on_the_element_reads_no_error(self):
         # A 2 MHz ripple on a settled element: the two values sit a whole number of periods

@@ -17,8 +17,6 @@
 .csparam tend  = {tend}
 .csparam tlate = {7 / ftone}
 .csparam vh    = {vdd / 2}
-* one dB of rssi at the least slope that the rssi_slope row allows
-.csparam rssi_db = 9m
 
 * ---- source: the tone alone ----------------------------------------------------------------
 btone vid 0 v = {atone} * sin(2 * pi * {ftone} * (time - 0.215u))
@@ -59,22 +57,16 @@ echo "fs_done_units = $&fs_done_units"
 echo "fs_err_units = $&fs_err_units"
 
 * ---- rssi after the restore ------------------------------------------------------------------
-* rssi starts from zero when pd falls; its settling is counted from done to the last time it
-* stands a dB (at the least slope) from its final value, taken seven tone periods after done.
+* rssi starts from zero when pd falls. Its value at done is compared with its final value, seven
+* tone periods later, so that both see the tone's ripple at one phase.
 meas tran rssi_final find v(rssi) at=$&tfinal
 meas tran rssi_at_done find v(rssi) at=$&tdone_abs
 let rssi_done_mv = 1e3 * rssi_at_done
 let rssi_end_mv = 1e3 * rssi_final
-let rssi_gap = abs(v(rssi) - rssi_final) - rssi_db
-let t_rssi_db_us = 0
-let t_last = 0
-meas tran t_last when rssi_gap=0 fall=last from=$&tdone_abs
-if t_last > tdone_abs
-  let t_rssi_db_us = 1e6 * (t_last - tdone_abs)
-end
+let rssi_done_err_mv = rssi_done_mv - rssi_end_mv
 echo "rssi_done_mv = $&rssi_done_mv"
 echo "rssi_end_mv = $&rssi_end_mv"
-echo "t_rssi_db_us = $&t_rssi_db_us"
+echo "rssi_done_err_mv = $&rssi_done_err_mv"
 
 * held code at the end
 let last = length(time) - 1

@@ -317,8 +317,14 @@ at ss_0C_1v08.
 
 The range within 1 dB of a straight line, the ripple at its bottom and the model's agreement
 miss the project's aims (50 dB, 0.5 dB and 1 dB), and these rows are open. The rssi draws
-28.1 uW at 1.2 V, tt. After a restore, rssi starts from zero when pd falls, so it is valid only
-some time after done; whole_restore prints that time at each corner (see the README).
+28.1 uW at 1.2 V, tt. After a restore, rssi starts from zero when pd falls (1.6 us before done) and
+settles through its load. At done it stands 0.9 to 13.9 mV below its final value, taken seven
+tone periods later at the same phase of a 5 mV tone: within 1 dB at tt_27C_1v20 (10.4 mV),
+ff_0C_1v32 (6.0 mV) and ff_85C_1v32 (0.9 mV), and 1.4 to 1.5 dB short at ss_0C_1v08 (13.9 mV) and
+ss_85C_1v08 (12.9 mV) at those corners' slopes (whole_restore in CI run R2, its values at done and
+at the end). One clock cycle after done, the load's dominant time constant (0.51 to 0.55 us) leaves
+about a third of that, under 1 dB everywhere; this is an estimate from the time constant, not a
+run.
 
 ## 11. Open items
 
