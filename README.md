@@ -191,6 +191,21 @@ signoff/lim_chain.toml` on the drawn detectors), against 28.30 MHz before and an
 The whole circuit at tt with the detectors drawn (R1's whole run, two samples) calibrates with
 residual offsets of +0.020 and +0.124 mV and a duty of 48.8 to 49.5 %.
 
+### 2.2 CI run of this landing (R2)
+
+R2 is `bash .ci/run` on a clean clone of commit 819063f with an empty HOME and CI=true. It passed:
+signoff/lim_chain.toml ended SIGNOFF PASS (DRC, LVS and extraction of the chain with its
+detectors, its rows, the layout fault caught), and signoff/siatrim.toml ended SIGNOFF OPEN, with
+35 of 42 row items met and the seven rssi rows failing only where signoff/pending lists them.
+Every locked row and every other project row was met, and all four faults were caught. The
+whole job took 56 min 18 s on 8 cores, against the aim of 40 minutes: the rows took 2491 s and
+the faults 800 s, and the job used 340 min of CPU time (20,430 thread-seconds). The excess over
+the second release's 43 min has two causes: the rssi bench at five corners (each transient 280 to
+335 s of one thread, plus its block runs, .noise and the model), and the slower whole-circuit
+transients with the detectors drawn. The commits after 819063f change whole_restore's rssi
+figures (a comparison at one phase of the tone in place of a crossing time that read the ripple)
+and the documents; whole_restore was rerun at ss_0C_1v08 with its rows unchanged.
+
 ## 3. Use
 
 ### 3.1 Requirements
