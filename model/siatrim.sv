@@ -33,8 +33,9 @@ module siatrim #(
     parameter real ATT_CURRENT   = 1.25e-6,   // the same three for the attenuated input detector
     parameter real ATT_RATIO     = 9.0,
     parameter real ATT_VT        = 88.0e-3,   // 8 dB above DET_VT
-    parameter real LOAD_OHM      = 80.0e3,    // summing load's DC transresistance at 1 uA, ADC included
-    parameter real LOAD_COMPRESSION_OHM = 0.0, // its fall for each neper of summed current (the mirror's)
+    parameter real LOAD_OHM      = 80.0e3,    // summing load's transresistance at 1 uA, ADC included
+    parameter real LOAD_COMPRESSION_OHM
+                                 = 0.0,       // its fall for each neper of summed current (mirror)
     parameter real LOAD_TAU1_NS  = 300.0,     // the load's two real poles
     parameter real LOAD_TAU2_NS  = 300.0,
 
