@@ -8,8 +8,10 @@
 .include fixture_rssi.inc
 
 * A relative tolerance of 1e-3 halves the run's time against the project's 1e-4; on a trial run
-* the level means moved by under 0.4 mV, ripple and settling by under 0.02 dB.
-.options reltol=1e-3
+* the level means moved by under 0.4 mV, ripple and settling by under 0.02 dB. Gear integration
+* at that tolerance stops with a time step too small on node iref at ss_0C_1v08 (61.5 us, the
+* 150 mV level), so this transient integrates by the trapezoidal rule.
+.options reltol=1e-3 method=trap
 .control
 set noaskquit
 set wr_singlescale
