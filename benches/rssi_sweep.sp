@@ -8,10 +8,10 @@
 .include fixture_rssi.inc
 
 * A relative tolerance of 1e-3 halves the run's time against the project's 1e-4; on a trial run
-* the level means moved by under 0.4 mV, ripple and settling by under 0.02 dB. Gear integration
-* at that tolerance stops with a time step too small on node iref at ss_0C_1v08 (61.5 us, the
-* 150 mV level), so this transient integrates by the trapezoidal rule.
-.options reltol=1e-3 method=trap
+* the level means moved by under 0.4 mV, ripple and settling by under 0.02 dB. At that tolerance
+* a 10 ns largest step stopped the transient at ss_0C_1v08 (time step too small on node iref), so
+* the largest step is 5 ns.
+.options reltol=1e-3
 .control
 set noaskquit
 set wr_singlescale
@@ -50,7 +50,7 @@ else
     let vdp_set = ($vdp_found) + dc_above
     alter vdp dc = vdp_set
     save rssi amp
-    tran 2n $&tstop 0 10n
+    tran 2n $&tstop 0 5n
     wrdata sweep.txt rssi amp
   end
 end

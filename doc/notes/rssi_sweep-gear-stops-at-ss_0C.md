@@ -1,18 +1,25 @@
-# rssi_sweep: Gear integration stops at ss_0C_1v08
+# rssi_sweep: the transient stops at ss_0C_1v08 with a 10 ns largest step
 
 Seen: at ss_0C_1v08 the rssi sweep's transient stopped at 61.5 us with "Timestep too small;
-trouble with node iref", during the 150 mV level, so the corner gave no rssi figure. The run used
-the header's Gear integration with the deck's relative tolerance of 1e-3.
+trouble with node iref", during the 150 mV level, so the corner gave no rssi figure. The deck ran
+Gear integration (the header's) at a relative tolerance of 1e-3 with a largest step of 10 ns. A
+run that saved iref, the bias lines, vcm and the stage outputs showed every node smooth and the
+step at its 10 ns ceiling up to the stop, so the cause is numerical, not in the circuit.
 
-Cause: the 150 mV and higher levels swing the chain's input stage hard at the slow, cold corner,
-and the iref node (the bias cell's diode, fed by the bench's 10 uA source with its 10 Mohm) is
-the node whose error the step control could not bring within tolerance. Gear at 1e-3 is the
-combination that fails. The header's 1e-4 with Gear ran past the point but took about twice the
-time.
+Runs of the same sweep (scratch copies of the deck, extracted chain):
 
-Fix: the sweep deck integrates by the trapezoidal rule (`.options reltol=1e-3 method=trap`). Run
-of the committed bench (`signoff sim signoff/siatrim.toml rssi --corner
-tt_27C_1v20,ss_0C_1v08`, chain extracted): ss_0C_1v08 runs to the end (204 s of one thread), and
-tt_27C_1v20 took 184 s against 306 s with Gear. The tt level means moved by at most 1.85 mV (0.18
-dB, at 3.4 mV peak) against Gear, and the range's end moved from 13.4 mV to 37.8 mV: the fit's
-1 dB bound sits close to the law's own ripple, so the range figure follows such small moves.
+| integration, tolerance, largest step | tt_27C_1v20 | ss_0C_1v08 | ss_85C_1v08 | ff_0C_1v32 | ff_85C_1v32 |
+|---|---|---|---|---|---|
+| Gear, 1e-3, 10 ns (as committed before) | ends, 306 s | stops at 61.5 us | ends | ends | ends |
+| trapezoidal, 1e-3, 10 ns | ends, 184 s | ends, 204 s | stops at 82.5 us | stops at 56.3 us | stops at 46.3 us |
+| Gear, 1e-4, 10 ns (the project's tolerance) | ends, about 25 min | not run to the end | | | |
+| Gear, 1e-3, 5 ns | ends, 490 s | ends | | | ends, 428 s |
+
+The thread-seconds were taken with the machine loaded by other runs, so they compare only
+roughly. Against the run at 1e-4, the tt level means moved by at most 0.70 mV with Gear at 1e-3
+and 10 ns, 1.37 mV with the trapezoidal rule and 0.61 mV with Gear at 1e-3 and 5 ns.
+
+Fix: Gear at 1e-3 with a largest step of 5 ns. Note that the range's figure at tt is 30 dB in the
+1e-4 run and 39 dB in the 5 ns run for level means within 0.61 mV of each other: the fit's error
+is 0.92 to 1.13 dB over spans from 27 to 48 dB, so the 1 dB bound cuts it where the law's own
+ripple happens to cross.
