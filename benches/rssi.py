@@ -7,8 +7,11 @@
 Block runs give the model's parameters (benches/rssi_blocks.sp: detector laws, a stage's limit,
 the summing load) and the chain's centring input, gain, bandwidth and output noise
 (benches/rssi_chain.sp), from which the floor is estimated. One transient (benches/rssi_sweep.sp)
-steps the tone's level in 3 dB steps from below the floor to 300 mV peak, then in 20 dB steps down
-and up; the model is run over the same levels and compared.
+steps the tone's level in 3 dB steps from below the floor to 300 mV peak; the model is run over
+the same levels and compared.
+
+With the argument steps, the same deck runs a short transient alone: a first hold at 300 mV peak,
+then 20 dB steps down twice and up twice (30, 3, 30 and 300 mV), for the rssi's settling.
 """
 
 import math
@@ -40,6 +43,11 @@ EDGE_S       = 10e-9        # the level's change, at a zero crossing of the tone
 SETTLE_DELAY = 2e-6
 DC_LINE      = f".csparam dc_above={DC_ABOVE_V:.6e}\n"
 
+# A relative tolerance of 1e-3 halves the staircase's time against the project's 1e-4; on a trial
+# run the level means moved by under 0.4 mV, ripple and settling by under 0.02 dB. The 20 dB steps
+# keep 1e-4: at 1e-3 their transient stopped at ss_0C_1v08 with a time step too small.
+STAIR_OPTIONS = ".options reltol=1e-3\n"
+
 
 # ---- schedule ----------------------------------------------------------------------------------
 
@@ -57,22 +65,32 @@ def staircase(floor_v):
     return list(reversed(levels))
 
 
-def schedule(levels):
-    """Holds of the staircase and of the 20 dB steps: (start, end, level, kind) in seconds.
-
-    The 20 dB steps go down twice from TOP_V and back up twice; kind is "stair", "down" or "up".
-    """
+def lay_out(plan):
+    """Holds (start, end, level, kind) in seconds from (level, kind, periods) in order."""
     holds, time = [], 0.0
-    for index, level in enumerate(levels):
-        periods = SETTLE + AVERAGE + (FIRST_EXTRA if index == 0 else 0)
-        holds.append((time, time + periods * PERIOD, level, "stair"))
+    for level, kind, periods in plan:
+        holds.append((time, time + periods * PERIOD, level, kind))
         time += periods * PERIOD
-    factor = 10 ** (BIG_STEP_DB / 20)
-    for level, kind in ((TOP_V / factor, "down"), (TOP_V / factor ** 2, "down"),
-                        (TOP_V / factor, "up"), (TOP_V, "up")):
-        holds.append((time, time + BIG_HOLD * PERIOD, level, kind))
-        time += BIG_HOLD * PERIOD
     return holds
+
+
+def stair_holds(levels):
+    """Holds of the staircase, kind "stair"; the first is longer, for the start."""
+    return lay_out([(level, "stair", SETTLE + AVERAGE + (FIRST_EXTRA if index == 0 else 0))
+                    for index, level in enumerate(levels)])
+
+
+def step_holds():
+    """A first hold at TOP_V, then 20 dB steps down twice and back up twice.
+
+    kind is "first", "down" or "up"; the first hold is longer, for the start.
+    """
+    factor = 10 ** (BIG_STEP_DB / 20)
+    return lay_out([(TOP_V, "first", BIG_HOLD + FIRST_EXTRA),
+                    (TOP_V / factor, "down", BIG_HOLD),
+                    (TOP_V / factor ** 2, "down", BIG_HOLD),
+                    (TOP_V / factor, "up", BIG_HOLD),
+                    (TOP_V, "up", BIG_HOLD)])
 
 
 def source_lines(holds):
@@ -174,31 +192,42 @@ def chain_figures(folder, header, netlist, temp):
     return values
 
 
-# ---- the sweep ---------------------------------------------------------------------------------
+# ---- transients -------------------------------------------------------------------------------
+
+def transient(folder, name, header, netlist, temp, holds, options=""):
+    """The sweep deck over holds, with options: its samples (time, rssi, amp), log and CPU time.
+
+    The run must reach the last hold's end, and the source must hold every level over the last
+    period of its hold.
+    """
+    output, cpu = simulate(folder, name, header, netlist, ROOT / "benches/rssi_sweep.sp", temp,
+                           source_lines(holds) + options)
+    data = table(folder / name, "sweep.txt", ["time", "rssi", "amp"])
+    if data["time"][-1] < holds[-1][1] * (1 - 1e-6):
+        raise BenchError(f"{name} ended at {data['time'][-1]:.4g} s, before "
+                         f"{holds[-1][1]:.4g} s")
+    for _, end, level, _ in holds:
+        held = rm.period_mean(data["time"], data["amp"], end, PERIOD, AVERAGE)
+        if abs(held - level) > 1e-3 * level:
+            raise BenchError(f"the source held {held:.4g} V for a level of {level:.4g} V")
+    return data, output, cpu
+
+
+def final_means(data, holds):
+    """rssi's mean over the last AVERAGE periods of each hold."""
+    return [rm.period_mean(data["time"], data["rssi"], end, PERIOD, AVERAGE)
+            for _, end, _, _ in holds]
+
 
 def sweep_figures(folder, header, netlist, temp, floor_v, vdd):
     levels = staircase(floor_v)
-    holds = schedule(levels)
-    output, cpu = simulate(folder, "sweep", header, netlist, ROOT / "benches/rssi_sweep.sp",
-                           temp, source_lines(holds))
-    data = table(folder / "sweep", "sweep.txt", ["time", "rssi", "amp"])
-    t, rssi = data["time"], data["rssi"]
-    if t[-1] < holds[-1][1] * (1 - 1e-6):
-        raise BenchError(f"the sweep ended at {t[-1]:.4g} s, before {holds[-1][1]:.4g} s")
-
-    # each level's mean, and the level the source held
-    stairs = [hold for hold in holds if hold[3] == "stair"]
-    means = []
-    for start, end, level, _ in stairs:
-        held = rm.period_mean(t, data["amp"], end, PERIOD, AVERAGE)
-        if abs(held - level) > 1e-3 * level:
-            raise BenchError(f"the source held {held:.4g} V for a level of {level:.4g} V")
-        means.append(rm.period_mean(t, rssi, end, PERIOD, AVERAGE))
+    holds = stair_holds(levels)
+    data, _, cpu = transient(folder, "sweep", header, netlist, temp, holds, STAIR_OPTIONS)
+    means = final_means(data, holds)
     levels_db = [rm.level_db(level) for level in levels]
 
     span, first, last, slope, offset = rm.rssi_range(levels_db, means, rm.level_db(floor_v))
-    bottom_end = stairs[first][1]
-    steps = [(start, end) for start, end, _, kind in holds if kind != "stair"]
+    bottom_end = holds[first][1]
     low, high = rm.output_window_pct(means[first:last + 1], vdd)
 
     values = {
@@ -207,15 +236,53 @@ def sweep_figures(folder, header, netlist, temp, floor_v, vdd):
         "range_top_mv": 1e3 * levels[last],
         "slope_mv_db":  1e3 * slope,
         "intercept_mv": 1e3 * 10 ** (rm.intercept_db(slope, offset) / 20),
-        "ripple_db":    rm.ripple_db(t, rssi, bottom_end - AVERAGE * PERIOD, bottom_end, slope),
-        "settle_db":    abs(rm.worst(rm.settle_errors_db(t, rssi, steps, PERIOD, slope,
-                                                         SETTLE_DELAY))),
+        "ripple_db":    rm.ripple_db(data["time"], data["rssi"], bottom_end - AVERAGE * PERIOD,
+                                     bottom_end, slope),
         "out_low_pct":  low,
         "out_high_pct": high,
         "sweep_us":     1e6 * holds[-1][1],
         "sweep_cpu_s":  cpu,
     }
     return values, levels, means, (first, last, slope)
+
+
+def step_slope(holds, finals):
+    """Volts per dB of rssi over the levels below TOP_V (3 and 30 mV), from the holds' finals.
+
+    A line is fitted to every such hold's final value against its level in dB, so that the two
+    holds at 30 mV (after a step down and after a step up) count alike.
+    """
+    if len(holds) != len(finals):
+        raise BenchError(f"{len(finals)} final values for {len(holds)} holds")
+    pairs = [(rm.level_db(level), final) for (_, _, level, _), final in zip(holds, finals)
+             if level < TOP_V * (1 - 1e-6)]
+    try:
+        slope, _ = rm.fit_line([x for x, _ in pairs], [y for _, y in pairs])
+    except MeasureError as error:
+        raise BenchError(f"step slope: {error}")
+    if not slope > 0:
+        raise BenchError(f"rssi does not rise from 3 to 30 mV (slope {slope:.4g} V/dB)")
+    return slope
+
+
+def steps_figures(folder, header, netlist, temp):
+    """Settling after each 20 dB step, in dB of the step slope, and the worst of them."""
+    holds = step_holds()
+    data, output, cpu = transient(folder, "steps", header, netlist, temp, holds)
+    slope = step_slope(holds, final_means(data, holds))
+    errors = rm.settle_errors_db(data["time"], data["rssi"],
+                                 [(start, end) for start, end, _, _ in holds[1:]], PERIOD, slope,
+                                 SETTLE_DELAY)
+    values = {
+        "settle_db":        abs(rm.worst(errors)),
+        "step_slope_mv_db": 1e3 * slope,
+    }
+    for (_, _, level, kind), error in zip(holds[1:], errors):
+        values[f"settle_{kind}_{1e3 * level:.0f}mv_db"] = error
+    values["vin_centre_mv"] = figure("vin_centre_mv", output)
+    values["steps_us"] = 1e6 * holds[-1][1]
+    values["steps_cpu_s"] = cpu
+    return values
 
 
 # ---- main --------------------------------------------------------------------------------------
@@ -269,12 +336,18 @@ def model_error(folder, parameters, levels, means, first, last, slope):
         raise BenchError(f"model: {failure}")
 
 
+def steps_bench():
+    folder, header, netlist, _, temp = settings()
+    for name, value in steps_figures(folder, nominal(header), netlist, temp).items():
+        print(f"{name} = {value:.6g}")
+
+
 def main():
-    if sys.argv[1:]:
-        print("usage: rssi.py", file=sys.stderr)
+    if sys.argv[1:] not in ([], ["steps"]):
+        print("usage: rssi.py [steps]", file=sys.stderr)
         return 2
     try:
-        bench()
+        steps_bench() if sys.argv[1:] else bench()
     except (BenchError, MeasureError) as error:
         print(f"rssi: {error}", file=sys.stderr)
         return 1

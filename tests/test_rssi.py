@@ -43,6 +43,19 @@ def grid(stop, step):
     return [index * step for index in range(int(round(stop / step)) + 1)]
 
 
+def two_pole_rest(change_db, tau):
+    """Signed error, in dB, 2 us after a step through two equal sections.
+
+    The rest of a step after t is exp(-x) (1 + x), x = t / tau, here averaged over one period
+    about 2 us.
+    """
+    rest = 0.0
+    for k in range(100):
+        x = (2e-6 - PERIOD / 2 + PERIOD * (k + 0.5) / 100) / tau
+        rest += math.exp(-x) * (1 + x) / 100
+    return -change_db * rest
+
+
 def with_ripple(times, values, amplitude):
     return [value + amplitude * math.sin(4 * math.pi * time / PERIOD)
             for time, value in zip(times, values)]
@@ -181,13 +194,7 @@ class Settling(unittest.TestCase):
         return times, values, steps
 
     def expected(self, change_db):
-        # equal sections: the rest of a step after t is exp(-x) (1 + x), x = t / tau, here
-        # averaged over one period about 2 us
-        rest = 0.0
-        for k in range(100):
-            x = (2e-6 - PERIOD / 2 + PERIOD * (k + 0.5) / 100) / self.TAU
-            rest += math.exp(-x) * (1 + x) / 100
-        return -change_db * rest
+        return two_pole_rest(change_db, self.TAU)
 
     def test_up_then_down(self):
         times, values, steps = self.run_steps([-60.0, -40.0, -60.0])
@@ -395,27 +402,100 @@ class Schedule(unittest.TestCase):
         with self.assertRaises(BenchError):
             rssi.staircase(0.0)
 
-    def test_holds_are_whole_periods_from_zero_crossings(self):
-        holds = rssi.schedule(rssi.staircase(0.34e-3))
+    def assert_whole_periods(self, holds):
         for start, end, _, _ in holds:
             self.assertAlmostEqual(start / rssi.PERIOD, round(start / rssi.PERIOD), places=6)
             self.assertAlmostEqual(end / rssi.PERIOD, round(end / rssi.PERIOD), places=6)
+        self.assertEqual(holds[0][0], 0.0)
         for before, after in zip(holds, holds[1:]):
             self.assertEqual(before[1], after[0])
-        kinds = [kind for _, _, _, kind in holds if kind != "stair"]
-        self.assertEqual(kinds, ["down", "down", "up", "up"])
-        big = [level for _, _, level, kind in holds if kind != "stair"]
-        self.assertAlmostEqual(20 * math.log10(0.3 / big[0]), 20.0)
-        self.assertAlmostEqual(20 * math.log10(big[2] / big[1]), 20.0)
+
+    def test_staircase_holds_alone(self):
+        levels = rssi.staircase(0.34e-3)
+        holds = rssi.stair_holds(levels)
+        self.assert_whole_periods(holds)
+        self.assertEqual([level for _, _, level, _ in holds], levels)
+        self.assertEqual({kind for _, _, _, kind in holds}, {"stair"})
+        self.assertAlmostEqual(holds[0][1] / rssi.PERIOD, 10)
+        self.assertAlmostEqual((holds[1][1] - holds[1][0]) / rssi.PERIOD, 6)
+
+    def test_step_holds(self):
+        holds = rssi.step_holds()
+        self.assert_whole_periods(holds)
+        self.assertEqual([kind for _, _, _, kind in holds], ["first", "down", "down", "up", "up"])
+        levels = [level for _, _, level, _ in holds]
+        for level, expected in zip(levels, (0.3, 0.03, 0.003, 0.03, 0.3)):
+            self.assertAlmostEqual(level / expected, 1.0, places=9)
+        lengths = [(end - start) / rssi.PERIOD for start, end, _, _ in holds]
+        for length, expected in zip(lengths, (12, 8, 8, 8, 8)):
+            self.assertAlmostEqual(length, expected, places=6)
+        self.assertAlmostEqual(holds[-1][1], 22e-6, places=12)
+        for start, end, _, _ in holds[1:]:
+            self.assertGreaterEqual(end - start, rssi.SETTLE_DELAY + rssi.PERIOD)
 
     def test_source_starts_from_zero(self):
-        holds = rssi.schedule([1e-3, 0.3])
+        holds = rssi.stair_holds([1e-3, 0.3])
         lines = rssi.source_lines(holds)
         values = [float(word) for word in lines.split("pwl(")[1].split(")")[0].split()]
         self.assertEqual(values[:2], [0.0, 0.0])
         self.assertEqual(values[3], 1e-3)
         self.assertIn(f"tstop={holds[-1][1]:.6e}", lines)
         self.assertIn("dc_above=1.5", lines)
+
+
+class StepSlope(unittest.TestCase):
+
+    def finals(self, holds, slope=SLOPE):
+        return [slope * (rm.level_db(level) - ZERO) for _, _, level, _ in holds]
+
+    def test_slope_between_three_and_thirty_mv(self):
+        holds = rssi.step_holds()
+        finals = self.finals(holds)
+        finals[0] = finals[-1] = 0.5                   # a compressed top is left out
+        self.assertAlmostEqual(rssi.step_slope(holds, finals) / SLOPE, 1.0, places=9)
+        self.assertAlmostEqual(rssi.step_slope(holds, self.finals(holds, 2 * SLOPE)) / SLOPE,
+                               2.0, places=9)
+
+    def test_thirty_mv_holds_count_alike(self):
+        holds = rssi.step_holds()
+        for low, high in ((0.30, 0.02), (0.02, 0.30)):
+            finals = self.finals(holds)
+            finals[1] += low
+            finals[3] += high
+            # the mean of the two 30 mV holds sits 0.16 V above the line
+            self.assertAlmostEqual(rssi.step_slope(holds, finals), SLOPE + 0.16 / 20, places=9)
+
+    def test_falling_rssi_fails(self):
+        holds = rssi.step_holds()
+        with self.assertRaises(BenchError):
+            rssi.step_slope(holds, [-value for value in self.finals(holds)])
+
+    def test_missing_or_garbled_finals_fail(self):
+        holds = rssi.step_holds()
+        finals = self.finals(holds)
+        with self.assertRaises(BenchError):
+            rssi.step_slope(holds, finals[:-1])
+        with self.assertRaises(BenchError):
+            rssi.step_slope(holds[:2], finals[:2])           # one level below the top
+        with self.assertRaises(BenchError):
+            rssi.step_slope(holds, finals[:2] + [float("nan")] + finals[3:])
+
+    def test_settling_of_the_steps(self):
+        # the bench's own schedule through two sections of 0.42 us: about 1.0 dB after 2 us
+        holds = rssi.step_holds()
+        targets = [(start, ideal(rm.level_db(level))) for start, _, level, _ in holds]
+        times = grid(holds[-1][1], 2e-9)
+        values = with_ripple(times, two_pole(times, targets, Settling.TAU), 0.0005)
+        finals = [rm.period_mean(times, values, end, PERIOD, 1) for _, end, _, _ in holds]
+        slope = rssi.step_slope(holds, finals)
+        self.assertAlmostEqual(slope / SLOPE, 1.0, delta=0.005)
+        errors = rm.settle_errors_db(times, values, [(start, end) for start, end, _, _ in
+                                                     holds[1:]], PERIOD, slope)
+        expected = two_pole_rest(20.0, Settling.TAU)
+        self.assertAlmostEqual(expected, -1.02, delta=0.01)
+        # The 4 us hold's own last period, the final value, is itself 0.03 dB short.
+        for error, sign in zip(errors, (1, 1, -1, -1)):
+            self.assertAlmostEqual(error, -sign * (expected + 0.03), delta=0.02)
 
 
 class Model(unittest.TestCase):
