@@ -147,13 +147,21 @@ doc/chain_corners.png: all scripts/plot_chain.py
 	  --out build/plots/extracted -j 2 > build/plots/extracted.log 2>&1
 	python3 scripts/plot_chain.py build/plots/schematic.log build/plots/extracted.log $@
 
+# rssi through the 20 dB steps at every corner, the chain extracted.
+doc/rssi_steps.png: all scripts/plot_rssi_steps.py
+	@mkdir -p build/plots
+	rm -rf build/plots/rssi_steps
+	signoff sim signoff/siatrim.toml rssi_steps --corner $(ALL_CORNERS) \
+	  --out build/plots/rssi_steps -j 2 > build/plots/rssi_steps.log 2>&1
+	python3 scripts/plot_rssi_steps.py build/plots/rssi_steps/spec/rssi_steps $@
+
 # The model's duty against level with the transistors' duty from the last `make test`.
 doc/duty_vs_level.png: doc/records/duty_vs_level.md scripts/plot_duty.py
 	@test -f build/signoff/siatrim/spec/values.csv || \
 	  { echo "plots: run make test first, for the transistors' duty" >&2; exit 1; }
 	python3 scripts/plot_duty.py doc/records/duty_vs_level.md build/signoff/siatrim/spec/values.csv $@
 
-plots: doc/chain_corners.png doc/duty_vs_level.png doc/lim_chain_layout.png run
+plots: doc/chain_corners.png doc/duty_vs_level.png doc/lim_chain_layout.png doc/rssi_steps.png run
 
 # ---- model records (outside CI) --------------------------------------------------------------
 

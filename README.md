@@ -174,16 +174,37 @@ its level in 3 dB steps. The floor is an estimate from .noise. At ss_0C_1v08 the
 transient stopped at 61.5 us with a time step too small on node iref, so that corner gives no
 figure.
 
-| corner | floor (mV peak) | range (dB) | slope (mV/dB) | ripple (dB) | settling (dB) | window (% vdd) | model (dB) |
-|---|---|---|---|---|---|---|---|
-| tt_27C_1v20 | 0.392 | 30 | 10.19 | 1.28 | 0.63 | 17.8 to 42.4 | 3.64 |
-| ss_85C_1v08 | 0.373 | 18 | 9.30 | 0.96 | 0.95 | 18.6 to 33.9 | 2.98 |
-| ff_0C_1v32 | 0.314 | 45 | 10.50 | 1.50 | 0.40 | 17.1 to 51.9 | 4.64 |
-| ff_85C_1v32 | 0.369 | 18 | 8.95 | 0.83 | 0.54 | 16.7 to 28.6 | 2.61 |
-| limit (project) | | at least 50 | 9 to 15 | at most 0.5 | at most 1 | 10 to 90 | at most 1 |
+| corner | floor (mV peak) | range (dB) | slope (mV/dB) | ripple (dB) | window (% vdd) | model (dB) |
+|---|---|---|---|---|---|---|
+| tt_27C_1v20 | 0.392 | 30 | 10.19 | 1.28 | 17.8 to 42.4 | 3.64 |
+| ss_85C_1v08 | 0.373 | 18 | 9.30 | 0.96 | 18.6 to 33.9 | 2.98 |
+| ff_0C_1v32 | 0.314 | 45 | 10.50 | 1.50 | 17.1 to 51.9 | 4.64 |
+| ff_85C_1v32 | 0.369 | 18 | 8.95 | 0.83 | 16.7 to 28.6 | 2.61 |
+| limit (project) | | at least 50 | 9 to 15 | at most 0.5 | 10 to 90 | at most 1 |
 
-Range, ripple and the model's agreement are missed, and every rssi row stands in signoff/pending
-with its reason and attempts (doc/notes/rssi-ripple-and-range-attempts.md,
+The settling comes from the short bench rssi_steps (run S1: `signoff sim signoff/siatrim.toml
+rssi_steps --corner` at the five corners, the same chain, load, tone and DC input). It holds the
+tone at 300 mV peak, then steps it by 20 dB to 30, 3, 30 and 300 mV, each level held 4 us. The
+error 2 us after each step is read in dB through the slope between the 3 and 30 mV holds. The
+table below gives each step's error with its sign (positive while rssi is still above its final
+value) and the worst, which the row holds to 1 dB.
+
+| corner | step slope (mV/dB) | down to 30 mV (dB) | down to 3 mV (dB) | up to 30 mV (dB) | up to 300 mV (dB) | settling (dB) |
+|---|---|---|---|---|---|---|
+| tt_27C_1v20 | 10.19 | 0.46 | 0.61 | -0.58 | -0.40 | 0.61 |
+| ss_0C_1v08 | 9.75 | 0.59 | 0.81 | -0.76 | -0.49 | 0.81 |
+| ss_85C_1v08 | 10.44 | 0.60 | 0.85 | -0.80 | -0.46 | 0.85 |
+| ff_0C_1v32 | 10.28 | 0.32 | 0.42 | -0.40 | -0.29 | 0.42 |
+| ff_85C_1v32 | 10.71 | 0.34 | 0.45 | -0.43 | -0.31 | 0.45 |
+
+The step down to 3 mV is the worst at every corner. doc/rssi_steps.png (`make
+doc/rssi_steps.png`, drawn from run S1) shows rssi through the steps. A planted slip in the load,
+its MIM C1 drawn with both sides doubled (tests/faults/rssi_load-mim-sides-doubled.patch), reads
+2.44 to 3.84 dB on the same bench at the five corners (run S2, a copy of the project with the
+patch applied and `make netlists`), so the row fails at every corner.
+
+Range, ripple and the model's agreement are missed, and every rssi row but the settling stands
+in signoff/pending with its reason and attempts (doc/notes/rssi-ripple-and-range-attempts.md,
 doc/notes/rssi-load-sections-not-isolated.md). The rssi adds 28.1 uW at tt: the power bench gives
 221.8 uW with the detectors in place (R1's power run at tt, limit 260 uW). With the detectors the
 extracted chain's least bandwidth is 26.87 MHz at ss_85C_1v08 (`signoff run

@@ -308,28 +308,44 @@ above the chain's centre, in 3 dB steps. The floor is an estimate from .noise. T
 figure is its largest distance from the transistors over the range. The bench did not complete
 at ss_0C_1v08.
 
-| corner | floor (mV peak) | range (dB) | slope (mV/dB) | ripple (dB p-p) | settling (dB) | output (% of vdd) | model (dB) |
-|---|---|---|---|---|---|---|---|
-| tt_27C_1v20 | 0.392 | 30 | 10.19 | 1.28 | 0.63 | 17.8 to 42.4 | 3.64 |
-| ss_85C_1v08 | 0.373 | 18 | 9.30 | 0.96 | 0.95 | 18.6 to 33.9 | 2.98 |
-| ff_0C_1v32 | 0.314 | 45 | 10.50 | 1.50 | 0.40 | 17.1 to 51.9 | 4.64 |
-| ff_85C_1v32 | 0.369 | 18 | 8.95 | 0.83 | 0.54 | 16.7 to 28.6 | 2.61 |
+| corner | floor (mV peak) | range (dB) | slope (mV/dB) | ripple (dB p-p) | output (% of vdd) | model (dB) |
+|---|---|---|---|---|---|---|
+| tt_27C_1v20 | 0.392 | 30 | 10.19 | 1.28 | 17.8 to 42.4 | 3.64 |
+| ss_85C_1v08 | 0.373 | 18 | 9.30 | 0.96 | 18.6 to 33.9 | 2.98 |
+| ff_0C_1v32 | 0.314 | 45 | 10.50 | 1.50 | 17.1 to 51.9 | 4.64 |
+| ff_85C_1v32 | 0.369 | 18 | 8.95 | 0.83 | 16.7 to 28.6 | 2.61 |
 
 The range within 1 dB of a straight line, the ripple at its bottom and the model's agreement
-miss the project's aims (50 dB, 0.5 dB and 1 dB), and these rows are open. The rssi draws
-28.1 uW at 1.2 V, tt. After a restore, rssi starts from zero when pd falls (1.6 us before done) and
-settles through its load. At done it stands 0.9 to 13.9 mV below its final value, taken seven
-tone periods later at the same phase of a 5 mV tone: within 1 dB at tt_27C_1v20 (10.4 mV),
-ff_0C_1v32 (6.0 mV) and ff_85C_1v32 (0.9 mV), and 1.4 to 1.5 dB short at ss_0C_1v08 (13.9 mV) and
-ss_85C_1v08 (12.9 mV) at those corners' slopes (whole_restore in CI run R2, its values at done and
-at the end). One clock cycle after done, the load's dominant time constant (0.51 to 0.55 us) leaves
-about a third of that, under 1 dB everywhere; this is an estimate from the time constant, not a
-run.
+miss the project's aims (50 dB, 0.5 dB and 1 dB), and these rows are open.
+
+The settling is taken on a short bench of its own, rssi_steps, with the same chain, load, tone
+and DC input. The tone is held at 300 mV peak, then stepped by 20 dB to 30, 3, 30 and 300 mV,
+each level held 4 us. The error 2 us after each step is read in dB through the slope between the
+3 and 30 mV holds. The table below gives the worst of the four steps at each corner, which is
+the step down to 3 mV everywhere (run S1, `signoff sim signoff/siatrim.toml rssi_steps` at the
+five corners, the chain and detectors extracted, the load on the schematic).
+
+| corner | slope, 3 to 30 mV (mV/dB) | settling after 2 us (dB) |
+|---|---|---|
+| tt_27C_1v20 | 10.19 | 0.61 |
+| ss_0C_1v08 | 9.75 | 0.81 |
+| ss_85C_1v08 | 10.44 | 0.85 |
+| ff_0C_1v32 | 10.28 | 0.42 |
+| ff_85C_1v32 | 10.71 | 0.45 |
+
+The rssi draws 28.1 uW at 1.2 V, tt. After a restore, rssi starts from zero when pd falls (1.6 us
+before done) and settles through its load. At done it stands 0.9 to 13.9 mV below its final value,
+taken seven tone periods later at the same phase of a 5 mV tone: within 1 dB at tt_27C_1v20 (10.4
+mV), ff_0C_1v32 (6.0 mV) and ff_85C_1v32 (0.9 mV), and 1.4 to 1.5 dB short at ss_0C_1v08 (13.9 mV)
+and ss_85C_1v08 (12.9 mV) at those corners' slopes (whole_restore in CI run R2, its values at done
+and at the end). One clock cycle after done, the load's dominant time constant (0.51 to 0.55 us)
+leaves about a third of that, under 1 dB everywhere; this is an estimate from the time constant,
+not a run.
 
 ## 11. Open items
 
 The received-signal strength's rows (range, ripple, the model's agreement, and every rssi row
-at ss_0C_1v08, where the bench's transient stops) stand in signoff/pending, which CI prints, with
-their reasons, and the planted rssi fault is not built yet. The trim DAC, the comparator and its filter, the
+of the long bench at ss_0C_1v08, where its transient stops) stand in signoff/pending, which CI
+prints, with their reasons. The trim DAC, the comparator and its filter, the
 slicer, the bias and the input switches are simulated from their schematics; only the six
 stages and the rssi detectors are drawn.
