@@ -174,3 +174,136 @@ ss_85C_1v08 inside the rssi's 30 uW, so rssi_load is unchanged. The nearest is t
 1.14 dB of settling at ss_85C_1v08 (c) and leaves rssi at the bottom only 0.02 V above 0.1 vdd. Meeting both
 needs three isolated poles, so two buffers, or a follower whose bias tracks the level. None of the
 figures above comes from signoff, and none from an extracted layout.
+
+## 5. Cause of the range at the hot corners
+
+Seen: the rssi bench on commit c9ad0f2 (chain and detectors extracted, load on the schematic),
+`signoff sim signoff/siatrim.toml rssi --corner NAME` at tt_27C_1v20, ss_85C_1v08 and ff_85C_1v32.
+Each corner's floor (0.332, 0.373 and 0.369 mV) falls between the staircase's 0.300 and 0.424 mV
+levels, so every range is counted from 0.424 mV. The table below gives the mean rssi of each
+level, in mV.
+
+| level (mV peak) | 0.30 | 0.42 | 0.60 | 0.85 | 1.19 | 53.3 | 75.4 | 106 | 150 | 212 | 300 |
+|-----------------|------|------|------|------|------|------|------|-----|-----|-----|-----|
+| tt_27C_1v20     | 200.2 | 214.0 | 234.6 | 261.2 | 293.6 | 642.5 | 666.5 | 684.0 | 702.1 | 722.6 | 743.7 |
+| ss_85C_1v08     | 186.2 | 200.7 | 217.2 | 243.2 | 271.0 | 615.1 | 644.3 | 663.1 | 680.2 | 699.0 | 718.5 |
+| ff_85C_1v32     | 211.0 | 220.2 | 236.4 | 260.1 | 285.6 | 630.0 | 660.7 | 682.2 | 701.5 | 722.3 | 745.4 |
+
+Between 1 and 50 mV a 3 dB step moves rssi by 25 to 38 mV, 31 mV on average. The fit breaks at
+both ends, as the following table shows (the longest run from a level within 1 dB of its own
+line, found with the bench's rssi_range on the printed means).
+
+| corner      | from 0.42 mV                     | 0.42 to 0.60 mV step | from 0.60 mV              | steps above 106 mV |
+|-------------|----------------------------------|----------------------|---------------------------|--------------------|
+| tt_27C_1v20 | 30 dB, 0.42 mV off 1.01 dB at 18.9 mV | 20.6 mV         | 42 dB, 106 mV off 1.26 dB | 17.6 to 21.0 mV    |
+| ss_85C_1v08 | 18 dB, 0.42 mV off 1.04 dB at 4.75 mV | 16.5 mV         | 45 dB, 150 mV off 1.73 dB | 17.1 to 19.4 mV    |
+| ff_85C_1v32 | 18 dB, 0.42 mV off 1.16 dB at 4.75 mV | 16.1 mV         | 45 dB, 150 mV off 1.40 dB | 19.3 to 23.0 mV    |
+
+The 18 dB at the hot corners is therefore set by one level, the first one counted. At 0.42 mV the
+last detector sits at the foot of its law (at ss_85C_1v08 stage 6 carries near 105 mV peak on 37
+mV of DC, against the law's 10 % point of 1.5 VT, 82 mV), and the step to 0.60 mV is half the
+average. That level stands 1.0 to 1.2 dB above any line through the levels above it, so the run
+stops as soon as a few more levels pin the line. The foot's input level, 1.5 VT over the chain's
+gain, is 0.28 mV at tt_27C_1v20, 0.33 mV at ss_85C_1v08 and 0.42 mV at ff_85C_1v32 (VT of 50, 54
+and 60 mV, gain of 48.7, 47.9 and 46.6 dB). At the hot corners it moves up by 1.5 to 3.7 dB while
+the first counted level stays at 0.42 mV, so at tt the level holds to 13.4 mV and at the hot
+corners only to 3.4 mV. Neither the floor's estimate nor the DC input changes this: counted from
+0.60 mV the range is 42 to 45 dB at all three corners.
+
+The top end breaks next, at 106 to 150 mV, where a 3 dB step gives 17 to 23 mV. The detectors'
+shares were found by removing one at a time in a quasi-static copy of the bench at ss_85C_1v08
+(DC sweeps of the extracted chain's input about its centre in the rssi fixture, rssi averaged
+over a sine of each level on the 0.15 mV DC input; it follows the transient within 4 mV up to 38
+mV and within 11 mV above). The table below gives the rssi that each one carries, in mV.
+
+| level (mV peak)       | 0.42 | 13.4 | 37.8 | 53.3 | 75.4 | 106  | 150  | 212  | 300  |
+|-----------------------|------|------|------|------|------|------|------|------|------|
+| stage 1's detector    | 17.9 | 16.7 | 30.1 | 52.6 | 65.4 | 72.8 | 77.1 | 78.8 | 78.3 |
+| input detector (xdi)  | 17.9 | 15.4 | 16.0 | 17.1 | 19.6 | 24.6 | 33.0 | 44.6 | 54.7 |
+| 0.4 input detector (xda) | 17.9 | 15.2 | 14.7 | 14.6 | 14.8 | 15.5 | 16.9 | 19.3 | 23.4 |
+
+Stage 1's detector is centred near 50 mV of input and full by 106 mV. The input detector's law is
+centred near 220 mV (4.07 VT at K = 9), about 13 dB above it rather than the 8 dB of section 3's
+estimate, because stage 1 carries its detector to the middle of the law before it limits. Between
+them one detector rises alone, and the slope falls to about two thirds. The 0.4 detector is
+centred near 530 mV and adds under 6 mV of rise below 300 mV, so the top of the range needs a
+detector between stage 1's and the input's, not one beyond the 0.4 detector.
+
+## 6. Attempt 3: a third attenuated input detector
+
+Reason: section 3 put the top end on the input detectors, and a third one about 7.5 dB below the
+0.4 detector was to carry the line past 180 mV.
+
+Sizes, in a scratch copy of each corner's extracted netlist: rssi_det_att2 as rssi_det_att, with
+the divider of 5, 2 and 5 straight 46u bars of rppd 0.5u wide (RA1 and RA2 230u, about 118 kohm,
+RB 92u, about 47 kohm), 0.167 of the input (15.6 dB); pairs of 0.3u/0.13u and 2.7u/0.13u ng=9 (K =
+9) and tails of one 4u/1u finger on ibp2, as the other input detectors; 2.5 fF of tap wire on ip
+and on in. It adds 2.5 uA to the supply, an estimate of 3.2 uW at 1.2 V with its share of the
+mirror, which takes the rssi from 28.1 uW to near 31.3 uW, over its 30 uW.
+
+The following table gives the runs: the rssi bench (benches/rssi.py run on the scratch netlist,
+the corner's own header) where it completed, the quasi-static copy of section 5 elsewhere.
+
+| corner      | run                     | range  | top      | slope      | ripple  | settling | output      |
+|-------------|-------------------------|--------|----------|------------|---------|----------|-------------|
+| ss_85C_1v08 | bench, transient        | 18 dB  | 3.37 mV  | 9.18 mV/dB | 0.94 dB | 0.96 dB  | 20.2 to 35.2 % |
+| ss_85C_1v08 | quasi-static            | 18 dB  | 3.37 mV  | 9.04 mV/dB |         |          |             |
+| tt_27C_1v20 | bench, transient        | stopped at 52.8 us, time step too small on node iref (twice, same point) | | | | | |
+| tt_27C_1v20 | quasi-static            | 30 dB  | 13.4 mV  | 9.95 mV/dB |         |          |             |
+| ff_85C_1v32 | quasi-static            | 18 dB  | 3.37 mV  | 8.80 mV/dB |         |          |             |
+
+Result: no gain. The detector adds a pedestal of 17.6 mV at the floor, falling to 12.4 mV at 300
+mV as the summing mirror compresses, and every step of the staircase is unchanged within 1 mV. At
+0.167 of the input its law is centred near 1.3 V of input at 85 C (4.07 VT / 0.167), and at 300 mV
+it has not reached its 10 % point. It also leaves the bottom level, which sets the hot corners'
+range, where it was. It was not made part of the design, and its model parameters (ATT2_*) were
+not added.
+
+### 6.1 Changes that do raise the range
+
+Section 5 points at two changes: a detector centred between stage 1's and the input's for the top,
+and a stronger last detector for the foot at 0.42 mV. A sine-averaged model of the detector law
+(the bench's fitted It, K and VT) on the stage outputs recorded in the quasi-static runs, mapped
+through the load's DC curve from the block runs, followed the quasi-static rssi within 2 mV a
+step. It was searched over the last detector's tail (1 to 1.375 times It), a second unattenuated
+input detector (0.75 to 1.5 times It, K = 5 or 9), stage 5's detector's tail, and whether the 0.4
+detector stays. Its best set kept every level from 0.42 to 150 mV within 0.99 dB of the line at
+the three corners, with no margin. Two sets were run on the transistors:
+
+- Variant A: the 0.4 detector and its divider removed (2.5 uA saved), a second rssi_det on ip and
+  in with tails on ibp2 (2.5 uA), and the last detector's tails 5u/1u instead of 4u/1u (1.25 It,
+  0.6 uA more). The rssi's power rises by about 0.7 uW, to near 28.9 uW (an estimate from the
+  tails).
+- Variant B, the search's best: as A, with the last detector's tails 5.5u/1u (1.375 It) and the
+  second input detector's tails 6u/1u (1.5 It), near 30.6 uW (an estimate from the tails), over
+  the 30 uW.
+
+The following table gives their runs.
+
+| variant | corner      | run              | range  | top      | slope       | ripple  | settling | output         |
+|---------|-------------|------------------|--------|----------|-------------|---------|----------|----------------|
+| A       | ss_85C_1v08 | bench, transient | 48 dB  | 106 mV   | 10.34 mV/dB | 1.02 dB | 0.86 dB  | 19.4 to 64.1 % |
+| A       | ss_85C_1v08 | quasi-static     | 48 dB  | 106 mV   | 10.17 mV/dB |         |          |                |
+| A       | tt_27C_1v20 | bench, transient | stopped at 76.8 us, time step too small on node iref | | | | | |
+| A       | tt_27C_1v20 | quasi-static     | 57 dB  | 300 mV   | 10.14 mV/dB |         |          |                |
+| A       | ff_85C_1v32 | bench, transient | 57 dB  | 300 mV   | 10.27 mV/dB | 0.83 dB | 0.47 dB  | 17.3 to 60.5 % |
+| A       | ff_85C_1v32 | quasi-static     | 57 dB  | 300 mV   | 10.23 mV/dB |         |          |                |
+| B       | ss_85C_1v08 | quasi-static     | 48 dB  | 106 mV   | 10.23 mV/dB |         |          |                |
+| B       | tt_27C_1v20 | quasi-static     | 57 dB  | 300 mV   | 10.30 mV/dB |         |          |                |
+| B       | ff_85C_1v32 | quasi-static     | 57 dB  | 300 mV   | 10.42 mV/dB |         |          |                |
+
+Both raise the hot corners from 18 dB to 48 dB or more. The second unattenuated detector fills the
+top (steps of 22 to 25 mV above 106 mV at ss_85C_1v08, against 17 to 19), and the stronger last
+detector lifts the step from 0.42 to 0.60 mV from 16.5 to 19.5 mV. At ss_85C_1v08 the 150 mV level
+misses the line by 1.02 dB (A, transient), so both stop 3 dB short of 51 dB, and B's larger
+currents gain nothing there. The ripple between 1 and 50 mV (steps of 25 to 38 mV, near 0.5 dB
+either side of the line) takes half of the 1 dB by itself, so 50 dB with margin at every corner
+also needs that ripple reduced. The rssi bench at tt_27C_1v20 stopped on both scratch netlists
+with a time step too small on node iref (52.8 us with the third attenuated detector, 76.8 us with
+A), the failure that stops the committed design at ss_0C_1v08. ss_0C_1v08 and ff_0C_1v32 were not
+run. One quasi-static sweep (B at ss_85C_1v08) started at -340 mV found a solution with rssi near
+1 mV below -40 mV, so the B figures come from sweeps run outwards from the centre.
+
+Neither variant was built. Each changes the last detector's leaf, the detectors in stage 1's and
+stage 6's columns of layout/lim_chain.tcl (the divider goes), the model's input and last detectors,
+and the rssi bench's block runs, and neither reaches 50 dB at ss_85C_1v08.
