@@ -306,7 +306,7 @@ run. One quasi-static sweep (B at ss_85C_1v08) started at -340 mV found a soluti
 
 Two more quasi-static runs at ss_85C_1v08 changed A alone: with the 0.4 detector kept, and with a
 second input detector of K = 5 (1.5u/0.13u ng=5). Both gave 48 dB again. In all four runs at that
-corner the levels from 53 to 150 mV stand +0.6 to +0.7, +0.2, -0.5 and -1.1 to -1.2 dB off the
+corner the levels from 53 to 150 mV stand +0.6 to +0.7, +0.2 to +0.3, -0.5 to -0.6 and -1.1 to -1.2 dB off the
 line fitted from 0.42 to 150 mV, so the top still needs a detector centred near 100 mV of input.
 An input detector can't be centred there with this law, since even K = 2 puts the middle at 3.0
 VT, near 160 mV at 85 C.
