@@ -290,7 +290,7 @@ the built project. Its five findings and their coverage are these.
      - Covered: see M1; calibration still 9.375 us, the DAC's full scale within 0.035 units at the MSB's decision
    * - N2
      - The rssi swing does not fit the output window at 1.08 V
-     - slope near 10 mV/dB: the detectors' summed current is copied out by a PMOS mirror (rssi_mirror) into a 470 kohm rppd load, so the summing node keeps its headroom to near vdd
+     - slope near 11 mV/dB: the detectors' summed current is copied out by a PMOS mirror (rssi_mirror) into a 520 kohm rppd load, so the summing node keeps its headroom to near vdd
      - rssi_out_low, rssi_out_high and rssi_slope at every corner (rssi bench)
      - Open: 16.7 to 18.6 % and 28.6 to 51.9 % of vdd, slope 8.95 to 10.50 mV/dB at four corners (run R1 of the README); at ss_0C_1v08 the sweep stops (signoff/pending)
    * - N3

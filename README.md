@@ -40,7 +40,7 @@ above them are hand-written SPICE.
 | in_sw | cells/in_sw.sch | transmission gates that pass the source when cal is low and tie the chain's inputs to vcm when cal is high |
 | lim_stage1, lim_stage | cells/lim_stage1.sch, cells/lim_stage.sch | PMOS differential pair with PMOS diode loads and an NMOS bleed, near 8 dB a stage; pair and loads share current density and length, and the bleed is mirrored from a fixed share of the stage's own tail, so the gain is a ratio of currents; the first stage's pair runs 30 uA, the others 12.5 uA |
 | rssi_det, rssi_det_att, rssi_mirror | cells/rssi_det.sch, cells/rssi_det_att.sch, cells/rssi_mirror.sch | the received-signal strength's detectors (two 9:1 PMOS pairs on tails copied from a stage's bias), one of them behind a 0.4 rppd divider, and the mirror that copies their summed current out at rsum; leaves of lim_chain, drawn with it |
-| rssi_load | cells/rssi_load.sch | the summing load: 470 kohm rppd, then 10 kohm with 0.6 pF MIM and 130 kohm into the ADC's 1 pF, output rssi (schematic) |
+| rssi_load | cells/rssi_load.sch | the summing load: 520 kohm rppd, then 10 kohm with 0.54 pF MIM and 130 kohm into the ADC's 1 pF, output rssi (schematic) |
 | lim_chain | spice/lim_chain.spice, layout/lim_chain.tcl | the six stages, their rssi detectors and mirror; drawn in Magic (common-centroid first pair with dummies, interdigitated loads and bleeds, guard rings, the detectors in their stages' columns) and judged extracted; the schematic level carries estimated wire loads (spice/wireload.spice) |
 | trim_dac | cells/trim_dac.sch | 7-bit segmented current-steering trim at the first stage's outputs: seven unary elements of 16 units on the thermometer lines of code[6:4], binary elements on code[3:0], long units (0.3u/30u) behind cascode switches, mirrored from a 324-finger reference on 10 uA, a half-unit rounding cell steered by cal, and a start-up kick that makes the units' gate node a reference diode five times as strong for one cycle |
 | cmp_sa | cells/cmp_sa.sch | StrongARM comparator with PMOS inputs and a set-reset latch, read during calibration only, through a low-pass (200 kohm, 0.5 pF) that cal switches in and that is equalised from each decision until 19 to 32 ns after the next code is set (an rppd and MIM delay) |

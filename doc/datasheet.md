@@ -298,7 +298,7 @@ tails are copied from a stage's own bias, so its current tracks the stage's, and
 small devices' currents rise from 2/(K+1) of a tail to a whole tail as the swing grows. One more
 detector reads the input through a 0.4 rppd divider, for the top of the range. The summed
 current enters the diode of rssi_mirror, which holds the detectors' drains near 0.2 V and copies
-the current into rssi_load. The load is 470 kohm of rppd, then 10 kohm with 0.6 pF and 130 kohm
+the current into rssi_load. The load is 520 kohm of rppd, then 10 kohm with 0.54 pF and 130 kohm
 into the ADC's 1 pF. The detectors and the mirror are drawn in the chain's own layout, each
 beside the stage it reads.
 
