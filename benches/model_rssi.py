@@ -12,7 +12,9 @@ sys.path.insert(0, str(ROOT / "benches"))
 from model import MODEL_FIXED, BenchError, figure, untrimmed_offset  # noqa: E402
 from model_sim import SimulationError, preferred, simulate  # noqa: E402
 
-PARAMETERS = ("STAGE_GAIN", "STAGE_POLE_HZ", "STAGE_SWING", "DET_CURRENT", "DET_RATIO", "DET_VT",
+PARAMETERS = ("STAGE_GAIN", "STAGE_POLE_HZ", "STAGE_SWING", "STAGE_STARVE_V", "STAGE1_SWING",
+              "STAGE1_STARVE_V",
+              "DET_CURRENT", "DET_RATIO", "DET_VT",
               "ATT_CURRENT", "ATT_RATIO", "ATT_VT", "LOAD_OHM", "LOAD_COMPRESSION_OHM", "LOAD_TAU1_NS",
               "LOAD_TAU2_NS")
 SOURCES = ["benches/model_rssi_tb.sv", "model/siatrim.sv", "rtl/sar_cal.sv"]
@@ -30,6 +32,16 @@ STAGES          = 6
 def detector_current(v, current, ratio, vt):
     """Output current of a detector of two unbalanced pairs of ratio K:1 at a differential v."""
     return current * (1 / (1 + ratio * math.exp(v / vt)) + 1 / (1 + ratio * math.exp(-v / vt)))
+
+
+def stage_output(v, gain, swing, starve):
+    """Differential output of a stage whose load starves at an input starve: S tanh(G X atanh(v /
+    X) / S), and +-S beyond +-X."""
+    if v >= starve:
+        return swing
+    if v <= -starve:
+        return -swing
+    return swing * math.tanh(gain * starve * math.atanh(v / starve) / swing)
 
 
 def step_left(t_ns, tau1_ns, tau2_ns):

@@ -8,6 +8,9 @@ module model_rssi_tb #(
     parameter real STAGE_GAIN      = 2.37,
     parameter real STAGE_POLE_HZ   = 100.0e6,
     parameter real STAGE_SWING     = 0.38,
+    parameter real STAGE_STARVE_V  = 1.0e3,
+    parameter real STAGE1_SWING    = 0.38,
+    parameter real STAGE1_STARVE_V = 1.0e3,
     parameter real INPUT_OFFSET    = 0.0,
     parameter real TRIM_STEP       = 0.19e-3,
     parameter int  FOUND_CODE      = 64,
@@ -82,6 +85,8 @@ module model_rssi_tb #(
 
   siatrim #(
       .STAGE_GAIN(STAGE_GAIN), .STAGE_POLE_HZ(STAGE_POLE_HZ), .STAGE_SWING(STAGE_SWING),
+      .STAGE_STARVE_V(STAGE_STARVE_V), .STAGE1_SWING(STAGE1_SWING),
+      .STAGE1_STARVE_V(STAGE1_STARVE_V),
       .INPUT_OFFSET(INPUT_OFFSET), .TRIM_STEP(TRIM_STEP), .DET_CURRENT(DET_CURRENT),
       .DET_RATIO(DET_RATIO), .DET_VT(DET_VT), .ATT_CURRENT(ATT_CURRENT), .ATT_RATIO(ATT_RATIO),
       .ATT_VT(ATT_VT), .LOAD_OHM(LOAD_OHM),

@@ -130,18 +130,25 @@ def table(folder, name, names):
 
 def block_parameters(folder, header, netlist, temp):
     """The model's detector, stage and load parameters at the corner."""
-    simulate(folder, "blocks", header, netlist, ROOT / "benches/rssi_blocks.sp", temp)
+    output, _ = simulate(folder, "blocks", header, netlist, ROOT / "benches/rssi_blocks.sp", temp)
     directory = folder / "blocks"
-    values = {}
-    for prefix, file, column in (("DET", "det.txt", "idet"), ("ATT", "att.txt", "iatt")):
-        sweep = table(directory, file, ["v-sweep", column])
-        current, ratio, thermal, error = rm.fit_detector(sweep["v-sweep"], sweep[column])
+    values = {"det_drain_mv": figure("det_drain_mv", output)}
+    # the stages' detector against the stage output that drives it, the attenuated one against
+    # its differential input
+    for prefix, file, columns in (("DET", "det.txt", ["v-sweep", "vout", "idet"]),
+                                  ("ATT", "att.txt", ["v-sweep", "iatt"])):
+        sweep = table(directory, file, columns)
+        current, ratio, thermal, error = rm.fit_detector(sweep[columns[-2]], sweep[columns[-1]])
         values[f"{prefix}_CURRENT"], values[f"{prefix}_RATIO"] = current, ratio
         values[f"{prefix}_VT"] = thermal
         values[f"{prefix.lower()}_fit_err_pct"] = 100 * error
 
     stage = table(directory, "stage.txt", ["v-sweep", "vout"])
-    values["STAGE_SWING"] = rm.stage_swing(stage["v-sweep"], stage["vout"])
+    values["STAGE_SWING"], values["STAGE_STARVE_V"] = rm.stage_law(stage["v-sweep"],
+                                                                   stage["vout"])
+    first = table(directory, "stage1.txt", ["v-sweep", "vout1"])
+    values["STAGE1_SWING"], values["STAGE1_STARVE_V"] = rm.stage_law(first["v-sweep"],
+                                                                     first["vout1"])
 
     load = table(directory, "load_dc.txt", ["i-sweep", "vload"])
     currents, volts = load["i-sweep"], load["vload"]

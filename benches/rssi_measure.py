@@ -253,11 +253,14 @@ def load_time_constants(frequencies, real, imaginary, resistance):
 
 # ---- stage limit ------------------------------------------------------------------------------
 
-def stage_swing(v, out, flat=0.05):
-    """The limit S of S tanh(G v / S) through the sweep's two ends, G the slope at zero input.
+def stage_law(v, out, flat=0.05, iterations=200):
+    """The limit S and the starving input X of S tanh(G X atanh(v / X) / S), G the slope at zero.
 
-    The output must be flat at both ends: its slope over the last tenth of the sweep at most flat
-    times its slope at zero input.
+    A stage whose loads carry the pair's current less a fixed bleed gains more as one load's
+    current runs out near v = X, which a tanh of the small-signal gain misses. S is the output at
+    the sweep's flat ends; X is solved so that the law passes through the input at which the
+    output reaches half its limit (the mean of both signs). The output is +-S beyond +-X. A stage
+    that reaches half its limit less than 10 % sooner than a tanh of its gain has no such X.
     """
     if len(v) != len(out):
         raise MeasureError(f"stage sweep: {len(v)} inputs against {len(out)} outputs")
@@ -274,11 +277,32 @@ def stage_swing(v, out, flat=0.05):
         if abs(end_slope) > flat * gain:
             raise MeasureError(f"stage sweep: the output still moves at {v[low]:.3g} V "
                                f"({end_slope:.3g} against {gain:.3g} at zero)")
-    half_span, half_input = (out[-1] - out[0]) / 2, (v[-1] - v[0]) / 2
-    swing = half_span
-    for _ in range(50):
-        swing = half_span / math.tanh(gain * half_input / swing)
-    return swing
+    swing = (out[-1] - out[0]) / 2
+    centre = (out[-1] + out[0]) / 2
+
+    # half the limit on either side, each crossing interpolated
+    def crossing(level):
+        for k in range(len(v) - 1):
+            if (out[k] - level) * (out[k + 1] - level) <= 0 and out[k] != out[k + 1]:
+                return v[k] + (level - out[k]) * (v[k + 1] - v[k]) / (out[k + 1] - out[k])
+        raise MeasureError(f"stage sweep: the output never reaches {level:.4g} V")
+    half = (crossing(centre + swing / 2) - crossing(centre - swing / 2)) / 2
+    target = swing * math.atanh(0.5)
+    if not half > 0 or not gain * half < 0.9 * target:
+        raise MeasureError(f"stage sweep: half the limit at {half:.4g} V, no sooner than a tanh "
+                           f"of gain {gain:.4g} reaches it; no starving input")
+
+    # G X atanh(half / X) falls from infinity towards G half as X grows
+    low, high = half, 2 * half
+    while gain * high * math.atanh(half / high) > target:
+        high *= 2
+    for _ in range(iterations):
+        starve = (low + high) / 2
+        if gain * starve * math.atanh(half / starve) > target:
+            low = starve
+        else:
+            high = starve
+    return swing, (low + high) / 2
 
 
 # ---- detector law ------------------------------------------------------------------------------

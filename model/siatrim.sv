@@ -9,6 +9,11 @@ module siatrim #(
     parameter real STAGE_GAIN    = 2.37,      // small-signal gain of one stage (V/V)
     parameter real STAGE_POLE_HZ = 100.0e6,   // single pole of one stage
     parameter real STAGE_SWING   = 0.38,      // differential output at which a stage saturates (V)
+    parameter real STAGE_STARVE_V
+                                 = 1.0e3,     // input at which a load's current runs out (V)
+    parameter real STAGE1_SWING  = STAGE_SWING,    // the same two for stage 1, whose loads
+    parameter real STAGE1_STARVE_V                 // also carry the trim DAC's current
+                                 = STAGE_STARVE_V,
     parameter real INPUT_OFFSET  = 0.0,       // untrimmed offset of the chain, input-referred (V)
     parameter real OUTPUT_CM     = 0.40,      // common mode of every stage's outputs (V)
     parameter real VCM_LEVEL     = 0.40,      // the bias block's common-mode replica (V)
@@ -71,8 +76,13 @@ module siatrim #(
   assign powered = !pd && (vdd - vss > VDD_MIN) && (iref > IREF_MIN);
 
   // ---- one stage: gain, saturation ----------------------------------------------------------
-  function automatic real limit(input real x);
-    return STAGE_SWING * $tanh(STAGE_GAIN * x / STAGE_SWING);
+  // Each load carries its side of the pair's current less a fixed bleed, so the stage gains more
+  // as one load's current runs out (x near the starving input X) before it saturates at S. The
+  // default X, far above any input, leaves S tanh(G x / S).
+  function automatic real limit(input real x, input real swing, input real starve);
+    if (x >= starve)  return swing;
+    if (x <= -starve) return -swing;
+    return swing * $tanh(STAGE_GAIN * starve * $atanh(x / starve) / swing);
   endfunction
 
   // ---- one detector: two unbalanced pairs of ratio K:1 --------------------------------------
@@ -121,8 +131,10 @@ module siatrim #(
       section2 = 0.0;
     end else begin
       for (int k = STAGES - 1; k > 0; k--)
-        stage[k] += stage_settle * (limit(stage[k - 1]) - stage[k]);
-      stage[0] += stage_settle * (limit(vin + INPUT_OFFSET + trim) - stage[0]);
+        stage[k] += stage_settle * (limit(stage[k - 1], STAGE_SWING, STAGE_STARVE_V)
+                                    - stage[k]);
+      stage[0] += stage_settle * (limit(vin + INPUT_OFFSET + trim, STAGE1_SWING, STAGE1_STARVE_V)
+                                  - stage[0]);
 
       if (cmp_clk || !cal) filtered = 0.0;
       else                 filtered += filter_settle * (stage[STAGES - 1] - filtered);

@@ -18,6 +18,9 @@ PARAMETERS = {
     "STAGE_GAIN":    2.505,
     "STAGE_POLE_HZ": 91.5e6,
     "STAGE_SWING":   0.38,
+    "STAGE_STARVE_V": 0.047,
+    "STAGE1_SWING":  0.36,
+    "STAGE1_STARVE_V": 0.040,
     "DET_CURRENT":   1.25e-6,
     "DET_RATIO":     9.0,
     "DET_VT":        35e-3,
@@ -48,8 +51,10 @@ def quasi_static_rssi(parameters, level, dc, points=4000):
                    + model_rssi.detector_current(vin, p["ATT_CURRENT"], p["ATT_RATIO"],
                                                  p["ATT_VT"]))
         stage = vin
-        for _ in range(model_rssi.STAGES):
-            stage = p["STAGE_SWING"] * math.tanh(p["STAGE_GAIN"] * stage / p["STAGE_SWING"])
+        for index in range(model_rssi.STAGES):
+            prefix = "STAGE1" if index == 0 else "STAGE"
+            stage = model_rssi.stage_output(stage, p["STAGE_GAIN"], p[f"{prefix}_SWING"],
+                                            p[f"{prefix}_STARVE_V"])
             current += model_rssi.detector_current(stage, p["DET_CURRENT"], p["DET_RATIO"],
                                                    p["DET_VT"])
         total += current
@@ -81,6 +86,31 @@ class DetectorLaw(unittest.TestCase):
         expected = 1e-6 * (0.5 + 1 / (1 + ratio ** 2))
         self.assertAlmostEqual(model_rssi.detector_current(vt * math.log(ratio), 1e-6, ratio, vt),
                                expected, delta=1e-15)
+
+
+# ---- the stage's law -------------------------------------------------------------------------
+
+class StageLaw(unittest.TestCase):
+
+    def test_small_signal_gain(self):
+        self.assertAlmostEqual(model_rssi.stage_output(1e-5, 2.5, 0.45, 0.05) / 1e-5, 2.5,
+                               places=4)
+
+    def test_known_answer_and_odd(self):
+        # atanh(0.6) = ln 2, so the output is S tanh(G X ln 2 / S)
+        expected = 0.45 * math.tanh(2.5 * 0.05 * math.log(2) / 0.45)
+        self.assertAlmostEqual(model_rssi.stage_output(0.03, 2.5, 0.45, 0.05), expected,
+                               delta=1e-12)
+        self.assertAlmostEqual(model_rssi.stage_output(-0.03, 2.5, 0.45, 0.05), -expected,
+                               delta=1e-12)
+
+    def test_limits_beyond_the_starving_input(self):
+        self.assertEqual(model_rssi.stage_output(0.05, 2.5, 0.45, 0.05), 0.45)
+        self.assertEqual(model_rssi.stage_output(-0.2, 2.5, 0.45, 0.05), -0.45)
+
+    def test_far_starving_input_is_a_tanh(self):
+        self.assertAlmostEqual(model_rssi.stage_output(0.1, 2.5, 0.45, 1e3),
+                               0.45 * math.tanh(2.5 * 0.1 / 0.45), delta=1e-9)
 
 
 # ---- the load's settling -----------------------------------------------------------------------

@@ -51,6 +51,7 @@ class Simulators(unittest.TestCase):
 
     def test_rssi_level_agrees(self):
         parameters = {"STAGE_GAIN": 2.505, "STAGE_POLE_HZ": 91.5e6, "STAGE_SWING": 0.38,
+                      "STAGE_STARVE_V": 0.047, "STAGE1_SWING": 0.36, "STAGE1_STARVE_V": 0.040,
                       "DET_CURRENT": 1.25e-6, "DET_RATIO": 9.0, "DET_VT": 35e-3,
                       "ATT_CURRENT": 1.25e-6, "ATT_RATIO": 9.0, "ATT_VT": 88e-3,
                       "LOAD_OHM": 80e3, "LOAD_COMPRESSION_OHM": 0.0, "LOAD_TAU1_NS": 300.0, "LOAD_TAU2_NS": 300.0}

@@ -11,6 +11,7 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."
 
 import rssi  # noqa: E402
 import rssi_measure as rm  # noqa: E402
+from model_rssi import stage_output  # noqa: E402
 from measure import MeasureError  # noqa: E402
 from model import BenchError  # noqa: E402
 
@@ -313,28 +314,45 @@ class Load(unittest.TestCase):
 
 # ---- stage limit ------------------------------------------------------------------------------
 
-class StageSwing(unittest.TestCase):
+class StageLaw(unittest.TestCase):
 
-    def sweep(self, swing, gain=2.5, top=0.5):
-        inputs = [-top + 5e-3 * k for k in range(int(round(2 * top / 5e-3)) + 1)]
-        return inputs, [swing * math.tanh(gain * v / swing) for v in inputs]
+    def sweep(self, swing, starve, gain=2.5, top=0.4, step=1e-3, offset=0.0):
+        inputs = [-top + step * k for k in range(int(round(2 * top / step)) + 1)]
+        return inputs, [offset + stage_output(v, gain, swing, starve) for v in inputs]
 
-    def test_limit_of_tanh(self):
-        for swing in (0.38, 0.19):
-            inputs, outputs = self.sweep(swing)
-            self.assertAlmostEqual(rm.stage_swing(inputs, outputs), swing, delta=1e-3 * swing)
+    def test_law_recovered(self):
+        for swing, starve in ((0.47, 0.047), (0.38, 0.08)):
+            inputs, outputs = self.sweep(swing, starve)
+            found = rm.stage_law(inputs, outputs)
+            self.assertAlmostEqual(found[0], swing, delta=1e-6)
+            self.assertAlmostEqual(found[1] / starve, 1.0, delta=0.01)
 
-    def test_unsaturated_sweep_fails(self):
-        inputs, outputs = self.sweep(0.38, top=0.1)
+    def test_output_offset_ignored(self):
+        inputs, outputs = self.sweep(0.47, 0.047, offset=0.02)
+        self.assertAlmostEqual(rm.stage_law(inputs, outputs)[1] / 0.047, 1.0, delta=0.01)
+
+    def test_tanh_has_no_starving_input(self):
+        inputs = [-0.5 + 5e-3 * k for k in range(201)]
+        outputs = [0.38 * math.tanh(2.5 * v / 0.38) for v in inputs]
         with self.assertRaises(MeasureError):
-            rm.stage_swing(inputs, outputs)
+            rm.stage_law(inputs, outputs)
 
-    def test_swapped_output_fails(self):
-        inputs, outputs = self.sweep(0.38)
+    def test_unsaturated_or_swapped_fails(self):
+        inputs, outputs = self.sweep(0.47, 0.047, top=0.04)
         with self.assertRaises(MeasureError):
-            rm.stage_swing(inputs, [-value for value in outputs])
+            rm.stage_law(inputs, outputs)
+        inputs, outputs = self.sweep(0.47, 0.047)
         with self.assertRaises(MeasureError):
-            rm.stage_swing(inputs, outputs[:-1])
+            rm.stage_law(inputs, [-value for value in outputs])
+
+    def test_garbled_input_fails(self):
+        inputs, outputs = self.sweep(0.47, 0.047)
+        with self.assertRaises(MeasureError):
+            rm.stage_law(inputs, outputs[:-1])
+        with self.assertRaises(MeasureError):
+            rm.stage_law(inputs, outputs[:-1] + ["x"])
+        with self.assertRaises(MeasureError):
+            rm.stage_law(inputs, outputs[:-1] + [float("nan")])
 
 
 # ---- detector law ------------------------------------------------------------------------------
