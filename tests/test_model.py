@@ -238,6 +238,7 @@ class RssiRecords(unittest.TestCase):
         self.assertAlmostEqual(values["DET_CURRENT"], 1.25e-6)
         self.assertAlmostEqual(values["ATT_VT"], 88e-3)
         self.assertAlmostEqual(values["LOAD_TAU2_NS"], 250.0)
+        self.assertAlmostEqual(values["STAGE1_STARVE_V"], 0.04)
 
     def test_a_block_run_wins(self):
         values = model_records.rssi_parameters(CASES / "model_params", "ff_0C_1v32")
@@ -252,6 +253,7 @@ class RssiRecords(unittest.TestCase):
 
     def test_printed_parameters_read_back(self):
         parameters = {"STAGE_GAIN": 2.5, "STAGE_POLE_HZ": 91.5e6, "STAGE_SWING": 0.38,
+                      "STAGE_STARVE_V": 0.047, "STAGE1_SWING": 0.36, "STAGE1_STARVE_V": 0.04,
                       "DET_CURRENT": 1.25e-6, "DET_RATIO": 9.0, "DET_VT": 35e-3,
                       "ATT_CURRENT": 1.5e-6, "ATT_RATIO": 8.0, "ATT_VT": 88e-3,
                       "LOAD_OHM": 80e3, "LOAD_COMPRESSION_OHM": 12e3, "LOAD_TAU1_NS": 300.0,

@@ -12,15 +12,15 @@ import unittest
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "benches"))
 
 import model_rssi  # noqa: E402
-from model import BenchError  # noqa: E402
+from model import MODEL_FIXED, BenchError  # noqa: E402
 
 PARAMETERS = {
     "STAGE_GAIN":    2.505,
     "STAGE_POLE_HZ": 91.5e6,
     "STAGE_SWING":   0.38,
     "STAGE_STARVE_V": 0.047,
-    "STAGE1_SWING":  0.36,
-    "STAGE1_STARVE_V": 0.040,
+    "STAGE1_SWING":  0.30,
+    "STAGE1_STARVE_V": 0.025,
     "DET_CURRENT":   1.25e-6,
     "DET_RATIO":     9.0,
     "DET_VT":        35e-3,
@@ -41,24 +41,32 @@ def good_output(levels, values):
     return "\n".join(lines) + "\n"
 
 
-def quasi_static_rssi(parameters, level, dc, points=4000):
-    """rssi of the model's equations with the stages' poles left out (2 MHz against 90 MHz)."""
+def stepped_rssi(parameters, level, dc, periods=3):
+    """rssi of the model's equations, stepped as the model steps them, each stage a single pole
+    towards its law; the mean over the tone period after `periods` periods."""
     p = parameters
+    step_ns = MODEL_FIXED["TIME_STEP_NS"]
+    settle = 1 - math.exp(-2 * math.pi * p["STAGE_POLE_HZ"] * step_ns * 1e-9)
+    steps = int(round(1e9 / model_rssi.TONE_HZ / step_ns))
+    stage = [0.0] * model_rssi.STAGES
     total = 0.0
-    for index in range(points):
-        vin = dc + level * math.sin(2 * math.pi * (index + 0.5) / points)
-        current = (model_rssi.detector_current(vin, p["DET_CURRENT"], p["DET_RATIO"], p["DET_VT"])
-                   + model_rssi.detector_current(vin, p["ATT_CURRENT"], p["ATT_RATIO"],
-                                                 p["ATT_VT"]))
-        stage = vin
-        for index in range(model_rssi.STAGES):
-            prefix = "STAGE1" if index == 0 else "STAGE"
-            stage = model_rssi.stage_output(stage, p["STAGE_GAIN"], p[f"{prefix}_SWING"],
-                                            p[f"{prefix}_STARVE_V"])
-            current += model_rssi.detector_current(stage, p["DET_CURRENT"], p["DET_RATIO"],
-                                                   p["DET_VT"])
-        total += current
-    return p["LOAD_OHM"] * total / points
+    for index in range((periods + 1) * steps):
+        vin = dc + level * math.sin(2 * math.pi * index / steps)
+        for k in range(model_rssi.STAGES - 1, 0, -1):
+            stage[k] += settle * (model_rssi.stage_output(stage[k - 1], p["STAGE_GAIN"],
+                                                          p["STAGE_SWING"], p["STAGE_STARVE_V"])
+                                  - stage[k])
+        stage[0] += settle * (model_rssi.stage_output(vin, p["STAGE_GAIN"], p["STAGE1_SWING"],
+                                                      p["STAGE1_STARVE_V"]) - stage[0])
+        if index < periods * steps:
+            continue
+        total += (model_rssi.detector_current(vin, p["DET_CURRENT"], p["DET_RATIO"], p["DET_VT"])
+                  + model_rssi.detector_current(vin, p["ATT_CURRENT"], p["ATT_RATIO"],
+                                                p["ATT_VT"]))
+        for value in stage:
+            total += model_rssi.detector_current(value, p["DET_CURRENT"], p["DET_RATIO"],
+                                                 p["DET_VT"])
+    return p["LOAD_OHM"] * total / steps
 
 
 # ---- the detector's law ----------------------------------------------------------------------
@@ -204,16 +212,16 @@ class Output(unittest.TestCase):
 class ModelRun(unittest.TestCase):
     """One run of the model (Verilator where present): with no tone the rssi is LOAD_OHM times
     the detectors' DC currents, which a factor of 2 in the load would miss; with a tone it
-    follows the model's equations."""
+    follows the model's equations. Left out, the stages' starving input would move the levels by
+    10 to 20 mV, and stage 1's own law the 30 mV level by 23 mV."""
 
     def test_known_answers(self):
-        levels, dc = [0.0, 1e-3, 10e-3], 0.15e-3
+        levels, dc = [0.0, 1e-3, 10e-3, 30e-3], 0.15e-3
         with tempfile.TemporaryDirectory() as folder:
             rssi = model_rssi.model_rssi(pathlib.Path(folder), PARAMETERS, levels, dc)
-        self.assertAlmostEqual(rssi[0], quasi_static_rssi(PARAMETERS, 0.0, dc, points=1),
-                               delta=1e-6)
+        self.assertAlmostEqual(rssi[0], stepped_rssi(PARAMETERS, 0.0, dc), delta=1e-6)
         for level, value in zip(levels[1:], rssi[1:]):
-            self.assertAlmostEqual(value, quasi_static_rssi(PARAMETERS, level, dc), delta=0.5e-3)
+            self.assertAlmostEqual(value, stepped_rssi(PARAMETERS, level, dc), delta=0.5e-3)
         self.assertGreater(rssi[2] - rssi[1], 0.1)
 
     def test_build_failure_fails(self):

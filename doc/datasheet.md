@@ -227,21 +227,39 @@ run on this platform as installed, so the logic's LVS is left out.
 model/siatrim.sv is a real-number SystemVerilog model of the whole IP with the top cell's ports
 and sar_cal itself inside, for chip-level simulation. Every analog update (time step a
 parameter) computes the following: the input is zero while cal is high (in_sw); each of six
-stages follows a single pole towards a tanh limit of its gain; the first stage's input adds the
+stages follows a single pole towards its limit law (below); the first stage's input adds the
 input offset and the trim, TRIM_STEP times (code - 63.5) plus a quarter step, whose sign follows
 cal so that the rounding cell moves the trim by half a step when cal falls; the comparator
 decides on cmp_clk's rising edge from the chain's output through a single-pole filter equalised
 while cmp_clk is high, with an offset and a seeded decision noise; the slicer compares op and on.
+
+A stage's limit law is y = S tanh(G X atanh(x/X) / S), and y = S beyond x = X, where G is the
+stage gain, S its limit (STAGE_SWING) and X the input at which one load's current runs out
+(STAGE_STARVE_V). Each load carries its side of the pair's current less a fixed bleed, so the
+stage gains more as that current runs out: a stage of the chain has a gain of 2.5 at zero input
+and near 10 at 40 mV (tt). Stage 1 takes its own S and X (STAGE1_SWING, STAGE1_STARVE_V), since
+its loads also carry the trim DAC's current. With X left at its default, far above any input,
+the law is S tanh(G x / S). The duty bench leaves X at the default, and the rssi bench sets all
+four from block runs.
 
 Every update also gives the received-signal strength. Eight detectors follow the law of two
 unbalanced pairs of ratio K on tails of current It, I(v) = It [1/(1 + K exp(v/VT)) +
 1/(1 + K exp(-v/VT))]. One reads each stage's differential output, one the chain's input, and one
 more the chain's input with its own It, K and VT (the attenuated detector). The input detectors
 read the input after in_sw, because the offset and the trim act inside stage 1. The summed
-current times LOAD_OHM, through two real poles (LOAD_TAU1_NS and LOAD_TAU2_NS), is rssi. rssi is
+current I gives I (LOAD_OHM - LOAD_COMPRESSION_OHM ln(I / 1 uA)), the load with the summing
+mirror's copy, and through two real poles (LOAD_TAU1_NS and LOAD_TAU2_NS) this is rssi. rssi is
 at vss while the IP is powered down and starts from zero when pd falls. benches/model_rssi.py runs
 the model, restored and centred, over a list of tone levels on a DC input, and gives rssi for
 each level. The rssi bench and the records call it.
+
+The rssi bench takes these parameters from block runs at its corner (benches/rssi_blocks.sp).
+The stage law comes from a DC sweep of a stage loaded by the next stage and by a detector, and
+stage 1's from a DC sweep of lim_stage1 with the trim DAC at code 64 on its outputs. The
+detector law is fitted against the differential output of that swept stage, whose common mode
+falls as it limits. Each detector's drains are held by its mirror diode with 4 uA added (the
+other detectors' current near the middle of the range), where the chain's mirror holds them.
+The load's law comes from a DC sweep of the summing mirror and load.
 
 The model runs in Icarus 13 and in Verilator 5 (`verilator --binary --timing`). A case of the
 model bench gives the same samples, codes and duty in both, and one rssi level agrees within

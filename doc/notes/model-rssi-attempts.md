@@ -1,0 +1,112 @@
+# Model: rssi against the transistors, three attempts
+
+The model computes rssi from its own stages' outputs through the detector law and the summing
+load, each law taken from block runs at the corner (benches/rssi_blocks.sp), and the rssi bench
+compares it with the transistors' sweep over the range (row model_rssi, at most 1 dB). The
+transistors are the chain with its detectors, drawn and extracted, as the rssi bench runs them.
+
+## 1. Attempts 1 and 2
+
+Attempt 1 took the load as a linear resistor. The model was 10.3 dB from the transistors at tt on
+the schematic.
+
+Attempt 2 added the summing mirror's compression to the load, v = I (R - c ln(I / 1 uA)),
+fitted from the load's DC sweep (LOAD_COMPRESSION_OHM). The model came to 3.5 dB at tt. The rssi
+bench then gave 3.64 dB (tt_27C_1v20), 2.98 dB (ss_85C_1v08), 4.64 dB (ff_0C_1v32) and 2.61 dB
+(ff_85C_1v32).
+
+## 2. Attempt 3
+
+### 2.1 Where the error sat
+
+The rssi bench at tt (`signoff sim signoff/siatrim.toml rssi --corner tt_27C_1v20`, attempt 2's
+model) was compared level by level. The model was 1 dB high at the lowest level, crossed zero
+near 0.4 mV, and fell 3 to 4.8 dB low from 3 to 75 mV. Over the range (0.42 to 13.4 mV) its slope
+was 8.8 mV/dB against the transistors' 9.9 mV/dB. The table gives some of the levels.
+
+| level (mV peak) | model (mV) | transistors (mV) | error (dB) |
+|---|---|---|---|
+| 0.212 | 197.98 | 188.31 | 0.95 |
+| 0.424 | 212.23 | 214.01 | -0.17 |
+| 1.194 | 273.79 | 293.60 | -1.94 |
+| 3.366 | 358.66 | 390.32 | -3.11 |
+| 9.487 | 447.44 | 484.52 | -3.64 |
+| 53.35 | 593.41 | 642.52 | -4.82 |
+| 300.0 | 734.09 | 743.67 | -0.94 |
+
+A scratch transient then split the error among the blocks. It ran the chain on the schematic at
+tt with each detector's output through its own zero-volt source into the summing node, the
+mirror's copy through another, and 21 levels from 0.3 to 300 mV held 3 us each, with the bench's
+centring and 0.15 mV DC input. Each figure below is a mean over the last tone period of a level.
+
+- The load is not the cause. The load's fitted law, given the summed detector current of the
+  run, gives the run's rssi within 1 mV (0.1 dB) at every level.
+- The stages are the main cause. At 0.85 mV input, stage 6 swings 439 mV (half peak to peak),
+  where the model's tanh stages swing 211 mV. A stage's DC sweep (block run) has a gain of 2.48
+  at zero input, 10 at 40 mV and reaches 367 mV at 60 mV, where the tanh of STAGE_SWING (0.488
+  V) gives 148 mV. Each load carries its side of the pair's current less the bleed, so the
+  stage gains more as one load's current runs out. Below that point the sweep follows y = G X
+  atanh(x/X) within 2 mV with X = 47 mV. The model's detectors turned on 3 to 4 dB of level later
+  than the chain's.
+- Stage 1 starves sooner in the chain. Its gain at zero input is 2.75 in the chain, and its
+  output reaches 177 mV at 37 mV input. A DC sweep of lim_stage1 alone gives 2.14 and X = 54 mV.
+  With the trim DAC at code 64 on its outputs it gives 2.69 and X = 40 mV, because the DAC's
+  current also runs through the stage's loads.
+- The detector law, applied to the run's own waveform of each stage, gave each detector's
+  current within 33 nA, in two ways. At rest every detector ran 18 to 28 nA low (0.14 uA in sum,
+  1.2 dB at the bottom). The block run held each detector's drains with its own mirror diode at
+  0.17 V, while the chain's diode carries the summed current at 0.25 to 0.33 V, and the small
+  devices of length 0.13 um lose current as their drains rise. At full current each stage's
+  detector ran 16 nA high (0.7 dB at the top). The block run drove the detector about a fixed
+  common mode, while a limiting stage's output common mode falls, which gives the detector's
+  tail more drain voltage.
+- The gain at 2 MHz and the 0.15 mV DC input are carried correctly. At the lowest level stages 1
+  to 4 swing and sit at DC within 5 % of the model's. The mirror's copy ratio, 0.35 to 0.28 of
+  the summed current over the levels, is inside the load's law above.
+
+### 2.2 Change
+
+The model's stage law became y = S tanh(G X atanh(x/X) / S), and y = S beyond x = X. G is the
+stage gain from the chain's gain, S the limit and X the starving input, both from the stage's
+DC sweep. S is the output at the sweep's flat ends, and X is solved so that the law passes
+through the input at which the output reaches half its limit (rssi_measure.stage_law). Stage 1
+has its own S and X (STAGE1_SWING, STAGE1_STARVE_V) from a new block run of lim_stage1 with the
+trim DAC at code 64, loaded by a stage. With X at its default (1 kV) the law is the old tanh, so
+the duty bench's model is unchanged.
+
+The block runs changed in two places. The stages' detector now reads the swept stage's own
+outputs, and its law is fitted against that stage's differential output. Each detector's
+mirror diode takes 4 uA more from a bench source, the other detectors' current near the middle
+of the range, so that the drains sit at 0.285 V at tt, where the chain's mirror holds them. At
+tt the fitted It went from 1.285 to 1.299 uA and K from 10.21 to 11.31, while VT stayed near 50
+mV.
+
+### 2.3 Result
+
+The table gives model_err_db from the rssi bench after the change, one run a corner
+(`signoff sim signoff/siatrim.toml rssi --corner NAME`, chain and detectors extracted, load on
+the schematic).
+
+| corner | range (mV peak) | attempt 2 (dB) | attempt 3 (dB) | whole sweep, attempt 3 (dB) |
+|---|---|---|---|---|
+| tt_27C_1v20 | 0.42 to 13.4 | 3.64 | 0.56 | 0.71 |
+| ss_85C_1v08 | 0.42 to 3.37 | 2.98 | 0.40 | 1.11 |
+| ff_0C_1v32 | 0.42 to 75.4 | 4.64 | 0.64 | 0.64 |
+| ff_85C_1v32 | 0.42 to 3.37 | 2.61 | 0.92 | 1.12 |
+
+The last column is the largest error over every level of the sweep (0.21 to 300 mV), beyond the
+range. The row is met at the four corners run. At ff_85C_1v32 the model stands 0.4 to 1.1 dB
+high at nearly every level, an offset rather than a slope, and its slope of 8.95 mV/dB is the
+least of the corners. At ss_85C_1v08 the model falls 1.1 dB low near 75 to 106 mV, outside
+today's range. ss_0C_1v08 was not run, because its sweep stops with a time step too small (the
+rssi rows' pending reasons).
+
+The other model figures did not move. model_params at tt gave the same gain, bandwidth and step
+(47.78 dB, 30.41 MHz, 0.1889 mV) before and after the change, and the duty case of
+tests/test_model_simulators.py gave the same codes and duties (48.08 % and 49.28 %) from both,
+since the duty bench leaves the starving input at its default.
+
+What is left: the model gives all six stages one gain, while stage 1 runs near 2.7 in the chain
+against 2.55 for the mean. The input detector at full sensitivity uses the stages' detector
+law, fitted on a stage output whose common mode falls, while the chain's input holds its common
+mode. The duty bench still runs the tanh law with its fixed STAGE_SWING.
