@@ -108,8 +108,9 @@ since the duty bench leaves the starving input at its default.
 
 The offset at ff_85C_1v32 comes from the stage law. The same scratch transient at ff_85C_1v32
 gives the detector law on the run's own waveforms within 0.3 dB and the load's law within 0.15
-dB, but a stage past half its limit. There the law reaches 0.87 S within about 1 mV of input,
-while the chain's stages take tens of millivolts: at 1.69 mV input stage 5 swings 259 mV against
+dB, but a stage past half its limit. The stage's DC sweep there goes from half its limit to 0.87 S
+between 51 and 100 mV of input, while the law covers the same between 51 and 56 mV. In the
+chain: at 1.69 mV input stage 5 swings 259 mV against
 the law's 386 mV, and at 4.75 mV stage 4 swings 300 mV against 386 mV. A law with a gradual
 approach to its limit would take a second shape parameter from the stage's DC sweep.
 
