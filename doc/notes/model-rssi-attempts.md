@@ -106,13 +106,13 @@ The other model figures did not move. model_params at tt gave the same gain, ban
 tests/test_model_simulators.py gave the same codes and duties (48.08 % and 49.28 %) from both,
 since the duty bench leaves the starving input at its default.
 
-The offset at ff_85C_1v32 comes from the stage law. The same scratch transient at ff_85C_1v32
-gives the detector law on the run's own waveforms within 0.3 dB and the load's law within 0.15
-dB, but a stage past half its limit. The stage's DC sweep there goes from half its limit to 0.87 S
-between 51 and 100 mV of input, while the law covers the same between 51 and 56 mV. In the
-chain: at 1.69 mV input stage 5 swings 259 mV against
-the law's 386 mV, and at 4.75 mV stage 4 swings 300 mV against 386 mV. A law with a gradual
-approach to its limit would take a second shape parameter from the stage's DC sweep.
+The offset at ff_85C_1v32 comes from the stage law past half its limit. The same scratch
+transient at ff_85C_1v32 gives the run's rssi from the detector law on the run's own waveforms
+within 0.3 dB, and from the load's law within 0.15 dB. The stage's DC sweep there goes from half
+its limit to 0.87 S between 51 and 100 mV of input, while the law covers the same between 51
+and 56 mV. In the chain, at 1.69 mV input stage 5 swings 259 mV against the law's 386 mV, and at
+4.75 mV stage 4 swings 300 mV against 386 mV. A law with a gradual approach to its limit would
+take a second shape parameter from the stage's DC sweep.
 
 What is left: the model gives all six stages one gain, while stage 1 runs near 2.7 in the chain
 against 2.55 for the mean. The input detector at full sensitivity uses the stages' detector
