@@ -95,8 +95,8 @@ the schematic).
 | ff_85C_1v32 | 0.42 to 3.37 | 2.61 | 0.92 | 1.12 |
 
 The last column is the largest error over every level of the sweep (0.21 to 300 mV), beyond the
-range. The row is met at the four corners run. At ff_85C_1v32 the model stands 0.4 to 1.1 dB
-high at nearly every level, an offset rather than a slope, and its slope of 8.95 mV/dB is the
+range. The row is met at the four corners run. At ff_85C_1v32 the model stands 0.3 to 1.1 dB
+high at every level from 0.6 mV up, an offset rather than a slope, and its slope of 8.95 mV/dB is the
 least of the corners. At ss_85C_1v08 the model falls 1.1 dB low near 75 to 106 mV, outside
 today's range. ss_0C_1v08 was not run, because its sweep stops with a time step too small (the
 rssi rows' pending reasons).
