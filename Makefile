@@ -155,13 +155,22 @@ doc/rssi_steps.png: all scripts/plot_rssi_steps.py
 	  --out build/plots/rssi_steps -j 2 > build/plots/rssi_steps.log 2>&1
 	python3 scripts/plot_rssi_steps.py build/plots/rssi_steps/spec/rssi_steps $@
 
+# rssi against level over the corners, the transistors and the model, from one rssi run.
+doc/rssi_levels.png: all scripts/plot_rssi.py
+	@mkdir -p build/plots
+	rm -rf build/plots/rssi
+	signoff sim signoff/siatrim.toml rssi --corner $(ALL_CORNERS) \
+	  --out build/plots/rssi -j 5 > build/plots/rssi.log 2>&1
+	python3 scripts/plot_rssi.py build/plots/rssi/spec/rssi $@
+
 # The model's duty against level with the transistors' duty from the last `make test`.
 doc/duty_vs_level.png: doc/records/duty_vs_level.md scripts/plot_duty.py
 	@test -f build/signoff/siatrim/spec/values.csv || \
 	  { echo "plots: run make test first, for the transistors' duty" >&2; exit 1; }
 	python3 scripts/plot_duty.py doc/records/duty_vs_level.md build/signoff/siatrim/spec/values.csv $@
 
-plots: doc/chain_corners.png doc/duty_vs_level.png doc/lim_chain_layout.png doc/rssi_steps.png run
+plots: doc/chain_corners.png doc/duty_vs_level.png doc/lim_chain_layout.png doc/rssi_steps.png \
+       doc/rssi_levels.png run
 
 # ---- model records (outside CI) --------------------------------------------------------------
 

@@ -2,9 +2,9 @@
 # ==============================================================================================
 # plot_rssi.py  rssi against tone level over the corners
 # ==============================================================================================
-"""Reads the rssi bench's printed levels at each corner (the command.log of a `signoff sim` or
-`signoff run` folder, spec/rssi/CORNER/) and plots the transistors' rssi as points and the
-model's as lines."""
+"""Reads the rssi bench's printed levels at each corner (command.log and model/run.log of a
+`signoff sim` or `signoff run` folder, spec/rssi/CORNER/) and plots the transistors' rssi as
+points and the model's as lines."""
 
 import argparse
 import math
@@ -16,7 +16,7 @@ CORNERS = ("tt_27C_1v20", "ss_0C_1v08", "ss_85C_1v08", "ff_0C_1v32", "ff_85C_1v3
 COLOURS = ("tab:blue", "tab:orange", "tab:red", "tab:green", "tab:purple")
 NUMBER  = r"([-+0-9.eE]+)"
 LEVEL   = re.compile(rf"^level\s+{NUMBER} mV peak: rssi\s+{NUMBER} mV$")
-MODEL   = re.compile(rf"^model level\s+{NUMBER} mV peak: rssi\s+{NUMBER} mV$")
+MODEL   = re.compile(rf"^rssi (\d+) level {NUMBER} = {NUMBER}$")
 FIGURES = ("range_low_mv", "range_top_mv", "slope_mv_db", "model_err_db")
 
 
@@ -25,14 +25,13 @@ class RssiLogError(ValueError):
 
 
 def read_log(text):
-    """Transistor and model curves ([(level mV, rssi mV)], twice) and the range's figures."""
-    transistors, model, figures = [], [], {}
+    """The transistors' curve [(level mV, rssi mV)] and the range's figures, from command.log."""
+    transistors, figures = [], {}
     for line in text.splitlines():
         line = line.strip()
-        for pattern, points in ((LEVEL, transistors), (MODEL, model)):
-            match = pattern.match(line)
-            if match:
-                points.append((float(match.group(1)), float(match.group(2))))
+        match = LEVEL.match(line)
+        if match:
+            transistors.append((float(match.group(1)), float(match.group(2))))
         name, _, value = line.partition(" = ")
         if name in FIGURES:
             try:
@@ -41,24 +40,40 @@ def read_log(text):
                 raise RssiLogError(f"{name} is not a number: {value!r}")
     if len(transistors) < 2:
         raise RssiLogError("fewer than two transistor levels")
-    if [level for level, _ in model] != [level for level, _ in transistors]:
-        raise RssiLogError("the model's levels are not the transistors'")
     missing = [name for name in FIGURES if name not in figures]
     if missing:
         raise RssiLogError(f"no {', '.join(missing)}")
-    values = [value for _, value in transistors + model] + list(figures.values())
+    values = [value for _, value in transistors] + list(figures.values())
     if not all(math.isfinite(value) for value in values):
         raise RssiLogError("a figure is not a number")
-    return transistors, model, figures
+    return transistors, figures
+
+
+def read_model(text, transistors):
+    """The model's curve [(level mV, rssi mV)] from its run.log, at the transistors' levels."""
+    found = {}
+    for line in text.splitlines():
+        match = MODEL.match(line.strip())
+        if match:
+            found[int(match.group(1))] = (1e3 * float(match.group(2)), 1e3 * float(match.group(3)))
+    model = [found.get(index) for index in range(len(transistors))]
+    if None in model or len(found) != len(transistors):
+        raise RssiLogError(f"the model gave {len(found)} of {len(transistors)} levels")
+    for (level, value), (expected, _) in zip(model, transistors):
+        if not math.isfinite(value) or abs(level - expected) > 1e-3 * expected:
+            raise RssiLogError(f"the model's level {level} mV is not the transistors' {expected} mV")
+    return model
 
 
 def read_folder(folder):
-    """corner -> read_log of its command.log; every corner must be there."""
+    """corner -> (transistors, model, figures); every corner must be there."""
     curves = {}
     for corner in CORNERS:
         path = pathlib.Path(folder) / corner / "command.log"
         try:
-            curves[corner] = read_log(path.read_text())
+            transistors, figures = read_log(path.read_text())
+            path = pathlib.Path(folder) / corner / "model" / "run.log"
+            curves[corner] = (transistors, read_model(path.read_text(), transistors), figures)
         except OSError as error:
             raise RssiLogError(f"{path}: {error.strerror}")
         except RssiLogError as error:

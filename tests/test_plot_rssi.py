@@ -1,5 +1,5 @@
 # ==============================================================================================
-# test_plot_rssi.py  tests of the rssi plot's log reader
+# test_plot_rssi.py  tests of the rssi plot's log readers
 # ==============================================================================================
 
 import os
@@ -15,37 +15,56 @@ import plot_rssi  # noqa: E402
 CASES = pathlib.Path(__file__).resolve().parent / "cases" / "plot_rssi"
 
 
+def text(name):
+    return (CASES / name).read_text()
+
+
 class ReadLog(unittest.TestCase):
 
-    def test_curves_and_figures(self):
-        transistors, model, figures = plot_rssi.read_log((CASES / "good.log").read_text())
+    def test_curve_and_figures(self):
+        transistors, figures = plot_rssi.read_log(text("command.log"))
         self.assertEqual(transistors[0], (0.4238, 200.72))
         self.assertEqual(transistors[-1], (300.0, 718.49))
-        self.assertEqual(model[-1], (300.0, 730.5))
         self.assertAlmostEqual(figures["slope_mv_db"], 9.29953)
         self.assertAlmostEqual(figures["range_low_mv"], 0.423761)
         self.assertAlmostEqual(figures["model_err_db"], 2.97552)
 
-    def test_model_missing_a_level_fails(self):
-        with self.assertRaisesRegex(plot_rssi.RssiLogError, "levels"):
-            plot_rssi.read_log((CASES / "model_short.log").read_text())
-
     def test_missing_figure_fails(self):
         with self.assertRaisesRegex(plot_rssi.RssiLogError, "slope_mv_db"):
-            plot_rssi.read_log((CASES / "no_slope.log").read_text())
+            plot_rssi.read_log(text("no_slope.log"))
 
     def test_garbled_figure_fails(self):
         with self.assertRaises(plot_rssi.RssiLogError):
-            plot_rssi.read_log((CASES / "garbled.log").read_text())
+            plot_rssi.read_log(text("garbled.log"))
 
     def test_unparsed_figure_fails(self):
-        text = (CASES / "good.log").read_text().replace("slope_mv_db = 9.29953", "slope_mv_db = 9,3")
+        garbled = text("command.log").replace("slope_mv_db = 9.29953", "slope_mv_db = 9,3")
         with self.assertRaisesRegex(plot_rssi.RssiLogError, "slope_mv_db"):
-            plot_rssi.read_log(text)
+            plot_rssi.read_log(garbled)
 
     def test_empty_log_fails(self):
         with self.assertRaises(plot_rssi.RssiLogError):
             plot_rssi.read_log("")
+
+
+class ReadModel(unittest.TestCase):
+
+    def setUp(self):
+        self.transistors, _ = plot_rssi.read_log(text("command.log"))
+
+    def test_model_in_millivolts(self):
+        model = plot_rssi.read_model(text("model_run.log"), self.transistors)
+        self.assertAlmostEqual(model[0][0], 0.4237612634)
+        self.assertAlmostEqual(model[0][1], 190.0)
+        self.assertAlmostEqual(model[-1][1], 730.5)
+
+    def test_missing_level_fails(self):
+        with self.assertRaisesRegex(plot_rssi.RssiLogError, "2 of 3"):
+            plot_rssi.read_model(text("model_short.log"), self.transistors)
+
+    def test_level_not_the_transistors_fails(self):
+        with self.assertRaisesRegex(plot_rssi.RssiLogError, "not the transistors"):
+            plot_rssi.read_model(text("model_wrong_level.log"), self.transistors)
 
 
 class ReadFolder(unittest.TestCase):
@@ -53,14 +72,14 @@ class ReadFolder(unittest.TestCase):
     def test_missing_corner_fails(self):
         folder = pathlib.Path(tempfile.mkdtemp())
         try:
-            for corner in plot_rssi.CORNERS[:-1]:
-                (folder / corner).mkdir()
-                shutil.copy(CASES / "good.log", folder / corner / "command.log")
+            for corner in plot_rssi.CORNERS:
+                (folder / corner / "model").mkdir(parents=True)
+                shutil.copy(CASES / "command.log", folder / corner / "command.log")
+                shutil.copy(CASES / "model_run.log", folder / corner / "model" / "run.log")
+            self.assertEqual(len(plot_rssi.read_folder(folder)), 5)
+            shutil.rmtree(folder / plot_rssi.CORNERS[-1])
             with self.assertRaisesRegex(plot_rssi.RssiLogError, plot_rssi.CORNERS[-1]):
                 plot_rssi.read_folder(folder)
-            (folder / plot_rssi.CORNERS[-1]).mkdir()
-            shutil.copy(CASES / "good.log", folder / plot_rssi.CORNERS[-1] / "command.log")
-            self.assertEqual(len(plot_rssi.read_folder(folder)), 5)
         finally:
             shutil.rmtree(folder)
 
