@@ -94,8 +94,8 @@ def plot(curves, png, run):
         axis.plot([level for level, _ in transistors], [value / 1e3 for _, value in transistors],
                   "o", color=colour, markersize=3,
                   label=f"{corner}: {figures['slope_mv_db']:.2f} mV/dB, "
+                        f"range {figures['range_low_mv']:.2g} to {figures['range_top_mv']:.3g} mV, "
                         f"model within {figures['model_err_db']:.1f} dB")
-        axis.axvspan(figures["range_low_mv"], figures["range_top_mv"], color=colour, alpha=0.04)
     axis.set_xscale("log")
     axis.set_xlabel("tone level at the input (mV peak, differential)", fontsize=8)
     axis.set_ylabel("rssi (V)", fontsize=8)
