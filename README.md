@@ -167,22 +167,27 @@ one thread in that run, eight simulations at a time.
 
 The rssi output is a current-mode log detector. Seven detectors (the chain's input and each
 stage's output) and one behind a 0.4 divider on the input sum their currents into rssi_mirror,
-whose copy drives rssi_load and the ADC's 1 pF and 1 Mohm. The figures below come from run R1:
-`signoff sim signoff/siatrim.toml rssi --corner` at the five corners, the chain and its detectors
-drawn and extracted, the load on the schematic, a 2 MHz tone 0.15 mV above the chain's centre,
-its level in 3 dB steps. The floor is an estimate from .noise. At ss_0C_1v08 the bench's
-transient stopped at 61.5 us with a time step too small on node iref, so that corner gives no
-figure.
+whose copy drives rssi_load (520 kohm, then two RC sections) and the ADC's 1 pF and 1 Mohm. The
+figures below come from run R4: `signoff sim signoff/siatrim.toml rssi --corner` at the five
+corners, the chain and its detectors drawn and extracted, the load on the schematic, a 2 MHz tone
+0.15 mV above the chain's centre, its level in 3 dB steps. The floor is an estimate from .noise.
+The model's figure is its largest distance from the transistors over the range.
 
 | corner | floor (mV peak) | range (dB) | slope (mV/dB) | ripple (dB) | window (% vdd) | model (dB) |
 |---|---|---|---|---|---|---|
-| tt_27C_1v20 | 0.392 | 30 | 10.19 | 1.28 | 17.8 to 42.4 | 3.64 |
-| ss_85C_1v08 | 0.373 | 18 | 9.30 | 0.96 | 18.6 to 33.9 | 2.98 |
-| ff_0C_1v32 | 0.314 | 45 | 10.50 | 1.50 | 17.1 to 51.9 | 4.64 |
-| ff_85C_1v32 | 0.369 | 18 | 8.95 | 0.83 | 16.7 to 28.6 | 2.61 |
+| tt_27C_1v20 | 0.332 | 39 | 11.02 | 1.26 | 19.1 to 53.9 | 0.54 |
+| ss_0C_1v08 | 0.322 | 45 | 10.71 | 1.20 | 18.8 to 62.3 | 1.19 |
+| ss_85C_1v08 | 0.373 | 18 | 9.98 | 0.95 | 19.9 to 36.3 | 0.30 |
+| ff_0C_1v32 | 0.314 | 45 | 11.24 | 1.48 | 18.3 to 55.6 | 0.59 |
+| ff_85C_1v32 | 0.369 | 18 | 9.66 | 0.81 | 17.9 to 30.8 | 0.85 |
 | limit (project) | | at least 50 | 9 to 15 | at most 0.5 | 10 to 90 | at most 1 |
 
-The settling comes from the short bench rssi_steps (run S1: `signoff sim signoff/siatrim.toml
+doc/rssi_levels.png (`make doc/rssi_levels.png`, drawn from run R4) shows rssi against the
+tone's level at the five corners with the model's lines. The range's figure is fragile: the
+line's error stays between 0.9 and 1.1 dB over spans of 27 to 48 dB, so level means within a
+millivolt of each other give 30 or 39 dB at tt (doc/notes/rssi_sweep-gear-stops-at-ss_0C.md).
+
+The settling comes from the short bench rssi_steps (run R3: `signoff sim signoff/siatrim.toml
 rssi_steps --corner` at the five corners, the same chain, load, tone and DC input). It holds the
 tone at 300 mV peak, then steps it by 20 dB to 30, 3, 30 and 300 mV, each level held 4 us. The
 error 2 us after each step is read in dB through the slope between the 3 and 30 mV holds. The
@@ -191,26 +196,31 @@ value) and the worst, which the row holds to 1 dB.
 
 | corner | step slope (mV/dB) | down to 30 mV (dB) | down to 3 mV (dB) | up to 30 mV (dB) | up to 300 mV (dB) | settling (dB) |
 |---|---|---|---|---|---|---|
-| tt_27C_1v20 | 10.19 | 0.46 | 0.61 | -0.58 | -0.40 | 0.61 |
-| ss_0C_1v08 | 9.75 | 0.59 | 0.81 | -0.76 | -0.49 | 0.81 |
-| ss_85C_1v08 | 10.44 | 0.60 | 0.85 | -0.80 | -0.46 | 0.85 |
-| ff_0C_1v32 | 10.28 | 0.32 | 0.42 | -0.40 | -0.29 | 0.42 |
-| ff_85C_1v32 | 10.71 | 0.34 | 0.45 | -0.43 | -0.31 | 0.45 |
+| tt_27C_1v20 | 10.86 | 0.49 | 0.67 | -0.63 | -0.40 | 0.67 |
+| ss_0C_1v08 | 10.36 | 0.60 | 0.87 | -0.80 | -0.44 | 0.87 |
+| ss_85C_1v08 | 11.10 | 0.60 | 0.91 | -0.84 | -0.31 | 0.91 |
+| ff_0C_1v32 | 10.99 | 0.36 | 0.47 | -0.44 | -0.31 | 0.47 |
+| ff_85C_1v32 | 11.45 | 0.38 | 0.50 | -0.48 | -0.33 | 0.50 |
 
 The step down to 3 mV is the worst at every corner. doc/rssi_steps.png (`make
-doc/rssi_steps.png`, drawn from run S1) shows rssi through the steps. A planted slip in the load,
+doc/rssi_steps.png`, drawn from run R3) shows rssi through the steps. A planted slip in the load,
 its MIM C1 drawn with both sides doubled (tests/faults/rssi_load-mim-sides-doubled.patch), reads
-2.44 to 3.84 dB on the same bench at the five corners (run S2, a copy of the project with the
-patch applied and `make netlists`), so the row fails at every corner.
+2.43 dB at ff_0C_1v32, the corner that settles fastest (run R5, rssi_steps on a copy of the
+project with the patch applied and `make netlists`).
 
-Range, ripple and the model's agreement are missed, and every rssi row but the settling stands
-in signoff/pending with its reason and attempts (doc/notes/rssi-ripple-and-range-attempts.md,
-doc/notes/rssi-load-sections-not-isolated.md). The rssi adds 28.1 uW at tt: the power bench gives
-221.8 uW with the detectors in place (R1's power run at tt, limit 260 uW). With the detectors the
-extracted chain's least bandwidth is 26.87 MHz at ss_85C_1v08 (`signoff run
-signoff/lim_chain.toml` on the drawn detectors), against 28.30 MHz before and an aim of 28 MHz.
-The whole circuit at tt with the detectors drawn (R1's whole run, two samples) calibrates with
-residual offsets of +0.020 and +0.124 mV and a duty of 48.8 to 49.5 %.
+Slope, window and settling are met at every corner. Range and ripple are missed everywhere and
+the model's agreement at ss_0C_1v08. Each stands in signoff/pending with its reason and three
+recorded attempts (doc/notes/rssi-ripple-and-range-attempts.md,
+doc/notes/rssi-load-sections-not-isolated.md, doc/notes/model-rssi-attempts.md), and its row
+names them as out of reach. The summing resistor was raised from 470 to 520 kohm, with C1 cut
+from 0.6 to 0.54 pF, after the 470 kohm load gave 9.00 mV/dB at ff_85C_1v32 against the 9 mV/dB
+bound. R1 is the earlier run of the power and whole benches at tt on the joined design (470 kohm
+load). The rssi adds 28.1 uW at tt: the power bench gives 221.8 uW with the detectors in place
+(R1's power run, limit 260 uW). With the detectors the extracted chain's least bandwidth
+is 26.87 MHz at ss_85C_1v08 (`signoff run signoff/lim_chain.toml` on the drawn detectors),
+against 28.30 MHz before and an aim of 28 MHz. The whole circuit at tt with the detectors drawn
+(R1's whole run, two samples) calibrates with residual offsets of +0.020 and +0.124 mV and a duty
+of 48.8 to 49.5 %.
 
 ### 2.2 CI run of this landing (R2)
 

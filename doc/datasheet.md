@@ -63,7 +63,7 @@ The top cell's ports are listed below. Logic levels are those of vdd.
 | code[6:0] | output | the trim code in use, for storing |
 | cmp | output | comparator decision (observation) |
 | op, on, op1, on1, vcm | output | chain outputs, first-stage outputs and common-mode level (observation) |
-| rssi | output | received-signal strength, about 10 mV/dB, for an ADC input (1 pF, 1 Mohm); valid once done is high |
+| rssi | output | received-signal strength, about 11 mV/dB, for an ADC input (1 pF, 1 Mohm); valid once done is high |
 
 ## 4. Modes and timing
 
@@ -320,36 +320,48 @@ the current into rssi_load. The load is 520 kohm of rppd, then 10 kohm with 0.54
 into the ADC's 1 pF. The detectors and the mirror are drawn in the chain's own layout, each
 beside the stage it reads.
 
-The figures below come from the rssi bench at each corner (`signoff sim signoff/siatrim.toml
-rssi`, the chain and detectors extracted, the load on the schematic). The tone is 2 MHz, 0.15 mV
-above the chain's centre, in 3 dB steps. The floor is an estimate from .noise. The model's
-figure is its largest distance from the transistors over the range. The bench did not complete
-at ss_0C_1v08.
+The figures below come from the rssi bench at each corner (run R4 of the README, `signoff sim
+signoff/siatrim.toml rssi`, the chain and detectors extracted, the load on the schematic). The
+tone is 2 MHz, 0.15 mV above the chain's centre, in 3 dB steps. The floor is an estimate from
+.noise. The range counts the levels from the first above the floor that lie within 1 dB of a
+straight line fitted to them. The model's figure is its largest distance from the transistors
+over that range.
 
 | corner | floor (mV peak) | range (dB) | slope (mV/dB) | ripple (dB p-p) | output (% of vdd) | model (dB) |
 |---|---|---|---|---|---|---|
-| tt_27C_1v20 | 0.392 | 30 | 10.19 | 1.28 | 17.8 to 42.4 | 3.64 |
-| ss_85C_1v08 | 0.373 | 18 | 9.30 | 0.96 | 18.6 to 33.9 | 2.98 |
-| ff_0C_1v32 | 0.314 | 45 | 10.50 | 1.50 | 17.1 to 51.9 | 4.64 |
-| ff_85C_1v32 | 0.369 | 18 | 8.95 | 0.83 | 16.7 to 28.6 | 2.61 |
+| tt_27C_1v20 | 0.332 | 39 | 11.02 | 1.26 | 19.1 to 53.9 | 0.54 |
+| ss_0C_1v08 | 0.322 | 45 | 10.71 | 1.20 | 18.8 to 62.3 | 1.19 |
+| ss_85C_1v08 | 0.373 | 18 | 9.98 | 0.95 | 19.9 to 36.3 | 0.30 |
+| ff_0C_1v32 | 0.314 | 45 | 11.24 | 1.48 | 18.3 to 55.6 | 0.59 |
+| ff_85C_1v32 | 0.369 | 18 | 9.66 | 0.81 | 17.9 to 30.8 | 0.85 |
 
-The range within 1 dB of a straight line, the ripple at its bottom and the model's agreement
-miss the project's aims (50 dB, 0.5 dB and 1 dB), and these rows are open.
+The figure below shows rssi against the tone's level at the five corners, the transistors as
+points and the model as lines (`make doc/rssi_levels.png`, from run R4).
+
+![rssi against the tone's level](rssi_levels.png)
+
+The slope and the output window hold at every corner. The range within 1 dB of a straight line
+and the ripple at its bottom miss the project's aims (50 dB and 0.5 dB) at every corner, and
+the model's agreement misses 1 dB at ss_0C_1v08. At the hot corners the range stops at 18 dB
+because its lowest level, 0.42 mV, sits at the foot of the last detector's law, 1.0 to 1.2 dB
+above the line; counted from 0.60 mV those corners give 42 to 45 dB.
 
 The settling is taken on a short bench of its own, rssi_steps, with the same chain, load, tone
 and DC input. The tone is held at 300 mV peak, then stepped by 20 dB to 30, 3, 30 and 300 mV,
 each level held 4 us. The error 2 us after each step is read in dB through the slope between the
 3 and 30 mV holds. The table below gives the worst of the four steps at each corner, which is
-the step down to 3 mV everywhere (run S1, `signoff sim signoff/siatrim.toml rssi_steps` at the
-five corners, the chain and detectors extracted, the load on the schematic).
+the step down to 3 mV everywhere (run R3 of the README, `signoff sim signoff/siatrim.toml
+rssi_steps` at the five corners, the chain and detectors extracted, the load on the schematic).
 
 | corner | slope, 3 to 30 mV (mV/dB) | settling after 2 us (dB) |
 |---|---|---|
-| tt_27C_1v20 | 10.19 | 0.61 |
-| ss_0C_1v08 | 9.75 | 0.81 |
-| ss_85C_1v08 | 10.44 | 0.85 |
-| ff_0C_1v32 | 10.28 | 0.42 |
-| ff_85C_1v32 | 10.71 | 0.45 |
+| tt_27C_1v20 | 10.86 | 0.67 |
+| ss_0C_1v08 | 10.36 | 0.87 |
+| ss_85C_1v08 | 11.10 | 0.91 |
+| ff_0C_1v32 | 10.99 | 0.47 |
+| ff_85C_1v32 | 11.45 | 0.50 |
+
+![rssi through the 20 dB steps](rssi_steps.png)
 
 The rssi draws 28.1 uW at 1.2 V, tt. After a restore, rssi starts from zero when pd falls (1.6 us
 before done) and settles through its load. At done it stands 0.9 to 13.9 mV below its final value,
@@ -362,8 +374,9 @@ not a run.
 
 ## 11. Open items
 
-The received-signal strength's rows (range, ripple, the model's agreement, and every rssi row
-of the long bench at ss_0C_1v08, where its transient stops) stand in signoff/pending, which CI
-prints, with their reasons. The trim DAC, the comparator and its filter, the
-slicer, the bias and the input switches are simulated from their schematics; only the six
-stages and the rssi detectors are drawn.
+The received-signal strength's range and ripple, and the model's agreement at ss_0C_1v08, stand
+in signoff/pending, which CI prints, each with its reason and three recorded attempts. The
+chain's least bandwidth with the detectors drawn is 26.87 MHz at ss_85C_1v08, which meets the
+25 MHz limit but not the second release's aim of 28 MHz. The trim DAC, the comparator and its
+filter, the slicer, the bias and the input switches are simulated from their schematics; only
+the six stages and the rssi detectors are drawn.
