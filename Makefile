@@ -147,21 +147,23 @@ doc/chain_corners.png: all scripts/plot_chain.py
 	  --out build/plots/extracted -j 2 > build/plots/extracted.log 2>&1
 	python3 scripts/plot_chain.py build/plots/schematic.log build/plots/extracted.log $@
 
+# One bench at every corner into build/plots/BENCH, then its plot script on that folder:
+# $(call corner_plot,BENCH,CORES,SCRIPT).
+define corner_plot
+	@mkdir -p build/plots
+	rm -rf build/plots/$(1)
+	signoff sim signoff/siatrim.toml $(1) --corner $(ALL_CORNERS) \
+	  --out build/plots/$(1) -j $(2) > build/plots/$(1).log 2>&1
+	python3 scripts/$(3) build/plots/$(1)/spec/$(1) $@
+endef
+
 # rssi through the 20 dB steps at every corner, the chain extracted.
 doc/rssi_steps.png: all scripts/plot_rssi_steps.py
-	@mkdir -p build/plots
-	rm -rf build/plots/rssi_steps
-	signoff sim signoff/siatrim.toml rssi_steps --corner $(ALL_CORNERS) \
-	  --out build/plots/rssi_steps -j 2 > build/plots/rssi_steps.log 2>&1
-	python3 scripts/plot_rssi_steps.py build/plots/rssi_steps/spec/rssi_steps $@
+	$(call corner_plot,rssi_steps,2,plot_rssi_steps.py)
 
 # rssi against level over the corners, the transistors and the model, from one rssi run.
 doc/rssi_levels.png: all scripts/plot_rssi.py
-	@mkdir -p build/plots
-	rm -rf build/plots/rssi
-	signoff sim signoff/siatrim.toml rssi --corner $(ALL_CORNERS) \
-	  --out build/plots/rssi -j 5 > build/plots/rssi.log 2>&1
-	python3 scripts/plot_rssi.py build/plots/rssi/spec/rssi $@
+	$(call corner_plot,rssi,5,plot_rssi.py)
 
 # The model's duty against level with the transistors' duty from the last `make test`.
 doc/duty_vs_level.png: doc/records/duty_vs_level.md scripts/plot_duty.py

@@ -292,17 +292,17 @@ the built project. Its five findings and their coverage are these.
      - The rssi swing does not fit the output window at 1.08 V
      - slope near 11 mV/dB: the detectors' summed current is copied out by a PMOS mirror (rssi_mirror) into a 520 kohm rppd load, so the summing node keeps its headroom to near vdd
      - rssi_out_low, rssi_out_high and rssi_slope at every corner (rssi bench)
-     - Open: 16.7 to 18.6 % and 28.6 to 51.9 % of vdd, slope 8.95 to 10.50 mV/dB at four corners (run R1 of the README); at ss_0C_1v08 the sweep stops (signoff/pending)
+     - Covered: 17.9 to 19.9 % and 30.8 to 62.3 % of vdd, slope 9.66 to 11.24 mV/dB at the five corners (run R4 of the README), after RL rose to 520 kohm for the slope's margin at ff_85C_1v32; the sweep runs through at ss_0C_1v08 with a 5 ns largest step (doc/notes/rssi_sweep-gear-stops-at-ss_0C.md)
    * - N3
      - The chain's detectors alone give 41 to 43 dB above the noise floor
      - an input detector and one behind a 0.4 rppd divider (rssi_det_att); the rssi bench runs with 0.15 mV above the chain's centre
      - rssi_range with the floor printed at every corner (rssi bench)
-     - Missed: 18 to 45 dB (run R1); attempts in doc/notes/rssi-ripple-and-range-attempts.md; signoff/pending
+     - Missed: 18 to 45 dB (run R4); the cause at the hot corners and three attempts (K 5, a longer unit, a third attenuated input detector) in doc/notes/rssi-ripple-and-range-attempts.md; out of reach on its row, signoff/pending
    * - N4
      - One RC can't give both 0.5 dB ripple and 2 us settling
      - two sections of rppd and MIM after the mirror (rssi_load)
-     - rssi_ripple and rssi_settle at every corner (rssi bench)
-     - Missed: ripple 0.83 to 1.50 dB, settling 0.40 to 0.95 dB (run R1); three attempts in doc/notes/rssi-ripple-and-range-attempts.md; signoff/pending
+     - rssi_ripple at every corner (rssi bench); rssi_settle at every corner (rssi_steps bench)
+     - Settling covered: 0.47 to 0.91 dB on the short bench rssi_steps (run R3), and a planted slip in C1 caught by it (run R5, CI's faults). Ripple missed: 0.81 to 1.48 dB (run R4); three attempts in doc/notes/rssi-ripple-and-range-attempts.md; out of reach on its row, signoff/pending
    * - N5
      - CI time has no budget for the second release
      - each new bench timed once before it entered CI; CI held under 40 minutes on 8 cores
