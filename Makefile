@@ -48,19 +48,24 @@ run: all
 # ---- tests -----------------------------------------------------------------------------------
 
 # A unit-test run in which no test ran fails, as does a configuration whose last line is not a
-# verdict (a crash).
+# verdict (a crash). The configurations run side by side, each into its own log, which is printed
+# when all have ended.
 test: all
 	@mkdir -p build/test
 	set -o pipefail; python3 -m unittest discover -s tests -v 2>&1 | tee build/test/unittest.log
 	@grep -Eq '^Ran [1-9][0-9]* tests? in ' build/test/unittest.log || \
 	  { echo "make test: no unit test ran" >&2; exit 1; }
 	@test -n "$(CONFIGS)" || { echo "make test: no configuration in signoff/" >&2; exit 1; }
-	@status=0; \
+	@status=0; pids=""; \
 	for config in $(CONFIGS); do \
 	  log=build/test/$$(basename $$config .toml).log; \
-	  echo "signoff run $$config $(SIGNOFF_ARGS)"; \
-	  signoff run $$config $(SIGNOFF_ARGS) 2>&1 | tee $$log; \
-	  [ $${PIPESTATUS[0]} -eq 0 ] || status=1; \
+	  echo "signoff run $$config $(SIGNOFF_ARGS) > $$log"; \
+	  signoff run $$config $(SIGNOFF_ARGS) > $$log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do \
+	  log=build/test/$$(basename $$config .toml).log; \
+	  echo; echo "---- $$log"; cat $$log; \
 	  case "$$(tail -n 1 $$log)" in \
 	    "SIGNOFF PASS"*|"SIGNOFF OPEN"*|"SIGNOFF PARTIAL"*) ;; \
 	    *) echo "make test: $$config ended without a passing verdict" >&2; status=1 ;; \
