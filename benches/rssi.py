@@ -173,7 +173,9 @@ def block_parameters(folder, header, netlist, temp):
     currents, volts = load["i-sweep"], load["vload"]
     if len(currents) < 3 or currents[0] != 0:
         raise BenchError("the load's DC sweep does not start at zero current")
-    values["LOAD_OHM"], values["LOAD_COMPRESSION_OHM"] = rm.fit_load(currents, volts)
+    values["load_fit_top_ua"] = 1e6 * rm.load_fit_top(currents, volts)
+    values["LOAD_OHM"], values["LOAD_COMPRESSION_OHM"] = rm.fit_load(
+        currents, volts, high=1e-6 * values["load_fit_top_ua"])
 
     response = table(directory, "load_ac.txt", ["frequency", "re_z", "im_z"])
     # The poles are fitted against the small-signal transresistance at the lowest frequency,

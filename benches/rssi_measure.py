@@ -109,6 +109,27 @@ def fit_load(currents, volts, low=0.5e-6, high=10e-6):
     return offset, -slope
 
 
+def load_fit_top(currents, volts, share=0.75, ceiling=10e-6):
+    """Highest summed current over which the load is fitted: the ceiling, or lower where the
+    load's incremental transresistance first falls below a share of its value at 1 uA.
+
+    At a low supply the load's output stage runs out of headroom near the top of the currents,
+    and a fit that takes those points in bends the law low across the middle of the range.
+    """
+    if len(currents) != len(volts):
+        raise MeasureError("load: columns of unequal length")
+    currents, volts = _series(currents, volts, "load sweep")
+    steps = [((volts[k + 1] - volts[k]) / (currents[k + 1] - currents[k]), currents[k])
+             for k in range(len(currents) - 1)]
+    reference = next((step for step, start in steps if start >= 1e-6), None)
+    if reference is None or not reference > 0:
+        raise MeasureError("load: no rising step at or above 1 uA")
+    for step, start in steps:
+        if start >= 1e-6 and step < share * reference:
+            return min(start, ceiling)
+    return ceiling
+
+
 def fit_line(x, y):
     """Least-squares slope and offset of y = slope x + offset."""
     if len(x) != len(y) or len(x) < 2:

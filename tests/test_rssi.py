@@ -306,6 +306,33 @@ class Load(unittest.TestCase):
         with self.assertRaises(MeasureError):
             rm.fit_load([1e-6, 2e-6], [0.1])
 
+    def kneed(self, knee, upper):
+        currents = [k * 0.5e-6 for k in range(25)]
+        volts = [100e3 * i if i <= knee else 100e3 * knee + upper * (i - knee) for i in currents]
+        return currents, volts
+
+    def test_fit_stops_at_the_knee(self):
+        self.assertAlmostEqual(rm.load_fit_top(*self.kneed(6e-6, 50e3)) / 6e-6, 1.0, places=9)
+        self.assertAlmostEqual(rm.load_fit_top(*self.kneed(4e-6, 70e3)) / 4e-6, 1.0, places=9)
+
+    def test_mild_knee_keeps_the_ceiling(self):
+        self.assertEqual(rm.load_fit_top(*self.kneed(4e-6, 80e3)), 10e-6)
+        self.assertEqual(rm.load_fit_top(*self.kneed(11e-6, 20e3)), 10e-6)
+        self.assertEqual(rm.load_fit_top(*self.kneed(6e-6, 50e3), ceiling=5e-6), 5e-6)
+
+    def test_load_fit_top_bad_input_fails(self):
+        currents, volts = self.kneed(6e-6, 50e3)
+        with self.assertRaises(MeasureError):
+            rm.load_fit_top(currents, volts[:-1])
+        with self.assertRaises(MeasureError):
+            rm.load_fit_top(currents, volts[:-1] + ["x"])
+        with self.assertRaises(MeasureError):
+            rm.load_fit_top(currents, volts[:-1] + [float("nan")])
+        with self.assertRaises(MeasureError):
+            rm.load_fit_top(currents, [-v for v in volts])
+        with self.assertRaises(MeasureError):
+            rm.load_fit_top([0.0, 0.5e-6, 0.9e-6], [0.0, 0.05, 0.09])
+
     def test_swapped_phase_fails(self):
         frequencies = [1e5, 1e6]
         real, imaginary = self.response(60e3, 0.4e-6, 0.1e-6, frequencies)
