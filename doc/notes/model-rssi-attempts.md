@@ -1,4 +1,4 @@
-# Model: rssi against the transistors, three attempts
+# Model: rssi against the transistors, four attempts
 
 The model computes rssi from its own stages' outputs through the detector law and the summing
 load, each law taken from block runs at the corner (benches/rssi_blocks.sp), and the rssi bench
@@ -118,3 +118,65 @@ What is left: the model gives all six stages one gain, while stage 1 runs near 2
 against 2.55 for the mean. The input detector at full sensitivity uses the stages' detector
 law, fitted on a stage output whose common mode falls, while the chain's input holds its common
 mode. The duty bench still runs the tanh law with its fixed STAGE_SWING.
+
+## 3. Attempt 4
+
+### 3.1 Where the error sat
+
+Run R4 (`signoff sim signoff/siatrim.toml rssi --corner` at five corners, attempt 3's model) gave
+model_err_db 0.54 (tt_27C_1v20), 1.19 (ss_0C_1v08), 0.30 (ss_85C_1v08), 0.59 (ff_0C_1v32) and 0.85
+(ff_85C_1v32). At ss_0C_1v08 the range is 0.42 to 75 mV. The model stood 0.7 dB high at the
+bottom, 0.73 dB low from 13 to 38 mV and 1.19 dB low at 75 mV, so its slope was lower than the
+transistors'. Three block laws were checked against block runs at ss_0C_1v08.
+
+- The summing load is the cause. Its law was fitted over 0.5 to 10 uA of summed current. At 1.08 V
+  the load's output runs out of headroom above about 8 uA (760 mV at 9 uA, 807 mV at 10 uA), and
+  its incremental transresistance falls from 97 kohm at 1 uA to 40 kohm between 9.5 and 10 uA.
+  The fit took those points in and came out 3 to 4 mV (0.3 to 0.4 dB) below the load's own DC
+  sweep from 4.5 to 7.5 uA, which is where the rssi sits from 13 to 75 mV of input. It ran 31 mV
+  above the sweep at 10 uA.
+- Stage 1's gain differs from the shared one but is not the cause. The block run of lim_stage1
+  with the trim DAC at code 64 gives 2.75 at zero input, against STAGE_GAIN 2.60 from the chain's
+  gain. Giving stage 1 its own gain, with the other five stages sharing the rest of the chain's
+  gain, was tried in the model on R4's levels. It took ss_0C_1v08 only to 1.10 dB, left the dip
+  at 53 to 106 mV in place and raised ff_85C_1v32 from 0.85 to 1.07 dB, so it was not kept.
+- The input detector's law is close to the stages' detector law. A scratch DC sweep of rssi_det
+  at the chain's input level (vcm, 440 mV) on ibp2, with its mirror diode held as in the block
+  run, fitted It 1.21 uA, K 12.0 and VT 44.3 mV, against 1.26 uA, 12.6 and 44.9 mV for the stages'
+  detector. The current differs by at most 11 nA from 0 to 100 mV, which is 0.1 dB at the load.
+
+### 3.2 Change
+
+The load's law is now fitted only up to the current at which the load's incremental
+transresistance first falls below 0.75 of its value at 1 uA, and never above 10 uA
+(rssi_measure.load_fit_top). The rssi bench prints that current as load_fit_top_ua. It is 8 uA
+at ss_0C_1v08 and 7 uA at ff_85C_1v32. The model itself did not change.
+
+### 3.3 Result
+
+The table gives model_err_db over the range from the rssi bench after the change
+(`signoff sim signoff/siatrim.toml rssi --corner ss_0C_1v08,ff_85C_1v32 -j 2 --out
+build/sim-a4`), beside run R4. The transistors' levels are the same as R4's at both corners.
+
+| corner | range (mV peak) | R4 (dB) | attempt 4 (dB) | whole sweep, attempt 4 (dB) |
+|---|---|---|---|---|
+| ss_0C_1v08 | 0.42 to 75.4 | 1.19 | 0.77 | 1.22 |
+| ff_85C_1v32 | 0.42 to 3.37 | 0.85 | 0.81 | 0.81 |
+
+At ss_0C_1v08 the model now runs from +0.77 dB at 0.6 mV to -0.62 dB at 75 mV. Beyond the range
+it rises to +1.22 dB at 300 mV, where the summed current passes the fit's top and the law keeps
+rising while the load limits.
+
+The rssi bench was not run at the other three corners. The model alone was run with the new load
+parameters over R4's levels and transistor values at those corners, which gave 0.55 dB
+(tt_27C_1v20), 0.41 dB (ss_85C_1v08) and 0.64 dB (ff_0C_1v32). The fit's top there is 7.5, 7.5
+and 7 uA.
+
+The other model figures did not move. model_params at tt_27C_1v20 gave 47.78 dB, 30.41 MHz and
+0.1889 mV (`signoff sim signoff/siatrim.toml model_params --corner tt_27C_1v20 --out
+build/sim-a4-params`), and tests.test_model, tests.test_model_rssi, tests.test_model_simulators
+and tests.test_rssi pass.
+
+What is left: the model is still 0.6 to 0.9 dB high at the bottom of the range at ss_0C_1v08,
+and the stage law's abrupt approach to its limit (section 2.3) still sets the offset at
+ff_85C_1v32.
