@@ -143,7 +143,7 @@ transistors'. Three block laws were checked against block runs at ss_0C_1v08.
 - The input detector's law is close to the stages' detector law. A scratch DC sweep of rssi_det
   at the chain's input level (vcm, 440 mV) on ibp2, with its mirror diode held as in the block
   run, fitted It 1.21 uA, K 12.0 and VT 44.3 mV, against 1.26 uA, 12.6 and 44.9 mV for the stages'
-  detector. The current differs by at most 11 nA from 0 to 100 mV, which is 0.1 dB at the load.
+  detector. The current differs by at most 12 nA from 0 to 100 mV, about 0.1 dB at the load.
 
 ### 3.2 Change
 
