@@ -253,13 +253,15 @@ at vss while the IP is powered down and starts from zero when pd falls. benches/
 the model, restored and centred, over a list of tone levels on a DC input, and gives rssi for
 each level. The rssi bench and the records call it.
 
-The rssi bench takes these parameters from block runs at its corner (benches/rssi_blocks.sp).
-The stage law comes from a DC sweep of a stage loaded by the next stage and by a detector, and
-stage 1's from a DC sweep of lim_stage1 with the trim DAC at code 64 on its outputs. The
-detector law is fitted against the differential output of that swept stage, whose common mode
-falls as it limits. Each detector's drains are held by its mirror diode with 4 uA added (the
-other detectors' current near the middle of the range), where the chain's mirror holds them.
-The load's law comes from a DC sweep of the summing mirror and load. It is fitted from 0.5 uA up to the current at which the load's incremental transresistance falls below 0.75 of its value at 1 uA, and never above 10 uA, because at a low supply the load's output runs out of headroom near the top of the currents.
+The rssi bench takes these parameters from block runs at its corner (benches/rssi_blocks.sp). The
+stage law comes from a DC sweep of a stage loaded by the next stage and by a detector, and stage
+1's from a DC sweep of lim_stage1 with the trim DAC at code 64 on its outputs. The detector law is
+fitted against the differential output of that swept stage, whose common mode falls as it limits.
+Each detector's drains are held by its mirror diode with 4 uA added (the other detectors' current
+near the middle of the range), where the chain's mirror holds them. The load's law comes from a DC
+sweep of the summing mirror and load. It is fitted from 0.5 uA up to the current at which the
+load's incremental transresistance falls below 0.75 of its value at 1 uA, and never above 10 uA,
+because at a low supply the load's output runs out of headroom near the top of the currents.
 
 The model runs in Icarus 13 and in Verilator 5 (`verilator --binary --timing`). A case of the
 model bench gives the same samples, codes and duty in both, and one rssi level agrees within
