@@ -342,14 +342,14 @@ their fix.
      - Covered for the bound of 25 MHz: least bandwidth 26.87 MHz at ss_85C_1v08 (aim 28 MHz missed); taps 3.8 to 4.7 fF, except the input detector's 5.8 fF on ip
    * - W4
      - CI time with all of it had no arithmetic
-     - the rssi bench timed before it entered CI (about 3 minutes of one thread a corner alone)
+     - the rssi bench timed before it entered CI (about 3 minutes of one thread a corner alone), the 20 dB steps moved to the short bench rssi_steps (131 s of one thread at tt), the configurations run side by side
      - CI's time in the README
-     - Open: see the README
+     - Missed: CI run R6 took 69 min 50 s on 8 cores (rows 2523 s, faults 1601 s, the trim DAC's LSB fault the long pole); the cause is in the README
    * - W5
      - After a restore, done no longer means rssi is valid
      - whole_restore prints rssi at done and seven tone periods later, at one phase of the tone; the datasheet gives the difference at each corner
      - whole_restore at every corner; tests/test_kick_restore.py
-     - Covered: 0.9 to 13.9 mV below the final value at done (within 1 dB at three corners, 1.4 to 1.5 dB short at the slow corners), CI run R2
+     - Covered: 1.6 to 15.3 mV below the final value at done (within 1 dB at the two fast corners, 1.07 to 1.43 dB short at tt and the slow corners), CI run R6
    * - W6
      - lim_bias's 5 % per output moves the trim's span
      - lim_bias's own row

@@ -64,9 +64,9 @@ The supply range is 1.08 to 1.32 V and the temperature range 0 to 85 C.
 
 ## 2. Results
 
-This landing adds the received-signal strength (section 2.1 below, run R1) and moves the chain's
-figures with its detectors; the table that follows still gives the second release's run, which
-the rows met. This landing's own CI run is R2, given at the end of this section. Every figure of
+This landing adds the received-signal strength (section 2.1 below, runs R1 and R3 to R5) and
+moves the chain's figures with its detectors; the table that follows still gives the second
+release's run, which the rows met. This landing's own CI run is R6, given in section 2.2. Every figure of
 the table below comes from one release run of the CI job, `bash .ci/run --release` (`make
 test`, then `signoff run --release` on signoff/siatrim.toml and signoff/lim_chain.toml), on a
 clean clone of this landing with an empty HOME. Both configurations ended SIGNOFF PASS with
@@ -171,18 +171,20 @@ whose copy drives rssi_load (520 kohm, then two RC sections) and the ADC's 1 pF 
 figures below come from run R4: `signoff sim signoff/siatrim.toml rssi --corner` at the five
 corners, the chain and its detectors drawn and extracted, the load on the schematic, a 2 MHz tone
 0.15 mV above the chain's centre, its level in 3 dB steps. The floor is an estimate from .noise.
-The model's figure is its largest distance from the transistors over the range.
+The model's figure is its largest distance from the transistors over the range. It comes from CI
+run R6 (section 2.2), since the model's load fit changed after R4, and R6's transistor figures
+equal R4's.
 
 | corner | floor (mV peak) | range (dB) | slope (mV/dB) | ripple (dB) | window (% vdd) | model (dB) |
 |---|---|---|---|---|---|---|
-| tt_27C_1v20 | 0.332 | 39 | 11.02 | 1.26 | 19.1 to 53.9 | 0.54 |
-| ss_0C_1v08 | 0.322 | 45 | 10.71 | 1.20 | 18.8 to 62.3 | 1.19 |
-| ss_85C_1v08 | 0.373 | 18 | 9.98 | 0.95 | 19.9 to 36.3 | 0.30 |
-| ff_0C_1v32 | 0.314 | 45 | 11.24 | 1.48 | 18.3 to 55.6 | 0.59 |
-| ff_85C_1v32 | 0.369 | 18 | 9.66 | 0.81 | 17.9 to 30.8 | 0.85 |
+| tt_27C_1v20 | 0.332 | 39 | 11.02 | 1.26 | 19.1 to 53.9 | 0.56 |
+| ss_0C_1v08 | 0.322 | 45 | 10.71 | 1.20 | 18.8 to 62.3 | 0.77 |
+| ss_85C_1v08 | 0.373 | 18 | 9.98 | 0.95 | 19.9 to 36.3 | 0.41 |
+| ff_0C_1v32 | 0.314 | 45 | 11.24 | 1.48 | 18.3 to 55.6 | 0.63 |
+| ff_85C_1v32 | 0.369 | 18 | 9.66 | 0.81 | 17.9 to 30.8 | 0.81 |
 | limit (project) | | at least 50 | 9 to 15 | at most 0.5 | 10 to 90 | at most 1 |
 
-doc/rssi_levels.png (`make doc/rssi_levels.png`, drawn from run R4) shows rssi against the
+doc/rssi_levels.png (`make doc/rssi_levels.png`, drawn from CI run R6's rssi folders) shows rssi against the
 tone's level at the five corners with the model's lines. The range's figure is fragile: the
 line's error stays between 0.9 and 1.1 dB over spans of 27 to 48 dB, so level means within a
 millivolt of each other give 30 or 39 dB at tt (doc/notes/rssi_sweep-gear-stops-at-ss_0C.md).
@@ -208,11 +210,11 @@ its MIM C1 drawn with both sides doubled (tests/faults/rssi_load-mim-sides-doubl
 2.43 dB at ff_0C_1v32, the corner that settles fastest (run R5, rssi_steps on a copy of the
 project with the patch applied and `make netlists`).
 
-Slope, window and settling are met at every corner. Range and ripple are missed everywhere and
-the model's agreement at ss_0C_1v08. Each stands in signoff/pending with its reason and three
-recorded attempts (doc/notes/rssi-ripple-and-range-attempts.md,
-doc/notes/rssi-load-sections-not-isolated.md, doc/notes/model-rssi-attempts.md), and its row
-names them as out of reach. The summing resistor was raised from 470 to 520 kohm, with C1 cut
+Slope, window, settling and the model's agreement are met at every corner. The model took four
+attempts (doc/notes/model-rssi-attempts.md). Range and ripple are missed everywhere. Each stands
+in signoff/pending with its reason, and its row names its three recorded attempts as out of reach
+(doc/notes/rssi_range-attempt-*.md and doc/notes/rssi_ripple-attempt-*.md, in full in
+doc/notes/rssi-ripple-and-range-attempts.md and doc/notes/rssi-load-sections-not-isolated.md). The summing resistor was raised from 470 to 520 kohm, with C1 cut
 from 0.6 to 0.54 pF, after the 470 kohm load gave 9.00 mV/dB at ff_85C_1v32 against the 9 mV/dB
 bound. R1 is the earlier run of the power and whole benches at tt on the joined design (470 kohm
 load). The rssi adds 28.1 uW at tt: the power bench gives 221.8 uW with the detectors in place
@@ -222,20 +224,32 @@ against 28.30 MHz before and an aim of 28 MHz. The whole circuit at tt with the 
 (R1's whole run, two samples) calibrates with residual offsets of +0.020 and +0.124 mV and a duty
 of 48.8 to 49.5 %.
 
-### 2.2 CI run of this landing (R2)
+### 2.2 CI run of this landing (R6)
 
-R2 is `bash .ci/run` on a clean clone of commit 819063f with an empty HOME and CI=true. It passed:
-signoff/lim_chain.toml ended SIGNOFF PASS (DRC, LVS and extraction of the chain with its
-detectors, its rows, the layout fault caught), and signoff/siatrim.toml ended SIGNOFF OPEN, with
-35 of 42 row items met and the seven rssi rows failing only where signoff/pending lists them.
-Every locked row and every other project row was met, and all four faults were caught. The
-whole job took 56 min 18 s on 8 cores, against the aim of 40 minutes: the rows took 2491 s and
-the faults 800 s, and the job used 340 min of CPU time (20,430 thread-seconds). The excess over
-the second release's 43 min has two causes: the rssi bench at five corners (each transient 280 to
-335 s of one thread, plus its block runs, .noise and the model), and the slower whole-circuit
-transients with the detectors drawn. The commits after 819063f change whole_restore's rssi
-figures (a comparison at one phase of the tone in place of a crossing time that read the ripple)
-and the documents; whole_restore was rerun at ss_0C_1v08 with its rows unchanged.
+R6 is `bash .ci/run` on a clean clone of commit f5dc89d with an empty HOME and CI=true. It
+passed. signoff/lim_chain.toml ended SIGNOFF OPEN: DRC, LVS, extraction, its rows and its layout
+fault passed, and only the 28 MHz bandwidth goal is open (26.87 MHz at ss_85C_1v08, on
+signoff/pending). signoff/siatrim.toml ended SIGNOFF OPEN with 40 of 42 row items met. rssi_range
+and rssi_ripple fail only where signoff/pending lists them. Every locked row and every other
+project row was met, and all five faults were caught (the rssi fault by rssi_settle, 2.43 to
+3.78 dB). Its rssi figures equal those of runs R3 and R4 at every corner, and its model figures
+are those of the table in section 2.1.
+
+The whole job took 69 min 50 s on 8 cores, against the aim of 40 minutes. The rows took 2523 s
+and the faults 1601 s, and the job used 370 min of CPU time (22,220 thread-seconds). The excess
+over R2's 56 min comes from the faults. They run side by side, and the trim DAC's LSB fault reran
+the trim bench at five corners two at a time beside the other faults, 5 to 9 min each. It took
+1600 s against about 800 s in R2, because the new rssi fault held five cores for 591 s of that
+time. The cure is that fault aimed at a shorter bench, which the third release plans. The rows' 2523 s are R2's 2491 s
+with rssi_steps added and the long rssi transient cut from 84 to 68 us. The two configurations
+now run side by side, which saves lim_chain's 30 s.
+
+Two commits after f5dc89d are not covered by R6. They give rssi_range and rssi_ripple one file for
+each recorded attempt (doc/notes/rssi_range-attempt-*.md, doc/notes/rssi_ripple-attempt-*.md) as
+their out_of_reach records. R6 had reported that the earlier records, a file name with a section,
+named no file. The rows were open in R6 either way. The second commit holds these documents.
+`signoff run signoff/siatrim.toml --only spec` on a copy with the records (run R7) is described in
+section 2.3.
 
 ## 3. Use
 

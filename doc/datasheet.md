@@ -322,8 +322,8 @@ the current into rssi_load. The load is 520 kohm of rppd, then 10 kohm with 0.54
 into the ADC's 1 pF. The detectors and the mirror are drawn in the chain's own layout, each
 beside the stage it reads.
 
-The figures below come from the rssi bench at each corner (run R4 of the README, `signoff sim
-signoff/siatrim.toml rssi`, the chain and detectors extracted, the load on the schematic). The
+The figures below come from the rssi bench at each corner in CI run R6 of the README (`signoff
+run signoff/siatrim.toml`, the chain and detectors extracted, the load on the schematic). The
 tone is 2 MHz, 0.15 mV above the chain's centre, in 3 dB steps. The floor is an estimate from
 .noise. The range counts the levels from the first above the floor that lie within 1 dB of a
 straight line fitted to them. The model's figure is its largest distance from the transistors
@@ -331,20 +331,20 @@ over that range.
 
 | corner | floor (mV peak) | range (dB) | slope (mV/dB) | ripple (dB p-p) | output (% of vdd) | model (dB) |
 |---|---|---|---|---|---|---|
-| tt_27C_1v20 | 0.332 | 39 | 11.02 | 1.26 | 19.1 to 53.9 | 0.54 |
-| ss_0C_1v08 | 0.322 | 45 | 10.71 | 1.20 | 18.8 to 62.3 | 1.19 |
-| ss_85C_1v08 | 0.373 | 18 | 9.98 | 0.95 | 19.9 to 36.3 | 0.30 |
-| ff_0C_1v32 | 0.314 | 45 | 11.24 | 1.48 | 18.3 to 55.6 | 0.59 |
-| ff_85C_1v32 | 0.369 | 18 | 9.66 | 0.81 | 17.9 to 30.8 | 0.85 |
+| tt_27C_1v20 | 0.332 | 39 | 11.02 | 1.26 | 19.1 to 53.9 | 0.56 |
+| ss_0C_1v08 | 0.322 | 45 | 10.71 | 1.20 | 18.8 to 62.3 | 0.77 |
+| ss_85C_1v08 | 0.373 | 18 | 9.98 | 0.95 | 19.9 to 36.3 | 0.41 |
+| ff_0C_1v32 | 0.314 | 45 | 11.24 | 1.48 | 18.3 to 55.6 | 0.63 |
+| ff_85C_1v32 | 0.369 | 18 | 9.66 | 0.81 | 17.9 to 30.8 | 0.81 |
 
 The figure below shows rssi against the tone's level at the five corners, the transistors as
-points and the model as lines (`make doc/rssi_levels.png`, from run R4).
+points and the model as lines (`make doc/rssi_levels.png`, from run R6).
 
 ![rssi against the tone's level](rssi_levels.png)
 
-The slope and the output window hold at every corner. The range within 1 dB of a straight line
-and the ripple at its bottom miss the project's aims (50 dB and 0.5 dB) at every corner, and
-the model's agreement misses 1 dB at ss_0C_1v08. At the hot corners the range stops at 18 dB
+The slope, the output window and the model's agreement hold at every corner. The range within
+1 dB of a straight line and the ripple at its bottom miss the project's aims (50 dB and 0.5 dB)
+at every corner. At the hot corners the range stops at 18 dB
 because its lowest level, 0.42 mV, sits at the foot of the last detector's law, 1.0 to 1.2 dB
 above the line; counted from 0.60 mV those corners give 42 to 45 dB.
 
@@ -353,7 +353,8 @@ and DC input. The tone is held at 300 mV peak, then stepped by 20 dB to 30, 3, 3
 each level held 4 us. The error 2 us after each step is read in dB through the slope between the
 3 and 30 mV holds. The table below gives the worst of the four steps at each corner, which is
 the step down to 3 mV everywhere (run R3 of the README, `signoff sim signoff/siatrim.toml
-rssi_steps` at the five corners, the chain and detectors extracted, the load on the schematic).
+rssi_steps` at the five corners, the chain and detectors extracted, the load on the schematic;
+CI run R6 gave the same figures).
 
 | corner | slope, 3 to 30 mV (mV/dB) | settling after 2 us (dB) |
 |---|---|---|
@@ -366,18 +367,18 @@ rssi_steps` at the five corners, the chain and detectors extracted, the load on 
 ![rssi through the 20 dB steps](rssi_steps.png)
 
 The rssi draws 28.1 uW at 1.2 V, tt. After a restore, rssi starts from zero when pd falls (1.6 us
-before done) and settles through its load. At done it stands 0.9 to 13.9 mV below its final value,
-taken seven tone periods later at the same phase of a 5 mV tone: within 1 dB at tt_27C_1v20 (10.4
-mV), ff_0C_1v32 (6.0 mV) and ff_85C_1v32 (0.9 mV), and 1.4 to 1.5 dB short at ss_0C_1v08 (13.9 mV)
-and ss_85C_1v08 (12.9 mV) at those corners' slopes (whole_restore in CI run R2, its values at done
-and at the end). One clock cycle after done, the load's dominant time constant (0.51 to 0.55 us)
-leaves about a third of that, under 1 dB everywhere; this is an estimate from the time constant,
-not a run.
+before done) and settles through its load. At done it stands 1.6 to 15.3 mV below its final value,
+taken seven tone periods later at the same phase of a 5 mV tone: within 1 dB at ff_0C_1v32 (7.2 mV,
+0.64 dB) and ff_85C_1v32 (1.6 mV, 0.17 dB), and short by 1.07 dB at tt_27C_1v20 (11.8 mV), 1.43 dB
+at ss_0C_1v08 (15.3 mV) and 1.42 dB at ss_85C_1v08 (14.2 mV), at those corners' slopes
+(whole_restore in CI run R6, its values at done and at the end). One clock cycle after done, the
+load's dominant time constant (0.49 to 0.57 us in the rssi bench's block runs) leaves about a third
+of that, under 1 dB everywhere; this is an estimate from the time constant, not a run.
 
 ## 11. Open items
 
-The received-signal strength's range and ripple, and the model's agreement at ss_0C_1v08, stand
-in signoff/pending, which CI prints, each with its reason and three recorded attempts. The
+The received-signal strength's range and ripple stand in signoff/pending, which CI prints, each
+with its reason and three recorded attempts. The
 chain's least bandwidth with the detectors drawn is 26.87 MHz at ss_85C_1v08, which meets the
 25 MHz limit but not the second release's aim of 28 MHz. The trim DAC, the comparator and its
 filter, the slicer, the bias and the input switches are simulated from their schematics; only
