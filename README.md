@@ -251,6 +251,14 @@ named no file. The rows were open in R6 either way. The second commit holds thes
 `signoff run signoff/siatrim.toml --only spec` on a copy with the records (run R7) is described in
 section 2.3.
 
+### 2.3 Rows with the out_of_reach records (R7)
+
+R7 is `signoff run signoff/siatrim.toml --only spec` on a copy of the project at a143e2d after
+`make all`, with nothing else on the machine. Its rows gave R6's figures, 40 of 42 items met, and
+rssi_range and rssi_ripple failed as open, each now naming its three records without an error.
+The rows took 3214 s, against 2523 s in R6, where lim_chain's configuration ran beside them for
+only 30 s, so the difference is not explained by this run. Neither faults nor lock were run in R7.
+
 ## 3. Use
 
 ### 3.1 Requirements
