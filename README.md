@@ -256,8 +256,8 @@ section 2.3.
 R7 is `signoff run signoff/siatrim.toml --only spec` on a copy of the project at a143e2d after
 `make all`, with nothing else on the machine. Its rows gave R6's figures, 40 of 42 items met, and
 rssi_range and rssi_ripple failed as open, each now naming its three records without an error.
-The rows took 3214 s, against 2523 s in R6, where lim_chain's configuration ran beside them for
-only 30 s, so the difference is not explained by this run. Neither faults nor lock were run in R7.
+The rows took 3214 s against R6's 2523 s, a difference whose cause was not looked into. Neither
+the faults nor the lock were run in R7.
 
 ## 3. Use
 
