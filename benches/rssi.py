@@ -43,12 +43,6 @@ EDGE_S       = 10e-9        # the level's change, at a zero crossing of the tone
 SETTLE_DELAY = 2e-6
 DC_LINE      = f".csparam dc_above={DC_ABOVE_V:.6e}\n"
 
-# A relative tolerance of 1e-3 halves the run's time against the project's 1e-4; on a trial run
-# the level means moved by under 0.4 mV, ripple and settling by under 0.02 dB. At that tolerance
-# a 10 ns largest step stopped the transient at ss_0C_1v08 (time step too small on node iref), so
-# the deck's largest step is 5 ns.
-OPTIONS = ".options reltol=1e-3\n"
-
 
 # ---- schedule ----------------------------------------------------------------------------------
 
@@ -204,14 +198,14 @@ def chain_figures(folder, header, netlist, temp):
 
 # ---- transients -------------------------------------------------------------------------------
 
-def transient(folder, name, header, netlist, temp, holds, options=""):
-    """The sweep deck over holds, with options: its samples (time, rssi, amp), log and CPU time.
+def transient(folder, name, header, netlist, temp, holds):
+    """The sweep deck over holds: its samples (time, rssi, amp), log and CPU time.
 
     The run must reach the last hold's end, and the source must hold every level over the last
     period of its hold.
     """
     output, cpu = simulate(folder, name, header, netlist, ROOT / "benches/rssi_sweep.sp", temp,
-                           source_lines(holds) + options)
+                           source_lines(holds))
     data = table(folder / name, "sweep.txt", ["time", "rssi", "amp"])
     if data["time"][-1] < holds[-1][1] * (1 - 1e-6):
         raise BenchError(f"{name} ended at {data['time'][-1]:.4g} s, before "
@@ -232,7 +226,7 @@ def final_means(data, holds):
 def sweep_figures(folder, header, netlist, temp, floor_v, vdd):
     levels = staircase(floor_v)
     holds = stair_holds(levels)
-    data, _, cpu = transient(folder, "sweep", header, netlist, temp, holds, OPTIONS)
+    data, _, cpu = transient(folder, "sweep", header, netlist, temp, holds)
     means = final_means(data, holds)
     levels_db = [rm.level_db(level) for level in levels]
 
@@ -278,7 +272,7 @@ def step_slope(holds, finals):
 def steps_figures(folder, header, netlist, temp):
     """Settling after each 20 dB step, in dB of the step slope, and the worst of them."""
     holds = step_holds()
-    data, output, cpu = transient(folder, "steps", header, netlist, temp, holds, OPTIONS)
+    data, output, cpu = transient(folder, "steps", header, netlist, temp, holds)
     slope = step_slope(holds, final_means(data, holds))
     errors = rm.settle_errors_db(data["time"], data["rssi"],
                                  [(start, end) for start, end, _, _ in holds[1:]], PERIOD, slope,

@@ -4,9 +4,14 @@
 * ==============================================================================================
 * The chain is centred as in chain_ac and set dc_above over its centre. The command bench adds
 * vamp, the tone's peak level against time (a PWL stepped at the tone's zero crossings: the 3 dB
-* staircase, or the 20 dB steps), tstop, dc_above and the staircase's relative tolerance. Only
-* rssi and the level are kept.
+* staircase, or the 20 dB steps), tstop and dc_above. Only rssi and the level are kept.
 .include fixture_rssi.inc
+
+* A relative tolerance of 1e-3 halves the run's time against the project's 1e-4; on a trial run
+* the level means moved by under 0.4 mV, ripple and settling by under 0.02 dB. At that tolerance
+* a 10 ns largest step stopped the transient at ss_0C_1v08 (time step too small on node iref), so
+* the largest step is 5 ns.
+.options reltol=1e-3
 
 .control
 set noaskquit
