@@ -102,9 +102,11 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 layout: build/mag/lim_chain.mag build/lvs/lim_chain.spice
 
+# The chain's device cells lie in build/mag itself; every other drawn block has a folder of its
+# own there, so that the generated cells' names never meet.
 build/mag/lim_chain.mag: layout/lim_chain.tcl
-	rm -rf build/mag
-	@mkdir -p build
+	@mkdir -p build/mag
+	find build/mag -maxdepth 1 -type f -delete
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/lim_chain.tcl > build/lim_chain_magic.log 2>&1 || \
 	  { tail -n 20 build/lim_chain_magic.log; exit 1; }
 	@test -s $@ || { echo "layout: magic wrote no $@" >&2; exit 1; }
@@ -119,10 +121,17 @@ build/lvs/lim_chain.spice: spice/lim_chain.spice $(LVS_LEAVES:%=build/xschem/%.s
 	mv $@.tmp $@
 
 # A picture of the drawn chain for the datasheet (KLayout, from the GDS that Magic writes).
-doc/lim_chain_layout.png: build/mag/lim_chain.mag layout/lim_chain_png.py
+# A picture of a drawn block for the datasheet (KLayout, from the GDS that Magic writes):
+# $(call layout_png,FOLDER,CELL,WIDTH,HEIGHT) with FOLDER the block's build folder.
+define layout_png
 	@mkdir -p build/png
-	cd build/mag && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/lim_chain_gds.tcl > ../png/gds.log 2>&1
-	$(PYTHON_EXE) layout/lim_chain_png.py build/png/lim_chain.gds $@
+	cd $(1) && CELL=$(2) GDS=$(CURDIR)/build/png/$(2).gds magic -dnull -noconsole -rcfile $(MAGICRC) \
+	  $(CURDIR)/layout/layout_gds.tcl > $(CURDIR)/build/png/$(2)_gds.log 2>&1
+	$(PYTHON_EXE) layout/layout_png.py build/png/$(2).gds $@ $(3) $(4)
+endef
+
+doc/lim_chain_layout.png: build/mag/lim_chain.mag layout/layout_png.py layout/layout_gds.tcl
+	$(call layout_png,build/mag,lim_chain,1400,540)
 
 # ---- decision noise (outside CI) -------------------------------------------------------------
 

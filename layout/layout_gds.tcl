@@ -1,7 +1,7 @@
 # ==============================================================================================
-# lim_chain_gds.tcl  GDS of the drawn chain for its picture
+# layout_gds.tcl  GDS of a drawn block for its picture
 # ==============================================================================================
-# Run in build/mag; writes ../png/lim_chain.gds.
-load lim_chain
-gds write ../png/lim_chain.gds
+# Run in the block's build folder with CELL and GDS in the environment; writes $GDS.
+load $::env(CELL)
+gds write $::env(GDS)
 quit -noprompt

@@ -1,7 +1,7 @@
 # ==============================================================================================
-# lim_chain_png.py  picture of the drawn chain from its GDS
+# layout_png.py  picture of a drawn block from its GDS
 # ==============================================================================================
-# Usage: python3 layout/lim_chain_png.py build/png/lim_chain.gds doc/lim_chain_layout.png
+# Usage: python3 layout/layout_png.py GDS PNG [WIDTH HEIGHT]
 import sys
 
 import klayout.lay as lay
@@ -23,7 +23,7 @@ LAYERS = [
 WIDTH, HEIGHT = 1400, 540
 
 
-def main(gds, png):
+def main(gds, png, width=WIDTH, height=HEIGHT):
     view = lay.LayoutView()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
@@ -40,10 +40,10 @@ def main(gds, png):
         view.insert_layer(view.end_layers(), props)
     view.max_hier()
     view.zoom_fit()
-    view.save_image(png, WIDTH, HEIGHT)
+    view.save_image(png, width, height)
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 3:
-        sys.exit("usage: lim_chain_png.py GDS PNG")
-    main(sys.argv[1], sys.argv[2])
+    if len(sys.argv) not in (3, 5):
+        sys.exit("usage: layout_png.py GDS PNG [WIDTH HEIGHT]")
+    main(sys.argv[1], sys.argv[2], *[int(size) for size in sys.argv[3:]])
