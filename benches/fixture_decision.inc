@@ -28,6 +28,8 @@ xdac vdd vss op1 on1 t6 t5 t4 t3 t2 t1 t0 b3 b2 b1 b0 cal kick ibdac trim_dac
 xcmp vdd vss op on cmp_clk cal cmp cmp_sa
 ccmp cmp 0 5f
 xsl vdd vss op on ibsl pd dout slicer
+* wires between the blocks, as in the top cell
+.include ../spice/wireload_core.spice
 xdl dinv dout vdd vss sg13g2_inv_1
 cdl dinv 0 10f
 

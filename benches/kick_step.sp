@@ -44,6 +44,8 @@ radc rssi 0 1meg
 xdac vdd vss op1 on1 t6 t5 t4 t3 t2 t1 t0 b3 b2 b1 b0 cal kick ibdac trim_dac
 xcmp vdd vss op on cmpclk cal cmp cmp_sa
 xsl  vdd vss op on ibsl pd dout slicer
+* wires between the blocks, as in the top cell
+.include ../spice/wireload_core.spice
 
 * ---- logic levels through kit cells --------------------------------------------------------
 vpd  npd 0 pwl(0 0 {ton} 0 {ton + 0.2n} {vdd})

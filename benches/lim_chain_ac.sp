@@ -38,6 +38,8 @@ radc rssi 0 1meg
 xdac vdd vss op1 on1 vss vss vss vdd vdd vdd vdd vss vss vss vss vss vss ibdac trim_dac
 xcmp vdd vss op on vss vss cmp cmp_sa
 xsl vdd vss op on ibsl vss dout slicer
+* wires between the blocks, as in the top cell
+.include ../spice/wireload_core.spice
 
 .control
 set noaskquit

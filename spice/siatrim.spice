@@ -35,4 +35,7 @@ xsl  vdd vss op on ibsl pd dout slicer
 xsar vdd vss clk rst_n en load code_in6 code_in5 code_in4 code_in3 code_in2 code_in1 code_in0
 + cmp code6 code5 code4 code3 code2 code1 code0 t6 t5 t4 t3 t2 t1 t0 cal calb cmp_clk kick done pd
 + sar_io
+
+* ---- wires between the blocks ------------------------------------------------------------
+.include wireload_core.spice
 .ends siatrim
