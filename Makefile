@@ -133,6 +133,20 @@ endef
 doc/lim_chain_layout.png: build/mag/lim_chain.mag layout/layout_png.py layout/layout_gds.tcl
 	$(call layout_png,build/mag,lim_chain,1400,540)
 
+# ---- trim DAC layout -------------------------------------------------------------------------
+
+layout: build/mag/trim_dac/trim_dac.mag
+
+build/mag/trim_dac/trim_dac.mag: layout/trim_dac.tcl
+	@mkdir -p build/mag/trim_dac
+	find build/mag/trim_dac -maxdepth 1 -type f -delete
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/trim_dac.tcl > build/trim_dac_magic.log 2>&1 || \
+	  { tail -n 20 build/trim_dac_magic.log; exit 1; }
+	@test -s $@ || { echo "layout: magic wrote no $@" >&2; exit 1; }
+
+doc/trim_dac_layout.png: build/mag/trim_dac/trim_dac.mag layout/layout_png.py layout/layout_gds.tcl
+	$(call layout_png,build/mag/trim_dac,trim_dac,1000,720)
+
 # ---- decision noise (outside CI) -------------------------------------------------------------
 
 # Each decision's input-referred noise at every corner, an estimate from .noise, into a
@@ -186,7 +200,7 @@ doc/duty_vs_level.png: doc/records/duty_vs_level.md scripts/plot_duty.py
 	python3 scripts/plot_duty.py doc/records/duty_vs_level.md build/signoff/siatrim/spec/values.csv $@
 
 plots: doc/chain_corners.png doc/duty_vs_level.png doc/lim_chain_layout.png doc/rssi_steps.png \
-       doc/rssi_levels.png run
+       doc/rssi_levels.png doc/trim_dac_layout.png run
 
 # ---- model records (outside CI) --------------------------------------------------------------
 
