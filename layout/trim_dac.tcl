@@ -283,9 +283,12 @@ foreach e $elements {
 set switch_w [dict create u0 0.96 u1 0.96 u2 0.96 u3 0.96 u4 0.96 u5 0.96 u6 0.96 \
                           b3 0.48 b2 0.24 b1 0.15 b0 0.15]
 
-set track_nets {vss vdd ib vg on1 op1 dh db0 db1 db2 db3 du6 du5 du4 du3 du2 du1 du0}
+# op1 and on1 are the first stage's outputs, where every femtofarad costs bandwidth: their
+# tracks lie next to the tiers, with vss between them, so that their straps stay short.
+set track_nets {vdd ib vg}
 foreach e $elements { lappend track_nets $line($e) $line($e)b $gn($e) $gp($e) }
 lappend track_nets gnh gph cal calb kick kickb kh km ks kg gk
+lappend track_nets dh db0 db1 db2 db3 du6 du5 du4 du3 du2 du1 du0 on1 vss op1
 set channel_x [expr {$array_right + 2.0}]
 set periphery_x [expr {$channel_x + 0.3 + [llength $track_nets] * $track_pitch + 0.6}]
 
