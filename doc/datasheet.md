@@ -176,10 +176,52 @@ BAAB) with dummies, and the two bleed-share fingers sit at opposite ends of its 
 of stages 2 to 6 are single fingers in the order ABBAABBAAB. Loads and bleeds are interdigitated,
 every block has its guard ring, and the
 chain's ports are labelled on metal. It passes DRC with no violation and LVS with a match in
-signoff/lim_chain.toml (same CI run, SIGNOFF PASS). The trim DAC, the comparator, the slicer,
-the bias and the input switches are not drawn yet.
+signoff/lim_chain.toml (same CI run, SIGNOFF PASS). The comparator, the slicer, the bias and the
+input switches are not drawn yet.
 
 ![the drawn chain](lim_chain_layout.png)
+
+The trim DAC is drawn by layout/trim_dac.tcl in 49000 um2 (264 um by 185 um). Its 453 long units
+(0.3u/30u) are single-unit devices in four columns of 116 rows, of which the top and bottom rows
+are dummy units with gate, source and drain on vss. Each pair of columns faces a channel of
+Metal2 drain lanes, one for each element, and a substrate tap under the vss spine lies between
+the pairs and at both edges, so every unit has the same neighbours in x. Every slot has a twin
+mirrored through the array's centre, and the reference, the seven unary elements and b3 to b1
+hold twins only, so that each centroid lies at the array's centre and a linear gradient in x or
+y moves every element's current as it moves the reference's. The reference is dealt among the
+elements over the whole array rather than placed beside them, for the same reason. The LSB, the
+half unit's two devices and one dummy take the four centre slots. The gate node vg runs on a
+Metal2 line down each column and is strapped along the top and the bottom of the array. The
+cascode switches, their gate drivers, the reference cascode and the kick stand in tiers to the
+right of a channel of Metal4 tracks, where op1 and on1 have the tracks nearest the tiers.
+
+The extracted DAC adds the following wiring capacitance (`signoff extract
+signoff/trim_dac.toml`, Magic, capacitance only).
+
+| net | wiring capacitance | of which to vss |
+|---|---|---|
+| op1 | 23 fF | 7.5 fF |
+| on1 | 27 fF | 8.4 fF |
+| vg | 2.0 pF | |
+
+The DAC passes DRC with no violation and LVS with a match in signoff/trim_dac.toml, whose row
+holds the mirror's gain on the extracted netlist. The bench (benches/trim_dac_cell.sp) holds op1
+and on1 at the chain's level through 1 kohm a side and feeds ib from a 10 uA source with 10 Mohm,
+and takes the mean unit current from the currents into on1 and op1 at codes 0 and 127. The gain
+over six mismatch samples at each corner is given below (`signoff run signoff/trim_dac.toml`,
+extracted, SIGNOFF PASS).
+
+| corner | mirror gain, least | mirror gain, greatest |
+|---|---|---|
+| tt_27C_1v20 | 0.988 | 0.993 |
+| ss_0C_1v08 | 0.987 | 0.993 |
+| ss_85C_1v08 | 0.988 | 0.993 |
+| ff_0C_1v32 | 0.988 | 0.993 |
+| ff_85C_1v32 | 0.983 | 0.988 |
+
+DRC took 24 s, LVS 8 s and extraction 7 s in that run.
+
+![the drawn trim DAC](trim_dac_layout.png)
 
 ## 9. Model and logic
 
