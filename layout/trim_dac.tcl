@@ -31,7 +31,6 @@ set tier_gap    1.5
 set shapes     [dict create]
 set devices    {}
 set track_span [dict create]
-set labels     {}
 
 proc snap {value} { return [format %.3f [expr {round($value * 200.0) / 200.0}]] }
 
