@@ -7,12 +7,16 @@
 * ---- timeline (s) -------------------------------------------------------------------------
 * The bias starts with the kick at ton. The kick is held on past its own cycle, so that its
 * response to a 5 % step of iref at tstep shows alone (a step of about 6 units on the DAC's full
-* scale), and released at trel. A restore's done comes two cycles, 1 us, after the release.
+* scale), and released at trel. A restore's done comes two cycles, 1 us, after the release. From
+* tend, a further 2 % of iref gives the units' law; vg settles in about six of its time constants
+* on the reference diode by tlaw.
 .param ton   = 0.1u
 .param tstep = 0.8u
 .param trel  = 1.3u
 .param tend  = 3.3u
+.param tlaw  = 4.3u
 .param istep = 0.5u
+.param ilaw  = 0.21u
 .csparam ton   = {ton}
 .csparam tstep = {tstep}
 .csparam tpre  = {tstep - 10n}
@@ -21,12 +25,18 @@
 .csparam tdone = {trel + 1u}
 .csparam tend  = {tend}
 .csparam tfin  = {tend - 10n}
+.csparam tlaw  = {tlaw}
+.csparam tlaw1 = {tend - 10n}
+.csparam tlaw2 = {tlaw - 10n}
 
 * ---- supplies and reference ----------------------------------------------------------------
+* iref comes from vref alone, so that i(vref) is the bias's input current.
 vdd  vdd  0 {vdd}
 vss  vss  0 0
-iref vdd  iref pwl(0 10u {tstep} 10u {tstep + 10n} {10u + istep})
-rref vdd  iref 10meg
+vref vref 0 {vdd}
+iref vref iref pwl(0 10u {tstep} 10u {tstep + 10n} {10u + istep} {tend} {10u + istep}
++ {tend + 10n} {10u + istep + ilaw})
+rref vref iref 10meg
 
 * ---- bias, chain and DAC, code 83 ----------------------------------------------------------
 xbias vdd vss iref pd ibp1 ibp2 ibp3 ibp4 ibp5 ibp6 ibdac ibsl vcm
@@ -67,12 +77,32 @@ xb0  b0 vdd vss sg13g2_tiehi
 
 .control
 set noaskquit
-save @n.xdac.xmu0.nsg13_lv_nmos[ids]
-tran 2n $&tend 0 5n
+save xdac.vg vref#branch
+tran 2n $&tlaw 0 5n
 
-* ---- element 0's current in units of the full scale ------------------------------------------
-* Element 0 (16 units) always flows, so its current tracks the full scale (127 units).
-let ielem = @n.xdac.xmu0.nsg13_lv_nmos[ids]
+* ---- the units' law from the reference diode -----------------------------------------------
+* Every element's current is the unit's at gate voltage vg, so the full scale follows vg through
+* the unit's gm/ID. The reference diode has the units' own finger and length, and the bias's
+* input current sets its current, so two settled points of vg give ln(I2 / I1) / (vg2 - vg1).
+* The exponential form holds this gm/ID over the whole excursion, where it moves a little with
+* the current: on the kick's 5-unit steps the figures stay within 1.5 % of the units' own
+* currents, a few thousandths of a unit at the rows' quarter unit.
+let vgate = v(xdac.vg)
+let iin   = -i(vref)
+meas tran vg_law1 find vgate at=$&tlaw1
+meas tran vg_law2 find vgate at=$&tlaw2
+meas tran in_law1 find iin at=$&tlaw1
+meas tran in_law2 find iin at=$&tlaw2
+let law_dvg = vg_law2 - vg_law1
+if (in_law2 gt in_law1) and (law_dvg gt 0)
+  let gm_id = ln(in_law2 / in_law1) / law_dvg
+  print gm_id
+else
+  echo "error: vg did not follow the reference step; the full scale can't be read"
+end
+
+* ---- the full scale against its final value ------------------------------------------------
+let ielem = exp(gm_id * (vgate - vg_law1))
 meas tran ipre   find ielem at=$&tpre
 meas tran ihold  find ielem at=$&thold
 meas tran idone  find ielem at=$&tdone

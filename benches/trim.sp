@@ -14,13 +14,6 @@ set wr_vecnames
 set appendwrite
 shell rm -f trim.txt
 op
-
-* ---- DAC mirror at mid code ------------------------------------------------------------------
-* Iu from one unary element of 16 units over ib / 324, the reference's own ratio
-let iu_na       = 1e9 * @n.xdac.xmu0.nsg13_lv_nmos[ids] / 16
-let ib_ua       = 1e6 * @n.xdac.xmref.nsg13_lv_nmos[ids]
-let mirror_gain = iu_na / (1000 * ib_ua / 324)
-print iu_na ib_ua mirror_gain
 let vsup = v(vdd)
 set vsup = "$&vsup"
 save sp sn op on

@@ -1,6 +1,6 @@
 * trim_mc: trim DAC steps under mismatch, one sample a run
 * ==============================================================================================
-* trim_mc.sp  largest trim step and mirror gain of one mismatch sample
+* trim_mc.sp  largest trim step of one mismatch sample
 * ==============================================================================================
 .include ../spice/lim_chain.spice
 .include fixture_chain.inc
@@ -10,16 +10,9 @@ op
 let vsup = v(vdd)
 set vsup = "$&vsup"
 
-* ---- mirror gain at mid code -----------------------------------------------------------------
-let iu_na       = 1e9 * @n.xdac.xmu0.nsg13_lv_nmos[ids] / 16
-let ib_ua       = 1e6 * @n.xdac.xmref.nsg13_lv_nmos[ids]
-let mirror_gain = iu_na / (1000 * ib_ua / 324)
-set mirror_gain = "$&mirror_gain"
-
-* ---- mean step referred to the input ---------------------------------------------------------
-* Centring inputs of the two end codes from sweeps of one side of the source; the sample's mean
-* step in mV is their distance over 127 codes.
-save sp sn op on
+* ---- centring inputs of the two end codes ----------------------------------------------------
+* Sweeps of one side of the source; the line between the two places every other code's input.
+save sp sn op on op1 on1
 foreach c 0 127
   foreach k 6 5 4 3 2 1 0
     let level = $vsup * (1 - (floor($c / 16) gt $k))
@@ -37,12 +30,18 @@ foreach c 0 127
   set centre{$c} = "$&centre"
 end
 
-* ---- trim current at the codes that hold every distinct step ---------------------------------
-* Current that the DAC draws from on1 less that from op1, from its steering switches, at the
-* chain's operating point with the input at zero; the chain's gain cancels in its steps. The
-* binary bits step alike in every segment, so codes 0 to 16 hold every step inside a segment
-* and the first unary one; the other six unary steps are at codes 31 to 32, ..., 111 to 112.
-* Each op opens a new plot, so values are carried in variables.
+* ---- centring at the codes that hold every distinct step -------------------------------------
+* At each code the input sits on the line, both sides of the source moving so that the common
+* mode stays put. Stage 1's output op1 - on1 there, over stage 1's gain from a 0.1 mV step of
+* the input at the same point, is the code's distance from that line, so the code's own centring
+* is the line less that distance, up to one constant for every code. The gain's error scales
+* only that distance, a step's part beside the mean. The two inputs are one two-point sweep,
+* whose second point starts from the first, which costs about one operating point; its stop lies
+* half a step past the second point, so that rounding never drops it. The binary bits step alike
+* in every segment, so codes 0 to 16 hold every step inside a segment and the first unary one;
+* the other six unary steps are at codes 31 to 32, ..., 111 to 112. Each sweep opens a new plot,
+* so values are carried in variables.
+set dvin  = 0.1m
 set prev  = 0
 set steps = ( )
 set lower = ( )
@@ -56,30 +55,33 @@ foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 31 32 47 48 63 64 79 80 95 96
     let level = $vsup * (1 - bit)
     alter vb{$k} dc = level
   end
-  op
-  let ion = 0
-  let iop = 0
-  foreach e u0 u1 u2 u3 u4 u5 u6 b3 b2 b1 b0 h
-    let ion = ion + @n.xdac.xms{$e}n.nsg13_lv_nmos[ids]
-    let iop = iop + @n.xdac.xms{$e}p.nsg13_lv_nmos[ids]
-  end
-  let itrim = ion - iop
-  let odd = $c - 2 * floor($c / 2)
+  let line = ($centre0) + (($centre127) - ($centre0)) * $c / 127
+  set line = "$&line"
+  let vn = -($line) / 2
+  let vp = ($line) / 2
+  let vq = ($line) / 2 + 1.5 * $dvin
+  alter vdn dc = vn
+  dc vdp $&vp $&vq $dvin
+  let vid   = v(sp) - v(sn)
+  let out   = v(op1) - v(on1)
+  let gain  = (out[1] - out[0]) / (vid[1] - vid[0])
+  let vtrim = vid[0] - out[0] / gain
+  let odd   = $c - 2 * floor($c / 2)
   if ($c gt 0) and (($c le 16) or (odd eq 0))
-    let step = itrim - $prev
+    let step = vtrim - ($prev)
     set steps = ( $steps "$&step" )
     let below = $c - 1
     set lower = ( $lower "$&below" )
   end
   if $c eq 0
-    set first = "$&itrim"
+    set first = "$&vtrim"
   end
-  set prev = "$&itrim"
+  set prev = "$&vtrim"
 end
 set last = $prev
 
 * ---- steps in units of the mean step ---------------------------------------------------------
-let mean = ($last - $first) / 127
+let mean = (($last) - ($first)) / 127
 let step_max_lsb = 0
 let step_min_lsb = 1e9
 set step_max_code = none
@@ -100,12 +102,11 @@ let dnl_abs_lsb = step_max_lsb - 1
 if 1 - step_min_lsb > dnl_abs_lsb
   let dnl_abs_lsb = 1 - step_min_lsb
 end
-let mean_na = 1e9 * mean
+let mean_uv = 1e6 * mean
 echo "steps counted: $index, largest from code $step_max_code"
 
-let mirror_gain = $mirror_gain
-let lsb_mv      = 1000 * abs($centre0 - $centre127) / 127
+let lsb_mv      = 1000 * abs(($centre0) - ($centre127)) / 127
 let step_max_mv = step_max_lsb * lsb_mv
-print mirror_gain mean_na lsb_mv step_max_lsb step_min_lsb dnl_abs_lsb step_max_mv
+print mean_uv lsb_mv step_max_lsb step_min_lsb dnl_abs_lsb step_max_mv
 .endc
 .end

@@ -10,20 +10,35 @@ import tempfile
 import unittest
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
-ELEMENT = re.compile(r"@n\.\S*xmu0\.nsg13_lv_nmos\[ids\]")
+GATE = re.compile(r"\b(?:\w+\.)*xdac\.vg\b")
+LAW_PER_VOLT = 20.0
 
 
 def stand_in(deck, sources):
     """The deck's parameters and control section around stand-in sources.
 
-    Element 0's current is read from the voltage of node ie (1 V for 1 A), so the deck's own
-    measurements run on a waveform with a known answer.
+    The full scale is given as the voltage of node ie (1 V for 1 A); node vg stands for the
+    units' gate, which follows it through a law of 20 per volt, and vref feeds the bias's input
+    current. The deck's own measurements then run on waveforms with a known answer.
     """
     text = (ROOT / deck).read_text()
     params = [line for line in text.splitlines()
               if re.match(r"^\.(cs)?param\s", line)]
-    control = ELEMENT.sub("v(ie)", text[text.index(".control"):])
-    return "* stand-in\n.param vdd = 1.2\n" + "\n".join(params) + "\n" + sources + control
+    control = GATE.sub("vg", text[text.index(".control"):])
+    # tight tolerances, so that vg's logarithm is solved to well below the tests' places
+    header = "* stand-in\n.options reltol=1e-7 vntol=1e-12\n.param vdd = 1.2\n"
+    return header + "\n".join(params) + "\n" + sources + control
+
+
+def gate(law=LAW_PER_VOLT):
+    return f"bvg vg 0 v = 0.5 + ln(v(ie) / 0.52) / {law}\n"
+
+
+def reference(step_at, current=10.5e-6, ratio=1.02):
+    """vref and a bias input current that rises by ratio at step_at."""
+    return (f"vref vref 0 1.2\n"
+            f"iin vref 0 pwl(0 {current} {step_at} {current} {step_at + 10e-9} "
+            f"{current * ratio})\n")
 
 
 def run(deck, sources):
@@ -49,11 +64,13 @@ def figure(name, log):
 KICK = "benches/kick_step.sp"
 
 
-def kick_sources(peak, release_to, past, held=0.50):
-    """Element current 0.48 before the step, held after it with a peak, then the release to
-    release_to, a swing to past and the final 0.52."""
+def kick_sources(peak, release_to, past, held=0.50, law=LAW_PER_VOLT, ratio=1.02):
+    """Full scale 0.48 before the step, held after it with a peak, then the release to
+    release_to, a swing to past and the final 0.52; 2 % more from 3.3 us on, with the input
+    current."""
     return (f"vie ie 0 pwl(0 0.48 0.8u 0.48 0.81u {held} 0.9u {peak} 1.0u {held} 1.3u {held} "
-            f"1.31u {release_to} 1.6u {past} 2.3u 0.519 3.0u 0.52 3.3u 0.52)\n")
+            f"1.31u {release_to} 1.6u {past} 2.3u 0.519 3.0u 0.52 3.3u 0.52 3.31u 0.5304 "
+            f"4.3u 0.5304)\n" + gate(law) + reference(3.3e-6, ratio=ratio))
 
 
 class KickStep(unittest.TestCase):
@@ -75,8 +92,18 @@ class KickStep(unittest.TestCase):
         log = run(KICK, kick_sources(0.50, 0.49, 0.515))
         self.assertEqual(figure("overshoot_units", log), 0.0)
 
-    def test_missing_current_prints_no_figure(self):
-        log = run(KICK, "vother other 0 0.5\n")
+    def test_law_from_the_gate_not_a_constant(self):
+        # a gate twice as steep reads the same currents: the deck takes its law from vg
+        log = run(KICK, kick_sources(0.505, 0.49, 0.523, law=2 * LAW_PER_VOLT))
+        self.assertAlmostEqual(figure("gm_id", log), 2 * LAW_PER_VOLT, places=2)
+        self.assertAlmostEqual(figure("overshoot_units", log), 127 * 0.005 / 0.48, places=3)
+
+    def test_missing_gate_prints_no_figure(self):
+        log = run(KICK, "vother other 0 0.5\n" + reference(3.3e-6))
+        self.assertIsNone(figure("overshoot_units", log))
+
+    def test_no_reference_step_prints_no_figure(self):
+        log = run(KICK, kick_sources(0.505, 0.49, 0.523, ratio=1.0))
         self.assertIsNone(figure("overshoot_units", log))
 
 
@@ -91,9 +118,10 @@ CODE_83 = "".join(f"vc{bit} code{bit} 0 {1.2 if (83 >> bit) & 1 else 0}\n" for b
 def restore_sources(done_at, current_at_done, code=CODE_83):
     return (f"ven en 0 pwl(0 0 0.225u 0 0.227u 1.2)\n"
             f"vdone done 0 pwl(0 0 {done_at} 0 {done_at + 2e-9} 1.2)\n"
-            f"vie ie 0 pwl(0 0 1u 0.3 {done_at} {current_at_done} 4u 0.52 6.1u 0.52)\n"
+            f"vie ie 0 pwl(0 0.3 1u 0.3 {done_at} {current_at_done} 4u 0.52 6.1u 0.52 "
+            f"6.11u 0.5304 7.1u 0.5304)\n"
             + "vrs rssi 0 pwl(0 0 2.1u 0.2 2.6u 0.33 3.1u 0.35 6.1u 0.35)\n"
-            + code)
+            + gate() + reference(6.1e-6) + code)
 
 
 class WholeRestore(unittest.TestCase):
@@ -134,8 +162,9 @@ class WholeRestore(unittest.TestCase):
         # A 2 MHz ripple on a settled element: the two values sit a whole number of periods
         # apart, so the ripple cancels; at the old end of run it would read up to 2.4 units.
         sources = restore_sources(2.1e-6, 0.519).replace(
-            "vie ie 0 pwl(0 0 1u 0.3 2.1e-06 0.519 4u 0.52 6.1u 0.52)",
-            "bie ie 0 v = 0.52 + 0.005 * sin(2 * pi * 2e6 * (time - 0.1e-6))")
+            "vie ie 0 pwl(0 0.3 1u 0.3 2.1e-06 0.519 4u 0.52 6.1u 0.52 6.11u 0.5304 7.1u 0.5304)",
+            "bie ie 0 v = (0.52 + 0.005 * sin(2 * pi * 2e6 * (time - 0.1e-6)))"
+            " * (1 + 0.02 * u(time - 6.1e-6))")
         log = run(RESTORE, sources)
         self.assertLess(abs(figure("fs_done_units", log)), 0.02)
 

@@ -8,18 +8,27 @@
 * ---- timeline (s) -------------------------------------------------------------------------
 * The clock runs to the end, so the code is shown held under a running clock. The final value is
 * taken seven tone periods after done (3.5 us, about twenty of vg's time constants on the
-* reference diode), so that both values see the tone at the same phase.
+* reference diode), so that both values see the tone at the same phase. From tend, a further 2 %
+* of iref gives the units' law, read two tone periods later at tlaw.
 .param ten   = 0.225u
 .param tstop = 10u
 .param tend  = 6.1u
+.param tlaw  = 7.1u
+.param ilaw  = 0.2u
 .param atone = 5m
 .param ftone = 2e6
 .csparam tend  = {tend}
+.csparam tlaw  = {tlaw}
+.csparam tlaw1 = {tend - 10n}
+.csparam tlaw2 = {tlaw - 10n}
 .csparam tlate = {7 / ftone}
 .csparam vh    = {vdd / 2}
 
 * ---- source: the tone alone ----------------------------------------------------------------
 btone vid 0 v = {atone} * sin(2 * pi * {ftone} * (time - 0.215u))
+
+* ---- reference step for the units' law -----------------------------------------------------
+ilaw vref iref pwl(0 0 {tend} 0 {tend + 10n} {ilaw})
 
 * ---- control inputs: load high, code_in = 83 (1010011) -------------------------------------
 .csparam code_in = 83
@@ -37,17 +46,35 @@ xci0 code_in0 vddb 0 sg13g2_tiehi
 .control
 set noaskquit
 save en done code6 code5 code4 code3 code2 code1 code0 rssi
-save @n.xtop.xdac.xmu0.nsg13_lv_nmos[ids]
-tran 2n $&tend 0 10n
+save xtop.xdac.vg vref#branch
+tran 2n $&tlaw 0 10n
 
 meas tran tdone trig v(en) val=$&vh rise=1 targ v(done) val=$&vh rise=1
 let t_done_us = tdone * 1e6
 meas tran tdone_abs when v(done)=$&vh rise=1
 
+* ---- the units' law from the reference diode -----------------------------------------------
+* Every element's current is the unit's at gate voltage vg, and the reference diode has the
+* units' own finger and length, its current set by the bias's input current. Two settled points
+* of vg, a whole number of tone periods apart, give gm/ID = ln(I2 / I1) / (vg2 - vg1).
+let vgate = v(xtop.xdac.vg)
+let iin   = -i(vref)
+meas tran vg_law1 find vgate at=$&tlaw1
+meas tran vg_law2 find vgate at=$&tlaw2
+meas tran in_law1 find iin at=$&tlaw1
+meas tran in_law2 find iin at=$&tlaw2
+let law_dvg = vg_law2 - vg_law1
+if (in_law2 gt in_law1) and (law_dvg gt 0)
+  let gm_id = ln(in_law2 / in_law1) / law_dvg
+  print gm_id
+else
+  echo "error: vg did not follow the reference step; the full scale can't be read"
+end
+
 * ---- DAC full scale at done ------------------------------------------------------------------
-* Element 0 (16 units) always flows, so its current tracks the full scale; the error is counted
-* in units of the final full scale (127 units).
-let ielem = @n.xtop.xdac.xmu0.nsg13_lv_nmos[ids]
+* The full scale follows vg through the exponential form of that gm/ID; the error is counted in
+* units of the final full scale (127 units).
+let ielem = exp(gm_id * (vgate - vg_law1))
 let tfinal = tdone_abs + tlate
 meas tran ifinal find ielem at=$&tfinal
 meas tran idone find ielem at=$&tdone_abs
