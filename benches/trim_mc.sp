@@ -30,18 +30,47 @@ foreach c 0 127
   set centre{$c} = "$&centre"
 end
 
-* ---- centring at the codes that hold every distinct step -------------------------------------
-* At each code the input sits on the line, both sides of the source moving so that the common
-* mode stays put. Stage 1's output op1 - on1 there, over stage 1's gain from a 0.1 mV step of
-* the input at the same point, is the code's distance from that line, so the code's own centring
-* is the line less that distance, up to one constant for every code. The gain's error scales
-* only that distance, a step's part beside the mean. The two inputs are one two-point sweep,
-* whose second point starts from the first, which costs about one operating point; its stop lies
-* half a step past the second point, so that rounding never drops it. The binary bits step alike
-* in every segment, so codes 0 to 16 hold every step inside a segment and the first unary one;
-* the other six unary steps are at codes 31 to 32, ..., 111 to 112. Each sweep opens a new plot,
-* so values are carried in variables.
+* ---- stage 1's gain at mid code ---------------------------------------------------------------
+* From a 0.1 mV step of the input beside the centring line (below), both sides of the source
+* moving so that the common mode stays put. The input sits 3 mV aside of the line, where the later
+* stages limit and each op converges in fewer steps; stage 1 is linear there, and a constant
+* offset leaves the steps alone. Every code sits within a few steps of that line, so this gain
+* scales only a code's distance from it, a step's part beside the mean.
 set dvin  = 0.1m
+set aside = 3m
+foreach k 6 5 4 3 2 1 0
+  let level = $vsup * (1 - (floor(64 / 16) gt $k))
+  alter vt{$k} dc = level
+end
+foreach k 3 2 1 0
+  let bit = floor(64 / 2^$k) - 2 * floor(64 / 2^($k + 1))
+  let level = $vsup * (1 - bit)
+  alter vb{$k} dc = level
+end
+let line = ($centre0) + (($centre127) - ($centre0)) * 64 / 127 + $aside
+set line = "$&line"
+let vn = -($line) / 2
+let vp = ($line) / 2
+alter vdn dc = vn
+alter vdp dc = vp
+op
+let out0 = v(op1) - v(on1)
+let vid0 = v(sp) - v(sn)
+set out0 = "$&out0"
+set vid0 = "$&vid0"
+let vp = ($line) / 2 + $dvin
+alter vdp dc = vp
+op
+let gain = (v(op1) - v(on1) - ($out0)) / (v(sp) - v(sn) - ($vid0))
+set gain = "$&gain"
+
+* ---- centring at the codes that hold every distinct step -------------------------------------
+* At each code the input sits 3 mV aside of the line. Stage 1's output op1 - on1 there, over stage 1's gain,
+* is the code's distance from that line, so the code's own centring is the line less that
+* distance, up to one constant for every code. The binary bits step alike in every segment, so
+* codes 0 to 16 hold every step inside a segment and the first unary one; the other six unary
+* steps are at codes 31 to 32, ..., 111 to 112. Each op opens a new plot, so values are carried
+* in variables.
 set prev  = 0
 set steps = ( )
 set lower = ( )
@@ -55,17 +84,13 @@ foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 31 32 47 48 63 64 79 80 95 96
     let level = $vsup * (1 - bit)
     alter vb{$k} dc = level
   end
-  let line = ($centre0) + (($centre127) - ($centre0)) * $c / 127
-  set line = "$&line"
-  let vn = -($line) / 2
-  let vp = ($line) / 2
-  let vq = ($line) / 2 + 1.5 * $dvin
+  let line = ($centre0) + (($centre127) - ($centre0)) * $c / 127 + $aside
+  let vn   = -line / 2
+  let vp   = line / 2
   alter vdn dc = vn
-  dc vdp $&vp $&vq $dvin
-  let vid   = v(sp) - v(sn)
-  let out   = v(op1) - v(on1)
-  let gain  = (out[1] - out[0]) / (vid[1] - vid[0])
-  let vtrim = vid[0] - out[0] / gain
+  alter vdp dc = vp
+  op
+  let vtrim = v(sp) - v(sn) - (v(op1) - v(on1)) / ($gain)
   let odd   = $c - 2 * floor($c / 2)
   if ($c gt 0) and (($c le 16) or (odd eq 0))
     let step = vtrim - ($prev)
