@@ -65,12 +65,12 @@ let gain = (v(op1) - v(on1) - ($out0)) / (v(sp) - v(sn) - ($vid0))
 set gain = "$&gain"
 
 * ---- centring at the codes that hold every distinct step -------------------------------------
-* At each code the input sits 3 mV aside of the line. Stage 1's output op1 - on1 there, over stage 1's gain,
-* is the code's distance from that line, so the code's own centring is the line less that
-* distance, up to one constant for every code. The binary bits step alike in every segment, so
-* codes 0 to 16 hold every step inside a segment and the first unary one; the other six unary
-* steps are at codes 31 to 32, ..., 111 to 112. Each op opens a new plot, so values are carried
-* in variables.
+* At each code the input sits 3 mV aside of the line. Stage 1's output op1 - on1 there, over
+* stage 1's gain, is the code's distance from that line, so the code's own centring is the line
+* less that distance, up to one constant for every code. The binary bits step alike in every
+* segment, so codes 0 to 16 hold every step inside a segment and the first unary one; the other
+* six unary steps are at codes 31 to 32, ..., 111 to 112. Each op opens a new plot, so values
+* are carried in variables.
 set prev  = 0
 set steps = ( )
 set lower = ( )

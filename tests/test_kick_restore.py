@@ -1,5 +1,5 @@
 # ==============================================================================================
-# test_kick_restore.py  tests of the kick and restore benches' measurements
+# test_kick_restore.py  DAC figures of the kick, restore and whole benches
 # ==============================================================================================
 
 import pathlib
@@ -24,7 +24,7 @@ def stand_in(deck, sources):
     text = (ROOT / deck).read_text()
     params = [line for line in text.splitlines()
               if re.match(r"^\.(cs)?param\s", line)]
-    control = GATE.sub("vg", text[text.index(".control"):])
+    control = GATE.sub("vg", text[text.index(".control"):]).replace("xtop.cmp_clk", "cmpclk")
     # tight tolerances, so that vg's logarithm is solved to well below the tests' places
     header = "* stand-in\n.options reltol=1e-7 vntol=1e-12\n.param vdd = 1.2\n"
     return header + "\n".join(params) + "\n" + sources + control
@@ -174,6 +174,39 @@ class WholeRestore(unittest.TestCase):
         log = run(RESTORE, sources)
         self.assertIsNone(figure("t_done_us", log))
         self.assertIsNone(figure("fs_err_units", log))
+
+
+# ---- whole ------------------------------------------------------------------------------------
+# Decisions at 3.85 us + k 0.5 us, the final value at 12.12 us, the law's step at 16.13 us.
+
+WHOLE = "benches/whole.sp"
+
+LOGIC = "".join(f"v{name} {name} 0 0\n" for name in
+                ["en", "done", "dout", "op", "on", "vid", "cmp", "cmpclk"]
+                + [f"code{bit}" for bit in range(7)])
+
+
+def whole_sources(at_msb, later, ratio=1.02):
+    """Full scale at_msb at the MSB's decision, later at decision 3, 0.52 from decision 5 on."""
+    return (f"vie ie 0 pwl(0 0.4 3.85u 0.45 4.35u {at_msb} 4.85u 0.52 5.35u {later} 5.85u 0.52 "
+            f"16.13u 0.52 16.14u {0.52 * ratio} 17.13u {0.52 * ratio})\n"
+            + gate() + reference(16.13e-6, ratio=ratio) + LOGIC)
+
+
+class Whole(unittest.TestCase):
+
+    def test_known_error_at_the_msb_and_later(self):
+        log = run(WHOLE, whole_sources(0.5187, 0.5226))
+        self.assertAlmostEqual(figure("dac_fs_err_lsb", log), 127 * 0.0013 / 0.52, places=3)
+        self.assertAlmostEqual(figure("dac_fs_later_lsb", log), 127 * 0.0026 / 0.52, places=3)
+
+    def test_error_above_final_reads_its_size(self):
+        log = run(WHOLE, whole_sources(0.5213, 0.52))
+        self.assertAlmostEqual(figure("dac_fs_err_lsb", log), 127 * 0.0013 / 0.52, places=3)
+
+    def test_no_reference_step_prints_no_figure(self):
+        log = run(WHOLE, whole_sources(0.5187, 0.5226, ratio=1.0))
+        self.assertIsNone(figure("dac_fs_err_lsb", log))
 
 
 if __name__ == "__main__":
