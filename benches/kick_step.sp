@@ -85,8 +85,9 @@ tran 2n $&tlaw 0 5n
 * the unit's gm/ID. The reference diode has the units' own finger and length, and the bias's
 * input current sets its current, so two settled points of vg give ln(I2 / I1) / (vg2 - vg1).
 * The exponential form holds this gm/ID over the whole excursion, where it moves a little with
-* the current: on the kick's 5-unit steps the figures stay within 1.5 % of the units' own
-* currents, a few thousandths of a unit at the rows' quarter unit.
+* the current. The bias's input current stands for the diode's, whose share of the step is about
+* 4 % smaller at ff_85C_1v32, so the figures read about 6 % high there, 0.015 units at the rows'
+* quarter unit.
 let vgate = v(xdac.vg)
 let iin   = -i(vref)
 meas tran vg_law1 find vgate at=$&tlaw1

@@ -56,7 +56,9 @@ meas tran tdone_abs when v(done)=$&vh rise=1
 * ---- the units' law from the reference diode -----------------------------------------------
 * Every element's current is the unit's at gate voltage vg, and the reference diode has the
 * units' own finger and length, its current set by the bias's input current. Two settled points
-* of vg, a whole number of tone periods apart, give gm/ID = ln(I2 / I1) / (vg2 - vg1).
+* of vg, a whole number of tone periods apart, give gm/ID = ln(I2 / I1) / (vg2 - vg1). At
+* ff_85C_1v32 the diode's share of the step is about 4 % below the input's, which reads the full
+* scale's error about 6 % high there.
 let vgate = v(xtop.xdac.vg)
 let iin   = -i(vref)
 meas tran vg_law1 find vgate at=$&tlaw1
