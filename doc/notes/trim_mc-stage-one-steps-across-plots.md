@@ -13,10 +13,10 @@ second point itself, and ngspice, with the start printed to seven digits, rounde
 one point.
 
 Fix: the line, the input step and the results are carried as control variables and expanded in
-parentheses. The two-point sweep (with its stop half a step past the second point, it ran) cost
-35 % more time than the device currents had, so it was dropped: stage 1's gain is taken once, at
-mid code, from two ops, and every op puts the input 3 mV beside the line, where the later stages
-limit and the op converges sooner. trim_mc then took 71 s for two samples at tt_27C_1v20 against
-the device currents' 74 s, and its figures moved by under 0.005 LSB. tests/test_trim_mc.py runs
-the deck's control section on a stand-in chain with a known bit-0 error, so a lost vector fails
-there in under a second.
+parentheses. The two-point sweep (with its stop half a step past the second point, it ran) took
+123 s for two samples against the device currents' 90 s, so it was dropped: stage 1's gain is
+taken once, at mid code, from two ops, and every op puts the input 3 mV beside the line, where
+the later stages limit and the op converges sooner. trim_mc then took 71 s for two samples at
+tt_27C_1v20 against the device currents' 74 s, and its figures moved by under 0.005 LSB.
+tests/test_trim_mc.py runs the deck's control section on a stand-in chain with a known bit-0
+error, so a lost vector fails there in under a second.
