@@ -17,9 +17,9 @@ set unit_l        30
 set unit_half     15.34
 set strip_offset  15.19
 set tap_margin    0.6
-set lane_pitch    0.6
+set lane_pitch    1.2
 set lane_edge     0.75
-set bus_pitch     0.6
+set bus_pitch     1.2
 
 set track_pitch 0.8
 set unit_gap    0.5
@@ -471,21 +471,44 @@ proc tier {x0 y0 rows blocks} {
 
 # ---- switches --------------------------------------------------------------------------------
 
-# Each element's pair of cascode switches in a row of its own, at its own width; the half unit's
-# pair last. The first row carries the vss strap for the ring.
-set rows {}
-set units {}
-foreach e [concat $elements h] {
-    if {$e eq "h"} {
-        set w 0.15; set d dh; set n gnh; set p gph
-    } else {
-        set w [dict get $switch_w $e]; set d [string map {u du b db} $e]; set n $gn($e); set p $gp($e)
+# The unary elements' switches in two rows, one for on1 and one for op1, the binary and half-unit
+# pairs in rows by width, so that the outputs' tracks span five rows. In a unary row the output's
+# strap lies nearest the devices, above the drain strap that ends first; in the others the drain
+# straps lie between on1's and op1's. The first row carries the vss strap for the ring.
+set unary {u0 u1 u2 u3 u4 u5 u6}
+set drains {}
+set n_units {}
+set p_units {}
+set n_gates {}
+set p_gates {}
+foreach e $unary {
+    set d [string map {u du} $e]
+    lappend drains $d
+    lappend n_units [unit MS${e}N sg13_lv_nmos 0.96 0.13 1 $gn($e) on1 $d]
+    lappend p_units [unit MS${e}P sg13_lv_nmos 0.96 0.13 1 $gp($e) $d op1]
+    lappend n_gates $gn($e)
+    lappend p_gates $gp($e)
+}
+set drains [lreverse $drains]
+set rows  [list [list 0.96 [concat vss $drains on1] $n_gates 1] [list 0.96 [concat $drains op1] $p_gates 1]]
+set units [list $n_units $p_units]
+foreach group {{b3} {b2} {b1 b0 h}} {
+    set straps {}
+    set buses {}
+    set row_units {}
+    foreach e $group {
+        if {$e eq "h"} {
+            set w 0.15; set d dh; set n gnh; set p gph
+        } else {
+            set w [dict get $switch_w $e]; set d [string map {b db} $e]; set n $gn($e); set p $gp($e)
+        }
+        lappend straps $d
+        lappend buses $n $p
+        lappend row_units [unit MS${e}N sg13_lv_nmos $w 0.13 1 $n on1 $d] \
+                          [unit MS${e}P sg13_lv_nmos $w 0.13 1 $p $d op1]
     }
-    set straps [list on1 $d op1]
-    if {$e eq "u0"} { set straps [list vss on1 $d op1] }
-    lappend rows [list $w $straps [list $n $p] 1]
-    lappend units [list [unit MS${e}N sg13_lv_nmos $w 0.13 1 $n on1 $d] \
-                        [unit MS${e}P sg13_lv_nmos $w 0.13 1 $p $d op1]]
+    lappend rows [list $w [concat on1 $straps op1] $buses 1]
+    lappend units $row_units
 }
 set y_tier [expr {$y_row0 - 0.6}]
 lassign [tier $periphery_x $y_tier $rows [list [concat [list n vss] $units]]] x_end y

@@ -181,7 +181,7 @@ input switches are not drawn yet.
 
 ![the drawn chain](lim_chain_layout.png)
 
-The trim DAC is drawn by layout/trim_dac.tcl in 49000 um2 (264 um by 185 um). Its 453 long units
+The trim DAC is drawn by layout/trim_dac.tcl in 49581 um2 (280 um by 178 um). Its 453 long units
 (0.3u/30u) are single-unit devices in four columns of 116 rows, of which the top and bottom rows
 are dummy units with gate, source and drain on vss. Each pair of columns faces a channel of
 Metal2 drain lanes, one for each element, and a substrate tap under the vss spine lies between
@@ -193,16 +193,22 @@ elements over the whole array rather than placed beside them, for the same reaso
 half unit's two devices and one dummy take the four centre slots. The gate node vg runs on a
 Metal2 line down each column and is strapped along the top and the bottom of the array. The
 cascode switches, their gate drivers, the reference cascode and the kick stand in tiers to the
-right of a channel of Metal4 tracks, where op1 and on1 have the tracks nearest the tiers.
+right of a channel of Metal4 tracks, where op1 and on1 have the tracks nearest the tiers. The
+unary elements' switches stand in one row a side, so that the outputs' tracks span five rows.
 
 The extracted DAC adds the following wiring capacitance (`signoff extract
 signoff/trim_dac.toml`, Magic, capacitance only).
 
 | net | wiring capacitance | of which to vss |
 |---|---|---|
-| op1 | 23 fF | 7.5 fF |
-| on1 | 27 fF | 8.4 fF |
-| vg | 2.0 pF | |
+| op1 | 14.5 fF | 3.2 fF |
+| on1 | 17.0 fF | 4.0 fF |
+| du3, a unary element's drain | 97 fF | 15 fF |
+| db0, the LSB's drain | 75 fF | 10 fF |
+| vg | 2.0 pF | 1.8 pF |
+
+Note that the unit drains sit near 70 mV below op1 and on1, so part of a drain node's
+capacitance appears on the output its switch steers to (doc/notes/trim_dac-drain-wiring-loads-chain.md).
 
 The DAC passes DRC with no violation and LVS with a match in signoff/trim_dac.toml, whose row
 holds the mirror's gain on the extracted netlist. The bench (benches/trim_dac_cell.sp) holds op1
@@ -213,13 +219,13 @@ extracted, SIGNOFF PASS).
 
 | corner | mirror gain, least | mirror gain, greatest |
 |---|---|---|
-| tt_27C_1v20 | 0.988 | 0.993 |
-| ss_0C_1v08 | 0.987 | 0.993 |
-| ss_85C_1v08 | 0.988 | 0.993 |
-| ff_0C_1v32 | 0.988 | 0.993 |
-| ff_85C_1v32 | 0.983 | 0.988 |
+| tt_27C_1v20 | 0.991 | 0.996 |
+| ss_0C_1v08 | 0.991 | 0.996 |
+| ss_85C_1v08 | 0.991 | 0.996 |
+| ff_0C_1v32 | 0.990 | 0.995 |
+| ff_85C_1v32 | 0.983 | 0.989 |
 
-DRC took 24 s, LVS 8 s and extraction 7 s in that run.
+DRC took 23 s, LVS 7 s and extraction 7 s in that run.
 
 ![the drawn trim DAC](trim_dac_layout.png)
 
