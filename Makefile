@@ -147,6 +147,28 @@ build/mag/trim_dac/trim_dac.mag: layout/trim_dac.tcl
 doc/trim_dac_layout.png: build/mag/trim_dac/trim_dac.mag layout/layout_png.py layout/layout_gds.tcl
 	$(call layout_png,build/mag/trim_dac,trim_dac,1000,720)
 
+# ---- merged extraction -----------------------------------------------------------------------
+
+# signoff's extraction of a drawn block with its parallel fingers merged into one device each, for
+# the whole circuit's benches (siatrim.toml's extracted keys); signoff matches it to the schematic.
+# $(call merged,CELL) after the block's layout, schematic and configuration.
+define merged
+	@mkdir -p build/merged
+	signoff extract signoff/$(1).toml $(1) > build/merged/$(1).log 2>&1 || \
+	  { tail -n 20 build/merged/$(1).log; exit 1; }
+	python3 scripts/merge_parallel.py build/extracted/$(1).spice $@
+endef
+
+layout: build/merged/lim_chain.spice build/merged/trim_dac.spice
+
+build/merged/lim_chain.spice: build/mag/lim_chain.mag build/lvs/lim_chain.spice signoff/lim_chain.toml \
+                              scripts/merge_parallel.py
+	$(call merged,lim_chain)
+
+build/merged/trim_dac.spice: build/mag/trim_dac/trim_dac.mag build/xschem/trim_dac.spice \
+                             signoff/trim_dac.toml scripts/merge_parallel.py
+	$(call merged,trim_dac)
+
 # ---- decision noise (outside CI) -------------------------------------------------------------
 
 # Each decision's input-referred noise at every corner, an estimate from .noise, into a
