@@ -3,11 +3,13 @@
 # ==============================================================================================
 # Run from the project root; writes build/mag/trim_dac/trim_dac.mag and its device cells there.
 #
-# The long units (0.3u/30u) stand in four columns of single-unit devices, two pairs of columns
-# each facing a channel of Metal2 drain tracks, with a substrate tap and the vss spine between
-# the pairs. Below the array one Metal3 bus a net carries the drains, vg and vss right to a
-# channel of Metal4 tracks, beside which the switches, their gate drivers and the kick stand in
-# tiers as in lim_chain.tcl.
+# The long units (0.3u/30u) stand in four columns of single-unit devices. The two inner columns
+# face a centre channel of Metal2 drain lanes and hold the elements, stacked outward from a
+# street across the array's middle; the outer columns hold reference units and face a vg lane
+# at each edge. The steering switches stand in a tier in the street, next to the lanes' ends,
+# and their gate lines, op1, on1 and vss reach the periphery on Metal5. The gate drivers, the
+# reference cascode and the kick stand in tiers to the right, beside a channel of Metal4 tracks,
+# as in lim_chain.tcl.
 
 # ---- grid and helpers ------------------------------------------------------------------------
 
@@ -17,9 +19,11 @@ set unit_l        30
 set unit_half     15.34
 set strip_offset  15.19
 set tap_margin    0.6
-set lane_pitch    1.2
+set lane_pitch    1.8
 set lane_edge     0.75
 set bus_pitch     1.2
+set jog_pitch     0.6
+set link_pitch    0.6
 
 set track_pitch 0.8
 set unit_gap    0.5
@@ -27,10 +31,13 @@ set ring_margin 0.6
 set ring_width  0.3
 set block_gap   1.5
 set tier_gap    1.5
+set strap_pitch 0.45
 
-set shapes     [dict create]
-set devices    {}
-set track_span [dict create]
+set shapes      [dict create]
+set devices     {}
+set track_span  [dict create]
+set track_at    [dict create]
+set track_group periphery
 
 proc snap {value} { return [format %.3f [expr {round($value * 200.0) / 200.0}]] }
 
@@ -46,16 +53,27 @@ proc square {layer x y half} {
     rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
 }
 
+# Tracks come in two groups, the street's and the periphery's; a tier uses the current one. A
+# "-" in a list of tracks leaves a track's place empty.
 proc track_use {net y} {
-    global track_span
-    dict lappend track_span $net $y
+    global track_span track_group
+    dict lappend track_span "$track_group $net" $y
 }
 
 proc track_x {net} {
-    global track_nets track_pitch channel_x
-    set index [lsearch -exact $track_nets $net]
-    if {$index < 0} { error "no track $net" }
-    return [expr {$channel_x + 0.3 + $index * $track_pitch}]
+    global track_at track_group
+    if {![dict exists $track_at "$track_group $net"]} { error "no $track_group track $net" }
+    return [dict get $track_at "$track_group $net"]
+}
+
+proc place_tracks {group x0 nets} {
+    global track_at track_pitch
+    set i 0
+    foreach net $nets {
+        if {$net ne "-"} { dict set track_at "$group $net" [expr {$x0 + 0.3 + $i * $track_pitch}] }
+        incr i
+    }
+    return [expr {$x0 + 0.3 + [llength $nets] * $track_pitch + 0.6}]
 }
 
 # A device cell: strips k = 0..nf alternate between nets even and odd.
@@ -78,42 +96,64 @@ proc half_width {u} {
 
 # ---- unit array ------------------------------------------------------------------------------
 
-# Four columns: L, R, L, R. An L column has its source strip on the spine at its left and its
-# drain strip on the channel at its right; an R column the other way round. Each channel holds
-# one lane a drain net, vg for the reference's drains and vss for the dummies.
+# Four columns: R, L, R, L. An L column has its source strip on the spine at its left and its
+# drain strip at its right; an R column the other way round. Columns 0 and 1 share a spine, as
+# do columns 2 and 3, so the inner columns' drains face the centre channel and the outer ones'
+# an edge lane. The street splits the array between logical rows 56 and 57, with a row of dummy
+# units on each side of it as at the top and bottom.
 set columns     4
 set active_rows 114
-set rows        [expr {$active_rows + 2}]
-set lane_nets   {vss vg du0 du1 du2 du3 du4 du5 du6 db3 db2 db1 db0 dh}
-set bus_order   {dh db0 db1 db2 db3 du6 du5 du4 du3 du2 du1 du0 vg vss}
-set lane_count  [llength $lane_nets]
-set channel_width [expr {2 * $lane_edge + ($lane_count - 1) * $lane_pitch}]
+set rows        [expr {$active_rows + 4}]
+set street_row  [expr {$active_rows / 2 + 1}]
 
 # element drain nets
-set drain [dict create ref vg b3 db3 b2 db2 b1 db1 b0 db0 mha hm mhb dh dummy vss]
+set drain [dict create ref vg b3 db3 b2 db2 b1 db1 b0 db0 mhb dh]
 for {set k 0} {$k <= 6} {incr k} { dict set drain u$k du$k }
 
 # Placement about a common centroid: every slot has a twin mirrored through the array's centre
 # (column 3 - c, row 113 - a), and each element of an even count takes twins only, so that a
-# linear gradient in x or y moves its centroid no more than the reference's. The reference is
-# dealt across the whole array among the elements rather than beside them, so that the mirror's
-# gain holds against a gradient as well as each element's share does. The twins are dealt in a
-# stride sequence over the lower half, row by row in a snake, to spread each element.
+# linear gradient in x or y moves its centroid no more than the reference's. The elements stand
+# in the inner columns in stacks outward from the street, each element's units in one column on
+# each side, so that its drain lane reaches no further than its own units. The reference is
+# dealt over the remaining slots in a stride sequence over the lower half, row by row in a snake,
+# so that its centroid stays at the centre while it surrounds the elements.
 set pair_count [dict create ref 162 u0 8 u1 8 u2 8 u3 8 u4 8 u5 8 u6 8 b3 4 b2 2 b1 1 dummy 1]
 set keys {}
 set order 0
 dict for {element count} $pair_count {
-    for {set k 0} {$k < $count} {incr k} {
-        lappend keys [list [expr {($k + 0.5) / $count}] $order $element]
+    if {$element in {ref dummy}} {
+        for {set k 0} {$k < $count} {incr k} {
+            lappend keys [list [expr {($k + 0.5) / $count}] $order $element]
+        }
     }
     incr order
 }
 set sequence {}
 foreach key [lsort -real -index 0 [lsort -integer -index 1 $keys]] { lappend sequence [lindex $key 2] }
 
-# The centre four slots hold the odd ones out: the half unit's two devices side by side across
-# the middle spine (their hm link crosses it on Metal3), the LSB and a dummy.
+# Stacks in the lower half from the street down, column 1 and column 2; the upper half holds
+# their twins in the other column. The small binary elements lie nearest the street.
 set centre [expr {$active_rows / 2 - 1}]
+set stacks(1) {b1 b2 b3 u1 u4 u6}
+set stacks(2) {u0 u2 u5 u3}
+set stacked {}
+foreach c {1 2} {
+    set a [expr {$centre - 1}]
+    foreach element $stacks($c) {
+        for {set k 0} {$k < [dict get $pair_count $element]} {incr k} {
+            set slot($c,$a) $element
+            set slot([expr {$columns - 1 - $c}],[expr {$active_rows - 1 - $a}]) $element
+            incr a -1
+        }
+        lappend stacked $element
+    }
+}
+foreach element [dict keys $pair_count] {
+    if {$element ni {ref dummy} && $element ni $stacked} { error "array: $element has no stack" }
+}
+
+# The centre four slots hold the odd ones out beside the street: the half unit's two devices
+# (their hm link crosses the channel on Metal3), the LSB and a dummy.
 set slot(1,$centre) mha
 set slot(2,$centre) mhb
 set slot(2,[expr {$centre + 1}]) b0
@@ -133,143 +173,76 @@ if {$i != [llength $sequence]} { error "array: $i slots for [llength $sequence] 
 
 # column centres, spine taps and channel lanes along x
 set x 0
-for {set c 0} {$c < $columns} {incr c} {
-    if {$c % 2 == 0} {
-        set spine_x($c) [expr {$x + 0.15}]
-        set x [expr {$x + 0.3 + $tap_margin}]
-        set column_x($c) [expr {$x + $unit_half}]
-        set x [expr {$x + 2 * $unit_half}]
-        set lane_x0([expr {$c / 2}]) [expr {$x + $lane_edge}]
+
+# physical rows: a dummy row at the bottom, logical rows 0..56, a dummy row, the street, a
+# dummy row, logical rows 57..113 and a dummy row at the top
+proc element_at {c r} {
+    global slot rows street_row
+    if {$r == 0 || $r == $street_row || $r == $street_row + 1 || $r == $rows - 1} { return dummy }
+    set a [expr {$r <= $street_row ? $r - 1 : $r - 3}]
+    return $slot($c,$a)
+}
+
+# Lanes of the centre channel: for each inner column and half, the stacks of rows of one drain
+# net outward from the street, then the reference's rows, whose lane is vg.
+foreach c {1 2} {
+    foreach half {lower upper} {
+        if {$half eq "lower"} {
+            set scan {}
+            for {set r [expr {$street_row - 1}]} {$r >= 1} {incr r -1} { lappend scan $r }
+        } else {
+            set scan {}
+            for {set r [expr {$street_row + 2}]} {$r <= $rows - 2} {incr r} { lappend scan $r }
+        }
+        set found {}
+        set vg_rows {}
+        foreach r $scan {
+            set element [element_at $c $r]
+            if {$element in {dummy mha}} { continue }
+            if {$element eq "ref"} { lappend vg_rows $r; continue }
+            if {[llength $vg_rows]} { error "lanes: $element beyond the reference in column $c" }
+            set net [dict get $drain $element]
+            if {[llength $found] && [lindex $found end 0] eq $net} {
+                lset found end 1 [concat [lindex $found end 1] $r]
+            } else {
+                lappend found [list $net [list $r]]
+            }
+        }
+        set lanes($c,$half) $found
+        set vg_lane($c,$half) $vg_rows
+        set used($c,$half) [expr {max([llength $found], [llength $vg_rows] ? 1 : 0)}]
+    }
+}
+set slots [expr {max($used(1,lower) + $used(2,lower), $used(1,upper) + $used(2,upper))}]
+set channel_width [expr {2 * $lane_edge + ($slots - 1) * $lane_pitch}]
+
+# edge lane, columns 0 and 1 about their spine, the centre channel, columns 2 and 3, edge lane
+set edge_lane(0) [expr {$x + $lane_edge}]
+set x [expr {$x + 2 * $lane_edge}]
+foreach c {0 1 2 3} {
+    if {$c == 2} {
+        set channel_left $x
         set x [expr {$x + $channel_width}]
-    } else {
-        set column_x($c) [expr {$x + $unit_half}]
-        set x [expr {$x + 2 * $unit_half + $tap_margin}]
+        set channel_right $x
+    }
+    set column_x($c) [expr {$x + $unit_half}]
+    set x [expr {$x + 2 * $unit_half}]
+    if {$c % 2 == 0} {
+        set spine_x([expr {$c / 2}]) [expr {$x + $tap_margin + 0.15}]
+        set x [expr {$x + 2 * $tap_margin + 0.3}]
     }
 }
-set spine_x($columns) [expr {$x + 0.15}]
-set array_right [expr {$x + 0.3}]
+set edge_lane(3) [expr {$x + $lane_edge}]
+set array_right [expr {$x + 2 * $lane_edge}]
 
-proc lane_x {pair net} {
-    global lane_x0 lane_pitch lane_nets
-    return [expr {$lane_x0($pair) + [lsearch -exact $lane_nets $net] * $lane_pitch}]
+# lane position k of an inner column, counted from the column's own side
+proc lane_at {c k} {
+    global channel_left channel_right lane_edge lane_pitch
+    if {$c == 1} { return [expr {$channel_left + $lane_edge + $k * $lane_pitch}] }
+    return [expr {$channel_right - $lane_edge - $k * $lane_pitch}]
 }
 
-set y_row0 12.0
-proc row_y {r} { global y_row0 row_pitch; return [expr {$y_row0 + $r * $row_pitch}] }
-set y_last [row_y [expr {$rows - 1}]]
-set i 0
-foreach net $bus_order {
-    set bus_y($net) [expr {$y_row0 - 1.2 - $i * $bus_pitch}]
-    incr i
-}
-set strap_vg  [expr {$y_last + 1.0}]
-set strap_vss [expr {$y_last + 1.6}]
-
-for {set c 0} {$c < $columns} {incr c} {
-    set cx $column_x($c)
-    set left_spine [expr {$c % 2 == 0}]
-    set pair [expr {$c / 2}]
-    set x_spine [expr {$left_spine ? $spine_x($c) : $spine_x([expr {$c + 1}])}]
-    set x_spine_strip [expr {$left_spine ? $cx - $strip_offset : $cx + $strip_offset}]
-    set x_lane_strip  [expr {$left_spine ? $cx + $strip_offset : $cx - $strip_offset}]
-    for {set r 0} {$r < $rows} {incr r} {
-        set a [expr {$r - 1}]
-        if {$r == 0 || $r == $rows - 1} {
-            set element dummy
-        } else {
-            set element $slot($c,$a)
-        }
-        set cy [row_y $r]
-        set ys [expr {$cy - 0.095}]
-        lappend devices [list u_${c}_$r sg13_lv_nmos $unit_w $unit_l 1 [snap $cx] [snap $cy] $element]
-
-        # nets of the spine strip and of the lane strip
-        switch $element {
-            mha     { set spine_net hm;  set lane_net vss }
-            mhb     { set spine_net hm;  set lane_net dh }
-            default { set spine_net vss; set lane_net [dict get $drain $element] }
-        }
-
-        # strips' Metal1 and Metal2 out to their least areas
-        foreach xs [list $x_spine_strip $x_lane_strip] {
-            rect metal1 [expr {$xs - 0.15}] [expr {$ys - 0.3}] [expr {$xs + 0.15}] [expr {$ys + 0.105}]
-        }
-        set toward [expr {$left_spine ? 1 : -1}]
-        set xa [expr {$x_lane_strip - 0.1 * $toward}]
-        set xb [expr {$x_lane_strip + 0.3 * $toward}]
-        rect metal2 [expr {min($xa, $xb)}] [expr {$ys - 0.25}] [expr {max($xa, $xb)}] [expr {$ys + 0.25}]
-
-        # spine strip onto the tap's Metal2, or the half unit's link over the spine
-        if {$spine_net eq "vss"} {
-            rect metal2 [expr {min($x_spine_strip, $x_spine) - 0.1}] [expr {$ys - 0.1}] \
-                        [expr {max($x_spine_strip, $x_spine) + 0.1}] [expr {$ys + 0.1}]
-        } elseif {$element eq "mha"} {
-            set x_other [expr {$column_x([expr {$c + 1}]) - $strip_offset}]
-            rect metal2 [expr {$x_spine_strip - 0.1}] [expr {$ys - 0.25}] [expr {$x_spine_strip + 0.3}] [expr {$ys + 0.25}]
-            rect metal2 [expr {$x_other - 0.3}] [expr {$ys - 0.25}] [expr {$x_other + 0.1}] [expr {$ys + 0.25}]
-            rect metal3 [expr {$x_spine_strip - 0.15}] [expr {$ys - 0.1}] [expr {$x_other + 0.15}] [expr {$ys + 0.1}]
-            square via2 $x_spine_strip $ys 0.1
-            square via2 $x_other $ys 0.1
-        }
-
-        # lane strip onto its lane: Metal1 from an L column, Metal3 from an R column
-        set xl [lane_x $pair $lane_net]
-        if {$left_spine} {
-            rect metal1 [expr {$x_lane_strip - 0.1}] [expr {$ys - 0.1}] [expr {$xl + 0.15}] [expr {$ys + 0.1}]
-            square metal1 $xl $ys 0.15
-            square via1 $xl $ys 0.1
-        } else {
-            rect metal2 [expr {$x_lane_strip - 0.15}] [expr {$ys - 0.15}] [expr {$x_lane_strip + 0.15}] [expr {$ys + 0.15}]
-            rect metal3 [expr {$xl - 0.15}] [expr {$ys - 0.1}] [expr {$x_lane_strip + 0.15}] [expr {$ys + 0.1}]
-            square via2 $x_lane_strip $ys 0.1
-            square via2 $xl $ys 0.1
-        }
-
-        # gate to the column's vg line, or a dummy's gate tied to its spine strip
-        if {$element eq "dummy"} {
-            set xe [expr {$left_spine ? $cx - $unit_half : $cx + $unit_half - 0.64}]
-            rect metal1 $xe [expr {$cy - 0.2}] [expr {$xe + 0.64}] [expr {$cy + 0.355}]
-        } else {
-            rect metal1 [expr {$cx - 0.25}] [expr {$cy + 0.195}] [expr {$cx + 0.25}] [expr {$cy + 0.5}]
-            square via1 $cx [expr {$cy + 0.3}] 0.1
-        }
-    }
-
-    # the column's vg line, strapped at both ends
-    rect metal2 [expr {$cx - 0.15}] [expr {$bus_y(vg) - 0.15}] [expr {$cx + 0.15}] [expr {$strap_vg + 0.15}]
-    square via2 $cx $bus_y(vg) 0.1
-    square via2 $cx $strap_vg 0.1
-}
-
-# spines: a substrate tap under a vss line, each row's source strips joined to it
-for {set s 0} {$s <= $columns} {incr s 2} {
-    set xt $spine_x($s)
-    set y1 [expr {[row_y 0] - 0.6}]
-    set y2 [expr {$y_last + 0.6}]
-    rect psd    [expr {$xt - 0.15}] $y1 [expr {$xt + 0.15}] $y2
-    rect metal1 [expr {$xt - 0.15}] $y1 [expr {$xt + 0.15}] $y2
-    rect psc    [expr {$xt - 0.08}] [expr {$y1 + 0.3}] [expr {$xt + 0.08}] [expr {$y2 - 0.3}]
-    rect metal2 [expr {$xt - 0.15}] [expr {$bus_y(vss) - 0.15}] [expr {$xt + 0.15}] [expr {$strap_vss + 0.15}]
-    for {set r 0} {$r < $rows} {incr r} { square via1 $xt [expr {[row_y $r] - 0.095}] 0.1 }
-    square via2 $xt $bus_y(vss) 0.1
-    square via2 $xt $strap_vss 0.1
-}
-
-# lanes down to their buses
-set y_lane_top [expr {$y_last - 0.095 + 0.15}]
-for {set p 0} {$p < $columns / 2} {incr p} {
-    foreach net $lane_nets {
-        set xl [lane_x $p $net]
-        rect metal2 [expr {$xl - 0.15}] [expr {$bus_y($net) - 0.15}] [expr {$xl + 0.15}] $y_lane_top
-        square via2 $xl $bus_y($net) 0.1
-    }
-}
-
-# top straps
-rect metal3 [expr {$spine_x(0) - 0.15}] [expr {$strap_vg - 0.15}] [expr {$spine_x($columns) + 0.15}] [expr {$strap_vg + 0.15}]
-rect metal3 [expr {$spine_x(0) - 0.15}] [expr {$strap_vss - 0.15}] [expr {$spine_x($columns) + 0.15}] [expr {$strap_vss + 0.15}]
-
-# ---- periphery channel -----------------------------------------------------------------------
+# ---- tracks along x --------------------------------------------------------------------------
 
 set elements {u0 u1 u2 u3 u4 u5 u6 b3 b2 b1 b0}
 foreach e $elements {
@@ -279,25 +252,69 @@ foreach e $elements {
     set gn($e)     gn$kind$k
     set gp($e)     gp$kind$k
 }
-set switch_w [dict create u0 0.96 u1 0.96 u2 0.96 u3 0.96 u4 0.96 u5 0.96 u6 0.96 \
-                          b3 0.48 b2 0.24 b1 0.15 b0 0.15]
+set gates {}
+foreach e $elements { lappend gates $gn($e) $gp($e) }
+lappend gates gnh gph
 
-# op1 and on1 are the first stage's outputs, where every femtofarad costs bandwidth: their
-# tracks lie next to the tiers, with vss between them, so that their straps stay short.
-set track_nets {vdd ib vg}
+# Periphery: op1 and on1 carry only their pins here, so their tracks lie nearest the array,
+# where their links from the street end soonest.
+set track_nets {on1 op1 vdd ib vg}
 foreach e $elements { lappend track_nets $line($e) $line($e)b $gn($e) $gp($e) }
-lappend track_nets gnh gph cal calb kick kickb kh km ks kg gk
-lappend track_nets dh db0 db1 db2 db3 du6 du5 du4 du3 du2 du1 du0 on1 vss op1
+lappend track_nets gnh gph cal calb kick kickb kh km ks kg gk vss
 set channel_x [expr {$array_right + 2.0}]
-set periphery_x [expr {$channel_x + 0.3 + [llength $track_nets] * $track_pitch + 0.6}]
+set periphery_x [place_tracks periphery $channel_x $track_nets]
 
-# array buses right to their tracks
-foreach net $bus_order {
-    set xt [track_x $net]
-    rect metal3 [expr {$spine_x(0) - 0.15}] [expr {$bus_y($net) - 0.15}] [expr {$xt + 0.15}] [expr {$bus_y($net) + 0.15}]
-    square via3 $xt $bus_y($net) 0.1
-    track_use $net $bus_y($net)
+# Street: the drain tracks under the centre channel, each where its lanes end on average and
+# every other place empty, the gate lines to their left, and on1, vss and op1 between the drains
+# and the switches' tier, so that vss parts the outputs.
+set lane_sum [dict create]
+foreach c {1 2} {
+    foreach half {lower upper} {
+        set k 0
+        foreach stack $lanes($c,$half) {
+            dict lappend lane_sum [lindex $stack 0] [lane_at $c $k]
+            incr k
+        }
+    }
 }
+set keyed {}
+dict for {net xs} $lane_sum {
+    set mean [expr {[tcl::mathop::+ {*}$xs] / [llength $xs]}]
+    lappend keyed [list $mean $net]
+}
+set drain_nets {}
+foreach key [lsort -real -index 0 $keyed] { lappend drain_nets [lindex $key 1] }
+set street_nets $gates
+foreach net $drain_nets { lappend street_nets - $net }
+lappend street_nets - on1 vss op1
+set street_x0 [expr {$channel_left - ([llength $gates] + 1) * $track_pitch - 0.1}]
+set street_tier_x [place_tracks street $street_x0 $street_nets]
+if {$street_tier_x < $channel_right + 0.6} { set street_tier_x [expr {$channel_right + 0.6}] }
+
+# ---- rows along y ----------------------------------------------------------------------------
+
+set y_row0 12.0
+set y_upper0 0
+proc row_y {r} {
+    global y_row0 y_upper0 row_pitch street_row
+    if {$r <= $street_row} { return [expr {$y_row0 + $r * $row_pitch}] }
+    return [expr {$y_upper0 + ($r - $street_row - 1) * $row_pitch}]
+}
+set bus_order {vg vss}
+set i 0
+foreach net $bus_order {
+    set bus_y($net) [expr {$y_row0 - 1.2 - $i * $bus_pitch}]
+    incr i
+}
+
+# every lane's end in the street, one jog height each, the lower half's below the tier
+set jog_count(lower) 0
+set jog_count(upper) 0
+foreach c {1 2} {
+    foreach half {lower upper} { incr jog_count($half) [llength $lanes($c,$half)] }
+}
+set street_y0 [expr {[row_y $street_row] + 0.6}]
+set jog_y0(lower) [expr {$street_y0 + 0.3}]
 
 # ---- tap ring --------------------------------------------------------------------------------
 
@@ -324,7 +341,7 @@ proc ring {kind x1 y1 x2 y2} {
 # As in lim_chain.tcl: rows {w straps buses ?below?}, blocks {kind body units-of-row-0 ...};
 # straps and buses run left to the channel. Returns the tier's right and top edges.
 proc tier {x0 y0 rows blocks} {
-    global unit_gap ring_margin ring_width block_gap devices
+    global unit_gap ring_margin ring_width block_gap devices strap_pitch
 
     # rows: diffusion bottom, strap and bus heights
     set y [expr {$y0 + $ring_width + $ring_margin}]
@@ -337,13 +354,13 @@ proc tier {x0 y0 rows blocks} {
         set i 0
         foreach net $strap_nets {
             if {$below} {
-                dict set strap_y $net [snap [expr {$y + 0.1 + $i * 0.45}]]
+                dict set strap_y $net [snap [expr {$y + 0.1 + $i * $strap_pitch}]]
             } else {
                 dict set strap_y $net [snap [expr {$y + $w * ($i + 0.5) / $count}]]
             }
             incr i
         }
-        if {$below} { set y [expr {$y + 0.1 + ($count - 1) * 0.45 + 0.55}] }
+        if {$below} { set y [expr {$y + 0.1 + ($count - 1) * $strap_pitch + 0.55}] }
         set bus_y [dict create]
         set i 0
         foreach net $bus_nets {
@@ -472,9 +489,11 @@ proc tier {x0 y0 rows blocks} {
 # ---- switches --------------------------------------------------------------------------------
 
 # The unary elements' switches in two rows, one for on1 and one for op1, the binary and half-unit
-# pairs in rows by width, so that the outputs' tracks span five rows. In a unary row the output's
-# strap lies nearest the devices, above the drain strap that ends first; in the others the drain
-# straps lie between on1's and op1's. The first row carries the vss strap for the ring.
+# pairs in rows by width. In a unary row the output's strap lies nearest the devices, above the
+# drain strap that ends first; in the others the drain straps lie between on1's and op1's. The
+# first row carries the vss strap for the ring.
+set switch_w [dict create u0 0.96 u1 0.96 u2 0.96 u3 0.96 u4 0.96 u5 0.96 u6 0.96 \
+                          b3 0.48 b2 0.24 b1 0.15 b0 0.15]
 set unary {u0 u1 u2 u3 u4 u5 u6}
 set drains {}
 set n_units {}
@@ -490,8 +509,8 @@ foreach e $unary {
     lappend p_gates $gp($e)
 }
 set drains [lreverse $drains]
-set rows  [list [list 0.96 [concat vss $drains on1] $n_gates 1] [list 0.96 [concat $drains op1] $p_gates 1]]
-set units [list $n_units $p_units]
+set switch_rows  [list [list 0.96 [concat vss $drains on1] $n_gates 1] [list 0.96 [concat $drains op1] $p_gates 1]]
+set switch_units [list $n_units $p_units]
 foreach group {{b3} {b2} {b1 b0 h}} {
     set straps {}
     set buses {}
@@ -507,16 +526,229 @@ foreach group {{b3} {b2} {b1 b0 h}} {
         lappend row_units [unit MS${e}N sg13_lv_nmos $w 0.13 1 $n on1 $d] \
                           [unit MS${e}P sg13_lv_nmos $w 0.13 1 $p $d op1]
     }
-    lappend rows [list $w [concat on1 $straps op1] $buses 1]
-    lappend units $row_units
+    lappend switch_rows [list $w [concat on1 $straps op1] $buses 1]
+    lappend switch_units $row_units
 }
-set y_tier [expr {$y_row0 - 0.6}]
-lassign [tier $periphery_x $y_tier $rows [list [concat [list n vss] $units]]] x_end y
-set x_right_all $x_end
+# The switches' straps a third further apart than elsewhere, since most of them are drains.
+set track_group street
+set strap_pitch 0.6
+set y_switches [expr {$jog_y0(lower) + $jog_count(lower) * $jog_pitch}]
+lassign [tier $street_tier_x $y_switches $switch_rows [list [concat [list n vss] $switch_units]]] \
+    street_tier_right y_switches_top
+set track_group periphery
+set strap_pitch 0.45
+
+set jog_y0(upper) [expr {$y_switches_top + 0.6}]
+set y_upper0 [expr {$jog_y0(upper) + ($jog_count(upper) - 1) * $jog_pitch + 1.5}]
+set y_last [row_y [expr {$rows - 1}]]
+set strap_vg  [expr {$y_last + 1.0}]
+set strap_vss [expr {$y_last + 1.6}]
+
+# ---- units -----------------------------------------------------------------------------------
+
+set hm_ends {}
+for {set c 0} {$c < $columns} {incr c} {
+    set cx $column_x($c)
+    set left_spine [expr {$c % 2 == 1}]
+    set x_spine [expr {$spine_x([expr {$c / 2}])}]
+    set x_spine_strip [expr {$left_spine ? $cx - $strip_offset : $cx + $strip_offset}]
+    set x_lane_strip  [expr {$left_spine ? $cx + $strip_offset : $cx - $strip_offset}]
+    set toward [expr {$left_spine ? 1 : -1}]
+    for {set r 0} {$r < $rows} {incr r} {
+        set element [element_at $c $r]
+        set cy [row_y $r]
+        set ys [expr {$cy - 0.095}]
+        lappend devices [list u_${c}_$r sg13_lv_nmos $unit_w $unit_l 1 [snap $cx] [snap $cy] $element]
+
+        # nets of the spine strip and of the lane strip
+        switch $element {
+            mha     { set spine_net hm;  set lane_net vss }
+            mhb     { set spine_net hm;  set lane_net dh }
+            dummy   { set spine_net vss; set lane_net - }
+            default { set spine_net vss; set lane_net [dict get $drain $element] }
+        }
+
+        # strips' Metal1 and Metal2 out to their least areas
+        foreach xs [list $x_spine_strip $x_lane_strip] {
+            rect metal1 [expr {$xs - 0.15}] [expr {$ys - 0.3}] [expr {$xs + 0.15}] [expr {$ys + 0.105}]
+        }
+        set xa [expr {$x_lane_strip - 0.1 * $toward}]
+        set xb [expr {$x_lane_strip + 0.3 * $toward}]
+        rect metal2 [expr {min($xa, $xb)}] [expr {$ys - 0.25}] [expr {max($xa, $xb)}] [expr {$ys + 0.25}]
+
+        # spine strip onto the spine's Metal2, or up to the half unit's link across the channel
+        if {$spine_net eq "vss"} {
+            rect metal2 [expr {min($x_spine_strip, $x_spine) - 0.1}] [expr {$ys - 0.1}] \
+                        [expr {max($x_spine_strip, $x_spine) + 0.1}] [expr {$ys + 0.1}]
+        } else {
+            rect metal2 [expr {$x_spine_strip - 0.15}] [expr {$ys - 0.25}] [expr {$x_spine_strip + 0.15}] [expr {$ys + 0.65}]
+            square via2 $x_spine_strip [expr {$ys + 0.5}] 0.1
+            lappend hm_ends $x_spine_strip
+            set hm_y [expr {$ys + 0.5}]
+        }
+
+        # lane strip onto its lane: Metal1 from an L column, Metal3 from an R column. The half
+        # unit's lower device takes vss from the dummy beside the street.
+        if {$lane_net eq "vss"} {
+            set next [expr {$r <= $street_row ? $r + 1 : $r - 1}]
+            if {[element_at $c $next] ne "dummy"} { error "units: no dummy beside $element" }
+            set yn [expr {[row_y $next] - 0.095}]
+            rect metal2 [expr {min($xa, $xb)}] [expr {min($ys, $yn) - 0.25}] [expr {max($xa, $xb)}] [expr {max($ys, $yn) + 0.25}]
+        } elseif {$lane_net ne "-"} {
+            if {$c == 0 || $c == 3} {
+                set xl $edge_lane($c)
+            } else {
+                set xl [lane_at $c 0]
+            }
+            if {$left_spine} {
+                rect metal1 [expr {$x_lane_strip - 0.1}] [expr {$ys - 0.1}] [expr {$xl + 0.15}] [expr {$ys + 0.1}]
+                square metal1 $xl $ys 0.15
+                square via1 $xl $ys 0.1
+            } else {
+                rect metal2 [expr {$x_lane_strip - 0.15}] [expr {$ys - 0.15}] [expr {$x_lane_strip + 0.15}] [expr {$ys + 0.15}]
+                rect metal3 [expr {$xl - 0.15}] [expr {$ys - 0.1}] [expr {$x_lane_strip + 0.15}] [expr {$ys + 0.1}]
+                square via2 $x_lane_strip $ys 0.1
+                square via2 $xl $ys 0.1
+            }
+        }
+
+        # gate to the column's vg line, or a dummy's gate tied to both its strips
+        if {$element eq "dummy"} {
+            foreach end {spine lane} {
+                set at_left [expr {($end eq "spine") == $left_spine}]
+                set xe [expr {$at_left ? $cx - $unit_half : $cx + $unit_half - 0.64}]
+                rect metal1 $xe [expr {$cy - 0.2}] [expr {$xe + 0.64}] [expr {$cy + 0.355}]
+            }
+        } else {
+            rect metal1 [expr {$cx - 0.25}] [expr {$cy + 0.195}] [expr {$cx + 0.25}] [expr {$cy + 0.5}]
+            square via1 $cx [expr {$cy + 0.3}] 0.1
+        }
+    }
+
+    # the column's vg line in two parts, strapped at the foot and at the top
+    set y_street_low  [expr {[row_y $street_row] + 0.5}]
+    set y_street_high [expr {[row_y [expr {$street_row + 1}]] - 0.3}]
+    rect metal2 [expr {$cx - 0.15}] [expr {$bus_y(vg) - 0.15}] [expr {$cx + 0.15}] $y_street_low
+    rect metal2 [expr {$cx - 0.15}] $y_street_high [expr {$cx + 0.15}] [expr {$strap_vg + 0.15}]
+    square via2 $cx $bus_y(vg) 0.1
+    square via2 $cx $strap_vg 0.1
+}
+if {[llength $hm_ends] != 2} { error "units: the half unit's link has [llength $hm_ends] ends" }
+rect metal3 [expr {[tcl::mathfunc::min {*}$hm_ends] - 0.15}] [expr {$hm_y - 0.1}] \
+            [expr {[tcl::mathfunc::max {*}$hm_ends] + 0.15}] [expr {$hm_y + 0.1}]
+
+# spines: a substrate tap under a vss line in each half, each row's source strips joined to it
+foreach s {0 1} {
+    set xt $spine_x($s)
+    foreach {r1 r2 y_end} [list 0 $street_row $bus_y(vss) [expr {$street_row + 1}] [expr {$rows - 1}] $strap_vss] {
+        set y1 [expr {[row_y $r1] - 0.6}]
+        set y2 [expr {[row_y $r2] + 0.6}]
+        rect psd    [expr {$xt - 0.15}] $y1 [expr {$xt + 0.15}] $y2
+        rect metal1 [expr {$xt - 0.15}] $y1 [expr {$xt + 0.15}] $y2
+        rect psc    [expr {$xt - 0.08}] [expr {$y1 + 0.3}] [expr {$xt + 0.08}] [expr {$y2 - 0.3}]
+        rect metal2 [expr {$xt - 0.15}] [expr {min($y1, $y_end) - 0.15}] [expr {$xt + 0.15}] [expr {max($y2, $y_end) + 0.15}]
+        for {set r $r1} {$r <= $r2} {incr r} { square via1 $xt [expr {[row_y $r] - 0.095}] 0.1 }
+        square via2 $xt $y_end 0.1
+    }
+}
+
+# edge lanes: vg from the foot to the top strap
+foreach c {0 3} {
+    set xl $edge_lane($c)
+    rect metal2 [expr {$xl - 0.15}] [expr {$bus_y(vg) - 0.15}] [expr {$xl + 0.15}] [expr {$strap_vg + 0.15}]
+    square via2 $xl $bus_y(vg) 0.1
+    square via2 $xl $strap_vg 0.1
+}
+
+# ---- centre channel --------------------------------------------------------------------------
+
+# A stack's lane runs at its own position from the street to the stack and then steps to the
+# column's side, where the stacks nearer the street have ended, so that every unit's strap stays
+# short. Each lane ends in the street on its own jog height and reaches its drain track on
+# Metal3.
+proc lane {x1 y1 x2 y2} {
+    rect metal2 [expr {min($x1, $x2) - 0.15}] [expr {min($y1, $y2) - 0.15}] \
+                [expr {max($x1, $x2) + 0.15}] [expr {max($y1, $y2) + 0.15}]
+}
+set track_group street
+foreach half {lower upper} {
+    set outward [expr {$half eq "lower" ? -1 : 1}]
+    set j 0
+    foreach c {1 2} {
+        set x0 [lane_at $c 0]
+        set k 0
+        foreach stack $lanes($c,$half) {
+            lassign $stack net stack_rows
+            set xk [lane_at $c $k]
+            set y_in  [expr {[row_y [lindex $stack_rows 0]] - 0.095}]
+            set y_out [expr {[row_y [lindex $stack_rows end]] - 0.095}]
+            set y_jog [expr {$jog_y0($half) + $j * $jog_pitch}]
+            if {$k == 0} {
+                lane $x0 $y_jog $x0 $y_out
+            } else {
+                set y_step [expr {$y_in - 0.6 * $outward}]
+                lane $xk $y_jog $xk $y_step
+                lane $xk $y_step $x0 $y_step
+                lane $x0 $y_step $x0 $y_out
+            }
+            set xt [track_x $net]
+            square via2 $xk $y_jog 0.1
+            rect metal3 [expr {min($xk, $xt) - 0.15}] [expr {$y_jog - 0.15}] [expr {max($xk, $xt) + 0.15}] [expr {$y_jog + 0.15}]
+            square via3 $xt $y_jog 0.1
+            track_use $net $y_jog
+            incr k
+            incr j
+        }
+        if {[llength $vg_lane($c,$half)]} {
+            set y_in [expr {[row_y [lindex $vg_lane($c,$half) 0]] - 0.095}]
+            set y_end [expr {$half eq "lower" ? $bus_y(vg) : $strap_vg}]
+            lane $x0 $y_in $x0 $y_end
+            square via2 $x0 $y_end 0.1
+        }
+    }
+}
+
+# gate lines, op1, on1 and vss from the street to the periphery on Metal5; op1 and on1 at the
+# two ends, apart from the rest
+set links [concat on1 - - - - vss $gates - - - - op1]
+set i 0
+foreach net $links {
+    if {$net ne "-"} {
+        set y [expr {$y_switches + 1.0 + $i * $link_pitch}]
+        set xs [track_x $net]
+        set track_group periphery
+        set xp [track_x $net]
+        rect metal5 [expr {$xs - 0.1}] [expr {$y - 0.1}] [expr {$xp + 0.1}] [expr {$y + 0.1}]
+        square via4 $xs $y 0.1
+        square via4 $xp $y 0.1
+        track_use $net $y
+        set track_group street
+        track_use $net $y
+    }
+    incr i
+}
+set track_group periphery
+
+# foot buses and top straps, out to the periphery's tracks
+set x_left [expr {$edge_lane(0) - 0.15}]
+foreach net $bus_order {
+    set xt [track_x $net]
+    rect metal3 $x_left [expr {$bus_y($net) - 0.15}] [expr {$xt + 0.15}] [expr {$bus_y($net) + 0.15}]
+    square via3 $xt $bus_y($net) 0.1
+    track_use $net $bus_y($net)
+}
+foreach {net y} [list vg $strap_vg vss $strap_vss] {
+    set xt [track_x $net]
+    rect metal3 $x_left [expr {$y - 0.15}] [expr {$xt + 0.15}] [expr {$y + 0.15}]
+    square via3 $xt $y 0.1
+    track_use $net $y
+}
 
 # ---- line drivers ----------------------------------------------------------------------------
 
-# Complements of the code lines, kick and cal
+# Complements of the code lines, kick and cal, from the array's foot up
+set y [expr {$y_row0 - 0.6 - $tier_gap}]
+set x_right_all $street_tier_right
 set p_units {}
 set n_units {}
 set straps_b vdd
@@ -609,12 +841,16 @@ set y_top [expr {max($y, $strap_vss + 0.5)}]
 # ---- tracks ----------------------------------------------------------------------------------
 
 foreach net $track_nets {
-    if {![dict exists $track_span $net]} { error "track $net has no connection" }
-    set ys [lsort -real [dict get $track_span $net]]
-    set xt [track_x $net]
-    set track_bottom($net) [expr {[lindex $ys 0] - 0.15}]
-    set track_top [expr {max([lindex $ys end] + 0.15, $track_bottom($net) + 0.8)}]
-    rect metal4 [expr {$xt - 0.1}] $track_bottom($net) [expr {$xt + 0.1}] $track_top
+    if {![dict exists $track_span "periphery $net"]} { error "track $net has no connection" }
+}
+dict for {key ys} $track_span {
+    lassign $key group net
+    set ys [lsort -real $ys]
+    set xt [dict get $track_at $key]
+    set bottom [expr {[lindex $ys 0] - 0.15}]
+    set top [expr {max([lindex $ys end] + 0.15, $bottom + 0.8)}]
+    rect metal4 [expr {$xt - 0.1}] $bottom [expr {$xt + 0.1}] $top
+    if {$group eq "periphery"} { set track_bottom($net) $bottom }
 }
 
 # ---- cells -----------------------------------------------------------------------------------
@@ -640,7 +876,7 @@ foreach device $devices {
 select clear
 
 # Metals before diffusions and contacts, so that each contact keeps its own layers.
-foreach layer {nwell metal1 metal2 metal3 metal4 psd nsd psc nsc via1 via2 via3} {
+foreach layer {nwell metal1 metal2 metal3 metal4 metal5 psd nsd psc nsc via1 via2 via3 via4} {
     if {![dict exists $shapes $layer]} { continue }
     foreach box [dict get $shapes $layer] {
         lassign $box x1 y1 x2 y2
@@ -680,6 +916,6 @@ track_pin vg 0 vg
 file mkdir build/mag/trim_dac
 cd build/mag/trim_dac
 writeall force
-puts [format "trim_dac: %.2f um x %.2f um" [expr {$x_right_all - $spine_x(0) + 0.15}] \
+puts [format "trim_dac: %.2f um x %.2f um" [expr {$x_right_all - $x_left}] \
                                           [expr {$y_top - $bus_y(vss) + 0.15}]]
 quit -noprompt
