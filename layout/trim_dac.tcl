@@ -693,7 +693,7 @@ foreach half {lower upper} {
             }
             set xt [track_x $net]
             square via2 $xk $y_jog 0.1
-            rect metal3 [expr {min($xk, $xt) - 0.15}] [expr {$y_jog - 0.15}] [expr {max($xk, $xt) + 0.15}] [expr {$y_jog + 0.15}]
+            rect metal3 [expr {min($xk, $xt) - 0.25}] [expr {$y_jog - 0.15}] [expr {max($xk, $xt) + 0.25}] [expr {$y_jog + 0.15}]
             square via3 $xt $y_jog 0.1
             track_use $net $y_jog
             incr k
@@ -718,7 +718,7 @@ foreach net $links {
         set xs [track_x $net]
         set track_group periphery
         set xp [track_x $net]
-        rect metal5 [expr {$xs - 0.1}] [expr {$y - 0.1}] [expr {$xp + 0.1}] [expr {$y + 0.1}]
+        rect metal5 [expr {$xs - 0.15}] [expr {$y - 0.1}] [expr {$xp + 0.15}] [expr {$y + 0.1}]
         square via4 $xs $y 0.1
         square via4 $xp $y 0.1
         track_use $net $y
