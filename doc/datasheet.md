@@ -181,51 +181,68 @@ input switches are not drawn yet.
 
 ![the drawn chain](lim_chain_layout.png)
 
-The trim DAC is drawn by layout/trim_dac.tcl in 49581 um2 (280 um by 178 um). Its 453 long units
-(0.3u/30u) are single-unit devices in four columns of 116 rows, of which the top and bottom rows
-are dummy units with gate, source and drain on vss. Each pair of columns faces a channel of
-Metal2 drain lanes, one for each element, and a substrate tap under the vss spine lies between
-the pairs and at both edges, so every unit has the same neighbours in x. Every slot has a twin
-mirrored through the array's centre, and the reference, the seven unary elements and b3 to b1
-hold twins only, so that each centroid lies at the array's centre and a linear gradient in x or
-y moves every element's current as it moves the reference's. The reference is dealt among the
-elements over the whole array rather than placed beside them, for the same reason. The LSB, the
-half unit's two devices and one dummy take the four centre slots. The gate node vg runs on a
-Metal2 line down each column and is strapped along the top and the bottom of the array. The
-cascode switches, their gate drivers, the reference cascode and the kick stand in tiers to the
-right of a channel of Metal4 tracks, where op1 and on1 have the tracks nearest the tiers. The
-unary elements' switches stand in one row a side, so that the outputs' tracks span five rows.
+The trim DAC is drawn by layout/trim_dac.tcl in 49969 um2 by signoff's measure (about 258 um by
+195 um). Its 472 long units (0.3u/30u) are single-unit devices in four columns of 118 rows. A
+street across the middle of the array splits it into two halves, and the top and bottom rows and
+the rows on each side of the street are dummy units with gate, source and drain on vss. The
+columns are paired about two substrate taps under vss spines, so the two inner columns face a
+centre channel of Metal2 drain lanes and the two outer columns face a vg lane at each edge.
+
+Every slot has a twin mirrored through the array's centre, and the reference, the seven unary
+elements and b3 to b1 hold twins only, so that each centroid lies at the array's centre and a
+linear gradient in x or y moves every element's current as it moves the reference's. The elements
+stand in the inner columns, in stacks outward from the street, each element's units in one column
+below the street and in the other above it. The binary elements lie nearest the street and the
+unary elements beyond them. The LSB, the half unit's two devices and one dummy take the four slots
+beside the street. The reference fills the outer columns and the inner columns' ends, dealt in a
+stride sequence. Each stack's lane runs from the street at its own place in the channel and steps
+to the column's side at the stack, where the lanes of the stacks nearer the street have ended, so
+every unit's strap to its lane stays short.
+
+The cascode switches stand in a tier in the street, beside the ends of the lanes, and each lane
+reaches its Metal4 drain track in the street on Metal3. The switches' gate lines, op1, on1 and vss
+run on Metal5 along the street to a channel of Metal4 tracks at the right of the array, beside
+which the gate drivers, the reference cascode and the kick stand in tiers. The gate node vg runs
+on a Metal2 line down each column in each half, strapped along the foot and the top of the array,
+and the edge lanes join the two halves.
 
 The extracted DAC adds the following wiring capacitance (`signoff extract
-signoff/trim_dac.toml`, Magic, capacitance only).
+signoff/trim_dac.toml`, Magic, capacitance only, summed per net by scripts/net_wiring.py).
 
 | net | wiring capacitance | of which to vss |
 |---|---|---|
-| op1 | 14.5 fF | 3.2 fF |
-| on1 | 17.0 fF | 4.0 fF |
-| du3, a unary element's drain | 97 fF | 15 fF |
-| db0, the LSB's drain | 75 fF | 10 fF |
-| vg | 2.0 pF | 1.8 pF |
+| op1 | 16.5 fF | 4.6 fF |
+| on1 | 19.6 fF | 6.6 fF |
+| du0 to du6, the unary elements' drains | 18.3 to 27.5 fF | 4.2 to 8.5 fF |
+| db3, db2, db1 | 15.0, 14.0, 13.1 fF | 4.4, 2.3, 2.3 fF |
+| db0, the LSB's drain | 4.5 fF | 1.1 fF |
+| dh, the half unit's drain | 8.0 fF | 1.4 fF |
+| vg | 1.84 pF | 1.79 pF |
 
 Note that the unit drains sit near 70 mV below op1 and on1, so part of a drain node's
-capacitance appears on the output its switch steers to (doc/notes/trim_dac-drain-wiring-loads-chain.md).
+capacitance appears on the output its switch steers to, and the chain's bandwidth depends on
+the drains' wiring nearly as much as on the outputs' (doc/notes/trim_dac-drain-wiring-loads-chain.md).
+With the drawn DAC extracted in place of its schematic (chain_ac on a scratch copy of
+signoff/siatrim.toml with the DAC's layout key), the chain's bandwidth is 25.79 MHz at ss_85C_1v08
+and 26.08 MHz at ff_85C_1v32, against 26.55 MHz at ss_85C_1v08 with the DAC's schematic. This
+meets the 25 MHz limit by 0.79 MHz.
 
 The DAC passes DRC with no violation and LVS with a match in signoff/trim_dac.toml, whose row
 holds the mirror's gain on the extracted netlist. The bench (benches/trim_dac_cell.sp) holds op1
 and on1 at the chain's level through 1 kohm a side and feeds ib from a 10 uA source with 10 Mohm,
 and takes the mean unit current from the currents into on1 and op1 at codes 0 and 127. The gain
-over six mismatch samples at each corner is given below (`signoff run signoff/trim_dac.toml`,
+over six mismatch samples at each corner is given below (`signoff run signoff/trim_dac.toml -j 2`,
 extracted, SIGNOFF PASS).
 
 | corner | mirror gain, least | mirror gain, greatest |
 |---|---|---|
-| tt_27C_1v20 | 0.991 | 0.996 |
-| ss_0C_1v08 | 0.991 | 0.996 |
-| ss_85C_1v08 | 0.991 | 0.996 |
-| ff_0C_1v32 | 0.990 | 0.995 |
-| ff_85C_1v32 | 0.983 | 0.989 |
+| tt_27C_1v20 | 0.989 | 0.994 |
+| ss_0C_1v08 | 0.989 | 0.994 |
+| ss_85C_1v08 | 0.990 | 0.995 |
+| ff_0C_1v32 | 0.989 | 0.994 |
+| ff_85C_1v32 | 0.984 | 0.988 |
 
-DRC took 23 s, LVS 7 s and extraction 7 s in that run.
+DRC took 36 s, LVS 7 s and extraction 6 s in that run.
 
 ![the drawn trim DAC](trim_dac_layout.png)
 
