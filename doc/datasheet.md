@@ -192,8 +192,8 @@ Every slot has a twin mirrored through the array's centre, and the reference, th
 elements and b3 to b1 hold twins only, so that each centroid lies at the array's centre and a
 linear gradient in x or y moves every element's current as it moves the reference's. The elements
 stand in the inner columns, in stacks outward from the street, each element's units in one column
-below the street and in the other above it. The binary elements lie nearest the street and the
-unary elements beyond them. The LSB, the half unit's two devices and one dummy take the four slots
+below the street and in the other above it. One column holds b1 to b3 nearest the street and
+three unary elements beyond them, the other the remaining four unary elements. The LSB, the half unit's two devices and one dummy take the four slots
 beside the street. The reference fills the outer columns and the inner columns' ends, dealt in a
 stride sequence. Each stack's lane runs from the street at its own place in the channel and steps
 to the column's side at the stack, where the lanes of the stacks nearer the street have ended, so
