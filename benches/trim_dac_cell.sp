@@ -1,6 +1,6 @@
-* trim_dac_cell: mirror gain of the drawn trim DAC alone
+* trim_dac_cell: mirror gain and steps of the drawn trim DAC alone
 * ==============================================================================================
-* trim_dac_cell.sp  the DAC's currents into on1 and op1 at codes 0 and 127
+* trim_dac_cell.sp  the DAC's currents into on1 and op1 code by code
 * ==============================================================================================
 
 vdd vdd 0 {vdd}
@@ -50,24 +50,31 @@ xtlk kick vdd vss sg13g2_tielo
 
 xdac vdd vss op1 on1 t6 t5 t4 t3 t2 t1 t0 b3 b2 b1 b0 cal kick ib trim_dac
 
-* ---- codes 0 and 127 --------------------------------------------------------------------------
-* One line a code for benches/trim_dac_post.py: the currents drawn from on1, op1 and ib.
+* ---- codes that hold every distinct step -----------------------------------------------------
+* One line a code for benches/trim_dac_post.py: the currents drawn from on1, op1 and ib. The
+* binary bits step alike in every segment, so codes 0 to 16 hold every step inside a segment and
+* the first unary one; the other six unary steps are at 31 to 32, ..., 111 to 112.
 .control
 set noaskquit
 op
-let ion = -i(von1)
-let iop = -i(vop1)
-let iib = i(vsib)
-let vg  = v(xdac.vg)
-echo "trim_dac: code 0 on1 $&ion op1 $&iop ib $&iib vg $&vg"
-foreach line vt6 vt5 vt4 vt3 vt2 vt1 vt0 vb3 vb2 vb1 vb0
-  alter $line dc = 0
+let vsup = v(vdd)
+set vsup = "$&vsup"
+foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 31 32 47 48 63 64 79 80 95 96 111 112 127
+  foreach k 6 5 4 3 2 1 0
+    let level = $vsup * (1 - (floor($c / 16) gt $k))
+    alter vt{$k} dc = level
+  end
+  foreach k 3 2 1 0
+    let bit = floor($c / 2^$k) - 2 * floor($c / 2^($k + 1))
+    let level = $vsup * (1 - bit)
+    alter vb{$k} dc = level
+  end
+  op
+  let ion = -i(von1)
+  let iop = -i(vop1)
+  let iib = i(vsib)
+  let vg  = v(xdac.vg)
+  echo "trim_dac: code $c on1 $&ion op1 $&iop ib $&iib vg $&vg"
 end
-op
-let ion = -i(von1)
-let iop = -i(vop1)
-let iib = i(vsib)
-let vg  = v(xdac.vg)
-echo "trim_dac: code 127 on1 $&ion op1 $&iop ib $&iib vg $&vg"
 .endc
 .end

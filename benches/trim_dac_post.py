@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ==============================================================================================
-# trim_dac_post.py  mirror gain of the trim DAC from its bench
+# trim_dac_post.py  mirror gain and steps of the trim DAC
 # ==============================================================================================
 
 import math
@@ -12,6 +12,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from measure import MeasureError
 
 CODES     = (0, 127)
+STEP_CODES = tuple(range(17)) + (31, 32, 47, 48, 63, 64, 79, 80, 95, 96, 111, 112)
 REFERENCE = 324
 LINE = re.compile(r"^trim_dac: code (\S+) on1 (\S+) op1 (\S+) ib (\S+) vg (\S+)\s*$")
 
@@ -37,7 +38,7 @@ def read_codes(text):
         if code in found:
             raise MeasureError(f"code {code} printed twice")
         found[code] = values
-    missing = [code for code in CODES if code not in found]
+    missing = [code for code in sorted(set(CODES + STEP_CODES)) if code not in found]
     if missing:
         raise MeasureError(f"no line for code {missing}")
     return found
@@ -54,12 +55,20 @@ def figures(found):
     span = CODES[1] - CODES[0]
     unit = ((on_high - op_high) - (on_low - op_low)) / (2 * span)
     reference = ib_high / REFERENCE
+    steps = []
+    for code in STEP_CODES[1:]:
+        if code - 1 in found:
+            on_now, op_now, _, _ = found[code]
+            on_before, op_before, _, _ = found[code - 1]
+            steps.append(((on_now - op_now) - (on_before - op_before)) / (2 * unit))
     return {
         "step_na":     1e9 * unit,
         "ib_ua":       1e6 * ib_high,
         "mirror_gain": unit / reference,
         "total_ua":    1e6 * (on_high + op_high),
         "vg_mv":       1e3 * vg,
+        "step_max_lsb": max(steps),
+        "step_min_lsb": min(steps),
     }
 
 
