@@ -55,15 +55,38 @@ proc square {layer x y half} {
 
 # Tracks come in two groups, the street's and the periphery's; a tier uses the current one. A
 # "-" in a list of tracks leaves a track's place empty.
-proc track_use {net y} {
+proc track_use {net y {group ""}} {
     global track_span track_group
-    dict lappend track_span "$track_group $net" $y
+    if {$group eq ""} { set group $track_group }
+    dict lappend track_span "$group $net" $y
 }
 
-proc track_x {net} {
+proc track_x {net {group ""}} {
     global track_at track_group
-    if {![dict exists $track_at "$track_group $net"]} { error "no $track_group track $net" }
-    return [dict get $track_at "$track_group $net"]
+    if {$group eq ""} { set group $track_group }
+    if {![dict exists $track_at "$group $net"]} { error "no $group track $net" }
+    return [dict get $track_at "$group $net"]
+}
+
+# In a tier, a net written with a trailing ">" runs right to the driver group's tracks, and a
+# net in local_nets joins its own devices within the row and reaches no track.
+set local_nets {}
+
+proc net_side {net} {
+    global track_group
+    if {[string index $net end] eq ">"} { return [list driver [string range $net 0 end-1]] }
+    return [list $track_group $net]
+}
+
+# leftmost and rightmost x that a strap or bus must reach
+proc widen {name key x} {
+    upvar $name reach
+    if {[dict exists $reach {*}$key]} {
+        lassign [dict get $reach {*}$key] x1 x2
+        dict set reach {*}$key [list [expr {min($x1, $x)}] [expr {max($x2, $x)}]]
+    } else {
+        dict set reach {*}$key [list $x $x]
+    }
 }
 
 proc place_tracks {group x0 nets} {
@@ -255,18 +278,18 @@ foreach e $elements {
 set gates {}
 foreach e $elements { lappend gates $gn($e) $gp($e) }
 lappend gates gnh gph
+set local_nets $gates
 
-# Periphery: op1 and on1 carry only their pins here, so their tracks lie nearest the array,
-# where their links from the street end soonest.
-set track_nets {on1 op1 vdd ib vg}
-foreach e $elements { lappend track_nets $line($e) $line($e)b $gn($e) $gp($e) }
-lappend track_nets gnh gph cal calb kick kickb kh km ks kg gk vss
+# Periphery tracks beside the array
+set track_nets {vdd ib vg}
+foreach e $elements { lappend track_nets $line($e) $line($e)b }
+lappend track_nets cal calb kick kickb kh km ks kg gk vss
 set channel_x [expr {$array_right + 2.0}]
 set periphery_x [place_tracks periphery $channel_x $track_nets]
 
 # Street: the drain tracks under the centre channel, each where its lanes end on average and
-# every other place empty, the gate lines to their left, and on1, vss and op1 between the drains
-# and the switches' tier, so that vss parts the outputs.
+# every other place empty, and on1, vss and op1 between the drains and the switches' tier, so
+# that vss parts the outputs.
 set lane_sum [dict create]
 foreach c {1 2} {
     foreach half {lower upper} {
@@ -284,10 +307,10 @@ dict for {net xs} $lane_sum {
 }
 set drain_nets {}
 foreach key [lsort -real -index 0 $keyed] { lappend drain_nets [lindex $key 1] }
-set street_nets $gates
+set street_nets {}
 foreach net $drain_nets { lappend street_nets - $net }
 lappend street_nets - on1 vss op1
-set street_x0 [expr {$channel_left - ([llength $gates] + 1) * $track_pitch - 0.1}]
+set street_x0 [expr {$channel_left - $track_pitch - 0.1}]
 set street_tier_x [place_tracks street $street_x0 $street_nets]
 if {$street_tier_x < $channel_right + 0.6} { set street_tier_x [expr {$channel_right + 0.6}] }
 
@@ -341,7 +364,7 @@ proc ring {kind x1 y1 x2 y2} {
 # As in lim_chain.tcl: rows {w straps buses ?below?}, blocks {kind body units-of-row-0 ...};
 # straps and buses run left to the channel. Returns the tier's right and top edges.
 proc tier {x0 y0 rows blocks} {
-    global unit_gap ring_margin ring_width block_gap devices strap_pitch
+    global unit_gap ring_margin ring_width block_gap devices strap_pitch local_nets
 
     # rows: diffusion bottom, strap and bus heights
     set y [expr {$y0 + $ring_width + $ring_margin}]
@@ -352,11 +375,13 @@ proc tier {x0 y0 rows blocks} {
         set strap_y [dict create]
         set count [llength $strap_nets]
         set i 0
-        foreach net $strap_nets {
-            if {$below} {
-                dict set strap_y $net [snap [expr {$y + 0.1 + $i * $strap_pitch}]]
-            } else {
-                dict set strap_y $net [snap [expr {$y + $w * ($i + 0.5) / $count}]]
+        foreach level $strap_nets {
+            foreach net [split $level |] {
+                if {$below} {
+                    dict set strap_y $net [snap [expr {$y + 0.1 + $i * $strap_pitch}]]
+                } else {
+                    dict set strap_y $net [snap [expr {$y + $w * ($i + 0.5) / $count}]]
+                }
             }
             incr i
         }
@@ -397,27 +422,41 @@ proc tier {x0 y0 rows blocks} {
                 set cx [expr {$xc + $hw}]
                 set nf [dict get $u nf]
                 set p  [strip_pitch $u]
-                set cy [expr {$y_diff + $w / 2.0 + 0.095}]
-                lappend devices [list [dict get $u name] [dict get $u type] $w [dict get $u l] $nf [snap $cx] [snap $cy] -]
+                set wu [dict get $u w]
+                set cy [expr {$y_diff + $wu / 2.0 + 0.095}]
+                lappend devices [list [dict get $u name] [dict get $u type] $wu [dict get $u l] $nf [snap $cx] [snap $cy] -]
 
-                # source and drain strips onto their straps
+                # source and drain strips onto their straps; a gate driver's output rises on
+                # Metal3 to its switch's gate bus instead
                 set k 0
                 foreach net [dict get $u nets] {
                     set xs [expr {$cx + ($k - $nf / 2.0) * $p}]
-                    square via2 $xs [dict get $strap_y $net] 0.1
-                    if {$below} {
-                        rect metal2 [expr {$xs - 0.13}] [expr {[dict get $strap_y $net] - 0.16}] \
-                                    [expr {$xs + 0.13}] [expr {$y_diff + $w / 2.0}]
-                        rect metal1 [expr {$xs - 0.08}] [expr {$y_diff - 0.4}] \
-                                    [expr {$xs + 0.08}] [expr {$y_diff + $w / 2.0}]
+                    if {$net in $local_nets} {
+                        set yv [expr {$y_diff + $wu / 2.0}]
+                        set yb [dict get $bus_y $net]
+                        rect metal2 [expr {$xs - 0.13}] [expr {$yv - 0.3}] [expr {$xs + 0.13}] [expr {$yv + 0.3}]
+                        rect metal3 [expr {$xs - 0.1}] [expr {$yv - 0.15}] [expr {$xs + 0.1}] [expr {$yb + 0.15}]
+                        square via2 $xs $yv 0.1
+                        square via2 $xs $yb 0.1
+                        widen reach [list $r bus $net] $xs
+                    } else {
+                        square via2 $xs [dict get $strap_y $net] 0.1
+                        widen reach [list $r strap $net] $xs
                     }
-                    dict set reach $r strap $net $xs
+                    if {$below} {
+                        if {$net ni $local_nets} {
+                            rect metal2 [expr {$xs - 0.13}] [expr {[dict get $strap_y $net] - 0.16}] \
+                                        [expr {$xs + 0.13}] [expr {$y_diff + $wu / 2.0}]
+                        }
+                        rect metal1 [expr {$xs - 0.08}] [expr {$y_diff - 0.4}] \
+                                    [expr {$xs + 0.08}] [expr {$y_diff + $wu / 2.0}]
+                    }
                     incr k
                 }
 
                 # gate bar, riser and via to the bus; a dog-bone finger's gate contact sits
                 # higher than its width alone gives
-                set top [expr {$y_diff + $w}]
+                set top [expr {$y_diff + $wu}]
                 if {[dict get $u w] < 0.3 && $nf == 1} {
                     set contact [dict get {0.15 0.155 0.24 0.18} [dict get $u w]]
                     set top [expr {$cy + $contact - 0.14}]
@@ -428,30 +467,30 @@ proc tier {x0 y0 rows blocks} {
                 set by [dict get $bus_y [dict get $u gate]]
                 rect metal1 [expr {$cx - 0.15}] [expr {$top + 0.14}] [expr {$cx + 0.15}] [expr {$by + 0.15}]
                 square via1 $cx $by 0.1
-                dict set reach $r bus [dict get $u gate] $cx
+                widen reach [list $r bus [dict get $u gate]] $cx
 
                 set xc [expr {$cx + $hw + $unit_gap}]
             }
             incr r
         }
 
-        # tap ring, tied to the body's strap on its left side
+        # tap ring, tied to the body's strap on the side of the body's track
         ring $kind $x $y0 $x_right $ring_top
         set r 0
         set tied 0
         foreach geometry $row_geometry {
             set strap_y [lindex $geometry 2]
             if {[dict exists $strap_y $body]} {
-                set xv [expr {$x + $ring_width / 2.0}]
+                if {[lindex [net_side $body] 0] eq "driver"} {
+                    set xv [expr {$x_right - $ring_width / 2.0}]
+                } else {
+                    set xv [expr {$x + $ring_width / 2.0}]
+                }
                 set yv [dict get $strap_y $body]
                 rect metal2 [expr {$xv - 0.4}] [expr {$yv - 0.1}] [expr {$xv + 0.4}] [expr {$yv + 0.1}]
                 square via1 $xv $yv 0.1
                 square via2 $xv $yv 0.1
-                set reached $xv
-                if {[dict exists $reach $r strap $body]} {
-                    set reached [expr {max($xv, [dict get $reach $r strap $body])}]
-                }
-                dict set reach $r strap $body $reached
+                widen reach [list $r strap $body] $xv
                 set tied 1
                 break
             }
@@ -461,32 +500,40 @@ proc tier {x0 y0 rows blocks} {
         set x [expr {$x_right + $block_gap}]
     }
 
-    # straps and buses run left to the tracks
+    # straps and buses run to the tracks; a local bus spans its own devices only
     set r 0
     foreach geometry $row_geometry {
         lassign $geometry y_diff w strap_y bus_y below
         dict for {net y_strap} $strap_y {
-            set xt [track_x $net]
-            set xe [dict get $reach $r strap $net]
-            rect metal3 [expr {$xt - 0.15}] [expr {$y_strap - 0.1}] [expr {$xe + 0.15}] [expr {$y_strap + 0.1}]
+            lassign [net_side $net] group base
+            set xt [track_x $base $group]
+            lassign [dict get $reach $r strap $net] x1 x2
+            rect metal3 [expr {min($xt, $x1) - 0.15}] [expr {$y_strap - 0.1}] \
+                        [expr {max($xt, $x2) + 0.15}] [expr {$y_strap + 0.1}]
             square via3 $xt $y_strap 0.1
-            track_use $net $y_strap
+            track_use $base $y_strap $group
         }
         dict for {net y_bus} $bus_y {
-            set xt [track_x $net]
-            set xe [dict get $reach $r bus $net]
-            rect metal2 [expr {$xt - 0.15}] [expr {$y_bus - 0.1}] [expr {$xe + 0.15}] [expr {$y_bus + 0.1}]
+            lassign [dict get $reach $r bus $net] x1 x2
+            if {$net in $local_nets} {
+                rect metal2 [expr {$x1 - 0.15}] [expr {$y_bus - 0.1}] [expr {$x2 + 0.15}] [expr {$y_bus + 0.1}]
+                continue
+            }
+            lassign [net_side $net] group base
+            set xt [track_x $base $group]
+            rect metal2 [expr {min($xt, $x1) - 0.15}] [expr {$y_bus - 0.1}] \
+                        [expr {max($xt, $x2) + 0.15}] [expr {$y_bus + 0.1}]
             rect metal3 [expr {$xt - 0.4}] [expr {$y_bus - 0.1}] [expr {$xt + 0.4}] [expr {$y_bus + 0.1}]
             square via2 $xt $y_bus 0.1
             square via3 $xt $y_bus 0.1
-            track_use $net $y_bus
+            track_use $base $y_bus $group
         }
         incr r
     }
     return [list $x $ring_top]
 }
 
-# ---- switches --------------------------------------------------------------------------------
+# ---- switches and gate drivers ---------------------------------------------------------------
 
 # The unary elements' switches in two rows, one for on1 and one for op1, the binary and half-unit
 # pairs in rows by width. In a unary row the output's strap lies nearest the devices, above the
@@ -526,15 +573,73 @@ foreach group {{b3} {b2} {b1 b0 h}} {
         lappend row_units [unit MS${e}N sg13_lv_nmos $w 0.13 1 $n on1 $d] \
                           [unit MS${e}P sg13_lv_nmos $w 0.13 1 $p $d op1]
     }
-    lappend switch_rows [list $w [concat on1 $straps op1] $buses 1]
+    lappend switch_rows [list [expr {max($w, 0.3)}] [concat on1 $straps op1] $buses 1]
     lappend switch_units $row_units
 }
+
+# Every switch's gate driver stands in the switch's own row, the NMOS right of the switches and
+# the PMOS in a well at ib beyond them, so that each gate line is a short bus within its row and
+# the long lines are the drivers' inputs, which the logic drives from vdd. The inputs, vss and ib
+# come from tracks right of the tier, and the drivers' vss and ib straps share the first two
+# levels with straps that end at the switches. The gate buses keep an empty level between them
+# and from the inputs, since their coupling to each other was most of their load.
+set driver_input [dict create gnh cal gph calb]
+foreach e $elements {
+    dict set driver_input $gn($e) $line($e)b
+    dict set driver_input $gp($e) $line($e)
+}
+set driver_n {}
+set driver_p {}
+set driver_nets {vss ib}
+set r 0
+foreach units $switch_units {
+    set nu {}
+    set pu {}
+    set inputs {}
+    foreach u $units {
+        set g  [dict get $u gate]
+        set in [dict get $driver_input $g]
+        set tag [string tolower [string range [dict get $u name] 2 end]]
+        lappend nu [unit MN$tag sg13_lv_nmos 0.15 0.13 1 $in> $g vss>]
+        lappend pu [unit MP$tag sg13_lv_pmos 0.3 0.13 1 $in> $g ib>]
+        lappend inputs $in>
+        lappend driver_nets $in
+    }
+    lassign [lindex $switch_rows $r] w straps buses below
+    set straps [lreplace $straps 0 1 "[lindex $straps 0]|vss>" "[lindex $straps 1]|ib>"]
+    set spaced {}
+    foreach bus $buses { lappend spaced $bus - }
+    lset switch_rows $r [list $w $straps [concat $spaced $inputs] $below]
+    lappend driver_n [concat [lindex $switch_units $r] $nu]
+    lappend driver_p $pu
+    incr r
+}
+
+# A tier's width as tier draws it, for the driver tracks beyond it.
+proc tier_width {blocks} {
+    global unit_gap ring_margin ring_width block_gap
+    set total [expr {-$block_gap}]
+    foreach block $blocks {
+        set width 0
+        foreach units [lrange $block 2 end] {
+            set row_width [expr {-$unit_gap}]
+            foreach u $units { set row_width [expr {$row_width + 2 * [half_width $u] + $unit_gap}] }
+            if {$row_width > $width} { set width $row_width }
+        }
+        set total [expr {$total + $width + 2 * ($ring_margin + $ring_width) + $block_gap}]
+    }
+    return $total
+}
+set switch_blocks [list [concat [list n vss] $driver_n] [concat [list p ib>] $driver_p]]
+set driver_x0 [expr {$street_tier_x + [tier_width $switch_blocks] + 0.6}]
+set driver_right [place_tracks driver $driver_x0 $driver_nets]
+if {$driver_right > $array_right} { error "street: driver tracks end at $driver_right, past the array" }
+
 # The switches' straps a third further apart than elsewhere, since most of them are drains.
 set track_group street
 set strap_pitch 0.6
 set y_switches [expr {$jog_y0(lower) + $jog_count(lower) * $jog_pitch}]
-lassign [tier $street_tier_x $y_switches $switch_rows [list [concat [list n vss] $switch_units]]] \
-    street_tier_right y_switches_top
+lassign [tier $street_tier_x $y_switches $switch_rows $switch_blocks] street_tier_right y_switches_top
 set track_group periphery
 set strap_pitch 0.45
 
@@ -708,22 +813,22 @@ foreach half {lower upper} {
     }
 }
 
-# gate lines, op1, on1 and vss from the street to the periphery on Metal5; op1 and on1 at the
-# two ends, apart from the rest
-set links [concat on1 - - - - vss $gates - - - - op1]
+# vss from the street, and the gate drivers' inputs, vss and ib from the driver tracks, to the
+# periphery on Metal5. op1 and on1 have their pins on their street tracks and no link.
+set links [list {street vss}]
+foreach net $driver_nets { lappend links [list driver $net] }
 set i 0
-foreach net $links {
-    if {$net ne "-"} {
+foreach link $links {
+    if {$link ne "-"} {
+        lassign $link group net
         set y [expr {$y_switches + 1.0 + $i * $link_pitch}]
-        set xs [track_x $net]
-        set track_group periphery
-        set xp [track_x $net]
+        set xs [track_x $net $group]
+        set xp [track_x $net periphery]
         rect metal5 [expr {$xs - 0.15}] [expr {$y - 0.1}] [expr {$xp + 0.15}] [expr {$y + 0.1}]
         square via4 $xs $y 0.1
         square via4 $xp $y 0.1
-        track_use $net $y
-        set track_group street
-        track_use $net $y
+        track_use $net $y periphery
+        track_use $net $y $group
     }
     incr i
 }
@@ -773,40 +878,6 @@ lassign [tier $periphery_x [expr {$y + $tier_gap}] \
     [list [list 0.15 [lreplace $straps_b 0 0 vss] $buses 1]] [list [list n vss $n_units]]] x_end y
 set x_right_all [expr {max($x_right_all, $x_end)}]
 
-# Switch gates swing between vc (ib) and vss: PMOS in a well at ib, one row for the on1 side
-# and one for the op1 side
-set p_rows {}
-set n_rows {}
-foreach side {n p} {
-    set straps_p ib
-    set straps_n vss
-    set gates {}
-    set pu {}
-    set nu {}
-    foreach e [concat $elements h] {
-        if {$e eq "h"} {
-            set g [expr {$side eq "n" ? "gnh" : "gph"}]
-            set in [expr {$side eq "n" ? "cal" : "calb"}]
-        } else {
-            set g [expr {$side eq "n" ? $gn($e) : $gp($e)}]
-            set in [expr {$side eq "n" ? "$line($e)b" : $line($e)}]
-        }
-        lappend straps_p $g
-        lappend straps_n $g
-        lappend gates $in
-        lappend pu [unit MP$e$side sg13_lv_pmos 0.3 0.13 1 $in ib $g]
-        lappend nu [unit MN$e$side sg13_lv_nmos 0.15 0.13 1 $in vss $g]
-    }
-    lappend p_rows [list 0.3 $straps_p $gates 1]
-    lappend n_rows [list 0.15 $straps_n $gates 1]
-    lappend p_blocks $pu
-    lappend n_blocks $nu
-}
-lassign [tier $periphery_x [expr {$y + $tier_gap}] $p_rows [list [concat [list p ib] $p_blocks]]] x_end y
-set x_right_all [expr {max($x_right_all, $x_end)}]
-lassign [tier $periphery_x [expr {$y + $tier_gap}] $n_rows [list [concat [list n vss] $n_blocks]]] x_end y
-set x_right_all [expr {max($x_right_all, $x_end)}]
-
 # ---- reference cascode and kick --------------------------------------------------------------
 
 # MKF and MKC as four devices of 32 fingers each, MKD as four of 8, two a row.
@@ -850,7 +921,7 @@ dict for {key ys} $track_span {
     set bottom [expr {[lindex $ys 0] - 0.15}]
     set top [expr {max([lindex $ys end] + 0.15, $bottom + 0.8)}]
     rect metal4 [expr {$xt - 0.1}] $bottom [expr {$xt + 0.1}] $top
-    if {$group eq "periphery"} { set track_bottom($net) $bottom }
+    set track_bottom($group,$net) $bottom
 }
 
 # ---- cells -----------------------------------------------------------------------------------
@@ -897,15 +968,19 @@ proc port_label {name index layer x1 y1 x2 y2} {
     select clear
 }
 
-proc track_pin {name index net} {
+proc track_pin {name index net {group periphery}} {
     global track_bottom
-    set xt [track_x $net]
-    set y $track_bottom($net)
+    set xt [track_x $net $group]
+    set y $track_bottom($group,$net)
     port_label $name $index metal4 [expr {$xt - 0.1}] $y [expr {$xt + 0.1}] [expr {$y + 0.2}]
 }
 set index 0
 foreach net {vdd vss op1 on1 t6 t5 t4 t3 t2 t1 t0 b3 b2 b1 b0 cal kick ib} {
-    track_pin $net [incr index] $net
+    if {$net in {op1 on1}} {
+        track_pin $net [incr index] $net street
+    } else {
+        track_pin $net [incr index] $net
+    }
 }
 
 # The units' gate node keeps its name in the extracted netlist for the whole-circuit benches.
