@@ -6,10 +6,10 @@
 # The long units (0.3u/30u) stand in four columns of single-unit devices. The two inner columns
 # face a centre channel of Metal2 drain lanes and hold the elements, stacked outward from a
 # street across the array's middle; the outer columns hold reference units and face a vg lane
-# at each edge. The steering switches stand in a tier in the street, next to the lanes' ends,
-# and their gate lines, op1, on1 and vss reach the periphery on Metal5. The gate drivers, the
-# reference cascode and the kick stand in tiers to the right, beside a channel of Metal4 tracks,
-# as in lim_chain.tcl.
+# at each edge. The steering switches and their gate drivers stand in a tier in the street, next
+# to the lanes' ends; the drivers' inputs, ib and vss reach the periphery on Metal5. The code
+# lines' inverters, the reference cascode and the kick stand in tiers to the right, beside a
+# channel of Metal4 tracks, as in lim_chain.tcl.
 
 # ---- grid and helpers ------------------------------------------------------------------------
 
