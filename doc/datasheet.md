@@ -181,8 +181,8 @@ input switches are not drawn yet.
 
 ![the drawn chain](lim_chain_layout.png)
 
-The trim DAC is drawn by layout/trim_dac.tcl in 49969 um2 by signoff's measure (about 258 um by
-195 um). Its 472 long units (0.3u/30u) are single-unit devices in four columns of 118 rows. A
+The trim DAC is drawn by layout/trim_dac.tcl in 51051 um2 by signoff's measure (about 237 um by
+217 um). Its 472 long units (0.3u/30u) are single-unit devices in four columns of 118 rows. A
 street across the middle of the array splits it into two halves, and the top and bottom rows and
 the rows on each side of the street are dummy units with gate, source and drain on vss. The
 columns are paired about two substrate taps under vss spines, so the two inner columns face a
@@ -200,32 +200,42 @@ to the column's side at the stack, where the lanes of the stacks nearer the stre
 every unit's strap to its lane stays short.
 
 The cascode switches stand in a tier in the street, beside the ends of the lanes, and each lane
-reaches its Metal4 drain track in the street on Metal3. The switches' gate lines, op1, on1 and vss
-run on Metal5 along the street to a channel of Metal4 tracks at the right of the array, beside
-which the gate drivers, the reference cascode and the kick stand in tiers. The gate node vg runs
-on a Metal2 line down each column in each half, strapped along the foot and the top of the array,
-and the edge lanes join the two halves.
+reaches its Metal4 drain track in the street on Metal3. Each switch's two gate drivers stand in
+the switch's own row, the NMOS right of the switches and the PMOS in a well at ib beyond them, so
+every gate line is a short bus within its row. Because a gate line that
+rises to vc draws its charge from ib and so from the reference diode, the gate lines are kept
+short and the long lines are the drivers' inputs, which the logic drives from vdd
+(doc/notes/trim_dac-gate-lines-draw-from-ib.md). The inputs, ib and vss reach the tier from tracks at
+its right, which Metal5 links join to a channel of Metal4 tracks at the right of the array, beside
+which the code lines' inverters, the reference cascode and the kick stand in tiers. op1 and on1 have their pins
+on their Metal4 tracks in the street, beside the tier. The gate node vg runs on a Metal2 line down
+each column in each half, strapped along the foot and the top of the array, and the edge lanes
+join the two halves.
 
 The extracted DAC adds the following wiring capacitance (`signoff extract
 signoff/trim_dac.toml`, Magic, capacitance only, summed per net by scripts/net_wiring.py).
 
 | net | wiring capacitance | of which to vss |
 |---|---|---|
-| op1 | 16.5 fF | 4.6 fF |
-| on1 | 19.6 fF | 6.6 fF |
-| du0 to du6, the unary elements' drains | 18.3 to 27.5 fF | 4.2 to 8.5 fF |
-| db3, db2, db1 | 15.0, 14.0, 13.1 fF | 4.4, 2.3, 2.3 fF |
-| db0, the LSB's drain | 4.5 fF | 1.1 fF |
-| dh, the half unit's drain | 8.0 fF | 1.4 fF |
-| vg | 1.84 pF | 1.79 pF |
+| op1 | 13.4 fF | 2.6 fF |
+| on1 | 15.3 fF | 3.3 fF |
+| du0 to du6, the unary elements' drains | 19.3 to 28.2 fF | 4.9 to 9.1 fF |
+| db3, db2, db1 | 15.7, 15.0, 14.3 fF | 6.2, 2.8, 2.9 fF |
+| db0, the LSB's drain | 4.8 fF | 1.4 fF |
+| dh, the half unit's drain | 8.5 fF | 1.8 fF |
+| gnu0 to gnu6, gpu0 to gpu6, gnb3 to gnb0, gpb3 to gpb0, gnh, gph, the switches' gate lines | 3.4 to 6.0 fF | 0.7 to 1.2 fF |
+| ib | 88.5 fF | 30.5 fF |
+| vg | 1.84 pF | 1.80 pF |
 
 Note that the unit drains sit near 70 mV below op1 and on1, so part of a drain node's
 capacitance appears on the output its switch steers to, and the chain's bandwidth depends on
 the drains' wiring nearly as much as on the outputs' (doc/notes/trim_dac-drain-wiring-loads-chain.md).
-With the drawn DAC extracted in place of its schematic (chain_ac on a scratch copy of
-signoff/siatrim.toml with the DAC's layout key), the chain's bandwidth is 25.79 MHz at ss_85C_1v08
-and 26.08 MHz at ff_85C_1v32, against 26.55 MHz at ss_85C_1v08 with the DAC's schematic. This
-meets the 25 MHz limit by 0.79 MHz.
+With the drawn DAC extracted in place of its schematic (chain_ac in signoff/siatrim.toml, which
+simulates the merged extraction of `make layout`), the chain's bandwidth is 25.86 MHz at
+ss_85C_1v08 and 26.16 MHz at ff_85C_1v32, against 26.55 MHz at ss_85C_1v08 with the DAC's
+schematic. This meets the 25 MHz limit by 0.86 MHz. In the whole circuit at tt_27C_1v20 (bench
+whole, extracted DAC, no mismatch sample), the DAC's full scale lies 0.012 units from its
+final value at the MSB's decision and at most 0.14 units at the later decisions.
 
 The DAC passes DRC with no violation and LVS with a match in signoff/trim_dac.toml, whose row
 holds the mirror's gain on the extracted netlist. The bench (benches/trim_dac_cell.sp) holds op1
@@ -236,13 +246,13 @@ extracted, SIGNOFF PASS).
 
 | corner | mirror gain, least | mirror gain, greatest |
 |---|---|---|
-| tt_27C_1v20 | 0.989 | 0.994 |
-| ss_0C_1v08 | 0.989 | 0.994 |
-| ss_85C_1v08 | 0.990 | 0.995 |
-| ff_0C_1v32 | 0.989 | 0.994 |
-| ff_85C_1v32 | 0.984 | 0.988 |
+| tt_27C_1v20 | 0.989 | 0.996 |
+| ss_0C_1v08 | 0.988 | 0.996 |
+| ss_85C_1v08 | 0.989 | 0.996 |
+| ff_0C_1v32 | 0.989 | 0.996 |
+| ff_85C_1v32 | 0.982 | 0.989 |
 
-DRC took 36 s, LVS 7 s and extraction 6 s in that run.
+DRC took 21 s, LVS 6 s and extraction 6 s in that run.
 
 ![the drawn trim DAC](trim_dac_layout.png)
 
