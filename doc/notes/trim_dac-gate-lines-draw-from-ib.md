@@ -43,3 +43,6 @@ A first draw with the gate buses at the tier's 0.45 um pitch gave gate lines of 
 most of it to the neighbouring gate buses, hence the empty levels. The street tier is about 11 um
 taller than before, so the drain tracks grew by about 1 fF each, and the bandwidth still rose
 because op1 and on1 lost their links.
+
+The same bench on the new layout at ss_85C_1v08 gives 0.020 units at the MSB's decision and
+0.15 at the later decisions, and at ff_85C_1v32 0.008 and 0.12 (no mismatch sample).
