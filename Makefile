@@ -133,6 +133,22 @@ endef
 doc/lim_chain_layout.png: build/mag/lim_chain.mag layout/layout_png.py layout/layout_gds.tcl
 	$(call layout_png,build/mag,lim_chain,1400,540)
 
+# ---- comparator layout -----------------------------------------------------------------------
+
+# The drawn comparator in batch Magic, its cells in build/mag/cmp_sa; LVS reads its netlist as
+# xschem writes it.
+layout: build/mag/cmp_sa/cmp_sa.mag
+
+build/mag/cmp_sa/cmp_sa.mag: layout/cmp_sa.tcl layout/rppd_extblock.py
+	rm -rf build/mag/cmp_sa
+	@mkdir -p build/mag/cmp_sa
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/cmp_sa.tcl > build/cmp_sa_magic.log 2>&1 || \
+	  { tail -n 20 build/cmp_sa_magic.log; exit 1; }
+	@test -s $@ || { echo "layout: magic wrote no $@" >&2; exit 1; }
+
+doc/cmp_sa_layout.png: build/mag/cmp_sa/cmp_sa.mag layout/layout_png.py layout/layout_gds.tcl
+	$(call layout_png,build/mag/cmp_sa,cmp_sa,500,1200)
+
 # ---- decision noise (outside CI) -------------------------------------------------------------
 
 # Each decision's input-referred noise at every corner, an estimate from .noise, into a
@@ -186,7 +202,7 @@ doc/duty_vs_level.png: doc/records/duty_vs_level.md scripts/plot_duty.py
 	python3 scripts/plot_duty.py doc/records/duty_vs_level.md build/signoff/siatrim/spec/values.csv $@
 
 plots: doc/chain_corners.png doc/duty_vs_level.png doc/lim_chain_layout.png doc/rssi_steps.png \
-       doc/rssi_levels.png run
+       doc/rssi_levels.png doc/cmp_sa_layout.png run
 
 # ---- model records (outside CI) --------------------------------------------------------------
 
