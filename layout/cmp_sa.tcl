@@ -37,16 +37,18 @@ proc square {layer x y half} { rect $layer [expr {$x - $half}] [expr {$y - $half
 # ---- tracks ----------------------------------------------------------------------------------
 
 # The core's nets mirror about the axis (x1 and x2, o1 and o2, fp and fn, sp and sn); tail lies
-# on it. The logic's tracks run over the logic's right half, dl right of the delay line's clkb
-# tap.
+# on it. fp and fn run from the capacitors to the pair between the supplies and o1, o2, and no
+# clock runs beside them: clkb beside fp once kicked it by 6.8 fF, a 16 mV offset across the
+# filter's 0.5 pF. clkb runs beside sn, which the source holds. The logic's tracks run over the
+# logic's right half, dl right of the delay line's clkb tap.
 set track_x [dict create \
     tail  0.0 \
     x1   -0.8   x2   0.8 \
     o1   -1.6   o2   1.6 \
     fp   -2.4   fn   2.4 \
-    clkb -3.2   vss  4.0 \
-    vdd  -4.0   \
-    sp   -5.6   sn   5.6 ]
+    vdd  -3.2   vss  3.2 \
+    sp   -4.0   sn   4.0 \
+                clkb 4.8 ]
 set x_logic_tracks 8.0
 set k 0
 foreach net {clk cal calb q qb o1b o2b eq clkdb dlb ip in} {
@@ -128,8 +130,9 @@ proc ring {kind x1 y1 x2 y2} {
     if {$kind eq "p"} { rect nwell [expr {$x1 - 0.4}] [expr {$y1 - 0.4}] [expr {$x2 + 0.4}] [expr {$y2 + 0.4}] }
 }
 
-# A Metal3 strap through the points xs, at least 0.8 um long for the layer's least area.
-proc strap {xs y} {
+# A Metal3 strap (or a wire of another layer) through the points xs, at least 0.8 um long for
+# the layer's least area.
+proc strap {xs y {layer metal3}} {
     set xs [lsort -real $xs]
     set x1 [expr {[lindex $xs 0] - 0.15}]
     set x2 [expr {[lindex $xs end] + 0.15}]
@@ -138,7 +141,41 @@ proc strap {xs y} {
         set x1 [expr {$x1 - $short / 2.0}]
         set x2 [expr {$x2 + $short / 2.0}]
     }
-    rect metal3 $x1 [expr {$y - 0.1}] $x2 [expr {$y + 0.1}]
+    rect $layer $x1 [expr {$y - 0.1}] $x2 [expr {$y + 0.1}]
+}
+
+# The core's mirrored pairs of nets.
+set mirror [dict create x1 x2 x2 x1 o1 o2 o2 o1 fp fn fn fp]
+
+# Spans {left right} of a row's straps or buses (kind strap or bus), each through its points and
+# its track. A net whose mirror is in the row spans the union of its own span and the mirror of
+# its partner's; two such nets on one level must stay on their own sides of the axis.
+proc mirrored_spans {reach r kind levels} {
+    global mirror
+    set spans [dict create]
+    dict for {net y} $levels {
+        set xs [dict get $reach $r,$kind,$net]
+        set xt [track_of $net]
+        if {$xt eq "" && [llength $xs] < 2} { error "tier: $kind $net has one point and no track" }
+        if {$xt ne ""} { lappend xs $xt }
+        set xs [lsort -real $xs]
+        dict set spans $net [list [lindex $xs 0] [lindex $xs end]]
+    }
+    set result $spans
+    dict for {net y} $levels {
+        if {![dict exists $mirror $net]} { continue }
+        set partner [dict get $mirror $net]
+        if {![dict exists $spans $partner]} { continue }
+        lassign [dict get $spans $net] a b
+        lassign [dict get $spans $partner] c d
+        set left  [expr {min($a, -$d)}]
+        set right [expr {max($b, -$c)}]
+        dict set result $net [list $left $right]
+        if {[dict get $levels $partner] == $y && $left < 0 && $right > 0} {
+            error "tier: $net and $partner share a level and cross the axis"
+        }
+    }
+    return $result
 }
 
 # ---- tier ------------------------------------------------------------------------------------
@@ -167,11 +204,13 @@ proc tier {x0 y0 rows blocks} {
         set strap_y [dict create]
         set count [llength $strap_nets]
         set i 0
-        foreach net $strap_nets {
-            if {$below} {
-                dict set strap_y $net [expr {$y + 0.1 + $i * 0.45}]
-            } else {
-                dict set strap_y $net [expr {$y + $w * ($i + 0.5) / $count}]
+        foreach level $strap_nets {
+            foreach net [split $level |] {
+                if {$below} {
+                    dict set strap_y $net [expr {$y + 0.1 + $i * 0.45}]
+                } else {
+                    dict set strap_y $net [expr {$y + $w * ($i + 0.5) / $count}]
+                }
             }
             incr i
         }
@@ -265,29 +304,24 @@ proc tier {x0 y0 rows blocks} {
         set x [expr {$x_right + $block_gap}]
     }
 
-    # straps and buses from their strips and gates to their tracks
+    # straps and buses from their strips and gates to their tracks; a mirrored pair's two
+    # straps or buses in one row span the same length, mirrored about the axis
     set r 0
     foreach geometry $row_geometry {
         lassign $geometry y_diff w strap_y bus_y below
+        set spans [mirrored_spans $reach $r strap $strap_y]
         dict for {net y_strap} $strap_y {
-            set xs [dict get $reach $r,strap,$net]
             set xt [track_of $net]
-            if {$xt eq "" && [llength $xs] < 2} { error "tier: net $net has one strip and no track" }
-            if {$xt ne ""} { lappend xs $xt }
-            strap $xs $y_strap
+            strap [dict get $spans $net] $y_strap
             if {$xt ne ""} {
                 square via3 $xt $y_strap 0.1
                 track_use $net $y_strap
             }
         }
+        set spans [mirrored_spans $reach $r bus $bus_y]
         dict for {net y_bus} $bus_y {
-            set xs [dict get $reach $r,bus,$net]
             set xt [track_of $net]
-            if {$xt eq "" && [llength $xs] < 2} { error "tier: gate $net has no track" }
-            if {$xt ne ""} { lappend xs $xt }
-            set xs [lsort -real $xs]
-            rect metal2 [expr {[lindex $xs 0] - 0.15}] [expr {$y_bus - 0.1}] \
-                        [expr {[lindex $xs end] + 0.15}] [expr {$y_bus + 0.1}]
+            strap [dict get $spans $net] $y_bus metal2
             if {$xt ne ""} {
                 rect metal3 [expr {$xt - 0.4}] [expr {$y_bus - 0.1}] [expr {$xt + 0.4}] [expr {$y_bus + 0.1}]
                 square via2 $xt $y_bus 0.1
@@ -395,46 +429,53 @@ set y_tiers [expr {$y_bars + $bar_head + 1.5}]
 
 # ---- core ------------------------------------------------------------------------------------
 
-# NMOS: the reset switches x1, o1 | o2, x2 below the latch's n pair.
-set reset_row [list [unit MR1 sg13_lv_nmos 0.3 0.13 1 clkb x1 vss] \
-                    [unit MR3 sg13_lv_nmos 0.3 0.13 1 clkb o1 vss] \
-                    [unit MR4 sg13_lv_nmos 0.3 0.13 1 clkb vss o2] \
-                    [unit MR2 sg13_lv_nmos 0.3 0.13 1 clkb vss x2]]
+# NMOS: the reset switches x1, o1 | o2, x2 below the latch's n pair, between the filter's
+# pull-downs, with the equaliser on the axis so that fp and fn end in the core. The output
+# inverters stand at the ends, so that o1 and o2 end in the core too, away from the logic's
+# clocks.
+set reset_row [list [unit MI1N sg13_lv_nmos 0.3 0.13 1 o1   o1b vss] \
+                    [unit MPDP sg13_lv_nmos 0.3 0.13 1 calb fp vss] \
+                    [unit MR1  sg13_lv_nmos 0.3 0.13 1 clkb x1 vss] \
+                    [unit MR3  sg13_lv_nmos 0.3 0.13 1 clkb o1 vss] \
+                    [unit MEQ  sg13_lv_nmos 2   0.13 1 eq   fp fn] \
+                    [unit MR4  sg13_lv_nmos 0.3 0.13 1 clkb vss o2] \
+                    [unit MR2  sg13_lv_nmos 0.3 0.13 1 clkb vss x2] \
+                    [unit MPDN sg13_lv_nmos 0.3 0.13 1 calb vss fn] \
+                    [unit MI2N sg13_lv_nmos 0.3 0.13 1 o2   vss o2b]]
 set latch_n_row [list [unit M5 sg13_lv_nmos 2 1 1 o2 vss o1] \
                       [unit M6 sg13_lv_nmos 2 1 1 o1 o2 vss]]
 set core_n [list n vss $reset_row $latch_n_row]
 set x_core_n [expr {-[block_width $core_n] / 2.0}]
 lassign [tier $x_core_n $y_tiers \
-    [list [list {} {} 1] [list {o1 vss o2} {o2 o1} 0]] [list $core_n]] x_end y_core
+    [list [list {o1b vss fp|fn o1|o2 x1|x2 o2b} {} 1] [list {vss o1|o2} {o1 o2} 0]] \
+    [list $core_n]] x_end y_core
 
 # PMOS: the pair as single fingers ABBA (M1 outside, M2 inside, centroids on the axis), the
-# latch's p pair above it and the tail, two fingers about the axis, on top.
+# latch's p pair above it and the tail, two fingers about the axis, on top between the output
+# inverters.
 set pair_row [list [unit M1a sg13_lv_pmos 2 0.5 1 fp x1 tail] \
                    [unit M2a sg13_lv_pmos 2 0.5 1 fn tail x2] \
                    [unit M2b sg13_lv_pmos 2 0.5 1 fn x2 tail] \
                    [unit M1b sg13_lv_pmos 2 0.5 1 fp tail x1]]
 set latch_p_row [list [unit M3 sg13_lv_pmos 2 0.5 1 o2 x1 o1] \
                       [unit M4 sg13_lv_pmos 2 0.5 1 o1 o2 x2]]
-set tail_row [list [unit MT sg13_lv_pmos 0.5 0.13 2 clkb vdd tail]]
+set tail_row [list [unit MI1P sg13_lv_pmos 0.5 0.13 1 o1   o1b vdd] \
+                   [unit MT   sg13_lv_pmos 0.5 0.13 2 clkb vdd tail] \
+                   [unit MI2P sg13_lv_pmos 0.5 0.13 1 o2   vdd o2b]]
 set core_p [list p vdd $pair_row $latch_p_row $tail_row]
 set x_core_p [expr {-[block_width $core_p] / 2.0}]
 lassign [tier $x_core_p [expr {$y_core + $tier_gap}] \
-    [list [list {x1 tail x2} {fp fn} 0] [list {x1 o1 o2 x2} {o2 o1} 0] [list {} {} 1]] \
+    [list [list {x1 tail x2} {fp fn} 0] [list {x1|x2 o1|o2} {o2 o1} 0] [list {} {} 1]] \
     [list $core_p]] x_end y_core
 
 # ---- logic -----------------------------------------------------------------------------------
 
 set x_logic -6.0
 
-# NMOS: small switches and gates in one row, the NAND latch, series switches and the
-# equaliser in the next
+# NMOS: small switches and gates in one row, the NAND latch and the series switches in the next
 set logic_n_small [list \
     [unit MCN  sg13_lv_nmos 0.5 0.13 1 clk   vss  clkb] \
-    [unit MI1N sg13_lv_nmos 0.3 0.13 1 o1    vss  o1b] \
-    [unit MI2N sg13_lv_nmos 0.3 0.13 1 o2    o2b  vss] \
     [unit MCIN sg13_lv_nmos 0.3 0.13 1 cal   vss  calb] \
-    [unit MPDP sg13_lv_nmos 0.3 0.13 1 calb  fp   vss] \
-    [unit MPDN sg13_lv_nmos 0.3 0.13 1 calb  vss  fn] \
     [unit MEB  sg13_lv_nmos 0.3 0.13 1 calb  vss  eq] \
     [unit MEA1 sg13_lv_nmos 0.3 0.13 1 o1b   eq   ne] \
     [unit MEA2 sg13_lv_nmos 0.3 0.13 1 o2b   ne   nh] \
@@ -448,8 +489,7 @@ set logic_n_wide [list \
     [unit MBN2 sg13_lv_nmos 1 0.13 1 q   vss nb] \
     [unit MBN1 sg13_lv_nmos 1 0.13 1 o1b nb qb] \
     [unit MSPN sg13_lv_nmos 1 0.13 1 cal ip sp] \
-    [unit MSNN sg13_lv_nmos 1 0.13 1 cal sn in] \
-    [unit MEQ  sg13_lv_nmos 2 0.13 1 eq  fp fn]]
+    [unit MSNN sg13_lv_nmos 1 0.13 1 cal sn in]]
 set logic_n [list n vss $logic_n_small $logic_n_wide]
 lassign [tier $x_logic [expr {$y_core + $tier_gap}] [list [list {} {} 1] [list {} {} 1]] \
     [list $logic_n]] x_end y_logic
@@ -457,8 +497,6 @@ lassign [tier $x_logic [expr {$y_core + $tier_gap}] [list [list {} {} 1] [list {
 # PMOS: inverters and the equaliser's pull-up in one row, the NAND latch and the series switches
 # in the next
 set logic_p_small [list \
-    [unit MI1P sg13_lv_pmos 0.5 0.13 1 o1    vdd  o1b] \
-    [unit MI2P sg13_lv_pmos 0.5 0.13 1 o2    o2b  vdd] \
     [unit MCIP sg13_lv_pmos 0.5 0.13 1 cal   vdd  calb] \
     [unit MEP1 sg13_lv_pmos 0.5 0.13 1 calb  vdd  pe] \
     [unit MEP2 sg13_lv_pmos 0.5 0.13 1 o1b   pe   eq] \
@@ -481,6 +519,8 @@ lassign [tier $x_logic [expr {$y_logic + $tier_gap}] [list [list {} {} 1] [list 
 
 # ---- tracks ----------------------------------------------------------------------------------
 
+# vdd runs down beside fp as far as vss runs beside fn, so that both see one shield.
+track_use vdd [lindex [lsort -real [dict get $track_span vss]] 0]
 dict for {net ys} $track_span {
     set ys [lsort -real $ys]
     set xt [track_of $net]
