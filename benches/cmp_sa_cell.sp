@@ -8,9 +8,11 @@
 * 2 ns edges at the input, cal through its sg13g2_buf_2, and q drives an sg13g2_buf_1 and 5 fF,
 * the logic's input buffer and its wire.
 *
-* The offset is found by bisection of the differential input over +-16 mV, one transient a
-* step: three decisions at that input, read after the third (the first after the operating
-* point is a warm-up). The figure is the input ip - in at which q changes, in mV.
+* The offset is found by bisection of the differential input over +-16 mV to 31 uV, one
+* transient a step: two decisions at that input, read after the second (the first after the
+* operating point is a warm-up). The figure is the input ip - in at which q changes, in mV.
+* Through the filter it is the comparator's own offset over the window's gain, as the chain
+* sees it.
 .include ../build/xschem/lim_bias.spice
 
 * trtol=1: with the default the timestep grows to 3 ns on the release delay's slow edge, and a
@@ -52,7 +54,7 @@ save v(q) v(vdd) v(vcm)
 set low = -16e-3
 set high = 16e-3
 set step = 0
-while $step < 14
+while $step < 12
   if $step = 0
     let vd = $low
   else
@@ -66,10 +68,10 @@ while $step < 14
   let halfn = -vd / 2
   alter vdp dc = half
   alter vdn dc = halfn
-  tran 1n 1.4u
+  tran 1n 0.9u
   let vh = 0.5 * v(vdd)[0]
-  meas tran qend find v(q) at=1.35u
-  meas tran vcm_v find v(vcm) at=1.35u
+  meas tran qend find v(q) at=0.85u
+  meas tran vcm_v find v(vcm) at=0.85u
   let qn = qend gt vh
   set qn = "$&qn"
   set vd = "$&vd"

@@ -39,23 +39,23 @@ proc square {layer x y half} { rect $layer [expr {$x - $half}] [expr {$y - $half
 # The core's nets mirror about the axis (x1 and x2, o1 and o2, fp and fn, sp and sn); tail lies
 # on it. fp and fn run from the capacitors to the pair between the supplies and o1, o2, and no
 # clock runs beside them: clkb beside fp once kicked it by 6.8 fF, a 16 mV offset across the
-# filter's 0.5 pF. clkb runs beside sn, which the source holds. The logic's tracks run over the
-# logic's right half, dl right of the delay line's clkb tap.
+# filter's 0.5 pF. The logic's tracks run over the logic's right half; clkb and dl run beside
+# the delay line, away from the filter.
 set track_x [dict create \
     tail  0.0 \
     x1   -0.8   x2   0.8 \
     o1   -1.6   o2   1.6 \
     fp   -2.4   fn   2.4 \
     vdd  -3.2   vss  3.2 \
-    sp   -4.0   sn   4.0 \
-                clkb 4.8 ]
+    sp   -4.0   sn   4.0 ]
 set x_logic_tracks 8.0
 set k 0
 foreach net {clk cal calb q qb o1b o2b eq clkdb dlb ip in} {
     dict set track_x $net [expr {$x_logic_tracks + $k * $track_pitch}]
     incr k
 }
-dict set track_x dl 17.6
+dict set track_x clkb 19.6
+dict set track_x dl   34.0
 
 proc track_use {net y} {
     global track_span
@@ -144,14 +144,16 @@ proc strap {xs y {layer metal3}} {
     rect $layer $x1 [expr {$y - 0.1}] $x2 [expr {$y + 0.1}]
 }
 
-# The core's mirrored pairs of nets.
-set mirror [dict create x1 x2 x2 x1 o1 o2 o2 o1 fp fn fn fp]
+# The core's mirrored pairs of nets, and the nets whose wires in the core's rows reach as far
+# left of the axis as right of it, so that their edges kick both sides alike.
+set mirror    [dict create x1 x2 x2 x1 o1 o2 o2 o1 fp fn fn fp]
+set symmetric {}
 
 # Spans {left right} of a row's straps or buses (kind strap or bus), each through its points and
 # its track. A net whose mirror is in the row spans the union of its own span and the mirror of
 # its partner's; two such nets on one level must stay on their own sides of the axis.
 proc mirrored_spans {reach r kind levels} {
-    global mirror
+    global mirror symmetric
     set spans [dict create]
     dict for {net y} $levels {
         set xs [dict get $reach $r,$kind,$net]
@@ -163,6 +165,10 @@ proc mirrored_spans {reach r kind levels} {
     }
     set result $spans
     dict for {net y} $levels {
+        if {[lsearch -exact $symmetric $net] >= 0} {
+            lassign [dict get $spans $net] a b
+            dict set result $net [list [expr {min($a, -$b)}] [expr {max($b, -$a)}]]
+        }
         if {![dict exists $mirror $net]} { continue }
         set partner [dict get $mirror $net]
         if {![dict exists $spans $partner]} { continue }
@@ -217,8 +223,8 @@ proc tier {x0 y0 rows blocks} {
         if {$below} { set y [expr {$y + 0.1 + ($count - 1) * 0.45 + 0.55}] }
         set bus_y [dict create]
         set i 0
-        foreach net $bus_nets {
-            dict set bus_y $net [expr {$y + $w + 0.55 + $i * 0.45}]
+        foreach level $bus_nets {
+            foreach net [split $level |] { dict set bus_y $net [expr {$y + $w + 0.55 + $i * 0.45}] }
             incr i
         }
         set top [expr {$y + $w + 0.55 + ([llength $bus_nets] - 1) * 0.45 + 0.1}]
@@ -412,19 +418,19 @@ proc capacitor {name side cx cy top bottom x_tab y_strap} {
 # CF1 (top fp) left of the axis and CF2 (top fn) right of it, so that each top plate reaches its
 # own side's track and each bottom plate crosses to the other side's on Metal3. RFP left and RFN
 # right, their ends at the top, fp and fn on the bars next to the axis. The delay line's RDL and
-# CDL stand right of them.
+# CDL stand right of them, 6 um away, so that its clock edges couple to neither.
 set cap_side 12.9
 set cap_x    7.5
 set cap_y    [expr {$cap_side / 2.0 + 0.6}]
 capacitor CF1 $cap_side [expr {-$cap_x}] $cap_y fp fn -1.0 -4.5
 capacitor CF2 $cap_side $cap_x $cap_y fn fp 1.0 -5.3
 set delay_side 11.1
-capacitor CDL $delay_side 23.5 [expr {$delay_side / 2.0 + 0.6}] dl vss 18.5 -6.1
+capacitor CDL $delay_side 27.5 [expr {$delay_side / 2.0 + 0.6}] dl vss 22.5 -6.1
 
 set y_bars [expr {2 * $cap_y + 2.0 + $bar_head + 0.6}]
 resistor RFP -1.2 [expr {-$bar_pitch}] $y_bars 1 fp sp
 resistor RFN  1.2 $bar_pitch $y_bars 1 fn sn
-resistor RDL 16.6 $bar_pitch $y_bars -1 clkb dl
+resistor RDL 20.6 $bar_pitch $y_bars -1 clkb dl
 set y_tiers [expr {$y_bars + $bar_head + 1.5}]
 
 # ---- core ------------------------------------------------------------------------------------
@@ -446,27 +452,36 @@ set latch_n_row [list [unit M5 sg13_lv_nmos 2 1 1 o2 vss o1] \
                       [unit M6 sg13_lv_nmos 2 1 1 o1 o2 vss]]
 set core_n [list n vss $reset_row $latch_n_row]
 set x_core_n [expr {-[block_width $core_n] / 2.0}]
+set symmetric {clkb calb eq}
 lassign [tier $x_core_n $y_tiers \
-    [list [list {o1b vss fp|fn o1|o2 x1|x2 o2b} {} 1] [list {vss o1|o2} {o1 o2} 0]] \
+    [list [list {o1b vss fp|fn o1|o2 x1|x2 o2b} {o1|o2 calb clkb eq} 1] \
+          [list {vss o1|o2} {o1 o2} 0]] \
     [list $core_n]] x_end y_core
 
-# PMOS: the pair as single fingers ABBA (M1 outside, M2 inside, centroids on the axis), the
+# PMOS: the pair as single 1 um fingers, ABBA over BAAB (centroids on the axis), each row's
+# drain straps in the other row's order, so that x1 and x2 see one environment; the
 # latch's p pair above it and the tail, two fingers about the axis, on top between the output
 # inverters.
-set pair_row [list [unit M1a sg13_lv_pmos 2 0.5 1 fp x1 tail] \
-                   [unit M2a sg13_lv_pmos 2 0.5 1 fn tail x2] \
-                   [unit M2b sg13_lv_pmos 2 0.5 1 fn x2 tail] \
-                   [unit M1b sg13_lv_pmos 2 0.5 1 fp tail x1]]
+set pair_row_a [list [unit M1a sg13_lv_pmos 1 0.5 1 fp x1 tail] \
+                     [unit M2a sg13_lv_pmos 1 0.5 1 fn tail x2] \
+                     [unit M2b sg13_lv_pmos 1 0.5 1 fn x2 tail] \
+                     [unit M1b sg13_lv_pmos 1 0.5 1 fp tail x1]]
+set pair_row_b [list [unit M2c sg13_lv_pmos 1 0.5 1 fn x2 tail] \
+                     [unit M1c sg13_lv_pmos 1 0.5 1 fp tail x1] \
+                     [unit M1d sg13_lv_pmos 1 0.5 1 fp x1 tail] \
+                     [unit M2d sg13_lv_pmos 1 0.5 1 fn tail x2]]
 set latch_p_row [list [unit M3 sg13_lv_pmos 2 0.5 1 o2 x1 o1] \
                       [unit M4 sg13_lv_pmos 2 0.5 1 o1 o2 x2]]
 set tail_row [list [unit MI1P sg13_lv_pmos 0.5 0.13 1 o1   o1b vdd] \
                    [unit MT   sg13_lv_pmos 0.5 0.13 2 clkb vdd tail] \
                    [unit MI2P sg13_lv_pmos 0.5 0.13 1 o2   vdd o2b]]
-set core_p [list p vdd $pair_row $latch_p_row $tail_row]
+set core_p [list p vdd $pair_row_a $pair_row_b $latch_p_row $tail_row]
 set x_core_p [expr {-[block_width $core_p] / 2.0}]
 lassign [tier $x_core_p [expr {$y_core + $tier_gap}] \
-    [list [list {x1 tail x2} {fp fn} 0] [list {x1|x2 o1|o2} {o2 o1} 0] [list {} {} 1]] \
+    [list [list {x1 tail x2} {fp fn} 1] [list {x2 tail x1} {fn fp} 1] \
+          [list {x1|x2 o1|o2} {o2 o1} 0] [list {o1b vdd tail o2b} {o1|o2 clkb} 1]] \
     [list $core_p]] x_end y_core
+set symmetric {}
 
 # ---- logic -----------------------------------------------------------------------------------
 

@@ -67,12 +67,12 @@ class OffsetBisection(unittest.TestCase):
 
     def test_positive_offset_found_with_its_sign(self):
         log = run("3.1m")
-        self.assertAlmostEqual(figure("offset_mv", log), 3.1, delta=0.01, msg=log[-2000:])
+        self.assertAlmostEqual(figure("offset_mv", log), 3.1, delta=0.04, msg=log[-2000:])
         self.assertAlmostEqual(figure("common_mode_mv", log), 400.0, delta=0.5)
 
     def test_negative_offset_found_with_its_sign(self):
         log = run("-5.7m")
-        self.assertAlmostEqual(figure("offset_mv", log), -5.7, delta=0.01, msg=log[-2000:])
+        self.assertAlmostEqual(figure("offset_mv", log), -5.7, delta=0.04, msg=log[-2000:])
 
     def test_no_threshold_in_range_gives_no_figure(self):
         log = run("0", stuck=1)
