@@ -176,10 +176,37 @@ BAAB) with dummies, and the two bleed-share fingers sit at opposite ends of its 
 of stages 2 to 6 are single fingers in the order ABBAABBAAB. Loads and bleeds are interdigitated,
 every block has its guard ring, and the
 chain's ports are labelled on metal. It passes DRC with no violation and LVS with a match in
-signoff/lim_chain.toml (same CI run, SIGNOFF PASS). The trim DAC, the comparator, the slicer,
-the bias and the input switches are not drawn yet.
+signoff/lim_chain.toml (same CI run, SIGNOFF PASS). The trim DAC, the slicer, the bias and the
+input switches are not drawn yet.
 
 ![the drawn chain](lim_chain_layout.png)
+
+The comparator is drawn by layout/cmp_sa.tcl in 7265 um2 (54.2 um by 134.2 um). Its core is
+mirrored about one vertical axis. The input pair is placed as single 1 um fingers, ABBA over
+BAAB, so that both centroids lie on the axis. The latch, the reset switches, the filter's
+pull-downs and the output inverters are placed in mirrored pairs about it, with the equaliser on
+the axis. Each net of the pairs x1 and x2, o1 and o2, fp and fn has its own track, mirrored, and
+its straps and buses are as long as its partner's. The filter's resistors (ten 38.3 um rppd bars
+each) and its two capacitors stand below the core in mirrored pairs, the delay line beside them
+and the logic above the core. The cell passes DRC with no violation and LVS with a match in
+signoff/cmp_sa.toml. Its offset, the differential input at which q changes through the filter,
+is given in the next table for the extracted cell (benches/cmp_sa_cell.sp, six fixed-seed
+mismatch samples at each corner, `signoff run signoff/cmp_sa.toml`).
+
+| corner | without mismatch (mV) | least of six samples (mV) | greatest of six samples (mV) |
+|---|---|---|---|
+| tt_27C_1v20 | -1.30 | -7.70 | 4.64 |
+| ss_0C_1v08 | -0.58 | -6.02 | 5.80 |
+| ss_85C_1v08 | | -7.17 | 5.61 |
+| ff_0C_1v32 | | -9.67 | 3.67 |
+| ff_85C_1v32 | -2.39 | -12.42 | 3.23 |
+
+The row cmp_offset bounds the offset at 12 mV, 0.06 mV at the chain's input at its least gain of
+46.24 dB. One sample at ff_85C_1v32 misses it by 0.42 mV, so the configuration does not sign off.
+The offsets without mismatch come from single runs of the same bench (`signoff sim`), and the
+schematic gives 0.00 mV at tt_27C_1v20, so the drawn wiring adds the rest.
+
+![the drawn comparator](cmp_sa_layout.png)
 
 ## 9. Model and logic
 
