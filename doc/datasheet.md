@@ -197,14 +197,18 @@ mismatch samples at each corner, `signoff run signoff/cmp_sa.toml`).
 |---|---|---|---|
 | tt_27C_1v20 | -1.30 | -7.70 | 4.64 |
 | ss_0C_1v08 | -0.58 | -6.02 | 5.80 |
-| ss_85C_1v08 | | -7.17 | 5.61 |
-| ff_0C_1v32 | | -9.67 | 3.67 |
+| ss_85C_1v08 | -1.08 | -7.17 | 5.61 |
+| ff_0C_1v32 | -1.86 | -9.67 | 3.67 |
 | ff_85C_1v32 | -2.39 | -12.42 | 3.23 |
 
 The row cmp_offset bounds the offset at 12 mV, 0.06 mV at the chain's input at its least gain of
 46.24 dB. One sample at ff_85C_1v32 misses it by 0.42 mV, so the configuration does not sign off.
 The offsets without mismatch come from single runs of the same bench (`signoff sim`), and the
-schematic gives 0.00 mV at tt_27C_1v20, so the drawn wiring adds the rest.
+schematic gives 0.00 mV at tt_27C_1v20, so the drawn wiring adds the rest. With the drawn
+comparator and chain both extracted, benches/filter_memory.sp at tt_27C_1v20 keeps the bit with
+a margin of 23.5 mV (24.3 mV with every block on its schematic), and the filter is released
+32.2 ns after the comparator clock falls, against 24.6 ns on the schematic (`signoff sim` on a
+scratch copy of signoff/siatrim.toml that adds the comparator's layout).
 
 ![the drawn comparator](cmp_sa_layout.png)
 

@@ -15,4 +15,5 @@ Fix: fp and fn now run between the supplies (vdd beside fp, vss beside fn, both 
 the capacitors) and o1, o2; no clock track runs beside them. The equaliser, the pull-downs and
 the output inverters were moved into the core's reset row, so fp, fn, o1 and o2 end in the
 core. clkb and dl run beside the delay line, which was moved 4 um further from RFN and CF2. The
-clkb to fp coupling is now 0.17 fF.
+clkb coupling is now 0.09 fF to fp and 0.09 fF to fn (the layout of note
+cmp_sa-layout-node-asymmetry).

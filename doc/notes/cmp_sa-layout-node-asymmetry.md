@@ -9,9 +9,8 @@ Scratch runs of the same bench with parts of the extracted capacitance removed g
 none, -8.0 mV with the capacitance to the supplies alone and -6.7 mV with only that of x1, x2,
 o1, o2 and tail. In the single pair row (ABBA) the x1 strap lay at the bottom of the row and the
 x2 strap at its top, beside the gate buses, so x1 had 0.5 fF more to the substrate. The reset
-and latch rows gave each net of a pair a strap of its own length and height. The output
-inverters' o1 and o2 buses ran past the logic's clk and cal, and the clkb bus of the reset
-switches crossed only the right side's tracks.
+and latch rows gave each net of a pair a strap of its own length and height. The clkb bus of
+the reset switches crossed only the right side's tracks.
 
 Fix: the pair is two rows of single 1 um fingers, ABBA over BAAB, with the drain straps of the
 second row in the opposite order, so that x1 and x2 each have one strap at the bottom of a row and
