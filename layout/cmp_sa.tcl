@@ -47,11 +47,12 @@ set track_x [dict create \
     o1   -1.6   o2   1.6 \
     fp   -2.4   fn   2.4 \
     vdd  -3.2   vss  3.2 \
-    sp   -4.0   sn   4.0 ]
+    sp   -4.0   sn   4.0 \
+    o1b  -5.6   o2b  5.6 ]
 set x_logic_tracks 8.0
 set k 0
-foreach net {clk cal calb q qb o1b o2b eq clkdb dlb ip in} {
-    dict set track_x $net [expr {$x_logic_tracks + $k * $track_pitch}]
+foreach net {clk cal calb q qb - - eq clkdb dlb ip in} {
+    if {$net ne "-"} { dict set track_x $net [expr {$x_logic_tracks + $k * $track_pitch}] }
     incr k
 }
 dict set track_x clkb 19.6
@@ -453,8 +454,10 @@ set latch_n_row [list [unit M5 sg13_lv_nmos 2 1 1 o2 vss o1] \
 set core_n [list n vss $reset_row $latch_n_row]
 set x_core_n [expr {-[block_width $core_n] / 2.0}]
 set symmetric {clkb calb eq}
+dict set mirror o1b o2b
+dict set mirror o2b o1b
 lassign [tier $x_core_n $y_tiers \
-    [list [list {o1b vss fp|fn o1|o2 x1|x2 o2b} {o1|o2 calb clkb eq} 1] \
+    [list [list {o1b|o2b vss fp|fn o1|o2 x1|x2} {o1|o2 calb clkb eq} 1] \
           [list {vss o1|o2} {o1 o2} 0]] \
     [list $core_n]] x_end y_core
 
@@ -478,10 +481,12 @@ set tail_row [list [unit MI1P sg13_lv_pmos 0.5 0.13 1 o1   o1b vdd] \
 set core_p [list p vdd $pair_row_a $pair_row_b $latch_p_row $tail_row]
 set x_core_p [expr {-[block_width $core_p] / 2.0}]
 lassign [tier $x_core_p [expr {$y_core + $tier_gap}] \
-    [list [list {x1 tail x2} {fp fn} 1] [list {x2 tail x1} {fn fp} 1] \
-          [list {x1|x2 o1|o2} {o2 o1} 0] [list {o1b vdd tail o2b} {o1|o2 clkb} 1]] \
+    [list [list {tail x1 x2} {fp fn} 1] [list {tail x2 x1} {fn fp} 1] \
+          [list {x1|x2 o1|o2} {o2 o1} 0] [list {o1b|o2b vdd tail} {o1|o2 clkb} 1]] \
     [list $core_p]] x_end y_core
 set symmetric {}
+dict unset mirror o1b
+dict unset mirror o2b
 
 # ---- logic -----------------------------------------------------------------------------------
 
