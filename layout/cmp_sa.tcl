@@ -149,6 +149,46 @@ proc strap {xs y {layer metal3}} {
 # left of the axis as right of it, so that their edges kick both sides alike.
 set mirror    [dict create x1 x2 x2 x1 o1 o2 o2 o1 fp fn fn fp]
 set symmetric {}
+set twisted   {}
+
+# A twisted pair's two buses swap levels at the axis, so that each net lies on the lower level
+# on one side and on the upper one on the other. The net that is lower on the left jogs up on
+# Metal2 at the axis; its partner jumps across on Metal3 between vias at +-twist_x.
+set twist_x 0.5
+
+proc twist_partner {bus_y net} {
+    global twisted mirror
+    if {[lsearch -exact $twisted $net] < 0} { return "" }
+    set partner [dict get $mirror $net]
+    if {![dict exists $bus_y $partner]} { return "" }
+    if {[dict get $bus_y $partner] == [dict get $bus_y $net]} { return "" }
+    return $partner
+}
+
+proc bus_level {bus_y net x} {
+    set partner [twist_partner $bus_y $net]
+    if {$partner ne "" && $x > 0} { return [dict get $bus_y $partner] }
+    return [dict get $bus_y $net]
+}
+
+proc twisted_bus {net partner span ya yb} {
+    global twist_x
+    lassign $span a b
+    set e [expr {max(abs($a), abs($b)) + 0.15}]
+    set c $twist_x
+    if {$ya < $yb} {
+        rect metal2 [expr {-$e}] [expr {$ya - 0.1}] 0.1 [expr {$ya + 0.1}]
+        rect metal2 -0.1 [expr {$ya - 0.1}] 0.1 [expr {$yb + 0.1}]
+        rect metal2 -0.1 [expr {$yb - 0.1}] $e [expr {$yb + 0.1}]
+    } else {
+        rect metal2 [expr {-$e}] [expr {$ya - 0.1}] [expr {0.15 - $c}] [expr {$ya + 0.1}]
+        square via2 [expr {-$c}] $ya 0.1
+        rect metal3 [expr {-$c - 0.15}] [expr {$ya - 0.1}] [expr {$c + 0.15}] [expr {$ya + 0.1}]
+        rect metal3 [expr {$c - 0.15}] [expr {$yb - 0.15}] [expr {$c + 0.15}] [expr {$ya + 0.1}]
+        square via2 $c $yb 0.1
+        rect metal2 [expr {$c - 0.15}] [expr {$yb - 0.1}] $e [expr {$yb + 0.1}]
+    }
+}
 
 # Spans {left right} of a row's straps or buses (kind strap or bus), each through its points and
 # its track. A net whose mirror is in the row spans the union of its own span and the mirror of
@@ -279,7 +319,7 @@ proc tier {x0 y0 rows blocks} {
                 set gx1 [expr {$cx - $nf * $p / 2.0 + 0.19 + 0.02}]
                 set gx2 [expr {$cx + $nf * $p / 2.0 - 0.19 - 0.02}]
                 rect metal1 $gx1 [expr {$top + 0.14}] $gx2 [expr {$top + 0.30}]
-                set by [dict get $bus_y [dict get $u gate]]
+                set by [bus_level $bus_y [dict get $u gate] $cx]
                 rect metal1 [expr {$cx - 0.15}] [expr {$top + 0.14}] [expr {$cx + 0.15}] [expr {$by + 0.15}]
                 square via1 $cx $by 0.1
                 dict lappend reach $r,bus,[dict get $u gate] $cx
@@ -328,7 +368,13 @@ proc tier {x0 y0 rows blocks} {
         set spans [mirrored_spans $reach $r bus $bus_y]
         dict for {net y_bus} $bus_y {
             set xt [track_of $net]
-            strap [dict get $spans $net] $y_bus metal2
+            set partner [twist_partner $bus_y $net]
+            if {$partner eq ""} {
+                strap [dict get $spans $net] $y_bus metal2
+            } else {
+                twisted_bus $net $partner [dict get $spans $net] $y_bus [dict get $bus_y $partner]
+                if {$xt ne ""} { set y_bus [bus_level $bus_y $net $xt] }
+            }
             if {$xt ne ""} {
                 rect metal3 [expr {$xt - 0.4}] [expr {$y_bus - 0.1}] [expr {$xt + 0.4}] [expr {$y_bus + 0.1}]
                 square via2 $xt $y_bus 0.1
@@ -454,6 +500,7 @@ set latch_n_row [list [unit M5 sg13_lv_nmos 2 1 1 o2 vss o1] \
 set core_n [list n vss $reset_row $latch_n_row]
 set x_core_n [expr {-[block_width $core_n] / 2.0}]
 set symmetric {clkb calb eq}
+set twisted   {o1 o2}
 dict set mirror o1b o2b
 dict set mirror o2b o1b
 lassign [tier $x_core_n $y_tiers \
@@ -485,6 +532,7 @@ lassign [tier $x_core_p [expr {$y_core + $tier_gap}] \
           [list {x1|x2 o1|o2} {o2 o1} 0] [list {o1b|o2b vdd tail} {o1|o2 clkb} 1]] \
     [list $core_p]] x_end y_core
 set symmetric {}
+set twisted   {}
 dict unset mirror o1b
 dict unset mirror o2b
 
