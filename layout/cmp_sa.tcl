@@ -499,7 +499,7 @@ set latch_n_row [list [unit M5 sg13_lv_nmos 2 1 1 o2 vss o1] \
                       [unit M6 sg13_lv_nmos 2 1 1 o1 o2 vss]]
 set core_n [list n vss $reset_row $latch_n_row]
 set x_core_n [expr {-[block_width $core_n] / 2.0}]
-set symmetric {clkb calb eq}
+set symmetric {clkb calb eq vdd vss}
 set twisted   {o1 o2}
 dict set mirror o1b o2b
 dict set mirror o2b o1b
@@ -589,6 +589,13 @@ lassign [tier $x_logic [expr {$y_logic + $tier_gap}] [list [list {} {} 1] [list 
 
 # vdd runs down beside fp as far as vss runs beside fn, so that both see one shield.
 track_use vdd [lindex [lsort -real [dict get $track_span vss]] 0]
+
+# The tracks of a mirrored pair run over the same height.
+foreach {net partner} {fp fn x1 x2 o1 o2 o1b o2b} {
+    set ys [concat [dict get $track_span $net] [dict get $track_span $partner]]
+    dict set track_span $net $ys
+    dict set track_span $partner $ys
+}
 dict for {net ys} $track_span {
     set ys [lsort -real $ys]
     set xt [track_of $net]
