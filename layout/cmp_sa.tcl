@@ -39,8 +39,9 @@ proc square {layer x y half} { rect $layer [expr {$x - $half}] [expr {$y - $half
 # The core's nets mirror about the axis (x1 and x2, o1 and o2, fp and fn, sp and sn); tail lies
 # on it. fp and fn run from the capacitors to the pair between the supplies and o1, o2, and no
 # clock runs beside them: clkb beside fp once kicked it by 6.8 fF, a 16 mV offset across the
-# filter's 0.5 pF. The logic's tracks run over the logic's right half; clkb and dl run beside
-# the delay line, away from the filter.
+# filter's 0.5 pF. o1b and o2b stand outside sp and sn, 1.6 um from them, so that neither
+# crosses the core to reach the logic. The logic's tracks run over the logic's right half; clkb
+# and dl run beside the delay line, away from the filter.
 set track_x [dict create \
     tail  0.0 \
     x1   -0.8   x2   0.8 \

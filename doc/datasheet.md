@@ -181,34 +181,36 @@ input switches are not drawn yet.
 
 ![the drawn chain](lim_chain_layout.png)
 
-The comparator is drawn by layout/cmp_sa.tcl in 7265 um2 (54.2 um by 134.2 um). Its core is
+The comparator is drawn by layout/cmp_sa.tcl in 7216 um2 (54.2 um by 133.3 um). Its core is
 mirrored about one vertical axis. The input pair is placed as single 1 um fingers, ABBA over
 BAAB, so that both centroids lie on the axis. The latch, the reset switches, the filter's
 pull-downs and the output inverters are placed in mirrored pairs about it, with the equaliser on
-the axis. Each net of the pairs x1 and x2, o1 and o2, fp and fn has its own track, mirrored, and
-its straps and buses are as long as its partner's. The filter's resistors (ten 38.3 um rppd bars
-each) and its two capacitors stand below the core in mirrored pairs, the delay line beside them
-and the logic above the core. The cell passes DRC with no violation and LVS with a match in
-signoff/cmp_sa.toml. Its offset, the differential input at which q changes through the filter,
-is given in the next table for the extracted cell (benches/cmp_sa_cell.sp, six fixed-seed
-mismatch samples at each corner, `signoff run signoff/cmp_sa.toml`).
+the axis. Each net of the pairs x1 and x2, o1 and o2, fp and fn, o1b and o2b has its own track,
+mirrored and of its partner's height, and its straps and buses are as long as its partner's. The
+latch's o1 and o2 buses swap levels at the axis, and the clock, supply and equaliser wires of the
+core reach as far left of the axis as right. The filter's resistors (ten 38.3 um rppd bars each)
+and its two capacitors stand below the core in mirrored pairs, the delay line beside them and the
+logic above the core. The cell passes DRC with no violation and LVS with a match in
+signoff/cmp_sa.toml, and the fault tests/faults/cmp_sa-pair-finger-drain.patch fails LVS as it
+should. Its offset, the differential input at which q changes through the filter, is given in
+the next table for the extracted cell (benches/cmp_sa_cell.sp). The offsets without mismatch come
+from single runs of `signoff sim signoff/cmp_sa.toml cmp_sa_cell --samples 0` at each corner, and
+the samples from `signoff run signoff/cmp_sa.toml -j 2`, six fixed-seed mismatch samples at each
+corner.
 
 | corner | without mismatch (mV) | least of six samples (mV) | greatest of six samples (mV) |
 |---|---|---|---|
-| tt_27C_1v20 | -1.30 | -7.70 | 4.64 |
-| ss_0C_1v08 | -0.58 | -6.02 | 5.80 |
-| ss_85C_1v08 | -1.08 | -7.17 | 5.61 |
-| ff_0C_1v32 | -1.86 | -9.67 | 3.67 |
-| ff_85C_1v32 | -2.39 | -12.42 | 3.23 |
+| tt_27C_1v20 | -0.08 | -9.14 | 2.83 |
+| ss_0C_1v08 | +0.05 | -8.89 | 2.02 |
+| ss_85C_1v08 | -0.05 | -9.92 | 2.27 |
+| ff_0C_1v32 | -0.27 | -9.23 | 4.36 |
+| ff_85C_1v32 | -0.45 | -10.89 | 6.80 |
 
 The row cmp_offset bounds the offset at 12 mV, 0.06 mV at the chain's input at its least gain of
-46.24 dB. One sample at ff_85C_1v32 misses it by 0.42 mV, so the configuration does not sign off.
-The offsets without mismatch come from single runs of the same bench (`signoff sim`), and the
-schematic gives 0.00 mV at tt_27C_1v20, so the drawn wiring adds the rest. With the drawn
-comparator and chain both extracted, benches/filter_memory.sp at tt_27C_1v20 keeps the bit with
-a margin of 23.5 mV (24.3 mV with every block on its schematic), and the filter is released
-32.2 ns after the comparator clock falls, against 24.6 ns on the schematic (`signoff sim` on a
-scratch copy of signoff/siatrim.toml that adds the comparator's layout).
+46.24 dB. Every sample meets it, the worst by 1.11 mV (ff_85C_1v32, sample 4), and the
+configuration signs off. The schematic gives 0.00 mV without mismatch at tt_27C_1v20, so the
+drawn wiring adds less than 0.5 mV at every corner (doc/notes/cmp_sa-layout-residual-offset.md).
+FILTER_MEMORY
 
 ![the drawn comparator](cmp_sa_layout.png)
 
