@@ -52,6 +52,8 @@ set track_x [dict create \
     o1b  -5.6   o2b  5.6 ]
 set x_logic_tracks 8.0
 set k 0
+
+# The places of o1b and o2b stay empty, so that the other tracks keep theirs.
 foreach net {clk cal calb q qb - - eq clkdb dlb ip in} {
     if {$net ne "-"} { dict set track_x $net [expr {$x_logic_tracks + $k * $track_pitch}] }
     incr k
@@ -172,7 +174,7 @@ proc bus_level {bus_y net x} {
     return [dict get $bus_y $net]
 }
 
-proc twisted_bus {net partner span ya yb} {
+proc twisted_bus {span ya yb} {
     global twist_x
     lassign $span a b
     set e [expr {max(abs($a), abs($b)) + 0.15}]
@@ -373,7 +375,7 @@ proc tier {x0 y0 rows blocks} {
             if {$partner eq ""} {
                 strap [dict get $spans $net] $y_bus metal2
             } else {
-                twisted_bus $net $partner [dict get $spans $net] $y_bus [dict get $bus_y $partner]
+                twisted_bus [dict get $spans $net] $y_bus [dict get $bus_y $partner]
                 if {$xt ne ""} { set y_bus [bus_level $bus_y $net $xt] }
             }
             if {$xt ne ""} {
