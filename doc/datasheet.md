@@ -207,10 +207,15 @@ corner.
 | ff_85C_1v32 | -0.45 | -10.89 | 6.80 |
 
 The row cmp_offset bounds the offset at 12 mV, 0.06 mV at the chain's input at its least gain of
-46.24 dB. Every sample meets it, the worst by 1.11 mV (ff_85C_1v32, sample 4), and the
-configuration signs off. The schematic gives 0.00 mV without mismatch at tt_27C_1v20, so the
-drawn wiring adds less than 0.5 mV at every corner (doc/notes/cmp_sa-layout-residual-offset.md).
-FILTER_MEMORY
+46.24 dB. Every sample meets it, the worst (ff_85C_1v32, sample 4) with 1.11 mV to spare, and
+the configuration signs off. The schematic gives 0.00 mV without mismatch at tt_27C_1v20, so
+the drawn wiring adds less than 0.5 mV at every corner
+(doc/notes/cmp_sa-layout-residual-offset.md). With the drawn comparator and chain both
+extracted, benches/filter_memory.sp at tt_27C_1v20 keeps the bit with a margin of 23.5 mV
+(24.3 mV with every block on its schematic), and the filter is released 32.1 ns after the
+comparator clock falls, against 24.6 ns on the schematic (`signoff sim` on a scratch copy of
+signoff/siatrim.toml that adds the comparator's layout). The picture below is drawn from the
+layout's GDS by `make doc/cmp_sa_layout.png`.
 
 ![the drawn comparator](cmp_sa_layout.png)
 
