@@ -169,6 +169,22 @@ build/merged/trim_dac.spice: build/mag/trim_dac/trim_dac.mag build/xschem/trim_d
                              signoff/trim_dac.toml scripts/merge_parallel.py
 	$(call merged,trim_dac)
 
+# ---- comparator layout -----------------------------------------------------------------------
+
+# The drawn comparator in batch Magic, its cells in build/mag/cmp_sa; LVS reads its netlist as
+# xschem writes it.
+layout: build/mag/cmp_sa/cmp_sa.mag
+
+build/mag/cmp_sa/cmp_sa.mag: layout/cmp_sa.tcl layout/rppd_extblock.py
+	rm -rf build/mag/cmp_sa
+	@mkdir -p build/mag/cmp_sa
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/cmp_sa.tcl > build/cmp_sa_magic.log 2>&1 || \
+	  { tail -n 20 build/cmp_sa_magic.log; exit 1; }
+	@test -s $@ || { echo "layout: magic wrote no $@" >&2; exit 1; }
+
+doc/cmp_sa_layout.png: build/mag/cmp_sa/cmp_sa.mag layout/layout_png.py layout/layout_gds.tcl
+	$(call layout_png,build/mag/cmp_sa,cmp_sa,500,1200)
+
 # ---- decision noise (outside CI) -------------------------------------------------------------
 
 # Each decision's input-referred noise at every corner, an estimate from .noise, into a
@@ -222,7 +238,7 @@ doc/duty_vs_level.png: doc/records/duty_vs_level.md scripts/plot_duty.py
 	python3 scripts/plot_duty.py doc/records/duty_vs_level.md build/signoff/siatrim/spec/values.csv $@
 
 plots: doc/chain_corners.png doc/duty_vs_level.png doc/lim_chain_layout.png doc/rssi_steps.png \
-       doc/rssi_levels.png doc/trim_dac_layout.png run
+       doc/rssi_levels.png doc/trim_dac_layout.png doc/cmp_sa_layout.png run
 
 # ---- model records (outside CI) --------------------------------------------------------------
 

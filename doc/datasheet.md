@@ -176,7 +176,7 @@ BAAB) with dummies, and the two bleed-share fingers sit at opposite ends of its 
 of stages 2 to 6 are single fingers in the order ABBAABBAAB. Loads and bleeds are interdigitated,
 every block has its guard ring, and the
 chain's ports are labelled on metal. It passes DRC with no violation and LVS with a match in
-signoff/lim_chain.toml (same CI run, SIGNOFF PASS). The comparator, the slicer, the bias and the
+signoff/lim_chain.toml (same CI run, SIGNOFF PASS). The slicer, the bias and the
 input switches are not drawn yet.
 
 ![the drawn chain](lim_chain_layout.png)
@@ -255,6 +255,44 @@ extracted, SIGNOFF PASS).
 DRC took 21 s, LVS 6 s and extraction 6 s in that run.
 
 ![the drawn trim DAC](trim_dac_layout.png)
+
+The comparator is drawn by layout/cmp_sa.tcl in 7216 um2 (54.2 um by 133.3 um). Its core is
+mirrored about one vertical axis. The input pair is placed as single 1 um fingers, ABBA over
+BAAB, so that both centroids lie on the axis. The latch, the reset switches, the filter's
+pull-downs and the output inverters are placed in mirrored pairs about it, with the equaliser on
+the axis. Each net of the pairs x1 and x2, o1 and o2, fp and fn, o1b and o2b has its own track,
+mirrored and of its partner's height, and its straps and buses are as long as its partner's. The
+latch's o1 and o2 buses swap levels at the axis, and the clock, supply and equaliser wires of the
+core reach as far left of the axis as right. The filter's resistors (ten 38.3 um rppd bars each)
+and its two capacitors stand below the core in mirrored pairs, the delay line beside them and the
+logic above the core. The cell passes DRC with no violation and LVS with a match in
+signoff/cmp_sa.toml, and the fault tests/faults/cmp_sa-pair-finger-drain.patch fails LVS as it
+should. Its offset, the differential input at which q changes through the filter, is given in
+the next table for the extracted cell (benches/cmp_sa_cell.sp). The offsets without mismatch come
+from single runs of `signoff sim signoff/cmp_sa.toml cmp_sa_cell --samples 0` at each corner, and
+the samples from `signoff run signoff/cmp_sa.toml -j 2`, six fixed-seed mismatch samples at each
+corner.
+
+| corner | without mismatch (mV) | least of six samples (mV) | greatest of six samples (mV) |
+|---|---|---|---|
+| tt_27C_1v20 | -0.08 | -9.14 | 2.83 |
+| ss_0C_1v08 | +0.05 | -8.89 | 2.02 |
+| ss_85C_1v08 | -0.05 | -9.92 | 2.27 |
+| ff_0C_1v32 | -0.27 | -9.23 | 4.36 |
+| ff_85C_1v32 | -0.45 | -10.89 | 6.80 |
+
+The row cmp_offset bounds the offset at 12 mV, 0.06 mV at the chain's input at its least gain of
+46.24 dB. Every sample meets it, the worst (ff_85C_1v32, sample 4) with 1.11 mV to spare, and
+the configuration signs off. The schematic gives 0.00 mV without mismatch at tt_27C_1v20, so
+the drawn wiring adds less than 0.5 mV at every corner
+(doc/notes/cmp_sa-layout-residual-offset.md). With the drawn comparator and chain both
+extracted, benches/filter_memory.sp at tt_27C_1v20 keeps the bit with a margin of 23.5 mV
+(24.3 mV with every block on its schematic), and the filter is released 32.1 ns after the
+comparator clock falls, against 24.6 ns on the schematic (`signoff sim` on a scratch copy of
+signoff/siatrim.toml that adds the comparator's layout). The picture below is drawn from the
+layout's GDS by `make doc/cmp_sa_layout.png`.
+
+![the drawn comparator](cmp_sa_layout.png)
 
 ## 9. Model and logic
 
