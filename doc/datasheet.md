@@ -15,8 +15,9 @@ is needed for the offset. A stored code can be restored at enable without a sear
 
 Every figure in this datasheet names the run that made it and whether it comes from the model,
 from the schematic, or from the drawn and extracted layout. Unless a figure says otherwise, the
-six gain stages are drawn and extracted (capacitance only) and the other blocks are simulated
-from their schematics, with kit standard cells at the logic's interface.
+six gain stages and the comparator are drawn and extracted (capacitance only) and the other
+blocks are simulated from their schematics, with kit standard cells at the logic's interface.
+Figures from runs before the comparator was drawn (runs R1 to R7) have it on its schematic.
 
 ## 2. Block diagram
 
@@ -230,18 +231,27 @@ signoff/trim_dac.toml`, Magic, capacitance only, summed per net by scripts/net_w
 Note that the unit drains sit near 70 mV below op1 and on1, so part of a drain node's
 capacitance appears on the output its switch steers to, and the chain's bandwidth depends on
 the drains' wiring nearly as much as on the outputs' (doc/notes/trim_dac-drain-wiring-loads-chain.md).
-With the drawn DAC extracted in place of its schematic (chain_ac in signoff/siatrim.toml, which
-simulates the merged extraction of `make layout`), the chain's bandwidth is 25.86 MHz at
-ss_85C_1v08 and 26.16 MHz at ff_85C_1v32, against 26.55 MHz at ss_85C_1v08 with the DAC's
-schematic. This meets the 25 MHz limit by 0.86 MHz. In the whole circuit at tt_27C_1v20 (bench
-whole, extracted DAC, no mismatch sample), the DAC's full scale lies 0.012 units from its
-final value at the MSB's decision and at most 0.14 units at the later decisions.
+With the drawn DAC extracted in place of its schematic (chain_ac on a copy of
+signoff/siatrim.toml with the DAC's layout key, the merged extraction of `make layout`), the
+chain's bandwidth is 25.86 MHz at ss_85C_1v08 and 26.16 MHz at ff_85C_1v32, against 26.55 MHz at
+ss_85C_1v08 with the DAC's schematic. In the whole circuit on that copy (bench whole, no mismatch
+sample), the DAC's full scale lies 0.012, 0.020 and 0.008 units from its final value at the MSB's
+decision at tt_27C_1v20, ss_85C_1v08 and ff_85C_1v32, and at most 0.15 units at the later
+decisions.
+
+The units' gate poly runs over the field oxide along its 30 um edges and gives vg 1.79 pF to the
+substrate, which the schematic lacks. The reference diode then settles about 8 % more slowly
+after the start-up kick, and after a restore the full scale at done is 0.257 units from its final
+value at ss_85C_1v08 (whole_restore on the same copy, 0.249 from the element's own current),
+against the row restore_settle's 0.25 (doc/notes/trim_dac-vg-poly-slows-restore.md). For this
+reason the whole circuit's rows still run on the DAC's schematic, and signoff/pending says so.
 
 The DAC passes DRC with no violation and LVS with a match in signoff/trim_dac.toml, whose row
 holds the mirror's gain on the extracted netlist. The bench (benches/trim_dac_cell.sp) holds op1
 and on1 at the chain's level through 1 kohm a side and feeds ib from a 10 uA source with 10 Mohm,
-and takes the mean unit current from the currents into on1 and op1 at codes 0 and 127. The gain
-over six mismatch samples at each corner is given below (`signoff run signoff/trim_dac.toml -j 2`,
+and takes the mean unit current from the currents into on1 and op1 at codes 0 and 127, and each
+step between adjacent codes from the codes that hold every distinct step. The gain over six
+mismatch samples at each corner is given below (`signoff run signoff/trim_dac.toml -j 2`,
 extracted, SIGNOFF PASS).
 
 | corner | mirror gain, least | mirror gain, greatest |
@@ -293,6 +303,15 @@ signoff/siatrim.toml that adds the comparator's layout). The picture below is dr
 layout's GDS by `make doc/cmp_sa_layout.png`.
 
 ![the drawn comparator](cmp_sa_layout.png)
+
+The whole circuit's rows in signoff/siatrim.toml run on the chain and the comparator as drawn and
+extracted, and on the trim DAC, the bias, the input switches, the slicer and the rssi load as
+schematics. The chain's extraction is simulated with each group of parallel fingers merged into
+one device (scripts/merge_parallel.py, `make layout`), which signoff matches to the schematic and
+which keeps every extracted capacitor. The wires between the blocks, which no block's layout
+holds until the core is assembled, are estimated in spice/wireload_core.spice at 0.1 fF a micron
+of Metal2: 3 fF on ip and in, 6 fF on op1 and on1, 5 fF on op and on, and 4 to 25 fF on the bias
+lines. Each bench that places the blocks itself includes the same file.
 
 ## 9. Model and logic
 
@@ -491,8 +510,9 @@ of that, under 1 dB everywhere; this is an estimate from the time constant, not 
 ## 11. Open items
 
 The received-signal strength's range and ripple stand in signoff/pending, which CI prints, each
-with its reason and three recorded attempts. The
-chain's least bandwidth with the detectors drawn is 26.87 MHz at ss_85C_1v08, which meets the
-25 MHz limit but not the second release's aim of 28 MHz. The trim DAC, the comparator and its
-filter, the slicer, the bias and the input switches are simulated from their schematics; only
-the six stages and the rssi detectors are drawn.
+with its reason and three recorded attempts. The chain's least bandwidth is 26.1 MHz at
+ss_85C_1v08 with the detectors, the comparator and the wires between the blocks in place, which
+meets the 25 MHz limit but not the second release's aim of 28 MHz. The trim DAC is drawn and
+signs off alone, but the whole circuit's rows run on its schematic until the restore has margin
+on the drawn one (section 8). The slicer, the bias, the input switches and the rssi load are
+simulated from their schematics.
