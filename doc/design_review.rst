@@ -117,8 +117,8 @@ their coverage are these.
    * - S3
      - The unit current sits at the bottom of the window
      - Iu scaled with gm1 (31 nA on the 30 uA first stage); mirror gain 0.99
-     - trim_span and trim_step at every corner; the trim bench prints the mirror gain
-     - Covered: span 10.89 mV at ff_0C_1v32, mirror gain 0.986 to 0.993
+     - trim_span and trim_step at every corner; the drawn DAC's own row mirror_gain (signoff/trim_dac.toml)
+     - Covered: span 10.89 mV at ff_0C_1v32; mirror gain 0.982 to 0.996 over six samples at every corner on the extracted DAC
    * - S4
      - CI time counted from the chain alone
      - whole transients of 16.1 us, only the needed nodes saved, complements made inside trim_dac
@@ -158,8 +158,8 @@ is fixed at its cause, as the following table shows.
    * - L4
      - Trim DAC gain is not 1
      - long units, cascode switches that hold every unit drain at the reference's, switches sized per element
-     - trim_step at every corner; mirror gain printed
-     - Covered: mirror gain 0.986 to 0.993
+     - trim_step at every corner; the drawn DAC's own row mirror_gain
+     - Covered: mirror gain 0.982 to 0.996 over six samples at every corner on the extracted DAC
    * - L5
      - Headroom at slow and cold
      - every tail and its reference twice as wide
@@ -313,8 +313,8 @@ the built project. Its five findings and their coverage are these.
 ===============================================
 
 One reviewer read the third release's plan against the built project. The findings that the
-received-signal strength touches are covered here; the others wait for the blocks that carry
-their fix.
+received-signal strength and the drawn trim DAC and comparator touch are covered here; the others
+wait for the blocks that carry their fix.
 
 .. list-table::
    :header-rows: 1
@@ -332,19 +332,19 @@ their fix.
      - Later
    * - W2
      - Extraction removes the device currents that the benches read
-     - figures of drawn blocks from nets and ports
-     - every bench with the DAC drawn
-     - Later: the trim DAC is not drawn yet
+     - the DAC's full scale from vg through the reference diode's own gm/ID, trim_mc's steps from op1 - on1 beside the centring line; the DAC's faults edit layout/trim_dac.tcl too
+     - whole, whole_restore, kick_step, trim and trim_mc on the schematic against the old probes (run R9) and on the drawn DAC (runs R10 to R13); tests/test_kick_restore.py, tests/test_trim_mc.py; the LSB fault on dac_step (R13, CI run R14)
+     - Covered: within 0.005 units of the device currents at tt, 6 % high at ff_85C_1v32; every bench runs on the drawn DAC. The whole circuit's rows still run on the DAC's schematic, because restore_settle reaches 0.257 units at ss_85C_1v08 on the drawn one (signoff/pending)
    * - W3
      - The rssi taps and the nets between leaves have no wire budget
      - the detectors drawn in layout/lim_chain.tcl at the foot of the stage each reads, on the stage's own tracks; no stage output gains a pin
      - chain_ac and lim_chain.toml extracted with the detectors; tap wire from the extracted netlist (doc/notes/lim_chain-layout-rssi-taps.md)
-     - Covered for the bound of 25 MHz: least bandwidth 26.87 MHz at ss_85C_1v08 (aim 28 MHz missed); taps 3.8 to 4.7 fF, except the input detector's 5.8 fF on ip
+     - Covered for the bound of 25 MHz: least bandwidth 26.87 MHz at ss_85C_1v08 (aim 28 MHz missed); taps 3.8 to 4.7 fF, except the input detector's 5.8 fF on ip. The wires between blocks are now in spice/wireload_core.spice (3 to 25 fF a net); with them and the drawn comparator the least bandwidth is 26.14 MHz (run R13)
    * - W4
      - CI time with all of it had no arithmetic
      - the rssi bench timed before it entered CI (about 3 minutes of one thread a corner alone), the 20 dB steps moved to the short bench rssi_steps (131 s of one thread at tt), the configurations run side by side
      - CI's time in the README
-     - Missed: CI run R6 took 69 min 50 s on 8 cores (rows 2523 s, faults 1601 s, the trim DAC's LSB fault the long pole); the cause is in the README
+     - Missed: CI run R6 took 69 min 50 s on 8 cores (rows 2523 s, faults 1601 s, the trim DAC's LSB fault the long pole). One whole transient was timed on each new view (README section 2.2); the merged extraction brought it from 5 min 59 s to 2 min 34 s at tt, and the LSB fault moved to the DAC's own bench; CI run R14's time is in the README
    * - W5
      - After a restore, done no longer means rssi is valid
      - whole_restore prints rssi at done and seven tone periods later, at one phase of the tone; the datasheet gives the difference at each corner

@@ -64,9 +64,10 @@ The supply range is 1.08 to 1.32 V and the temperature range 0 to 85 C.
 
 ## 2. Results
 
-This landing adds the received-signal strength (section 2.1 below, runs R1 and R3 to R5) and
-moves the chain's figures with its detectors; the table that follows still gives the second
-release's run, which the rows met. This landing's own CI run is R6, given in section 2.2. Every figure of
+The received-signal strength (section 2.1, runs R1 and R3 to R7) came with the previous landing.
+This landing draws the trim DAC and the comparator (section 2.2, runs R8 to R13), and its own CI
+run is R14 (section 2.5). The table that follows still gives the second release's run, which the
+rows met. Every figure of
 the table below comes from one release run of the CI job, `bash .ci/run --release` (`make
 test`, then `signoff run --release` on signoff/siatrim.toml and signoff/lim_chain.toml), on a
 clean clone of this landing with an empty HOME. Both configurations ended SIGNOFF PASS with
@@ -172,7 +173,7 @@ figures below come from run R4: `signoff sim signoff/siatrim.toml rssi --corner`
 corners, the chain and its detectors drawn and extracted, the load on the schematic, a 2 MHz tone
 0.15 mV above the chain's centre, its level in 3 dB steps. The floor is an estimate from .noise.
 The model's figure is its largest distance from the transistors over the range. It comes from CI
-run R6 (section 2.2), since the model's load fit changed after R4, and R6's transistor figures
+run R6 (section 2.3), since the model's load fit changed after R4, and R6's transistor figures
 equal R4's.
 
 | corner | floor (mV peak) | range (dB) | slope (mV/dB) | ripple (dB) | window (% vdd) | model (dB) |
@@ -224,7 +225,88 @@ against 28.30 MHz before and an aim of 28 MHz. The whole circuit at tt with the 
 (R1's whole run, two samples) calibrates with residual offsets of +0.020 and +0.124 mV and a duty
 of 48.8 to 49.5 %.
 
-### 2.2 CI run of this landing (R6)
+### 2.2 Drawn trim DAC and comparator
+
+The trim DAC and the comparator are drawn by short Magic Tcl scripts (layout/trim_dac.tcl,
+layout/cmp_sa.tcl), each with its own configuration of kind analog: signoff/trim_dac.toml (DRC,
+LVS, the rows mirror_gain over six samples and dac_step at every corner, and two faults) and
+signoff/cmp_sa.toml (DRC, LVS, the row cmp_offset over six samples at every corner, and one
+fault). Datasheet section 8 describes the layouts and gives their figures. The whole circuit's
+rows run on the chain and the comparator drawn and extracted. The trim DAC stays on its schematic
+there, because with it extracted the restore's full scale at done reaches the row's quarter unit
+at ss_85C_1v08 (see below). signoff/pending lists this.
+
+The runs of this landing are the following. Each is `signoff sim` on one or more benches; a
+"copy with the DAC" is signoff/siatrim.toml with the DAC's layout key added, never committed.
+
+| run | what ran |
+|---|---|
+| R8 | whole at tt and chain_ac at ss_85C_1v08 and ff_85C_1v32, after the wires between blocks, DAC and comparator on schematics |
+| R9 | kick_step, whole_restore, trim_mc and whole at tt with the old and the new DAC measurements side by side, DAC on its schematic |
+| R10 | whole and kick_step at tt on a copy with the DAC's first drawing, as Magic writes it |
+| R11 | chain_ac at ss_85C_1v08 and kick_step and whole at tt on the merged extraction, and the scratch netlists that found the gate lines' cost |
+| R12 | whole at tt, ss_85C_1v08 and ff_85C_1v32 and chain_ac at ss_85C_1v08 and ff_85C_1v32 on a copy with the DAC's final drawing |
+| R13 | on the joined design: whole_restore at the five corners on a copy with the DAC, the element's current at two corners, chain_ac, filter_memory, first_decision and decision_noise at the five corners, whole at tt, and the LSB fault's dac_step on a patched copy |
+
+The DAC's figures in the whole-circuit benches are now read from its nets: the full scale from the
+units' gate voltage vg through the reference diode's own gm/ID, measured in the same session from
+a 2 % step of iref, and trim_mc's steps from op1 - on1 with the input beside the centring line,
+through stage 1's gain. No bench reads a device of the DAC any longer. On the DAC's schematic at
+tt_27C_1v20 each row's figure agrees with the device-current one within 0.005 units or LSB (R9). At
+ff_85C_1v32 the full scale's error reads about 6 % high (0.145 against 0.137 units for
+restore_settle). The LSB fault now fails the DAC's own short row dac_step (1.99 LSB at
+ss_85C_1v08 on a patched copy, run R13) in place of the chain's trim sweep.
+
+The nets between the blocks carry estimated wires in spice/wireload_core.spice, included by the
+top cell and by every bench that places the blocks itself. With them the chain's least bandwidth
+went from 26.87 to 26.55 MHz at ss_85C_1v08 (run R8, chain_ac, DAC and comparator on their
+schematics), and with the comparator extracted to 26.14 MHz (run R13).
+
+The following table compares the DAC's rows on its schematic with the same rows on a copy of
+signoff/siatrim.toml that adds the DAC's layout key. The schematic's figures come from the second
+release's run (table above) and run R6, the extracted ones from runs R12 and R13 (`signoff sim`,
+no mismatch sample unless the row says so). trim_mc was not run on the extracted DAC; the DAC's
+own dac_step (extracted, DAC alone) stands beside it.
+
+| row | limit | schematic DAC | extracted DAC |
+|---|---|---|---|
+| dac_settle | at most 0.25 units | 0.035 (ff_85C_1v32, sample 6) | 0.012, 0.020, 0.008 at tt, ss_85C_1v08, ff_85C_1v32 (R12) |
+| restore_settle | at most 0.25 units | 0.019 to 0.137 | 0.038 to 0.257, worst at ss_85C_1v08 (R13), missed |
+| residual offset at tt, no sample | -0.4 to 0.4 mV | 0.046 mV (R8) | 0.046 mV (R11, the DAC's earlier drawing) |
+| trim_step_mc | at most 1.5 LSB | 1.263 LSB (ss_0C_1v08, sample 5) | not run; dac_step in R14 |
+| bandwidth at ss_85C_1v08 | at least 25 MHz | 26.55 MHz (R8) | 25.86 MHz (R12) |
+
+The restore's miss comes from the units' gate poly, whose edges over the field oxide give vg
+1.79 pF that the schematic lacks, so the reference diode settles about 8 % more slowly after the
+kick (doc/notes/trim_dac-vg-poly-slows-restore.md). The element's own current in the same run
+gives 0.249 units, so the true error also sits at the bound. Two layout faults were found and
+fixed on the way. The drain lanes loaded the chain's outputs through switches at the edge of
+saturation (25.16 MHz at first, doc/notes/trim_dac-drain-wiring-loads-chain.md), and 40 to 89 fF
+gate lines drew their charge from the cascode's gate node ib, which put the full scale 1.6 units
+off at the later decisions (doc/notes/trim_dac-gate-lines-draw-from-ib.md). The comparator's
+first drawing had 1.3 to 2.4 mV of systematic offset from unequal node capacitance, now under
+0.5 mV (doc/notes/cmp_sa-layout-residual-offset.md).
+
+The time of one whole transient (W4), `signoff sim signoff/siatrim.toml whole --corner tt_27C_1v20
+--samples 0`, is given in the next table. The machine ran up to five other simulations beside
+each of these, so the times are rough.
+
+| run | views | time |
+|---|---|---|
+| R8 | chain extracted, DAC and comparator on schematics | 5 min 59 s |
+| R10 | chain and DAC extracted, as Magic writes them | 11 min 18 s |
+| R11 | chain and DAC extracted, parallel fingers merged | 4 min 5 s |
+| R13 | chain and comparator extracted, chain merged, DAC on schematic | 2 min 34 s |
+
+Magic writes every finger as a transistor of its own (504 in the chain, 880 in the DAC). The
+project's merged extraction (scripts/merge_parallel.py, run by `make layout`) joins them into
+groups that simulate exactly as the fingers. signoff matches it to the schematic and checks that
+it holds Magic's capacitance. chain_ac gave 25.179 MHz at ss_85C_1v08 both ways (run R11), and
+kick_step's figures agree within 0.1 % while its time fell from 60 to 24 s. A first cut that wrote
+each group as one device with ng fingers gave 27.09 MHz, because the kit's model counts a given
+drain area's edge once for all fingers (doc/notes/merge_parallel-ng-drops-junction-edges.md).
+
+### 2.3 CI run of the rssi landing (R6)
 
 R6 is `bash .ci/run` on a clean clone of commit f5dc89d with an empty HOME and CI=true. It
 passed. signoff/lim_chain.toml ended SIGNOFF OPEN: DRC, LVS, extraction, its rows and its layout
@@ -249,9 +331,9 @@ each recorded attempt (doc/notes/rssi_range-attempt-*.md, doc/notes/rssi_ripple-
 their out_of_reach records. R6 had reported that the earlier records, a file name with a section,
 named no file. The rows were open in R6 either way. The second commit holds these documents.
 `signoff run signoff/siatrim.toml --only spec` on a copy with the records (run R7) is described in
-section 2.3.
+section 2.4.
 
-### 2.3 Rows with the out_of_reach records (R7)
+### 2.4 Rows with the out_of_reach records (R7)
 
 R7 is `signoff run signoff/siatrim.toml --only spec` on a copy of the project at a143e2d after
 `make all`, with nothing else on the machine. Its rows gave R6's figures, 40 of 42 items met, and
@@ -270,7 +352,7 @@ kit, the folder that holds ihp-sg13g2.
 |---|---|
 | make, bash, python3, git | build, scripts and unit tests |
 | xschem | netlists of the leaf cells |
-| magic, netgen, klayout | the drawn chain: layout, extraction, LVS and DRC (through signoff) |
+| magic, netgen, klayout | the drawn blocks: layout, extraction, LVS and DRC (through signoff) |
 | OpenROAD, Yosys and the OpenROAD flow scripts (FLOW_HOME) | the logic's flow |
 | iverilog (Icarus) | the search logic for co-simulation |
 | verilator (5 or later) | the real-number model's long records, and its test against Icarus |
@@ -310,7 +392,7 @@ Other targets are listed in the following table.
 |---|---|
 | make | netlists of the leaf cells and the compiled search logic, in build/ |
 | make cells | the cell benches in benches/cells/ at typical, logs in build/cells/ (not part of CI) |
-| make layout | the drawn chain in batch Magic (build/mag/) and its schematic for LVS |
+| make layout | the drawn chain, trim DAC and comparator in batch Magic (build/mag/), the chain's schematic for LVS, and the merged extractions of the chain and the DAC (build/merged/) |
 | make decision-noise | each decision's input-referred noise from .noise at every corner, into doc/decision_noise.md (not part of CI) |
 | make crossings | each block's shortest bench at the crossing corners, into doc/crossings.md (not part of CI) |
 | make model-records | the model's records (duty and rssi against level, calibration over 1000 draws) into doc/records/ (not part of CI) |

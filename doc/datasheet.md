@@ -132,10 +132,10 @@ outside CI). Extraction costs 24 to 27 % of the bandwidth and none of the gain.
 
 The trim DAC under mismatch (project's own rows, same run, six samples at each corner) gives a
 largest step of 1.26 times the sample's mean step and a step error of 0.26 LSB at most, both at
-ss_0C_1v08 sample 5. The mirror gain (unit current over ib/324) is 0.986 to 0.993 over the
-corners. It comes from the trim bench in a second CI run, of the commit after the release run's,
-which corrects the ratio that the release run printed it against and gives every row's figure
-unchanged.
+ss_0C_1v08 sample 5. The mirror gain (unit current over ib/324) was 0.986 to 0.993 over the
+corners on the schematic, from the trim bench of that release. The trim benches no longer read
+the DAC's devices, and the gain is now the drawn DAC's own row (section 8), 0.982 to 0.996 over
+six samples at every corner on the extracted DAC.
 
 ## 6. Power
 
