@@ -7,6 +7,9 @@ vdd vdd 0 {vdd}
 vss vss 0 0
 iref vdd iref dc 10u
 rref vdd iref 10meg
+* The reference's own pin and line, 1 pF: without it the long transient at ss_0C_1v08 stopped
+* on a time step too small at iref once the comparator was drawn.
+cref iref vss 1p
 xbias vdd vss iref pd ibp1 ibp2 ibp3 ibp4 ibp5 ibp6 ibdac ibsl vcm lim_bias
 
 * ---- source: DC and tone a side, 1 kohm each, common mode from vcm ---------------------------

@@ -341,6 +341,39 @@ rssi_range and rssi_ripple failed as open, each now naming its three records wit
 The rows took 3214 s against R6's 2523 s, a difference whose cause was not looked into. Neither
 the faults nor the lock were run in R7.
 
+### 2.5 CI run of this landing (R14) and the rssi sweep's stop
+
+R14 is `bash .ci/run` on a clean clone of commit 6d1abfa with an empty HOME and CI=true. It
+took 56 min 3 s on 8 cores and failed on one bench. The rssi sweep stopped at ss_0C_1v08 with
+"Timestep too small; trouble with node iref" at 45.8 us, so six rssi rows had no value at that
+corner and were not measured anywhere. Every other row was met: siatrim.toml's other 36 row items,
+its lock and its four faults passed. signoff/trim_dac.toml and signoff/cmp_sa.toml ended SIGNOFF
+PASS, with their rows, LVS faults and the re-aimed LSB fault. signoff/lim_chain.toml ended SIGNOFF
+OPEN, where the 28 MHz goal is open at 26.55 MHz. Beside the rows of the second release's table,
+R14 gave a residual offset of -0.103 to +0.100 mV over the 30 samples, a duty of 48.83 to
+50.15 %, a least bandwidth of 26.13 MHz (ss_85C_1v08) and a decision noise of 45.7 uV.
+restore_settle gave 0.019 to 0.145 units, dac_settle at most 0.032 units, trim_step_mc at most
+1.124 LSB and trim_dnl_mc at most 0.344 LSB, all with the DAC on its schematic.
+
+The stop is the one that doc/notes/rssi_sweep-gear-stops-at-ss_0C.md describes, which came back
+once the comparator was drawn and the wires between blocks were added. The fix gives the
+reference input of the rssi fixture its own pin and line capacitance, 1 pF. Run R15 (`signoff
+sim` of rssi and rssi_steps at the five corners, on the fixed fixture) has every rssi row
+measured. Slope, window, settling and the model's distance are met, and range and ripple miss
+as before. The range is 45, 45, 18, 45 and 18 dB at tt_27C_1v20, ss_0C_1v08, ss_85C_1v08,
+ff_0C_1v32 and ff_85C_1v32 (39 dB at tt in R4, the fragile figure of section 2.1), the ripple 0.81
+to 1.48 dB, the slope 9.66 to 11.24 mV/dB, the settling 0.47 to 0.91 dB and the model's distance
+0.39 to 0.80 dB. R16 is the CI run of the fixed commit; see the closing of this section.
+
+The rows took 3021 s and the faults 248 s in R14, and the three small configurations ran beside
+the main one. By the start and end of each simulation's log, the rows' simulations add up to
+about 23,500 thread-seconds under a full load (whole 7806 s for 30 runs, trim 3810 s for five,
+model 2768 s, drift 2623 s, trim_mc 1562 s, rssi 1402 s) and the faults' to about 1060. The
+excess over 40 minutes is the rows: 23,500 thread-seconds fill 8 cores for 49 minutes even when
+packed perfectly, and the trim bench, 128 DC sweeps on the extracted chain, takes 12 to 13
+minutes a corner under that load. The faults fell from 1601 to 248 s, because the LSB fault now
+runs the DAC's own short bench in signoff/trim_dac.toml.
+
 ## 3. Use
 
 ### 3.1 Requirements
