@@ -363,8 +363,11 @@ measured. Slope, window, settling and the model's distance are met, and range an
 as before. The range is 45, 45, 18, 45 and 18 dB at tt_27C_1v20, ss_0C_1v08, ss_85C_1v08,
 ff_0C_1v32 and ff_85C_1v32 (39 dB at tt in R4, the fragile figure of section 2.1), the ripple 0.81
 to 1.48 dB, the slope 9.66 to 11.24 mV/dB, the settling 0.47 to 0.91 dB and the model's distance
-0.39 to 0.80 dB. R16, the CI run of the commit with the fix, was still running when this section
-was written.
+0.39 to 0.80 dB. R16, `bash .ci/run` on a clean clone of the commit with the fix (7ea8b9d) with
+an empty HOME, passed in 50 min 13 s. signoff/siatrim.toml ended SIGNOFF OPEN with 40 of 42 row
+items met, only rssi_range and rssi_ripple failing where signoff/pending lists them, and its four
+faults caught (rows 2639 s, faults 276 s). signoff/trim_dac.toml and signoff/cmp_sa.toml ended
+SIGNOFF PASS, and signoff/lim_chain.toml SIGNOFF OPEN on its 28 MHz goal.
 
 The rows took 3021 s and the faults 248 s in R14, and the three small configurations ran beside
 the main one. By the start and end of each simulation's log, the rows' simulations add up to
