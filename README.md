@@ -36,7 +36,7 @@ above them are hand-written SPICE.
 
 | block | source | function |
 |---|---|---|
-| lim_bias | cells/lim_bias.sch | cascode current mirrors from iref (10 uA) for every block (a tail reference for each stage, the slicer's and the trim DAC's currents), and the common-mode level vcm; pd cuts every current |
+| lim_bias | cells/lim_bias.sch | cascode current mirrors from iref (10 uA) for every block (a tail reference for each stage, the slicer's and the trim DAC's currents), and the common-mode level vcm; pd cuts every current; iref must be an accurate 10 uA, because the rows are met at 10 uA and a reference a few percent low can miss the 25 MHz bandwidth at 85 C and 1.08 V |
 | in_sw | cells/in_sw.sch | transmission gates that pass the source when cal is low and tie the chain's inputs to vcm when cal is high |
 | lim_stage1, lim_stage | cells/lim_stage1.sch, cells/lim_stage.sch | PMOS differential pair with PMOS diode loads and an NMOS bleed, near 8 dB a stage; pair and loads share current density and length, and the bleed is mirrored from a fixed share of the stage's own tail, so the gain is a ratio of currents; the first stage's pair runs 30 uA, the others 12.5 uA |
 | rssi_det, rssi_det_att, rssi_mirror | cells/rssi_det.sch, cells/rssi_det_att.sch, cells/rssi_mirror.sch | the received-signal strength's detectors (two 9:1 PMOS pairs on tails copied from a stage's bias), one of them behind a 0.4 rppd divider, and the mirror that copies their summed current out at rsum; leaves of lim_chain, drawn with it |
@@ -66,20 +66,24 @@ The supply range is 1.08 to 1.32 V and the temperature range 0 to 85 C.
 
 The received-signal strength (section 2.1, runs R1 and R3 to R7) came with the previous landing.
 This landing draws the trim DAC and the comparator (section 2.2, runs R8 to R13), and its own CI
-run is R14 (section 2.5). The table that follows still gives the second release's run, which the
-rows met. Every figure of
-the table below comes from one release run of the CI job, `bash .ci/run --release` (`make
-test`, then `signoff run --release` on signoff/siatrim.toml and signoff/lim_chain.toml), on a
-clean clone of this landing with an empty HOME. Both configurations ended SIGNOFF PASS with
-nothing pending. The six stages are judged as drawn and extracted (capacitance only, no wire
-loads), the other blocks on the schematic. A row over several corners gives its worst figure
+run is R14 (section 2.5). The bandwidth and power rows of the table below give the design as it
+stands. The bandwidth comes from CI run R14 (chain_ac, the chain and the comparator drawn and
+extracted, the wires between blocks estimated, the trim DAC on its schematic), and the power
+from run R1's power bench (section 2.1). Every other figure of the table comes from the second
+release's run of the CI job, `bash .ci/run --release` (`make test`, then `signoff run --release`
+on signoff/siatrim.toml and signoff/lim_chain.toml), on a clean clone with an empty HOME, made
+before the rssi detectors, the wires between blocks and the drawn comparator and trim DAC. Both
+configurations ended SIGNOFF PASS with nothing pending. In that run the six stages are judged as
+drawn and extracted (capacitance only, no wire loads), the other blocks on the schematic. In CI
+run R16, on the design as it stands, signoff/siatrim.toml met every row item but rssi_range and
+rssi_ripple, which signoff/pending lists. A row over several corners gives its worst figure
 with the corner (and the mismatch sample) where it occurs, and the margin to the limit. A row
 with samples is run on that many fixed mismatch seeds (1 to N) at each of its corners.
 
 | row | limit | worst figure | where | margin | status |
 |---|---|---|---|---|---|
 | gain | at least 40 dB | 46.24 dB | ff_85C_1v32 | 6.24 dB | met (extracted chain, centred) |
-| bandwidth | at least 25 MHz | 28.30 MHz | ss_85C_1v08 | 3.30 MHz | met (extracted chain, centred) |
+| bandwidth | at least 25 MHz | 26.13 MHz | ss_85C_1v08 | 1.13 MHz | met (R14, extracted chain, centred; 25.86 MHz with the trim DAC drawn and extracted, run R12, margin 0.86 MHz) |
 | headroom | at least 0 mV | 36.8 mV | ss_0C_1v08 | 36.8 mV | met (extracted chain) |
 | trim_span | at least 10 mV | 10.89 mV | ff_0C_1v32 | 0.89 mV | met |
 | trim_step | at most 0.25 mV | 0.2217 mV | ss_85C_1v08 | 0.0283 mV | met |
@@ -88,7 +92,7 @@ with samples is run on that many fixed mismatch seeds (1 to N) at each of its co
 | duty | 46 to 54 % | 49.00 % | ff_0C_1v32, sample 3 | 3.00 pp | met |
 | function_tt | 100 % | 100 % | tt_27C_1v20, 6 samples | | met |
 | function_all | 100 % | 100 % | all five corners, 6 samples | | met |
-| power | at most 260 uW | 193.7 uW | tt_27C_1v20 | 66.3 uW | met |
+| power | at most 260 uW | 221.8 uW | tt_27C_1v20 | 38.2 uW | met (R1, with the rssi detectors) |
 | model_duty | at most 1.5 pp | 0.325 pp | ff_0C_1v32, sample 2 | 1.175 pp | met (model against transistors) |
 | logic_bench | 0 failures | 0 | Icarus, around the model | | met |
 | logic_reset | 0 unknown bits | 0 | Icarus, sar_cal alone | | met |
@@ -102,23 +106,27 @@ The five corners are tt_27C_1v20, ss_0C_1v08, ss_85C_1v08, ff_0C_1v32 and ff_85C
 stretch rows are printed and gate nothing. The residual offsets of the 30 samples lie between
 -0.106 and +0.111 mV, and the found codes between 54 and 70.
 
-The chain's gain and bandwidth at each corner are given below, from the same run (chain_ac,
-extracted chain, each stage loaded by its next one, taken at the DC input that centres the
-output with the trim DAC at code 64). The gain spreads by 2.40 dB over the corners, against
-12.07 dB in the first release (41.25 to 53.32 dB, centred and extracted), because each stage's
-gain is now a ratio of currents drawn from one tail.
+The chain's gain at each corner is given below, from the second release's run (chain_ac, extracted
+chain, each stage loaded by its next one, taken at the DC input that centres the output with the
+trim DAC at code 64). The chain's bandwidth on the design as it stands is the bandwidth row above.
+R14 recorded only its least figure, 26.13 MHz at ss_85C_1v08, and run R12 gave 25.86 MHz there and
+26.16 MHz at ff_85C_1v32 with the trim DAC drawn. The gain spreads by 2.40 dB over the corners,
+against 12.07 dB in the first release (41.25 to 53.32 dB, centred and extracted), because each
+stage's gain is now a ratio of currents drawn from one tail.
 
-| corner | gain (dB) | bandwidth (MHz) | centring input (mV) |
-|---|---|---|---|
-| tt_27C_1v20 | 47.86 | 32.01 | -0.140 |
-| ss_0C_1v08 | 48.64 | 32.20 | -0.135 |
-| ss_85C_1v08 | 47.33 | 28.30 | -0.165 |
-| ff_0C_1v32 | 47.73 | 34.42 | -0.126 |
-| ff_85C_1v32 | 46.24 | 28.75 | -0.154 |
-| spread | 2.40 | | |
+| corner | gain (dB) | centring input (mV) |
+|---|---|---|
+| tt_27C_1v20 | 47.86 | -0.140 |
+| ss_0C_1v08 | 48.64 | -0.135 |
+| ss_85C_1v08 | 47.33 | -0.165 |
+| ff_0C_1v32 | 47.73 | -0.126 |
+| ff_85C_1v32 | 46.24 | -0.154 |
+| spread | 2.40 | |
 
-The drawn chain passes DRC and LVS in its own configuration (signoff/lim_chain.toml, SIGNOFF
-PASS), whose rows give the same extracted gain and bandwidth.
+The drawn chain passes DRC and LVS in its own configuration, signoff/lim_chain.toml. Its
+bandwidth row gives 26.55 MHz at ss_85C_1v08 for the chain with its rssi detectors and the wires
+between blocks (CI run R14). This meets the 25 MHz limit, and the configuration ends SIGNOFF OPEN
+on its 28 MHz goal, which signoff/pending lists.
 
 The project adds rows of its own for what the specification's rows leave out. Their bounds are
 the project's.
@@ -128,7 +136,7 @@ the project's.
 | pulse_offset | -0.4 to 0.4 mV | 0.046 mV | tt_27C_1v20 | met |
 | pulse_cal_time | at most 10 us | 9.33 us from the rising en after the pulse | tt_27C_1v20 | met |
 | off_dout | at most 120 mV | 0.0001 mV | tt_27C_1v20 | met |
-| off_current | at most 1000 nA | 235 nA | tt_27C_1v20 | met |
+| off_current | at most 1000 nA | 235 nA, not counting the reference's 10 uA, which iref still sinks while en is low | tt_27C_1v20 | met |
 | restore_time | at most 2 us | 1.875 us | every corner | met |
 | restore_code | 0 codes | 0 (code 83 restored and held) | every corner | met |
 | restore_settle | at most 0.25 units | 0.138 units | ff_85C_1v32 | met |
@@ -141,9 +149,10 @@ the project's.
 | filter_memory_kept | 1 | 1 | ss_85C_1v08 | met |
 | filter_memory_margin | at least 6 mV | 22.7 mV | ss_85C_1v08 | met |
 | model_gain | at least 40 dB | 46.24 dB | ff_85C_1v32 | met (the model's parameter) |
-| model_bandwidth | at least 25 MHz | 28.30 MHz | ss_85C_1v08 | met (the model's parameter) |
+| model_bandwidth | at least 25 MHz | not recorded in R14 or R16 | every corner | met in R14 and R16 (the model's parameter) |
 | model_step | at most 0.25 mV | 0.2181 mV | ss_85C_1v08 | met (the model's parameter) |
-| chain_gain, chain_bandwidth (lim_chain.toml) | 40 dB, 25 MHz | 46.24 dB, 28.30 MHz | ff_85C_1v32, ss_85C_1v08 | met |
+| chain_gain (lim_chain.toml) | at least 40 dB | 46.24 dB | ff_85C_1v32 | met |
+| chain_bandwidth (lim_chain.toml) | at least 25 MHz | 26.55 MHz | ss_85C_1v08 | met (R14; the 28 MHz goal is pending) |
 
 restore_time is taken with en 25 ns before a clock edge. A restore raises done on the fourth
 clock edge after en, so with en just after an edge it takes 2.0 us plus the done flop's delay,
@@ -153,8 +162,10 @@ Five planted faults are caught: the bleeds of stages 2 to 6 drawn with the refer
 fingers (gain row), the trim DAC's LSB drawn with two fingers (trim_step row), the trim DAC's
 reference drawn with half its fingers (model_step row, a figure of the model), a stage-1
 dummy's gate drawn on the input (LVS of lim_chain), and the search's bit-0 vote off by one
-(logic_bench). signoff/pending, which CI prints, is empty. The crossing corners (`make
-crossings`, doc/crossings.md) hold every block row and budget.
+(logic_bench). signoff/pending, which CI prints, was empty in that run. On the second release's
+design, before the rssi detectors, the wires between blocks and the drawn comparator and trim
+DAC, the crossing corners (`make crossings`, doc/crossings.md) held every block row and budget.
+doc/crossings.md has not been made again on the design as it stands.
 
 Run times on this machine (8 cores) are the following. The CI job took 43 min 6 s from a clean
 clone with an empty HOME, of which the specification's rows took 1861 s and the faults 698 s,
@@ -219,11 +230,11 @@ doc/notes/rssi-ripple-and-range-attempts.md and doc/notes/rssi-load-sections-not
 from 0.6 to 0.54 pF, after the 470 kohm load gave 9.00 mV/dB at ff_85C_1v32 against the 9 mV/dB
 bound. R1 is the earlier run of the power and whole benches at tt on the joined design (470 kohm
 load). The rssi adds 28.1 uW at tt: the power bench gives 221.8 uW with the detectors in place
-(R1's power run, limit 260 uW). With the detectors the extracted chain's least bandwidth
-is 26.87 MHz at ss_85C_1v08 (`signoff run signoff/lim_chain.toml` on the drawn detectors),
-against 28.30 MHz before and an aim of 28 MHz. The whole circuit at tt with the detectors drawn
-(R1's whole run, two samples) calibrates with residual offsets of +0.020 and +0.124 mV and a duty
-of 48.8 to 49.5 %.
+(R1's power run, limit 260 uW). With the detectors, and before the wires between blocks, the
+extracted chain's least bandwidth was 26.87 MHz at ss_85C_1v08 (`signoff run
+signoff/lim_chain.toml` on the drawn detectors), against 28.30 MHz before and an aim of 28 MHz. The
+whole circuit at tt with the detectors drawn (R1's whole run, two samples) calibrates with residual
+offsets of +0.020 and +0.124 mV and a duty of 48.8 to 49.5 %.
 
 ### 2.2 Drawn trim DAC and comparator
 

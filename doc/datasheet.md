@@ -53,7 +53,7 @@ The top cell's ports are listed below. Logic levels are those of vdd.
 |---|---|---|
 | vdd, vss | supply | 1.08 to 1.32 V |
 | inp, inn | input | differential signal from the channel filter, common mode near vcm |
-| iref | input | 10 uA reference current, drawn from vdd |
+| iref | input | 10 uA reference current, drawn from vdd; iref must be an accurate 10 uA, because the rows are met at 10 uA and a reference a few percent low can miss the 25 MHz bandwidth at 85 C and 1.08 V |
 | en | input | enable; a rising edge starts a calibration or a restore; low powers the block down at once |
 | rst_n | input | asynchronous reset, active low, same effect as en low |
 | clk | input | 2 MHz clock of the search; may stop after done |
@@ -88,7 +88,8 @@ done rises on the next edge. The comparator reads the chain through its low-pass
 equalised from each decision until 19 to 32 ns after the next code is set. The late release keeps
 the chain's recovery from an overloaded trial out of the filter.
 
-The timing figures below come from the CI run named in section 5 (whole, whole_restore).
+The timing figures below come from the second release's CI run (section 5, whole and
+whole_restore).
 
 | parameter | value | condition |
 |---|---|---|
@@ -100,17 +101,29 @@ The timing figures below come from the CI run named in section 5 (whole, whole_r
 
 ## 5. Electrical characteristics
 
-All figures in this section come from one release run of the CI job (`bash .ci/run --release`
-on a clean clone of this landing with an empty HOME: `make test`, then `signoff run --release`
-on signoff/siatrim.toml and signoff/lim_chain.toml, both SIGNOFF PASS).
-Rows with samples are run on six fixed mismatch seeds at each corner. The table below gives the
-worst figure of each row at each corner and the least margin to the specification's limit. It
-was written by scripts/corner_table.py from that run's spec/values.csv.
+The chain's -3 dB bandwidth is at least 26.13 MHz, at ss_85C_1v08, which is 1.13 MHz above the
+25 MHz limit. This figure comes from CI run R14 of the README (chain_ac, the chain and the
+comparator drawn and extracted, the wires between blocks estimated, the trim DAC on its
+schematic, 1 kohm a side at vcm, code 64, taken at the DC input that centres the output). With
+the trim DAC drawn and extracted as well, the bandwidth is 25.86 MHz at ss_85C_1v08, 0.86 MHz
+above the limit, and 26.16 MHz at ff_85C_1v32 (run R12). R14's figures at the other corners were
+not recorded. The bandwidth follows the stages' bias currents, so it depends on the accuracy of
+iref (section 3).
+
+The other figures in this section come from the second release's run of the CI job (`bash
+.ci/run --release` on a clean clone with an empty HOME: `make test`, then `signoff run
+--release` on signoff/siatrim.toml and signoff/lim_chain.toml, both SIGNOFF PASS). That run was
+made before the rssi detectors, the wires between blocks and the drawn comparator and trim DAC,
+with the six stages drawn and extracted and every other block on its schematic. In CI run R16,
+on the design as it stands, every row of the table was met again. Rows with samples are run on
+six fixed mismatch seeds at each corner. The table below gives the worst figure of each row at
+each corner and the least margin to the specification's limit. It was written by
+scripts/corner_table.py from that run's spec/values.csv, without its bandwidth row, which is
+given above for the design as it stands.
 
 | row | limit | unit | tt_27C_1v20 | ss_0C_1v08 | ss_85C_1v08 | ff_0C_1v32 | ff_85C_1v32 | least margin |
 |---|---|---|---|---|---|---|---|---|
 | gain | at least 40 | dB | 47.86 | 48.64 | 47.33 | 47.73 | 46.24 | 6.241 |
-| bandwidth | at least 25 | MHz | 32.01 | 32.2 | 28.3 | 34.42 | 28.75 | 3.305 |
 | headroom | at least 0 | mV | 251.9 | 36.79 | 113.2 | 228.2 | 140.5 | 36.79 |
 | trim_span | at least 10 | mV | 11.87 | 11.31 | 13.85 | 10.89 | 13.41 | 0.8902 |
 | trim_step | at most 0.25 | mV | 0.1898 | 0.182 | 0.2217 | 0.1746 | 0.2164 | 0.02828 |
@@ -119,14 +132,14 @@ was written by scripts/corner_table.py from that run's spec/values.csv.
 | duty | 46 to 54 | % | 49.21 | 49.12 | 49.33 | 49 | 49.15 | 2.999 |
 | function_all | 100 | % | 100 | 100 | 100 | 100 | 100 | 0 |
 
-Gain and bandwidth are those of the extracted chain between its real neighbours, taken at the
-DC input that centres its output (op = on) with the trim DAC at code 64. The residual
-offsets of all 30 samples lie between -0.106 and +0.111 mV, with found codes from 54 to 70. The
-gain spreads by 2.40 dB over the corners (46.24 to 48.64 dB), since each stage's gain is the ratio
-of its pair's current to its load's, both drawn from one tail at one current density and length. The
-chain's gain and bandwidth over the corners, on its schematic without wire loads and as drawn and
-extracted, are plotted in chain_corners.png (`make doc/chain_corners.png`, the same benches
-outside CI). Extraction costs 24 to 27 % of the bandwidth and none of the gain.
+The gain is that of the extracted chain between its real neighbours, taken at the DC input that
+centres its output (op = on) with the trim DAC at code 64. The residual offsets of all 30 samples
+lie between -0.106 and +0.111 mV, with found codes from 54 to 70. The gain spreads by 2.40 dB over
+the corners (46.24 to 48.64 dB), since each stage's gain is the ratio of its pair's current to its
+load's, both drawn from one tail at one current density and length. The chain's gain and bandwidth
+over the corners, on its schematic without wire loads and as drawn and extracted, are plotted in
+chain_corners.png (`make doc/chain_corners.png`, the same benches outside CI, on the second
+release's chain). Extraction costs 24 to 27 % of the bandwidth and none of the gain.
 
 ![gain and bandwidth over the corners](chain_corners.png)
 
@@ -140,10 +153,14 @@ six samples at every corner on the extracted DAC.
 ## 6. Power
 
 Supply power at 1.2 V, tt, 27 C, with the clock stopped after done and the tone on, the 10 uA
-reference counted, is 193.7 uW (power bench, same CI run, schematic blocks with the extracted
-chain; limit 260 uW). The trim DAC's reference carries 10 uA of it. It is taken from a transient after the decisions, since the comparator's
-latch draws current at its metastable operating point. With en low and the clock stopped, the
-supply current is 235 nA (whole_off, tt). The logic's power is stated apart in section 9.
+reference counted, is 221.8 uW, which is 38.2 uW below the 260 uW limit. This figure comes from the
+power bench of run R1 of the README, with the chain and its rssi detectors drawn and extracted, the
+other blocks on their schematics and the rssi load at its earlier 470 kohm. The rssi takes 28.1 uW
+of it, and the trim DAC's reference carries 10 uA. The power is taken from a transient after the
+decisions, since the comparator's latch draws current at its metastable operating point. With en
+low and the clock stopped, the supply current is 235 nA (whole_off, tt), not counting the
+reference's 10 uA, which iref still sinks to vss while en is low. The reference must therefore be
+switched off with en where the off current matters. The logic's power is stated apart in section 9.
 
 ## 7. Noise
 
@@ -408,7 +425,9 @@ centred operating point, the mean trim step from the centring inputs of codes 0 
 block runs form the model_params bench, whose project rows hold the parameters at the
 specification's limits (model gain at least 40 dB, bandwidth at least 25 MHz, step at most
 0.25 mV), so that a circuit slip which moves a parameter past its limit fails a figure of the
-model. The table gives the parameters of that run.
+model. The table gives the parameters of the second release's run (section 5), whose chain had
+neither the rssi detectors nor the wires between blocks. The row model_bandwidth was met at every
+corner in CI runs R14 and R16, whose figures for it were not recorded.
 
 | corner | chain gain (dB) | stage gain | chain bandwidth (MHz) | stage pole (MHz) | trim step (mV) |
 |---|---|---|---|---|---|
