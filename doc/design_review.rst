@@ -169,7 +169,7 @@ is fixed at its cause, as the following table shows.
      - Bandwidth margin
      - stages 2 to 6 at 12.5 uA (31.0 MHz at ss_85C_1v08 on the schematic with wire loads, before the first stage grew)
      - bandwidth (chain_ac) at every corner, extracted
-     - Covered: 26.13 MHz least extracted, centred (ss_85C_1v08, CI run R14); 25.86 MHz with the trim DAC drawn (run R12)
+     - Covered: 26.13 MHz least extracted, centred (ss_85C_1v08, CI run R17); 25.86 MHz with the trim DAC drawn (run R12)
    * - L7
      - Slicer at fast and hot
      - common-source NMOS stage after the slicer's pair, rail to rail into the inverters

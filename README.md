@@ -65,25 +65,25 @@ The supply range is 1.08 to 1.32 V and the temperature range 0 to 85 C.
 ## 2. Results
 
 The received-signal strength (section 2.1, runs R1 and R3 to R7) came with the previous landing.
-This landing draws the trim DAC and the comparator (section 2.2, runs R8 to R13), and its own CI
-run is R14 (section 2.5). The bandwidth and power rows of the table below give the design as it
-stands. The bandwidth comes from CI run R14 (chain_ac, the chain and the comparator drawn and
-extracted, the wires between blocks estimated, the trim DAC on its schematic), and the power
-from run R1's power bench (section 2.1). Every other figure of the table comes from the second
-release's run of the CI job, `bash .ci/run --release` (`make test`, then `signoff run --release`
-on signoff/siatrim.toml and signoff/lim_chain.toml), on a clean clone with an empty HOME, made
-before the rssi detectors, the wires between blocks and the drawn comparator and trim DAC. Both
-configurations ended SIGNOFF PASS with nothing pending. In that run the six stages are judged as
-drawn and extracted (capacitance only, no wire loads), the other blocks on the schematic. In CI
-run R16, on the design as it stands, signoff/siatrim.toml met every row item but rssi_range and
-rssi_ripple, which signoff/pending lists. A row over several corners gives its worst figure
-with the corner (and the mismatch sample) where it occurs, and the margin to the limit. A row
-with samples is run on that many fixed mismatch seeds (1 to N) at each of its corners.
+This landing draws the trim DAC and the comparator (section 2.2, runs R8 to R13), and its CI runs
+are R14, R16 and R17 (section 2.5). The bandwidth and power rows of the table below give the design
+as it stands, from CI run R17 (section 2.5). Its bandwidth comes from chain_ac with the chain and
+the comparator drawn and extracted, the wires between blocks estimated and the trim DAC on its
+schematic. Every other figure of the table comes from the second release's run of the CI job, `bash
+.ci/run --release` (`make test`, then `signoff run --release` on signoff/siatrim.toml and
+signoff/lim_chain.toml), on a clean clone with an empty HOME, made before the rssi detectors, the
+wires between blocks and the drawn comparator and trim DAC. Both configurations ended SIGNOFF PASS
+with nothing pending. In that run the six stages are judged as drawn and extracted (capacitance
+only, no wire loads), the other blocks on the schematic. In CI runs R16 and R17, on the design as
+it stands, signoff/siatrim.toml met every row item but rssi_range and rssi_ripple, which
+signoff/pending lists. A row over several corners gives its worst figure with the corner (and the
+mismatch sample) where it occurs, and the margin to the limit. A row with samples is run on that
+many fixed mismatch seeds (1 to N) at each of its corners.
 
 | row | limit | worst figure | where | margin | status |
 |---|---|---|---|---|---|
 | gain | at least 40 dB | 46.24 dB | ff_85C_1v32 | 6.24 dB | met (extracted chain, centred) |
-| bandwidth | at least 25 MHz | 26.13 MHz | ss_85C_1v08 | 1.13 MHz | met (R14, extracted chain, centred; 25.86 MHz with the trim DAC drawn and extracted, run R12, margin 0.86 MHz) |
+| bandwidth | at least 25 MHz | 26.13 MHz | ss_85C_1v08 | 1.13 MHz | met (R17, extracted chain, centred; 25.86 MHz with the trim DAC drawn and extracted, run R12, margin 0.86 MHz) |
 | headroom | at least 0 mV | 36.8 mV | ss_0C_1v08 | 36.8 mV | met (extracted chain) |
 | trim_span | at least 10 mV | 10.89 mV | ff_0C_1v32 | 0.89 mV | met |
 | trim_step | at most 0.25 mV | 0.2217 mV | ss_85C_1v08 | 0.0283 mV | met |
@@ -92,7 +92,7 @@ with samples is run on that many fixed mismatch seeds (1 to N) at each of its co
 | duty | 46 to 54 % | 49.00 % | ff_0C_1v32, sample 3 | 3.00 pp | met |
 | function_tt | 100 % | 100 % | tt_27C_1v20, 6 samples | | met |
 | function_all | 100 % | 100 % | all five corners, 6 samples | | met |
-| power | at most 260 uW | 221.8 uW | tt_27C_1v20 | 38.2 uW | met (R1, with the rssi detectors) |
+| power | at most 260 uW | 221.8 uW | tt_27C_1v20 | 38.2 uW | met (R17) |
 | model_duty | at most 1.5 pp | 0.325 pp | ff_0C_1v32, sample 2 | 1.175 pp | met (model against transistors) |
 | logic_bench | 0 failures | 0 | Icarus, around the model | | met |
 | logic_reset | 0 unknown bits | 0 | Icarus, sar_cal alone | | met |
@@ -106,26 +106,26 @@ The five corners are tt_27C_1v20, ss_0C_1v08, ss_85C_1v08, ff_0C_1v32 and ff_85C
 stretch rows are printed and gate nothing. The residual offsets of the 30 samples lie between
 -0.106 and +0.111 mV, and the found codes between 54 and 70.
 
-The chain's gain at each corner is given below, from the second release's run (chain_ac, extracted
-chain, each stage loaded by its next one, taken at the DC input that centres the output with the
-trim DAC at code 64). The chain's bandwidth on the design as it stands is the bandwidth row above.
-R14 recorded only its least figure, 26.13 MHz at ss_85C_1v08, and run R12 gave 25.86 MHz there and
-26.16 MHz at ff_85C_1v32 with the trim DAC drawn. The gain spreads by 2.40 dB over the corners,
-against 12.07 dB in the first release (41.25 to 53.32 dB, centred and extracted), because each
-stage's gain is now a ratio of currents drawn from one tail.
+The chain's gain and bandwidth at each corner are given below (chain_ac, extracted chain, each
+stage loaded by its next one, taken at the DC input that centres the output with the trim DAC at
+code 64). The gain comes from the second release's run and the bandwidth from CI run R17, on the
+design as it stands. With the trim DAC drawn and extracted as well, run R12 gave 25.86 MHz at
+ss_85C_1v08 and 26.16 MHz at ff_85C_1v32. The gain spreads by 2.40 dB over the corners, against
+12.07 dB in the first release (41.25 to 53.32 dB, centred and extracted), because each stage's gain
+is now a ratio of currents drawn from one tail.
 
-| corner | gain (dB) | centring input (mV) |
-|---|---|---|
-| tt_27C_1v20 | 47.86 | -0.140 |
-| ss_0C_1v08 | 48.64 | -0.135 |
-| ss_85C_1v08 | 47.33 | -0.165 |
-| ff_0C_1v32 | 47.73 | -0.126 |
-| ff_85C_1v32 | 46.24 | -0.154 |
-| spread | 2.40 | |
+| corner | gain (dB) | centring input (mV) | bandwidth, R17 (MHz) |
+|---|---|---|---|
+| tt_27C_1v20 | 47.86 | -0.140 | 29.57 |
+| ss_0C_1v08 | 48.64 | -0.135 | 29.80 |
+| ss_85C_1v08 | 47.33 | -0.165 | 26.13 |
+| ff_0C_1v32 | 47.73 | -0.126 | 31.86 |
+| ff_85C_1v32 | 46.24 | -0.154 | 26.65 |
+| spread | 2.40 | | |
 
 The drawn chain passes DRC and LVS in its own configuration, signoff/lim_chain.toml. Its
 bandwidth row gives 26.55 MHz at ss_85C_1v08 for the chain with its rssi detectors and the wires
-between blocks (CI run R14). This meets the 25 MHz limit, and the configuration ends SIGNOFF OPEN
+between blocks (CI run R17). This meets the 25 MHz limit, and the configuration ends SIGNOFF OPEN
 on its 28 MHz goal, which signoff/pending lists.
 
 The project adds rows of its own for what the specification's rows leave out. Their bounds are
@@ -136,7 +136,7 @@ the project's.
 | pulse_offset | -0.4 to 0.4 mV | 0.046 mV | tt_27C_1v20 | met |
 | pulse_cal_time | at most 10 us | 9.33 us from the rising en after the pulse | tt_27C_1v20 | met |
 | off_dout | at most 120 mV | 0.0001 mV | tt_27C_1v20 | met |
-| off_current | at most 1000 nA | 235 nA, not counting the reference's 10 uA, which iref still sinks while en is low | tt_27C_1v20 | met |
+| off_current | at most 1000 nA | 367.8 nA (R17), not counting the reference's 10 uA, which iref still sinks while en is low | tt_27C_1v20 | met |
 | restore_time | at most 2 us | 1.875 us | every corner | met |
 | restore_code | 0 codes | 0 (code 83 restored and held) | every corner | met |
 | restore_settle | at most 0.25 units | 0.138 units | ff_85C_1v32 | met |
@@ -149,10 +149,10 @@ the project's.
 | filter_memory_kept | 1 | 1 | ss_85C_1v08 | met |
 | filter_memory_margin | at least 6 mV | 22.7 mV | ss_85C_1v08 | met |
 | model_gain | at least 40 dB | 46.24 dB | ff_85C_1v32 | met (the model's parameter) |
-| model_bandwidth | at least 25 MHz | not recorded in R14 or R16 | every corner | met in R14 and R16 (the model's parameter) |
+| model_bandwidth | at least 25 MHz | 26.13 MHz | ss_85C_1v08 | met (R17, the model's parameter) |
 | model_step | at most 0.25 mV | 0.2181 mV | ss_85C_1v08 | met (the model's parameter) |
 | chain_gain (lim_chain.toml) | at least 40 dB | 46.24 dB | ff_85C_1v32 | met |
-| chain_bandwidth (lim_chain.toml) | at least 25 MHz | 26.55 MHz | ss_85C_1v08 | met (R14; the 28 MHz goal is pending) |
+| chain_bandwidth (lim_chain.toml) | at least 25 MHz | 26.55 MHz | ss_85C_1v08 | met (R17; the 28 MHz goal is pending) |
 
 restore_time is taken with en 25 ns before a clock edge. A restore raises done on the fourth
 clock edge after en, so with en just after an edge it takes 2.0 us plus the done flop's delay,
@@ -352,7 +352,7 @@ rssi_range and rssi_ripple failed as open, each now naming its three records wit
 The rows took 3214 s against R6's 2523 s, a difference whose cause was not looked into. Neither
 the faults nor the lock were run in R7.
 
-### 2.5 CI run of this landing (R14) and the rssi sweep's stop
+### 2.5 CI runs of this landing (R14, R16, R17) and the rssi sweep's stop
 
 R14 is `bash .ci/run` on a clean clone of commit 6d1abfa with an empty HOME and CI=true. It
 took 56 min 3 s on 8 cores and failed on one bench. The rssi sweep stopped at ss_0C_1v08 with
@@ -388,6 +388,16 @@ excess over 40 minutes is the rows: 23,500 thread-seconds fill 8 cores for 49 mi
 packed perfectly, and the trim bench, 128 DC sweeps on the extracted chain, takes 12 to 13
 minutes a corner under that load. The faults fell from 1601 to 248 s, because the LSB fault now
 runs the DAC's own short bench in signoff/trim_dac.toml.
+
+R17 is `bash .ci/run` on a clean clone of commit 75a30f5 with an empty HOME and CI=true, on the
+same design as R16. It passed in 44 min 10 s. signoff/siatrim.toml ended SIGNOFF OPEN with 40 of
+42 row items met, only rssi_range and rssi_ripple failing where signoff/pending lists them, and its
+four faults caught (rows 2297 s, faults 254 s). signoff/trim_dac.toml and signoff/cmp_sa.toml
+ended SIGNOFF PASS, and signoff/lim_chain.toml SIGNOFF OPEN on its 28 MHz goal. The bandwidth,
+power and off-current figures of section 2 come from its spec/values.csv. The chain's bandwidth
+is 29.57, 29.80, 26.13, 31.86 and 26.65 MHz at tt_27C_1v20, ss_0C_1v08, ss_85C_1v08, ff_0C_1v32
+and ff_85C_1v32 (chain_ac), and 30.05, 30.26, 26.55, 32.36 and 27.06 MHz in signoff/lim_chain.toml
+(lim_chain_ac).
 
 ## 3. Use
 

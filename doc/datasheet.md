@@ -101,25 +101,31 @@ whole_restore).
 
 ## 5. Electrical characteristics
 
-The chain's -3 dB bandwidth is at least 26.13 MHz, at ss_85C_1v08, which is 1.13 MHz above the
-25 MHz limit. This figure comes from CI run R14 of the README (chain_ac, the chain and the
-comparator drawn and extracted, the wires between blocks estimated, the trim DAC on its
-schematic, 1 kohm a side at vcm, code 64, taken at the DC input that centres the output). With
-the trim DAC drawn and extracted as well, the bandwidth is 25.86 MHz at ss_85C_1v08, 0.86 MHz
-above the limit, and 26.16 MHz at ff_85C_1v32 (run R12). R14's figures at the other corners were
-not recorded. The bandwidth follows the stages' bias currents, so it depends on the accuracy of
-iref (section 3).
+The chain's -3 dB bandwidth at each corner is given in the table below, from CI run R17 of the
+README (chain_ac, the chain and the comparator drawn and extracted, the wires between blocks
+estimated, the trim DAC on its schematic, 1 kohm a side at vcm, code 64, taken at the DC input
+that centres the output). With the trim DAC drawn and extracted as well, the bandwidth is
+25.86 MHz at ss_85C_1v08 and 26.16 MHz at ff_85C_1v32 (run R12). The bandwidth follows the
+stages' bias currents, so it depends on the accuracy of iref (section 3).
 
-The other figures in this section come from the second release's run of the CI job (`bash
-.ci/run --release` on a clean clone with an empty HOME: `make test`, then `signoff run
---release` on signoff/siatrim.toml and signoff/lim_chain.toml, both SIGNOFF PASS). That run was
-made before the rssi detectors, the wires between blocks and the drawn comparator and trim DAC,
-with the six stages drawn and extracted and every other block on its schematic. In CI run R16,
-on the design as it stands, every row of the table was met again. Rows with samples are run on
-six fixed mismatch seeds at each corner. The table below gives the worst figure of each row at
-each corner and the least margin to the specification's limit. It was written by
-scripts/corner_table.py from that run's spec/values.csv, without its bandwidth row, which is
-given above for the design as it stands.
+| corner | bandwidth (MHz) | margin to 25 MHz (MHz) |
+|---|---|---|
+| tt_27C_1v20 | 29.57 | 4.57 |
+| ss_0C_1v08 | 29.80 | 4.80 |
+| ss_85C_1v08 | 26.13 | 1.13 |
+| ff_0C_1v32 | 31.86 | 6.86 |
+| ff_85C_1v32 | 26.65 | 1.65 |
+| ss_85C_1v08, trim DAC drawn (R12) | 25.86 | 0.86 |
+
+The other figures in this section come from the second release's run of the CI job (`bash .ci/run
+--release` on a clean clone with an empty HOME: `make test`, then `signoff run --release` on
+signoff/siatrim.toml and signoff/lim_chain.toml, both SIGNOFF PASS). That run was made before the
+rssi detectors, the wires between blocks and the drawn comparator and trim DAC, with the six stages
+drawn and extracted and every other block on its schematic. In CI runs R16 and R17, on the design
+as it stands, every row of the table was met again. Rows with samples are run on six fixed mismatch
+seeds at each corner. The table below gives the worst figure of each row at each corner and the
+least margin to the specification's limit. It was written by scripts/corner_table.py from that
+run's spec/values.csv, without its bandwidth row, which is given above for the design as it stands.
 
 | row | limit | unit | tt_27C_1v20 | ss_0C_1v08 | ss_85C_1v08 | ff_0C_1v32 | ff_85C_1v32 | least margin |
 |---|---|---|---|---|---|---|---|---|
@@ -154,13 +160,13 @@ six samples at every corner on the extracted DAC.
 
 Supply power at 1.2 V, tt, 27 C, with the clock stopped after done and the tone on, the 10 uA
 reference counted, is 221.8 uW, which is 38.2 uW below the 260 uW limit. This figure comes from the
-power bench of run R1 of the README, with the chain and its rssi detectors drawn and extracted, the
-other blocks on their schematics and the rssi load at its earlier 470 kohm. The rssi takes 28.1 uW
-of it, and the trim DAC's reference carries 10 uA. The power is taken from a transient after the
-decisions, since the comparator's latch draws current at its metastable operating point. With en
-low and the clock stopped, the supply current is 235 nA (whole_off, tt), not counting the
-reference's 10 uA, which iref still sinks to vss while en is low. The reference must therefore be
-switched off with en where the off current matters. The logic's power is stated apart in section 9.
+power bench of CI run R17 of the README, with the chain and the comparator drawn and extracted and
+the other blocks on their schematics. The rssi takes 28.1 uW of it (run R1), and the trim DAC's
+reference carries 10 uA. The power is taken from a transient after the decisions, since the
+comparator's latch draws current at its metastable operating point. With en low and the clock
+stopped, the supply current is 367.8 nA (whole_off, tt, R17), not counting the reference's 10 uA,
+which iref still sinks to vss while en is low. The reference must therefore be switched off with en
+where the off current matters. The logic's power is stated apart in section 9.
 
 ## 7. Noise
 
@@ -426,8 +432,9 @@ block runs form the model_params bench, whose project rows hold the parameters a
 specification's limits (model gain at least 40 dB, bandwidth at least 25 MHz, step at most
 0.25 mV), so that a circuit slip which moves a parameter past its limit fails a figure of the
 model. The table gives the parameters of the second release's run (section 5), whose chain had
-neither the rssi detectors nor the wires between blocks. The row model_bandwidth was met at every
-corner in CI runs R14 and R16, whose figures for it were not recorded.
+neither the rssi detectors nor the wires between blocks. On the design as it stands (CI run R17)
+the bandwidth parameter equals the chain's bandwidth of section 5, least 26.13 MHz at
+ss_85C_1v08.
 
 | corner | chain gain (dB) | stage gain | chain bandwidth (MHz) | stage pole (MHz) | trim step (mV) |
 |---|---|---|---|---|---|
