@@ -109,10 +109,9 @@ stretch rows are printed and gate nothing. The residual offsets of the 30 sample
 The chain's gain and bandwidth at each corner are given below (chain_ac, extracted chain, each
 stage loaded by its next one, taken at the DC input that centres the output with the trim DAC at
 code 64). The gain comes from the second release's run and the bandwidth from CI run R17, on the
-design as it stands. With the trim DAC drawn and extracted as well, run R12 gave 25.86 MHz at
-ss_85C_1v08 and 26.16 MHz at ff_85C_1v32. The gain spreads by 2.40 dB over the corners, against
-12.07 dB in the first release (41.25 to 53.32 dB, centred and extracted), because each stage's gain
-is now a ratio of currents drawn from one tail.
+design as it stands. The gain spreads by 2.40 dB over the corners, against 12.07 dB in the first
+release (41.25 to 53.32 dB, centred and extracted), because each stage's gain is now a ratio of
+currents drawn from one tail.
 
 | corner | gain (dB) | centring input (mV) | bandwidth, R17 (MHz) |
 |---|---|---|---|
@@ -394,10 +393,9 @@ same design as R16. It passed in 44 min 10 s. signoff/siatrim.toml ended SIGNOFF
 42 row items met, only rssi_range and rssi_ripple failing where signoff/pending lists them, and its
 four faults caught (rows 2297 s, faults 254 s). signoff/trim_dac.toml and signoff/cmp_sa.toml
 ended SIGNOFF PASS, and signoff/lim_chain.toml SIGNOFF OPEN on its 28 MHz goal. The bandwidth,
-power and off-current figures of section 2 come from its spec/values.csv. The chain's bandwidth
-is 29.57, 29.80, 26.13, 31.86 and 26.65 MHz at tt_27C_1v20, ss_0C_1v08, ss_85C_1v08, ff_0C_1v32
-and ff_85C_1v32 (chain_ac), and 30.05, 30.26, 26.55, 32.36 and 27.06 MHz in signoff/lim_chain.toml
-(lim_chain_ac).
+power and off-current figures of section 2 come from its spec/values.csv. signoff/lim_chain.toml
+gave 30.05, 30.26, 26.55, 32.36 and 27.06 MHz at tt_27C_1v20, ss_0C_1v08, ss_85C_1v08, ff_0C_1v32
+and ff_85C_1v32 (lim_chain_ac).
 
 ## 3. Use
 
